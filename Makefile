@@ -1,0 +1,37 @@
+CORNER ?= tt
+BLOCK ?= vco
+CONFIG := signoff/bauquad.toml
+PYTHON ?= python3
+
+# Benches that belong to each block
+BENCHES_ldo := ldo_start ldo_psrr
+BENCHES_pfd := pfd_dz
+BENCHES_dzpump := pfd_dz
+BENCHES_prescaler := divider
+BENCHES_counter := divider
+BENCHES_vco_ring := vco
+benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
+
+.PHONY: bench lock loop-behavioural swaps test signoff pending
+
+bench:
+	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+lock:
+	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+loop-behavioural:
+	$(PYTHON) benches/lock.py --corner $(CORNER) --workdir build/loop-behavioural \
+	  --behavioural ldo,bias,vco_ring,qbuf,pulser,sspd,sscp,pfd,dzpump,prescaler,counter,lpf
+
+swaps:
+	$(PYTHON) benches/swaps.py --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending

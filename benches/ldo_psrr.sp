@@ -1,0 +1,70 @@
+ldo rejection of a 5 MHz ripple on vdda, ring as load
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+* 20 mV peak-to-peak at 5 MHz on vdda from 2 us, after the regulator has settled.
+Vdda vdda 0 sin({vdda} 10m 5meg 2u)
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* SEQUENCER SIGNALS
+* The regulator starts as in ldo_start, because the operating point with en high
+* does not converge at the fast corner.
+Ven_src en_src 0 pwl(0 0 100n 0 150n {vdd})
+Xen_a en_b en_src vdd vss sg13g2_inv_1
+Xen_b en en_b vdd vss sg13g2_inv_1
+Vfast_src fast_src 0 pwl(0 0 100n 0 150n {vdd} 1.1u {vdd} 1.15u 0)
+Xfast_a fast_b fast_src vdd vss sg13g2_inv_1
+Xfast_b fast fast_b vdd vss sg13g2_inv_1
+Cwire_en en vss 5f ; wire
+Cwire_fast fast vss 5f ; wire
+
+* BIAS AND REGULATOR
+Xbias vdd vss en ib_ss ib_fll ib_ldo bias
+Xss_diode ib_ss ib_ss vss vss sg13_lv_nmos w=4u l=2u
+Xfll_diode ib_fll ib_fll vss vss sg13_lv_nmos w=4u l=2u
+Cwire_ib ib_ldo vss 5f ; wire
+Xdut vdda vss ib_ldo en fast vreg ldo
+
+* RING LOAD
+Vctrl_src vctrl_src 0 0.55
+Rctrl vctrl_src vctrl 10k
+Vband_hi band4 0 {vdd}
+Vband_lo band_lo 0 0
+Xring vreg vss vctrl band4 band_lo band_lo band_lo band_lo ck0 ck90 ck180 ck270 vco_ring
+Cwire_vreg vreg vss 5f ; wire
+Cwire_ck0 ck0 vss 10f ; wire
+Cwire_ck90 ck90 vss 10f ; wire
+Cwire_ck180 ck180 vss 10f ; wire
+Cwire_ck270 ck270 vss 10f ; wire
+
+.option method=trap
+.tran 20p 4.5u
+
+.control
+set num_threads=1
+run
+
+* 5 MHZ COMPONENT
+* Ten whole ripple cycles from 2.5 us, on a uniform 20 ps grid. The Hann window
+* keeps the regulator's slow settling tail out of the 5 MHz bin.
+linearize v(vreg) v(vdda)
+let window = (time ge 2.5u) * (time lt 4.5u)
+let hann = window * (1 - cos(2*pi*(time-2.5u)/2u))
+let wt = 2*pi*5e6*time
+let reg_c = mean(v(vreg)*cos(wt)*hann)
+let reg_s = mean(v(vreg)*sin(wt)*hann)
+let dda_c = mean(v(vdda)*cos(wt)*hann)
+let dda_s = mean(v(vdda)*sin(wt)*hann)
+let share = mean(hann)
+let reg_amp = 2*sqrt(reg_c^2+reg_s^2)/share
+let dda_amp = 2*sqrt(dda_c^2+dda_s^2)/share
+
+* FIGURES
+if ( dda_amp > 5m & reg_amp > 0 )
+  let psrr_db = 20*log10(reg_amp/dda_amp)
+  echo "psrr_db = $&psrr_db"
+end
+.endc
+.end

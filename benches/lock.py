@@ -1,0 +1,85 @@
+"""Closed loop on transistors at one corner; run by signoff as the lock bench, or by hand."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from bauquad import loop, spice  # noqa: E402
+
+TARGET = 600e6
+RATIO = 8
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
+    parser.add_argument("--workdir", default="build/lock")
+    parser.add_argument("--behavioural", default="", help="blocks on their bench models, comma separated")
+    options = parser.parse_args()
+
+    if options.corner:
+        bench = spice.Bench.hand(options.corner, Path(options.workdir) / options.corner)
+    else:
+        bench = spice.Bench.from_env()
+    behavioural = [name for name in options.behavioural.split(",") if name]
+    log = lambda text: print(f"# {text}", flush=True)
+    started = time.time()
+
+    # OPERATING POINT AND REFERENCE PLACEMENT
+    state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
+    point = loop.operating_point(bench, TARGET, RATIO, state, behavioural, log=log)
+    state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
+    placement = loop.place_reference(bench, point, RATIO, state, behavioural, log=log)
+
+    # CLOSED LOOP, AND THE HELPER ALONE EACH WAY WITH ITS DEAD ZONE OFF
+    main_run = loop.closed_loop_run(point, placement, RATIO, state)
+    leads = loop.helper_run(point, placement, RATIO, state, -3e-9)
+    lags = loop.helper_run(point, placement, RATIO, state, 3e-9)
+    closed_started = time.time()
+    waves, lead_waves, lag_waves = loop.parallel(
+        lambda: loop.simulate(bench, "closed_loop", main_run, behavioural),
+        lambda: loop.simulate(bench, "helper_ref_leads", leads, behavioural),
+        lambda: loop.simulate(bench, "helper_ref_lags", lags, behavioural))
+    seconds = time.time() - closed_started
+    lead_mv = 1e3 * loop.helper_pull(lead_waves, leads)
+    lag_mv = 1e3 * loop.helper_pull(lag_waves, lags)
+    helper_right = lead_mv < 0 < lag_mv
+
+    result = loop.figures(bench, waves, TARGET, RATIO)
+    with open(bench.workdir / "phase_error.csv", "w") as handle:
+        handle.write("edge_s,phase_error_deg,held_v,vctrl_v\n")
+        for edge, error in zip(result["edges"], result["error"]):
+            held = loop.held_difference(waves, edge + 3e-9)
+            vctrl = loop.np.interp(edge, waves["time"], waves["v(vctrl)"])
+            handle.write(f"{edge:.12e},{error:.4f},{held:.5f},{vctrl:.5f}\n")
+
+    decision = result["decision"]
+    locked = decision["locked"] and helper_right and not result["fired"]
+    settled = result["error"][-1]
+    print(f"band = {point['band']}")
+    print(f"vctrl_v = {point['vctrl']:.4f}")
+    print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.1f}")
+    print(f"placement_skew_ps = {placement['skew'] * 1e12:.0f}")
+    print(f"phase_start_deg = {result['error'][0] - settled:.2f}")
+    print(f"move_deg = {decision['move_deg']:.3f}")
+    print(f"freq_error_ppm = {decision['freq_error'] * 1e6:.1f}")
+    print(f"helper_lead_mv = {lead_mv:.2f}")
+    print(f"helper_lag_mv = {lag_mv:.2f}")
+    print(f"fired = {int(result['fired'])}")
+    print(f"closed_loop_s = {seconds:.0f}")
+    print(f"bench_s = {time.time() - started:.0f}")
+    print(f"power_mw = {result['power']:.3f}")
+    if result["spur"] is not None:
+        print(f"ref_spur_dbc = {result['spur']:.2f}")
+    print(f"locked = {int(locked)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"# lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+Design review findings
+======================
+
+The plan was reviewed twice before the first circuits. Each finding below had a failing case worked by hand
+from the requirements and the plan. The table gives the fix and the test or run that covers it. Rows of the
+project's own configuration are named as they appear in signoff/bauquad.toml. A finding whose cover is not
+built yet names the part of the project that will carry it, and that part is on the pending list
+(signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 20 kHz reference filter that starts with enable leaves vreg at 0.36 V after 3 us at ss, so every band
+       counts zero. vreg ramping into a filtered preset leaves vpreset 0.16 to 0.22 V high.
+     - high
+     - The regulator's reference divider is always powered and its filter is bypassed while fast is high
+       (1 us after enable). The preset divider inside lpf follows vreg without a filter.
+     - Row ldo_settle (bench ldo_start, every corner). Model cold start and the logic's start-up case:
+       pending (model, logic).
+   * - R2
+     - With the dead zone on, the helper parks the loop at the window's edge, and the sub-sampling pump
+       balances it 32 degrees off while the counts read exact.
+     - high
+     - The helper locks with its dead zone off. The dead zone and the sub-sampling pump are enabled together.
+       The window is specified on the ref to div skew, PFD reset included, 1.3 to 3 ns each side, and passing
+       pulses are reported on fire.
+     - Rows helper_window_lead and helper_window_lag (bench pfd_dz, every corner). Handover from 1.2 ns of
+       skew in the model and the logic's fire case: pending (model, logic).
+   * - R3
+     - Band search windows of 32 cycles resolve 18.75 MHz against bands 21.6 MHz apart, so a band that tops
+       out 1.2% short is kept.
+     - high
+     - The last two search steps count over 128 cycles, the helper's lock is checked by an exact 128-cycle
+       count, and the band steps toward the error up to three times.
+     - Pending (logic bench case with a band 1.5% short, model cold start from 8 reference phases).
+   * - R4
+     - With the reference gone, the PFD holds dn and the helper moves vctrl 0.2 V before detection.
+     - medium
+     - Both pumps are disabled within four divider cycles of the last reference edge.
+     - Pending (logic bench case, vctrl moves less than 50 mV in the model).
+   * - R5
+     - The design figure was the crossover, and the loop gain followed N, so the bandwidth left its range.
+     - high
+     - Bandwidth is the closed-loop -3 dB frequency. The pump pulse lasts one ring period (duty 1/N).
+     - Pending (model rows bandwidth_min, bandwidth_max and phase_margin at 450, 525 and 600 MHz).
+   * - R6
+     - The lock bench could not finish inside signoff's run limit.
+     - medium
+     - The closed loop runs a fixed 2.5 us from 20 degrees, the lock bench's minutes are set to 40.
+     - The time of each bench and of the whole CI run, recorded in the README.
+   * - R7
+     - The supply-jitter chain needs -29.7 dB of regulator rejection at 5 MHz, not -26.5 dB.
+     - medium
+     - The regulator is designed for -33 dB at 5 MHz with at least 300 pF on vreg.
+     - Row ldo_rejection (bench ldo_psrr, every corner). Row supply_jitter: pending (model).
+   * - R8
+     - A 50 ps step clipped the transconductor, so the model comparison saw a nonlinear response.
+     - medium
+     - A degenerated transconductor linear within 10% up to 0.25 V, and a 25 ps step.
+     - Row sscp_linear (bench sscp, every corner). Row model_agreement: pending (model).

@@ -1,0 +1,1 @@
+"""Bench and measurement code of the Bauquad clock IP."""

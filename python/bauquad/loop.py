@@ -1,0 +1,323 @@
+"""The closed loop on transistors: operating point, reference placement, the run and its figures."""
+
+import concurrent.futures
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .spice import ROOT, SimulationError
+
+REF_HZ = 75e6
+REF_EDGE = 150e-12
+BLOCKS = ("ldo", "bias", "vco_ring", "qbuf", "pulser", "sspd", "sscp", "pfd", "dzpump",
+          "prescaler", "counter", "lpf")
+BEHAVIOURAL = ROOT / "benches/behavioural"
+REDUCED_OUT = {"Xpump", "Xprescaler", "Xcounter", "Xpfd", "Xhelper"}
+STEP = 40e-12
+SWALLOW = {6: 0, 7: 1, 8: 2}
+HELD = ["v(xbq.vs_p)", "v(xbq.vs_n)"]
+SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(xbq.div)", "v(vctrl)",
+           "v(vreg)", "v(out0)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)"]
+
+
+@dataclass
+class Run:
+    band: int
+    vctrl: float
+    ratio: int = 8
+    first_edge: float = 30e-9        # first rising edge of ref_in
+    stop: float = 70e-9
+    step_at: float = None            # ref_in edges from this time on come later by step
+    step: float = 25e-12
+    ss_on: float = None              # enable times of the two pumps; None keeps a pump off
+    helper_on: float = None
+    dead_zone: bool = True
+    state: dict = field(default_factory=dict)   # node voltages that start the run
+
+
+def reduce_top(text):
+    """The top netlist without the pumps and the helper's divider and PFD, for settling the
+    regulator and timing the ring. The prescaler's clock input is the aux-load inverter, so
+    qbuf_dummy stands in for it."""
+    kept = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in REDUCED_OUT:
+            continue
+        kept.append(line)
+    body = "\n".join(kept)
+    used = set()
+    for line in kept:
+        fields = line.split(";")[0].split()
+        if fields and fields[0][0] in "Xx":
+            used.update(fields[1:-1])
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Cw") and fields[1] not in used:
+            continue
+        if line.startswith(".ends"):
+            lines.append("Xauxload0 aux0 vdd vss qbuf_dummy")
+            for port in ("s1", "s0", "en_fll", "dz", "fire"):
+                lines.append(f"Rkeep_{port} {port} vss 1g")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def top_netlist(workdir, behavioural=(), reduced=False):
+    """The top netlist, with the named blocks' instances moved to their bench models."""
+    text = (ROOT / "ip/bauquad.spice").read_text()
+    if reduced:
+        text = reduce_top(text)
+    unknown = set(behavioural) - set(BLOCKS)
+    if unknown:
+        raise SimulationError(f"no bench model for {sorted(unknown)}")
+    for block in behavioural:
+        text = re.sub(rf"^(X\S+ .*) {block}$", rf"\1 {block}_beh", text, flags=re.MULTILINE)
+    path = Path(workdir) / ("top_reduced.spice" if reduced else "top.spice")
+    path.write_text(text)
+    # signoff's netlist carries qbuf but not the dummy load beside it in the same file.
+    return ([ROOT / "ip/qbuf.spice", path]
+            + [BEHAVIOURAL / f"{block}_beh.spice" for block in behavioural])
+
+
+def reference_pwl(run, vdd):
+    period = 1 / REF_HZ
+    points = ["0 0"]
+    edge = run.first_edge
+    count = 0
+    while edge < run.stop:
+        shift = run.step if run.step_at is not None and edge >= run.step_at else 0.0
+        rise = edge + shift
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {vdd}",
+                   f"{fall:.6e} {vdd}", f"{fall + REF_EDGE:.6e} 0"]
+        count += 1
+        edge = run.first_edge + count * period
+    lines = ["Vrefsrc refsrc 0 PWL("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def enable_source(name, node, at, vdd):
+    if at is None:
+        return f"V{name} {node} 0 0"
+    return f"V{name} {node} 0 PWL(0 0 {at:.6e} 0 {at + 100e-12:.6e} {vdd})"
+
+
+def deck_body(run, bench):
+    vdd = bench.vdd
+    vreg = 0.8 * bench.vdda
+    bits = [(run.band >> index) & 1 for index in (4, 3, 2, 1, 0)]
+    swallow = SWALLOW[run.ratio]
+    lines = [
+        "* SUPPLIES",
+        "Vsupplya vdda 0 {vdda}",
+        "Vsupply vdd 0 {vdd}",
+        "Vserializer vser 0 {vdd}",
+        "* REFERENCE THROUGH 50 OHM",
+        reference_pwl(run, vdd),
+        "Rref refsrc ref_in 50",
+        "* CONTROLS",
+        "Ven_bias en_bias 0 {vdd}",
+        "Ven_ldo en_ldo 0 {vdd}",
+        "Vfast fast 0 0",
+        "Vpreset preset 0 0",
+    ]
+    for name, bit in zip(("band4", "band3", "band2", "band1", "band0"), bits):
+        lines.append(f"V{name} {name} 0 {vdd if bit else 0}")
+    lines += [f"Vs1 s1 0 {vdd if swallow >> 1 else 0}",
+              f"Vs0 s0 0 {vdd if swallow & 1 else 0}",
+              f"Vdz dz 0 {vdd if run.dead_zone else 0}",
+              enable_source("en_ss", "en_ss", run.ss_on, vdd),
+              enable_source("en_fll", "en_fll", run.helper_on, vdd)]
+    lines += [
+        "* THE IP",
+        "Xbq vdda vdd 0 ref_in en_bias en_ldo fast band4 band3 band2 band1 band0 s1 s0",
+        "+ preset en_ss en_fll dz out0 out90 out180 out270 fire vreg vctrl bauquad",
+        "* SERIALIZER INPUTS",
+    ]
+    for phase in ("0", "90", "180", "270"):
+        # The clock pin of sg13g2_dfrbp_1 enters an inverter of sg13g2_inv_1's size, alone.
+        lines += [f"Xser{phase} sclk{phase} out{phase} vser 0 sg13g2_inv_1",
+                  f"Cser{phase} sclk{phase} 0 3f",
+                  f"Cwout{phase} out{phase} 0 20f"]
+    start = dict(run.state) or {"xbq.ck0": vreg, "xbq.ck180": 0.0, "xbq.ck90": vreg / 2,
+                                "xbq.ck270": vreg / 2}
+    start["vctrl"] = run.vctrl
+    items = [f"v({node})={value:.6f}" for node, value in start.items()]
+    for index in range(0, len(items), 6):
+        lines.append(".ic " + " ".join(items[index:index + 6]))
+    return "\n".join(lines)
+
+
+def simulate(bench, name, run, behavioural=(), step=STEP, signals=SIGNALS, reduced=False,
+             snapshot=False, start=0.0):
+    includes = top_netlist(bench.workdir, behavioural, reduced)
+    body = deck_body(run, bench)
+    body += f"\n.option tmax={step:.3e}"
+    return bench.tran(name, body, step, run.stop, signals, includes=includes, start=start,
+                      snapshot=snapshot)
+
+
+def settle(bench, band, vctrl, ratio, behavioural=(), duration=1.5e-6, log=print):
+    """Regulator, bias and ring run until the regulator has taken the ring's load; the node
+    voltages at the end start every later run, so those runs begin with the ring swinging."""
+    run = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=duration, stop=duration)
+    waves = simulate(bench, f"settle_b{band}", run, behavioural, signals=["v(vreg)"],
+                     reduced=True, snapshot=True, start=duration - 20e-9)
+    drift = float(waves["v(vreg)"][-1] - waves["v(vreg)"][0]) / 20e-9
+    log(f"settle: band {band}, vreg {waves['v(vreg)'][-1]:.4f} V, drifting {drift * 1e-6:.2f} mV/us")
+    # The filter's inner node and vctrl are set by each run itself.
+    return {node: value for node, value in waves["state"].items()
+            if (node.startswith("xbq.") and not node.startswith("xbq.xfilter.")) or node == "vreg"}
+
+
+def ring_difference(waves):
+    return waves["v(xbq.ck0)"] - waves["v(xbq.ck180)"]
+
+
+def held_difference(waves, at):
+    return float(np.interp(at, waves["time"], waves["v(xbq.vs_p)"])
+                 - np.interp(at, waves["time"], waves["v(xbq.vs_n)"]))
+
+
+def free_frequency(waves, start, stop):
+    return measure.frequency(waves["time"], ring_difference(waves), 0.0, start, stop)
+
+
+def operating_point(bench, target, ratio, state, behavioural=(), log=print):
+    """Band and vctrl that give the target, searched with the pumps off on the ring and its loads."""
+    runs = {}
+
+    def frequency(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in runs:
+            run = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=40e-9, state=state)
+            waves = simulate(bench, f"search_b{band}_v{vctrl:.4f}", run, behavioural, reduced=True,
+                             signals=["v(xbq.ck0)", "v(xbq.ck180)"])
+            runs[key] = free_frequency(waves, 10e-9, 40e-9)
+            log(f"search: band {band} vctrl {vctrl:.4f} V {runs[key] / 1e6:.2f} MHz")
+        return runs[key]
+
+    # SUCCESSIVE APPROXIMATION AT MID WINDOW
+    band = 0
+    for bit in (16, 8, 4, 2, 1):
+        if frequency(band | bit, 0.55) <= target:
+            band |= bit
+    candidates = [band] + ([band + 1] if band < 31 else [])
+
+    # SECANT ON VCTRL IN EACH CANDIDATE BAND
+    best = None
+    for candidate in candidates:
+        if best is not None and best["inside"] and abs(best["vctrl"] - 0.55) < 0.1:
+            break
+        low, high = 0.55, 0.45
+        f_low, f_high = frequency(candidate, low), frequency(candidate, high)
+        for _ in range(4):
+            if f_low == f_high:
+                break
+            vctrl = low + (target - f_low) * (high - low) / (f_high - f_low)
+            vctrl = min(max(vctrl, 0.25), 0.85)
+            f_new = frequency(candidate, vctrl)
+            low, f_low, high, f_high = high, f_high, vctrl, f_new
+            if abs(f_new / target - 1) < 5e-4:
+                break
+        error = abs(f_high / target - 1)
+        kvco = (f_high - f_low) / (high - low) if high != low else float("nan")
+        inside = 0.30 <= high <= 0.80
+        entry = dict(band=candidate, vctrl=high, f=f_high, error=error, kvco=kvco, inside=inside)
+        if best is None or (inside, -abs(high - 0.55)) > (best["inside"], -abs(best["vctrl"] - 0.55)):
+            best = entry
+    if not best["inside"] or best["error"] > 5e-3:
+        raise SimulationError(f"no band reaches {target / 1e6:.0f} MHz inside the window: {best}")
+    return best
+
+
+def parallel(*calls):
+    """Runs independent simulations side by side, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
+def place_reference(bench, point, ratio, state, behavioural=(), log=print):
+    """First reference edge: the sampling edge meets a rising crossing of ck0 over ck180, the
+    crossing next to a divider edge, so the PFD skew starts inside the dead zone. The sampler's lock
+    point lies some 20 degrees after the crossing (sspd bench), and the run reports the start it
+    really had against its settled phase. The pumps stay off here."""
+    half = bench.vdd / 2
+    run = Run(band=point["band"], vctrl=point["vctrl"], ratio=ratio, first_edge=30e-9, stop=70e-9,
+              state=state)
+    waves = simulate(bench, "placement", run, behavioural)
+    time_axis = waves["time"]
+    ref_in = measure.crossings(time_axis, waves["v(ref_in)"], half)
+    ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], half)
+    ref_delay = float(np.median([inner - ref_in[np.argmin(abs(ref_in - inner))]
+                                 for inner in ref_inner if inner > ref_in[0]]))
+    ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
+    divider = measure.crossings(time_axis, waves["v(xbq.div)"], half)
+    best = None
+    for crossing in ring[(ring > 20e-9) & (ring < 50e-9)]:
+        edge = crossing - ref_delay
+        skew = divider[np.argmin(abs(divider - crossing))] - crossing
+        if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
+            best = (edge, skew)
+    if best is None:
+        raise SimulationError("no ring crossing to place the reference on")
+    log(f"placement: first edge {best[0] * 1e9:.3f} ns, PFD skew {best[1] * 1e12:.0f} ps, "
+        f"ref path {ref_delay * 1e12:.0f} ps")
+    return dict(first_edge=best[0], skew=best[1], ref_delay=ref_delay)
+
+
+def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
+    first = placement["first_edge"]
+    return Run(band=point["band"], vctrl=point["vctrl"], ratio=ratio, first_edge=first,
+               stop=first + settle + after, step_at=first + settle - 1e-9,
+               ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=state)
+
+
+def helper_run(point, placement, ratio, state, shift, cycles=10):
+    """Helper alone with its dead zone off. The reference starts near the divider, so the PFD
+    pairs its edges as meant, and then moves by shift (negative: ref leads, the ring must speed up)."""
+    period = 1 / REF_HZ
+    first = placement["first_edge"]
+    return Run(band=point["band"], vctrl=point["vctrl"], ratio=ratio, first_edge=first,
+               stop=first + (cycles + 2) * period, step_at=first + 2 * period - 1e-9, step=shift,
+               helper_on=first + 2e-9, dead_zone=False, state=state)
+
+
+def helper_pull(waves, run):
+    period = 1 / REF_HZ
+    time_axis = waves["time"]
+    start = float(np.interp(run.step_at + min(run.step, 0.0) - 1e-9, time_axis, waves["v(vctrl)"]))
+    end = float(np.mean(waves["v(vctrl)"][time_axis > run.stop - period]))
+    return end - start
+
+
+def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
+    time_axis = waves["time"]
+    stop = time_axis[-1]
+    period_ref = 1 / REF_HZ
+    ring = ring_difference(waves)
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], bench.vdd / 2)
+    edges = edges[(edges > time_axis[0] + 2 / target) & (edges < stop - 2 / target)]
+    error = measure.phase_error_deg(edges, time_axis, ring, 1 / target)
+    frequency = measure.frequency(time_axis, ring, 0.0, stop - settle_edges * period_ref, stop)
+    decision = measure.lock_decision(error, frequency, target, window=settle_edges)
+    last = time_axis > stop - spur_cycles * period_ref
+    fired = bool(np.max(waves["v(fire)"][last]) > bench.vdd / 2)
+    # A loop off frequency has no carrier at the target, and then no spur figure at all.
+    try:
+        spur = measure.ref_spur_dbc(time_axis, waves["v(out0)"], REF_HZ, target, cycles=spur_cycles)
+    except measure.MeasureError:
+        spur = None
+    power = measure.power_mw(time_axis, [waves["i(vsupplya)"], waves["i(vsupply)"]],
+                             [bench.vdda, bench.vdd], stop - spur_cycles * period_ref, stop)
+    return dict(error=error, edges=edges, frequency=frequency, decision=decision, fired=fired,
+                spur=spur, power=power)

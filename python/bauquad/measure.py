@@ -1,0 +1,237 @@
+import math
+
+import numpy as np
+
+# Spur resampling, points per output period. With 16 the sidebands of the
+# harmonics near the sample rate alias onto the spur bins and move a sharp-edged
+# clock's spur by several dB. With 128 it stays within 0.01 dB of the exact
+# spectrum of the interpolated record.
+POINTS_PER_PERIOD = 128
+
+
+class MeasureError(Exception):
+    """A measurement could not be made from the given waveforms."""
+
+
+# INPUT CHECKS
+
+def _array(name, values, allow_scalar=False):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric") from error
+    if allow_scalar and array.ndim == 0:
+        array = array.reshape(1)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} must be a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _scalar(name, value, positive=False):
+    if np.ndim(value) != 0:
+        raise MeasureError(f"{name} must be a single number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not a number") from error
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite")
+    if positive and number <= 0.0:
+        raise MeasureError(f"{name} must be positive")
+    return number
+
+
+def _integer(name, value, minimum):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise MeasureError(f"{name} must be an integer")
+    if value < minimum:
+        raise MeasureError(f"{name} must be at least {minimum}")
+    return int(value)
+
+
+def _time(t):
+    t = _array("t", t)
+    if t.size < 2:
+        raise MeasureError("t needs at least two samples")
+    if np.any(np.diff(t) <= 0.0):
+        raise MeasureError("t is not strictly increasing")
+    return t
+
+
+def _waveform(t, v, name="v"):
+    t = _time(t)
+    v = _array(name, v)
+    if v.size != t.size:
+        raise MeasureError(f"{name} has {v.size} samples and t has {t.size}")
+    return t, v
+
+
+def _window(t, t_start, t_stop):
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_start >= t_stop:
+        raise MeasureError("t_start must come before t_stop")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError("the window reaches outside the record")
+    return t_start, t_stop
+
+
+def _mean(t, y, t_start, t_stop):
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, y)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return area / (t_stop - t_start)
+
+
+# EDGES AND FREQUENCY
+
+def crossings(t, v, level, direction=+1):
+    """Linearly interpolated times where v crosses level (+1 rising, -1 falling)."""
+    t, v = _waveform(t, v)
+    level = _scalar("level", level)
+    if direction not in (1, -1):
+        raise MeasureError("direction must be +1 or -1")
+
+    # A sample exactly at the level counts as above it, so edges alternate.
+    above = v >= level
+    if direction > 0:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    before = v[index] - level
+    after = v[index + 1] - level
+    fraction = before / (before - after)
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, t_start, t_stop):
+    """Frequency in Hz from the rising crossings inside [t_start, t_stop]."""
+    t, v = _waveform(t, v)
+    t_start, t_stop = _window(t, t_start, t_stop)
+
+    edges = crossings(t, v, level, +1)
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} rising crossings in the window, at least 3 needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# PHASE AND LOCK
+
+def phase_error_deg(ref_edges, t, v_diff, period):
+    """Ring phase error at each reference edge, degrees, positive when the ring leads."""
+    ref_edges = _array("ref_edges", ref_edges)
+    if np.any(np.diff(ref_edges) <= 0.0):
+        raise MeasureError("ref_edges are not strictly increasing")
+    t, v_diff = _waveform(t, v_diff, "v_diff")
+    period = _scalar("period", period, positive=True)
+
+    # Without a full period of record on each side the nearest crossing is unknown.
+    if ref_edges[0] - period < t[0] or ref_edges[-1] + period > t[-1]:
+        raise MeasureError("every reference edge needs one ring period of record on each side")
+
+    rising = crossings(t, v_diff, 0.0, +1)
+    if rising.size == 0:
+        raise MeasureError("v_diff has no rising crossing")
+
+    # Nearest crossing
+    index = np.searchsorted(rising, ref_edges)
+    before = rising[np.clip(index - 1, 0, rising.size - 1)]
+    after = rising[np.clip(index, 0, rising.size - 1)]
+    nearest = np.where(np.abs(ref_edges - before) <= np.abs(after - ref_edges), before, after)
+
+    lead = ref_edges - nearest
+    if np.any(np.abs(lead) > period):
+        raise MeasureError("a reference edge has no ring crossing within one period")
+    return np.mod(360.0 * lead / period + 180.0, 360.0) - 180.0
+
+
+def lock_decision(phase_err_deg, freq_hz, target_hz, window=16, max_move_deg=1.0, freq_tol=1e-3):
+    """Lock verdict from the last `window` phase errors and the mean frequency."""
+    phase = _array("phase_err_deg", phase_err_deg)
+    freq = _array("freq_hz", freq_hz, allow_scalar=True)
+    if np.any(freq <= 0.0):
+        raise MeasureError("freq_hz must be positive")
+    target_hz = _scalar("target_hz", target_hz, positive=True)
+    window = _integer("window", window, 2)
+    max_move_deg = _scalar("max_move_deg", max_move_deg, positive=True)
+    freq_tol = _scalar("freq_tol", freq_tol, positive=True)
+    if phase.size < window:
+        raise MeasureError(f"{phase.size} phase errors, at least {window} needed")
+
+    # The errors are not unwrapped, so a loop sitting near 180 degrees reads as moving.
+    recent = phase[-window:]
+    move_deg = float(recent.max() - recent.min())
+    freq_error = float((freq.mean() - target_hz) / target_hz)
+    locked = move_deg < max_move_deg and abs(freq_error) <= freq_tol
+    return {"locked": bool(locked), "move_deg": move_deg, "freq_error": freq_error}
+
+
+# SPECTRUM
+
+def ref_spur_dbc(t, v, f_ref, f_out, cycles=32, t_stop=None):
+    """Larger of the spurs at f_out - f_ref and f_out + f_ref, dB below the carrier."""
+    t, v = _waveform(t, v)
+    f_ref = _scalar("f_ref", f_ref, positive=True)
+    f_out = _scalar("f_out", f_out, positive=True)
+    cycles = _integer("cycles", cycles, 1)
+    if f_out <= f_ref:
+        raise MeasureError("f_out must be above f_ref")
+
+    carrier_exact = f_out * cycles / f_ref
+    carrier_bin = round(carrier_exact)
+    if abs(carrier_exact - carrier_bin) > 1e-6 * carrier_exact:
+        raise MeasureError("f_out does not fall on a bin of a whole number of reference cycles")
+
+    # Record window
+    duration = cycles / f_ref
+    t_stop = t[-1] if t_stop is None else _scalar("t_stop", t_stop)
+    t_start = t_stop - duration
+    if t_stop > t[-1] or t_start < t[0] - 1e-9 * duration:
+        raise MeasureError(f"the record does not hold {cycles} reference cycles before t_stop")
+
+    # Coherent resampling, no window
+    count = POINTS_PER_PERIOD * carrier_bin
+    samples = np.interp(t_start + duration * np.arange(count) / count, t, v)
+    spectrum = np.abs(np.fft.rfft(samples))
+
+    carrier = spectrum[carrier_bin]
+    if carrier == 0.0 or carrier < spectrum[1:].max():
+        raise MeasureError("the largest tone is not at f_out")
+    spur = max(spectrum[carrier_bin - cycles], spectrum[carrier_bin + cycles])
+    if spur == 0.0:
+        raise MeasureError("both spur bins are exactly zero")
+    return 20.0 * math.log10(spur / carrier)
+
+
+# POWER
+
+def power_mw(t, currents, volts, t_start, t_stop):
+    """Mean power in mW drawn from the supplies over [t_start, t_stop]."""
+    t = _time(t)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    try:
+        pairs = list(zip(currents, volts, strict=True))
+    except (TypeError, ValueError) as error:
+        raise MeasureError("currents and volts must be lists of equal length") from error
+    if not pairs:
+        raise MeasureError("no supply given")
+
+    # ngspice gives a source's current into its positive terminal, so a supply
+    # that delivers power shows a negative current.
+    total = 0.0
+    for index, (current, volt) in enumerate(pairs):
+        _, current = _waveform(t, current, f"currents[{index}]")
+        volt = _scalar(f"volts[{index}]", volt, positive=True)
+        power = -volt * _mean(t, current, t_start, t_stop)
+        if power < 0.0:
+            raise MeasureError(f"supply {index} absorbs power, check the sign of its current")
+        total += power
+
+    if total <= 0.0:
+        raise MeasureError("the supplies deliver no power")
+    return 1e3 * total

@@ -1,0 +1,49 @@
+# ldo attempts
+
+Each attempt lists the circuit, its figures and why it missed. The bench figures of attempt 1 are schematic runs of `make bench BLOCK=ldo CORNER=<corner>` (psrr_db at ss by `signoff sim signoff/bauquad.toml ldo_psrr --corner ss`). Margins are scratch AC runs with the loop broken at fb, an ideal 10 uA ib and a resistive load.
+
+## Attempt 1
+
+A pass device of w=8000u l=1u in weak inversion, with 135 pF from its gate to vdda as the dominant pole and 340 pF at vreg. The OTA ran on a 10 uA tail. While fast was high, a quarter-size replica of the pass device, diode-connected to the gate and loaded by 250 uA, pulled the gate down. The feedback divider drew 30 uA.
+
+| Figure | tt | ss | ff | Target |
+|---|---|---|---|---|
+| settle_us | 2.95 | 2.69 | 3.25 | at most 2 |
+| psrr_db | -27.7 | -30.0 | -24.5 | at most -33 |
+| phase margin, 0.3 mA (4 kohm) | 17 | 21 | no operating point | at least 45 |
+| phase margin, 30 uA | 1 | not run | not run | |
+
+Why it missed:
+- After fast the 10 uA tail had to slew about 160 pF, and vreg reached the 2% band only near 3 us.
+- At 5 MHz the gate lagged vdda by Cgd/Ctot of a very wide device (1.4 pF against 160 pF). With gm near 30 mS this coupling, plus an output conductance of about 0.19 mS, met only 81 ohm at vreg.
+- With the gate as the dominant pole, the output pole (4 kohm and 340 pF) fell below the crossover at light load.
+- The operating point with en high did not converge at ff.
+
+## Attempt 2
+
+We first worked the 5 MHz rejection by hand from the pass device's small-signal figures at 2.5 mA and a 0.3 V drop (tt, scratch .op and AC):
+
+| Pass device | gm | output conductance, gate and source moving together | Cgd |
+|---|---|---|---|
+| w=8000u l=1u | 28 mS | 0.19 mS | 1.41 pF |
+| w=3000u l=1u | 19 mS | 0.26 mS | 0.60 pF |
+| w=4000u l=2u | 16 mS | 0.23 mS | 0.97 pF |
+
+The current reaching vreg per volt of ripple is the output conductance plus gm Cgd/Ctot, where Ctot is the gate's capacitance to vdda. The impedance at vreg is the output capacitor in parallel with the ring's 164 ohm, so -33 dB with a 3000u device and 100 pF on the gate needs about 500 pF at vreg, and margin over corners needs more. A smaller pass device also cuts the gate charge that start-up has to move.
+
+With the gate dominant, the light-load margin needs the output pole above the crossover, which no OTA current that still settles in time gives at 0.3 mA. With the output dominant, the gate pole must sit above a crossover of several megahertz, which the gate capacitance needed for rejection rules out. We therefore kept the gate dominant and added a zero with a series branch of 1.5 kohm and 345 pF to vdda. 60 pF direct from gate to vdda holds the rejection at 5 MHz. A 100 uA feedback divider and a 100 uA tail complete the loop. During fast, a replica of the pass device loaded by a 300 ohm resistor pins the slow node of the branch near the working point of a 2.5 mA load. The full circuit is in the block note.
+
+| Figure | tt | ss | ff | Target | Run |
+|---|---|---|---|---|---|
+| settle_us | 0.99 | 1.49 | 0.70 | at most 2 | `make bench BLOCK=ldo CORNER=<corner>`, schematic (ff in a scratch copy of the tree) |
+| psrr_db | -39.0 | -40.7 | -34.0 | at most -33 | `signoff sim signoff/bauquad.toml ldo_psrr --corner <corner>`, schematic |
+| phase margin, 0.3 mA | 50 | 49 | 50 | at least 45 | scratch AC |
+| phase margin, 3 mA | 56 | 70 | 50 | at least 45 | scratch AC |
+| operating point, en high | converges | converges | converges | | scratch .op with bias and ring, reltol 1e-4 |
+
+Every target is met at every corner. The closest is psrr_db at ff, 1 dB inside the limit, where the ring draws 3.9 mA at -40 C and the pass device is nearest the edge of saturation. Before the Hann window was added to the bench, the same circuit read -32.1 dB at ss and -32.2 dB at ff. That came from the settling tail leaking into the 5 MHz bin, not from the circuit (see doc/failures/ldo-psrr-drift-leak.md).
+
+What is still weak:
+- The capacitors total 1.6 nF (about 1.1 mm2), four times the minimum at vreg.
+- The kick overshoots at light load (1.46 V with 0.3 mA, scratch, tt).
+- Recovery from a step in the ring current has a slow tail, with a time constant estimated near 0.5 us from the zero. It was not simulated.

@@ -1,0 +1,43 @@
+# lpf
+
+The loop filter is the series zero R with C1 and the ripple capacitor C2, both returned to vreg rather than to
+ground. Ripple on vreg then moves vctrl with it, so the ring's tuning PMOS keeps its gate-source voltage. The
+preset switch pulls vctrl to 0.46 vreg during start-up from a divider of vreg, which follows vreg without a
+filter (design-review finding R1).
+
+| Port | Direction | Description |
+|---|---|---|
+| vctrl | inout | control voltage of the ring, output of both pumps |
+| vreg | input | regulated ring supply, return of C1 and C2 |
+| vss | supply | ground |
+| preset | input | vdd-level, high during start-up |
+
+## Sizes
+
+| Element | Value | Reason |
+|---|---|---|
+| R1 | rppd 1u x 46.4u, 12 kohm | zero at 330 kHz with C1, sets the sub-sampling loop gain |
+| C1 | four cap_cmim 82u x 82u, 40 pF | integrating capacitor |
+| C2 | cap_cmim 31u x 31u, 1.5 pF | ripple pole near 4 MHz above the zero |
+| preset divider | rppd 16 kohm over 13.8 kohm | 0.46 vreg, 7.4 kohm Thevenin |
+| divider switches | PMOS 8u, NMOS 4u | about 150 ohm each, so the ratio is set by the resistors |
+| vctrl switch | NMOS 2u, PMOS 4u | transmission gate, kept small for leakage |
+
+The block has no vdd pin, so its preset inverter runs from vreg. Both ends of the divider are switched, and it
+draws current only while preset is high.
+
+## Results
+
+Schematic, `make bench BLOCK=lpf CORNER=<corner>`. The impedance figures come from an AC run from vctrl to vreg.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset_ratio | 0.4618 | 0.4616 | 0.4625 |
+| preset_ua | 38.9 | 32.8 | 45.8 |
+| off_na (divider current with preset low) | 0.17 | 1.68 | 0.09 |
+| c_total_pf | 41.8 | 46.0 | 37.6 |
+| c2_pf | 1.45 | 1.60 | 1.31 |
+| r_kohm | 12.0 | 13.4 | 10.7 |
+
+The passive corners move R by +12% and -11% and C by +10% and -10%, so the loop gain and zero move with them.
+The model takes these figures from the bench at each corner.
