@@ -32,7 +32,7 @@ def main():
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
     point = loop.operating_point(bench, TARGET, RATIO, state, behavioural, log=log)
     state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
-    placement = loop.place_reference(bench, point, RATIO, state, behavioural, log=log)
+    placement = loop.place_reference(bench, point, RATIO, state, TARGET, behavioural, log=log)
 
     # CLOSED LOOP, AND THE HELPER ALONE EACH WAY WITH ITS DEAD ZONE OFF
     main_run = loop.closed_loop_run(point, placement, RATIO, state)
@@ -62,8 +62,11 @@ def main():
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.1f}")
+    print(f"vctrl_start_v = {placement['vctrl']:.4f}")
     print(f"placement_skew_ps = {placement['skew'] * 1e12:.0f}")
-    print(f"phase_start_deg = {result['error'][0] - settled:.2f}")
+    print(f"lock_point_deg = {placement['lock_deg']:.2f}")
+    print(f"phase_start_deg = {result['error'][0] - placement['lock_deg']:.2f}")
+    print(f"phase_end_deg = {settled - placement['lock_deg']:.2f}")
     print(f"move_deg = {decision['move_deg']:.3f}")
     print(f"freq_error_ppm = {decision['freq_error'] * 1e6:.1f}")
     print(f"helper_lead_mv = {lead_mv:.2f}")

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from bauquad import measure, spice  # noqa: E402
+from bauquad import measure, spice, tuning  # noqa: E402
 
 BANDS = 32
 WINDOW = (0.30, 0.55, 0.80)
@@ -122,33 +122,6 @@ def run(bench, name, band, vctrl, expected, level, reference=None):
     return frequency, current
 
 
-def overlap_pct(table):
-    worst = None
-    for band in range(BANDS - 1):
-        top = table[band, 0]
-        span = table[band, 0] - table[band, -1]
-        if span <= 0:
-            raise Failure(f"band {band} does not tune: {table[band] / 1e6} MHz")
-        reach = top - table[band + 1, -1]
-        share = 100.0 * reach / span
-        worst = share if worst is None else min(worst, share)
-    return worst
-
-
-def lock_band(table):
-    """The band whose window holds TARGET nearest the middle, and the vctrl there."""
-    best = None
-    for band in range(BANDS):
-        f = table[band]
-        if not f[-1] <= TARGET <= f[0]:
-            continue
-        # Piecewise linear in vctrl, frequency falling
-        vctrl = float(np.interp(-TARGET, -f, WINDOW))
-        if best is None or abs(vctrl - WINDOW[1]) < abs(best[1] - WINDOW[1]):
-            best = (band, vctrl)
-    return best
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
@@ -190,12 +163,13 @@ def main():
     point = overlap = None
     if not np.isnan(table).any():
         try:
-            overlap = overlap_pct(table)
-        except Failure as error:
+            overlap = tuning.overlap_pct(table)
+            point = tuning.lock_band(table, WINDOW, TARGET)
+        except tuning.TuningError as error:
             failed.append(str(error))
-        point = lock_band(table)
-        if point is None:
-            failed.append(f"no band holds {TARGET / 1e6:.0f} MHz inside the window")
+        else:
+            if point is None:
+                failed.append(f"no band holds {TARGET / 1e6:.0f} MHz inside the window")
     kvco = ring_current = kvreg = None
     if point is not None:
         band, vctrl = point

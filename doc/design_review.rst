@@ -68,3 +68,52 @@ First review
      - medium
      - A degenerated transconductor linear within 10% up to 0.25 V, and a 25 ps step.
      - Row sscp_linear (bench sscp, every corner). Row model_agreement: pending (model).
+
+Second review
+-------------
+
+A second reading of the plan brought four more cases. Each was checked with the shortest run that shows it,
+or is carried by the part that will show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The band is fixed after start-up, but vreg follows vdda (0.8 vdda) and the ring gains about 725 MHz/V
+       from vreg. A slow drift of vdda from 1.425 to 1.575 V, or of temperature, can carry the ring out of
+       its band's tuning window while it is locked.
+     - high
+     - Open. At tt the 600 MHz band reaches +6.8% and -5.2% before vctrl leaves the window, which covers
+       vdda from 1.430 to 1.554 V and about -5 to 68 C (vco bench and hand runs). The whole range needs a
+       regulator reference that does not follow vdda, or a retune while locked; both change the plan.
+     - Pending (model runs that lock at one extreme and drift to the other).
+   * - S2
+     - With up and dn swapped at dzpump in the top netlist, every block bench passes and the closed loop
+       starts inside the dead zone, so the helper never acts in a transistor run.
+     - high
+     - The lock bench runs the top netlist twice more with the dead zone off and the reference moved 3 ns
+       each way. lock.locked needs vctrl to fall when ref leads and rise when it lags.
+     - Row lock_typical (bench lock, figures helper_lead_mv and helper_lag_mv).
+   * - S3
+     - The drawn ring is never checked or simulated from its extracted netlist, so a missing band-switch
+       connection or unequal wiring on ck90 would pass every row.
+     - high
+     - A configuration of kind analog for the drawn ring and band switches, and the extracted ring in the
+       vco, quad, model and lock benches.
+     - Pending (the drawn ring).
+   * - S4
+     - At 450 MHz the nearest sub-sampling lock point can lie 1.11 ns from the helper's rest point, so a
+       silent window of 1.3 ns leaves 0.19 ns for drift of the ref to div delay after lock.
+     - medium
+     - The window is at least 1.65 ns at every corner (pfd_dz bench). The ref path moves 233 to 313 ps and
+       the ck to div path 650 to 879 ps from tt to ss (pulser, qbuf and divider benches), so the worst
+       drift is under 0.2 ns even across process. The minimum window must stay above 1.11 ns plus the
+       helper's offset plus the measured drift.
+     - Rows helper_window_lead and helper_window_lag. The drift of temperature and supply after a
+       worst-phase lock at 450 MHz: pending (model).

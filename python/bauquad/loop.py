@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 from .spice import ROOT, SimulationError
 
 REF_HZ = 75e6
@@ -17,6 +17,8 @@ BLOCKS = ("ldo", "bias", "vco_ring", "qbuf", "pulser", "sspd", "sscp", "pfd", "d
 BEHAVIOURAL = ROOT / "benches/behavioural"
 REDUCED_OUT = {"Xpump", "Xprescaler", "Xcounter", "Xpfd", "Xhelper"}
 STEP = 40e-12
+UNLOADED = {"xbq.ib_ss", "xbq.ib_fll", "xbq.xauxload0.out", "xbq.vreg_ring"}
+RING_CURRENT = "i(v.xbq.vringsense)"
 SWALLOW = {6: 0, 7: 1, 8: 2}
 HELD = ["v(xbq.vs_p)", "v(xbq.vs_n)"]
 SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(xbq.div)", "v(vctrl)",
@@ -32,52 +34,84 @@ class Run:
     stop: float = 70e-9
     step_at: float = None            # ref_in edges from this time on come later by step
     step: float = 25e-12
+    sweep: float = 0.0               # each reference period longer by this, to sweep the sampling phase
     ss_on: float = None              # enable times of the two pumps; None keeps a pump off
     helper_on: float = None
     dead_zone: bool = True
     state: dict = field(default_factory=dict)   # node voltages that start the run
 
 
+def keep_ports(lines):
+    """A 1 Gohm resistor on every port of the top that no instance uses any more."""
+    header = " ".join(line.lstrip("+") for line in lines if line.startswith((".subckt", "+")))
+    ports = header.split()[2:]
+    used = set()
+    for line in lines:
+        fields = line.split(";")[0].split()
+        if fields and fields[0][0] in "XxVvIi":
+            used.update(fields[1:])
+    return [f"Rkeep_{port} {port} vss 1g" for port in ports if port not in used]
+
+
 def reduce_top(text):
-    """The top netlist without the pumps and the helper's divider and PFD, for settling the
-    regulator and timing the ring. The prescaler's clock input is the aux-load inverter, so
-    qbuf_dummy stands in for it."""
+    """The top netlist without the pumps and the helper's divider and PFD, for timing the ring.
+    The prescaler's clock input is the aux-load inverter, so qbuf_dummy stands in for it, and the
+    ring's supply current is sensed."""
     kept = []
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] in REDUCED_OUT:
             continue
+        if fields and fields[0] == "Xring":
+            line = line.replace("Xring vreg ", "Xring vreg_ring ", 1)
+            kept.append("Vringsense vreg vreg_ring 0")
         kept.append(line)
-    body = "\n".join(kept)
+    return finish_top(kept, ["Xauxload0 aux0 vdd vss qbuf_dummy"])
+
+
+def supply_top(text, ring_current):
+    """The regulator, bias and filter alone, with the ring's mean current as a DC load, whose
+    operating point is the regulator's settled state."""
+    kept = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and fields[0] not in ("Xbias", "Xldo", "Xfilter"):
+            continue
+        kept.append(line)
+    return finish_top(kept, [f"Iring vreg vss DC {ring_current:.6e}"])
+
+
+def finish_top(kept, extra):
     used = set()
-    for line in kept:
+    for line in kept + extra:
         fields = line.split(";")[0].split()
-        if fields and fields[0][0] in "Xx":
-            used.update(fields[1:-1])
+        if fields and fields[0][0] in "XxVvIi":
+            used.update(fields[1:])
     lines = []
-    for line in body.splitlines():
+    for line in kept:
         fields = line.split()
         if fields and fields[0].startswith("Cw") and fields[1] not in used:
             continue
         if line.startswith(".ends"):
-            lines.append("Xauxload0 aux0 vdd vss qbuf_dummy")
-            for port in ("s1", "s0", "en_fll", "dz", "fire"):
-                lines.append(f"Rkeep_{port} {port} vss 1g")
+            lines += extra + keep_ports(kept + extra)
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def top_netlist(workdir, behavioural=(), reduced=False):
+def top_netlist(workdir, behavioural=(), reduced=False, ring_current=None):
     """The top netlist, with the named blocks' instances moved to their bench models."""
     text = (ROOT / "ip/bauquad.spice").read_text()
-    if reduced:
+    if ring_current is not None:
+        text = supply_top(text, ring_current)
+    elif reduced:
         text = reduce_top(text)
     unknown = set(behavioural) - set(BLOCKS)
     if unknown:
         raise SimulationError(f"no bench model for {sorted(unknown)}")
     for block in behavioural:
         text = re.sub(rf"^(X\S+ .*) {block}$", rf"\1 {block}_beh", text, flags=re.MULTILINE)
-    path = Path(workdir) / ("top_reduced.spice" if reduced else "top.spice")
+    name = "top_supply" if ring_current is not None else "top_reduced" if reduced else "top"
+    path = Path(workdir) / f"{name}.spice"
     path.write_text(text)
     # signoff's netlist carries qbuf but not the dummy load beside it in the same file.
     return ([ROOT / "ip/qbuf.spice", path]
@@ -85,7 +119,7 @@ def top_netlist(workdir, behavioural=(), reduced=False):
 
 
 def reference_pwl(run, vdd):
-    period = 1 / REF_HZ
+    period = 1 / REF_HZ + run.sweep
     points = ["0 0"]
     edge = run.first_edge
     count = 0
@@ -93,8 +127,8 @@ def reference_pwl(run, vdd):
         shift = run.step if run.step_at is not None and edge >= run.step_at else 0.0
         rise = edge + shift
         fall = rise + period / 2
-        points += [f"{rise:.6e} 0", f"{rise + REF_EDGE:.6e} {vdd}",
-                   f"{fall:.6e} {vdd}", f"{fall + REF_EDGE:.6e} 0"]
+        points += [f"{rise:.9e} 0", f"{rise + REF_EDGE:.9e} {vdd}",
+                   f"{fall:.9e} {vdd}", f"{fall + REF_EDGE:.9e} 0"]
         count += 1
         edge = run.first_edge + count * period
     lines = ["Vrefsrc refsrc 0 PWL("]
@@ -108,6 +142,16 @@ def enable_source(name, node, at, vdd):
     if at is None:
         return f"V{name} {node} 0 0"
     return f"V{name} {node} 0 PWL(0 0 {at:.6e} 0 {at + 100e-12:.6e} {vdd})"
+
+
+def dead_zone_source(run, vdd):
+    """dz is high at the operating point in every run, so the divider and PFD, whose flip-flops
+    settle either way there, start in the same state; a run without the dead zone drops it 5 ns
+    before the first reference edge."""
+    if run.dead_zone:
+        return f"Vdz dz 0 {vdd}"
+    at = run.first_edge - 5e-9
+    return f"Vdz dz 0 PWL(0 {vdd} {at:.6e} {vdd} {at + 100e-12:.6e} 0)"
 
 
 def deck_body(run, bench):
@@ -133,7 +177,7 @@ def deck_body(run, bench):
         lines.append(f"V{name} {name} 0 {vdd if bit else 0}")
     lines += [f"Vs1 s1 0 {vdd if swallow >> 1 else 0}",
               f"Vs0 s0 0 {vdd if swallow & 1 else 0}",
-              f"Vdz dz 0 {vdd if run.dead_zone else 0}",
+              dead_zone_source(run, vdd),
               enable_source("en_ss", "en_ss", run.ss_on, vdd),
               enable_source("en_fll", "en_fll", run.helper_on, vdd)]
     lines += [
@@ -165,24 +209,43 @@ def simulate(bench, name, run, behavioural=(), step=STEP, signals=SIGNALS, reduc
                       snapshot=snapshot)
 
 
-def settle(bench, band, vctrl, ratio, behavioural=(), duration=1.5e-6, log=print):
-    """Regulator, bias and ring run until the regulator has taken the ring's load; the node
-    voltages at the end start every later run, so those runs begin with the ring swinging."""
-    run = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=duration, stop=duration)
-    waves = simulate(bench, f"settle_b{band}", run, behavioural, signals=["v(vreg)"],
-                     reduced=True, snapshot=True, start=duration - 20e-9)
-    drift = float(waves["v(vreg)"][-1] - waves["v(vreg)"][0]) / 20e-9
-    log(f"settle: band {band}, vreg {waves['v(vreg)'][-1]:.4f} V, drifting {drift * 1e-6:.2f} mV/us")
+def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
+    """Node voltages that start a run with the ring swinging and the regulator settled. The
+    regulator settles in microseconds, so its state comes from an operating point with the ring's
+    mean current as its load; the ring, its loads and the sampler then run 60 ns from it."""
+    probe = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9)
+    waves = simulate(bench, f"settle_b{band}_probe", probe, behavioural, reduced=True,
+                     signals=[RING_CURRENT])
+    current = measure.mean(waves["time"], waves[RING_CURRENT], 30e-9, 59e-9)
+    includes = top_netlist(bench.workdir, behavioural, ring_current=current)
+    supply = spice.operating_point(bench, f"settle_b{band}_supply", deck_body(probe, bench), includes)
+    state = {node: value for node, value in supply.items() if node.startswith("xbq.") or node == "vreg"}
+    state.update({"xbq.ck0": 0.8 * bench.vdda, "xbq.ck180": 0.0, "xbq.ck90": 0.4 * bench.vdda,
+                  "xbq.ck270": 0.4 * bench.vdda})
+    ring = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9, state=state)
+    waves = simulate(bench, f"settle_b{band}", ring, behavioural, signals=["v(vreg)"],
+                     reduced=True, snapshot=True, start=40e-9)
+    log(f"settle: band {band}, ring {current * 1e3:.3f} mA, vreg {supply['vreg']:.4f} V at the "
+        f"operating point, {waves['v(vreg)'][-1]:.4f} V after 60 ns")
     # The filter's inner node and vctrl are set by each run itself.
     return {node: value for node, value in waves["state"].items()
-            if (node.startswith("xbq.") and not node.startswith("xbq.xfilter.")) or node == "vreg"}
+            if (node.startswith("xbq.") and not node.startswith("xbq.xfilter.")
+                and node not in UNLOADED) or node == "vreg"}
 
 
 def ring_difference(waves):
     return waves["v(xbq.ck0)"] - waves["v(xbq.ck180)"]
 
 
+def inside(waves, *times):
+    time_axis = waves["time"]
+    for at in times:
+        if not time_axis[0] <= at <= time_axis[-1]:
+            raise measure.MeasureError(f"{at} s lies outside the record")
+
+
 def held_difference(waves, at):
+    inside(waves, at)
     return float(np.interp(at, waves["time"], waves["v(xbq.vs_p)"])
                  - np.interp(at, waves["time"], waves["v(xbq.vs_n)"]))
 
@@ -246,38 +309,72 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
-def place_reference(bench, point, ratio, state, behavioural=(), log=print):
-    """First reference edge: the sampling edge meets a rising crossing of ck0 over ck180, the
-    crossing next to a divider edge, so the PFD skew starts inside the dead zone. The sampler's lock
-    point lies some 20 degrees after the crossing (sspd bench), and the run reports the start it
-    really had against its settled phase. The pumps stay off here."""
-    half = bench.vdd / 2
-    run = Run(band=point["band"], vctrl=point["vctrl"], ratio=ratio, first_edge=30e-9, stop=70e-9,
-              state=state)
-    waves = simulate(bench, "placement", run, behavioural)
+def lock_phase(waves, vdd, target):
+    """Phase error, as phase_error_deg reads it, at which the held difference crosses zero rising.
+    The reference edges of the run sweep the sampling phase; each held value is read 3 ns after
+    its edge and set against the phase error of that edge."""
     time_axis = waves["time"]
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
+    edges = edges[edges < time_axis[-1] - 4e-9]
+    error = measure.phase_error_deg(edges, time_axis, ring_difference(waves), 1 / target)
+    held = np.array([held_difference(waves, edge + 3e-9) for edge in edges])
+    for index in range(len(edges) - 1):
+        low, high = held[index], held[index + 1]
+        step = (error[index + 1] - error[index] + 180) % 360 - 180
+        if low < 0 <= high and 0 < step < 40:
+            return float(error[index] + step * (-low) / (high - low)), held, error
+    raise SimulationError("the held difference never crosses zero rising in the sweep")
+
+
+def place_reference(bench, point, ratio, state, target, behavioural=(), offset_deg=-20.0, log=print):
+    """Reference timing for the closed loop, with the pumps off. The search ran without the
+    divider, PFD and pumps, so vctrl is first trimmed on the whole deck; the same run sweeps the
+    reference's phase across the sampler to find the phase error at which the held difference is
+    zero, the lock point. The first edge then comes offset_deg away from it, on the ring crossing
+    next to a divider edge, so the PFD skew starts inside the dead zone."""
+    half = bench.vdd / 2
+    vctrl = point["vctrl"]
+    period = 1 / target
+
+    # SWEEP AND TRIM
+    # 21 edges 80 ps apart in ring phase cover one whole ring period.
+    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=320e-9,
+                sweep=80e-12, state=state)
+    waves = simulate(bench, "placement_sweep", sweep, behavioural)
+    frequency = free_frequency(waves, 30e-9, 319e-9)
+    lock, held, error = lock_phase(waves, bench.vdd, target)
+    vctrl += (target - frequency) / point["kvco"]
+
+    # CROSSING NEXT TO A DIVIDER EDGE
+    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9, state=state)
+    waves = simulate(bench, "placement", run, behavioural)
+    trimmed = free_frequency(waves, 30e-9, 69e-9)
+    time_axis = waves["time"]
+    ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
+    divider = measure.crossings(time_axis, waves["v(xbq.div)"], half)
     ref_in = measure.crossings(time_axis, waves["v(ref_in)"], half)
     ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], half)
     ref_delay = float(np.median([inner - ref_in[np.argmin(abs(ref_in - inner))]
                                  for inner in ref_inner if inner > ref_in[0]]))
-    ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
-    divider = measure.crossings(time_axis, waves["v(xbq.div)"], half)
     best = None
-    for crossing in ring[(ring > 20e-9) & (ring < 50e-9)]:
-        edge = crossing - ref_delay
-        skew = divider[np.argmin(abs(divider - crossing))] - crossing
+    for crossing in ring[(ring > 20e-9) & (ring < 45e-9)]:
+        edge = crossing + (lock + offset_deg) / 360 * period
+        sample = edge + ref_delay
+        skew = divider[np.argmin(abs(divider - sample))] - sample
         if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
             best = (edge, skew)
     if best is None:
         raise SimulationError("no ring crossing to place the reference on")
-    log(f"placement: first edge {best[0] * 1e9:.3f} ns, PFD skew {best[1] * 1e12:.0f} ps, "
-        f"ref path {ref_delay * 1e12:.0f} ps")
-    return dict(first_edge=best[0], skew=best[1], ref_delay=ref_delay)
+    log(f"placement: lock at {lock:.1f} deg, vctrl trimmed to {vctrl:.4f} V "
+        f"({frequency / 1e6:.3f} to {trimmed / 1e6:.3f} MHz), first edge {best[0] * 1e9:.3f} ns, "
+        f"PFD skew {best[1] * 1e12:.0f} ps")
+    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
+                ref_delay=ref_delay)
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
     first = placement["first_edge"]
-    return Run(band=point["band"], vctrl=point["vctrl"], ratio=ratio, first_edge=first,
+    return Run(band=point["band"], vctrl=placement["vctrl"], ratio=ratio, first_edge=first,
                stop=first + settle + after, step_at=first + settle - 1e-9,
                ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=state)
 
@@ -287,16 +384,21 @@ def helper_run(point, placement, ratio, state, shift, cycles=10):
     pairs its edges as meant, and then moves by shift (negative: ref leads, the ring must speed up)."""
     period = 1 / REF_HZ
     first = placement["first_edge"]
-    return Run(band=point["band"], vctrl=point["vctrl"], ratio=ratio, first_edge=first,
+    return Run(band=point["band"], vctrl=placement["vctrl"], ratio=ratio, first_edge=first,
                stop=first + (cycles + 2) * period, step_at=first + 2 * period - 1e-9, step=shift,
                helper_on=first + 2e-9, dead_zone=False, state=state)
 
 
 def helper_pull(waves, run):
+    """Change of vctrl from just before the reference moves to its mean over the last period."""
     period = 1 / REF_HZ
-    time_axis = waves["time"]
-    start = float(np.interp(run.step_at + min(run.step, 0.0) - 1e-9, time_axis, waves["v(vctrl)"]))
-    end = float(np.mean(waves["v(vctrl)"][time_axis > run.stop - period]))
+    before = run.step_at + min(run.step, 0.0) - 1e-9
+    stop = waves["time"][-1]
+    if stop < run.stop * (1 - 1e-6):
+        raise measure.MeasureError("the record ends before the run's stop")
+    inside(waves, before)
+    start = float(np.interp(before, waves["time"], waves["v(vctrl)"]))
+    end = measure.mean(waves["time"], waves["v(vctrl)"], stop - period, stop)
     return end - start
 
 

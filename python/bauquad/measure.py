@@ -86,6 +86,13 @@ def _mean(t, y, t_start, t_stop):
     return area / (t_stop - t_start)
 
 
+def mean(t, v, t_start, t_stop):
+    """Time average of v over [t_start, t_stop], trapezoidal."""
+    t, v = _waveform(t, v)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    return float(_mean(t, v, t_start, t_stop))
+
+
 # EDGES AND FREQUENCY
 
 def crossings(t, v, level, direction=+1):

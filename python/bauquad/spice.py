@@ -95,7 +95,7 @@ class Bench:
         lines += [f".include {Path(path).resolve()}" for path in includes]
         lines += [f".include {STDCELLS}", ".option method=trap", body,
                   ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=15", f"tran {step:.6g} {stop:.9g} {start:.9g}",
+                  "option numdgt=15", f"tran {step:.6g} {stop:.12g} {start:.12g}",
                   "wrdata waves.txt " + " ".join(signals)]
         if snapshot:
             lines += ["set filetype=ascii", "write snapshot.raw"]
@@ -121,6 +121,30 @@ class Bench:
         return waves
 
 
+def operating_point(bench, name, body, includes=(), timeout=600):
+    """Node voltages of one operating point."""
+    rundir = bench.workdir / name
+    if rundir.exists():
+        shutil.rmtree(rundir)
+    rundir.mkdir(parents=True)
+    shutil.copy(SPICEINIT, rundir / ".spiceinit")
+    lines = [f"* {name} at {bench.corner}", f".include {bench.header}", f".include {bench.netlist}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    lines += [f".include {STDCELLS}", body, ".control", "set num_threads=1", "op",
+              "set filetype=ascii", "write op.raw", "quit", ".endc", ".end"]
+    (rundir / "deck.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env,
+                             capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    (rundir / "ngspice.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {run.returncode}, see {rundir}/ngspice.log")
+    return read_state(rundir / "op.raw")
+
+
 def read_state(path):
     """Node voltages at the last point of an ASCII raw file."""
     path = Path(path)
@@ -129,33 +153,45 @@ def read_state(path):
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         values = lines.index("Values:") + 1
     except (StopIteration, ValueError):
         raise SimulationError(f"{path} is not an ASCII raw file") from None
+    if values - 1 - start != count:
+        raise SimulationError(f"{path} lists {values - 1 - start} variables, not {count}")
     names, kinds = [], []
-    for line in lines[start:start + count]:
+    for index, line in enumerate(lines[start:start + count]):
         fields = line.split()
+        if len(fields) < 3 or fields[0] != str(index):
+            raise SimulationError(f"{path}: variable line '{line.strip()}' is garbled")
         name = fields[1]
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
         names.append(name)
         kinds.append(fields[2])
     numbers = [line.split()[-1] for line in lines[values:] if line.strip()]
-    if len(numbers) < count or len(numbers) % count:
-        raise SimulationError(f"{path} holds a partial point")
-    last = numbers[-count:]
-    return {name: float(value) for name, kind, value in zip(names, kinds, last) if kind == "voltage"}
+    if len(numbers) != count * points:
+        raise SimulationError(f"{path} holds {len(numbers)} values, not {points} points of {count}")
+    try:
+        last = [float(value) for value in numbers[-count:]]
+    except ValueError:
+        raise SimulationError(f"{path} holds a value that is not a number") from None
+    return {name: value for name, kind, value in zip(names, kinds, last) if kind == "voltage"}
 
 
 def read_waves(path, signals, stop):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path} was not written")
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if names[0] != "time" or len(names) != len(signals) + 1 or data.shape[1] != len(names):
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    expected = ["time"] + [signal.lower() for signal in signals]
+    if [name.lower() for name in names] != expected or data.shape[1] != len(names):
         raise SimulationError(f"{path}: columns {names} do not match {signals}")
     if data.shape[0] < 2 or data[-1, 0] < stop * (1 - 1e-6):
         raise SimulationError(f"{path}: the run stopped early")

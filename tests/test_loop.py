@@ -1,0 +1,185 @@
+import numpy as np
+import pytest
+
+from bauquad import loop
+from bauquad.measure import MeasureError
+from bauquad.spice import SimulationError
+
+PERIOD = 1 / loop.REF_HZ
+VDD = 1.2
+FIRST = 30e-9
+
+
+def jittered_grid(start, stop, step, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(1.2 * (stop - start) / step))
+    t = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def pwl_points(text):
+    body = text.split("PWL(", 1)[1].replace(")", " ")
+    numbers = [float(word) for line in body.splitlines() for word in line.lstrip("+").split()]
+    return np.array(numbers).reshape(-1, 2)
+
+
+def reference_edges(run):
+    points = pwl_points(loop.reference_pwl(run, VDD))
+    time, level = points[:, 0], points[:, 1]
+    assert np.all(np.diff(time) > 0.0)
+    assert set(level) <= {0.0, VDD}
+    rising = (level[:-1] == 0.0) & (level[1:] == VDD)
+    falling = (level[:-1] == VDD) & (level[1:] == 0.0)
+    assert np.diff(time)[rising] == pytest.approx(loop.REF_EDGE, abs=1e-13)
+    return time[:-1][rising], time[:-1][falling]
+
+
+# REFERENCE SOURCE
+
+def test_reference_edges_without_step():
+    run = loop.Run(band=16, vctrl=0.55, first_edge=FIRST, stop=FIRST + 9.5 * PERIOD)
+    rises, falls = reference_edges(run)
+    expected = FIRST + np.arange(10) * PERIOD
+    assert rises == pytest.approx(expected, abs=1e-12)
+    assert falls == pytest.approx(expected + PERIOD / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("step", [25e-12, -25e-12, 3e-9, -3e-9])
+@pytest.mark.parametrize("offset, moved", [(-1e-9, 4), (0.0, 4), (1e-12, 5)])
+def test_reference_edges_after_step_at_move(step, offset, moved):
+    run = loop.Run(band=16, vctrl=0.55, first_edge=FIRST, stop=FIRST + 9.5 * PERIOD,
+                   step_at=FIRST + 4 * PERIOD + offset, step=step)
+    rises, falls = reference_edges(run)
+    count = np.arange(10)
+    expected = FIRST + count * PERIOD + np.where(count >= moved, step, 0.0)
+    assert rises == pytest.approx(expected, abs=1e-12)
+    assert falls == pytest.approx(expected + PERIOD / 2, abs=1e-12)
+
+
+def test_reference_without_edges_before_stop():
+    # As in the settling and search runs
+    run = loop.Run(band=16, vctrl=0.55, first_edge=1.0, stop=40e-9)
+    assert pwl_points(loop.reference_pwl(run, VDD)).tolist() == [[0.0, 0.0]]
+
+
+# HELPER PULL
+
+def helper_waves(run, pull):
+    # vctrl kicked at the first moved edge, then creeping to its final value
+    moved = run.step_at + 1e-9 + run.step
+    time = jittered_grid(0.0, run.stop, 40e-12)
+    knots = [0.0, moved, moved + 0.5e-9, moved + 3 * PERIOD, run.stop]
+    vctrl = np.interp(time, knots, [0.5, 0.5, 0.5 + 0.6 * pull, 0.5 + pull, 0.5 + pull])
+    return {"time": time, "v(vctrl)": vctrl}
+
+
+def helper_run(step):
+    return loop.Run(band=16, vctrl=0.55, first_edge=FIRST, stop=FIRST + 12 * PERIOD,
+                    step_at=FIRST + 2 * PERIOD - 1e-9, step=step, helper_on=FIRST + 2e-9,
+                    dead_zone=False)
+
+
+@pytest.mark.parametrize("step", [-3e-9, 3e-9])
+@pytest.mark.parametrize("pull", [-0.025, 0.04])
+def test_helper_pull_known_change(step, pull):
+    run = helper_run(step)
+    assert loop.helper_pull(helper_waves(run, pull), run) == pytest.approx(pull, abs=1e-9)
+
+
+def test_helper_pull_ignores_drift_before_the_step():
+    run = helper_run(-3e-9)
+    waves = helper_waves(run, 0.04)
+    early = waves["time"] < run.step_at - 5e-9
+    waves["v(vctrl)"][early] += 0.1 * (run.step_at - 5e-9 - waves["time"][early]) / run.step_at
+    assert loop.helper_pull(waves, run) == pytest.approx(0.04, abs=1e-9)
+
+
+def test_helper_pull_averages_over_time():
+    # A 10 mV kick for the first tenth of the last period, sampled ten times as densely
+    run = helper_run(3e-9)
+    waves = helper_waves(run, 0.04)
+    kick_end = run.stop - 0.9 * PERIOD
+    time = np.concatenate((waves["time"][waves["time"] < run.stop - PERIOD],
+                           np.linspace(run.stop - PERIOD, kick_end, 100, endpoint=False),
+                           np.linspace(kick_end, run.stop, 90)))
+    vctrl = np.interp(time, waves["time"], waves["v(vctrl)"]) + np.where(
+        (time >= run.stop - PERIOD) & (time < kick_end), 0.01, 0.0)
+    assert loop.helper_pull({"time": time, "v(vctrl)": vctrl}, run) == pytest.approx(0.041, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(-2e-9, 0.0), (0.0, -1.5 * PERIOD)])
+def test_helper_pull_rejects_short_record(start, stop):
+    # The record starts after the sample before the step, or ends before the last period
+    run = helper_run(-3e-9)
+    waves = helper_waves(run, 0.04)
+    keep = (waves["time"] >= run.step_at + start) & (waves["time"] <= run.stop + stop)
+    short = {name: values[keep] for name, values in waves.items()}
+    with pytest.raises((SimulationError, MeasureError)):
+        loop.helper_pull(short, run)
+
+
+# HELD DIFFERENCE
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_held_difference_interpolates(sign):
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    waves = {"time": time,
+             "v(xbq.vs_p)": 0.6 + sign * np.array([0.00, 0.02, 0.06, 0.06]),
+             "v(xbq.vs_n)": 0.6 - sign * np.array([0.00, 0.01, 0.01, 0.03])}
+    assert loop.held_difference(waves, 1.25e-9) == pytest.approx(sign * 0.04, abs=1e-12)
+    assert loop.held_difference(waves, 2.5e-9) == pytest.approx(sign * 0.08, abs=1e-12)
+    assert loop.held_difference(waves, 3e-9) == pytest.approx(sign * 0.09, abs=1e-12)
+
+
+@pytest.mark.parametrize("at", [-1e-9, 4e-9, np.nan])
+def test_held_difference_rejects_time_outside_record(at):
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    waves = {"time": time, "v(xbq.vs_p)": 0.6 + 0.01 * np.arange(4), "v(xbq.vs_n)": np.full(4, 0.6)}
+    with pytest.raises((SimulationError, MeasureError)):
+        loop.held_difference(waves, at)
+
+
+# LOCK POINT FROM A PHASE SWEEP
+
+def sweep_waves(lock_deg, sweep=80e-12, edges=21, ring=600e6, swing=0.8):
+    """Reference edges that sweep across a sine ring, and a held difference of
+    swing * sin(phase error - lock) from 1 ns after each edge."""
+    period = 1 / loop.REF_HZ + sweep
+    t = np.arange(0.0, 30e-9 + (edges + 1) * period, 5e-12)
+    ring_diff = np.sin(2 * np.pi * ring * t)
+    starts = 30e-9 + period * np.arange(edges)
+    ref = np.zeros_like(t)
+    for start in starts:
+        ref[(t >= start) & (t < start + period / 2)] = VDD
+    held = np.zeros_like(t)
+    for start in starts:
+        # ref rises through VDD/2 at the sample boundary, the crossing a period before or at it
+        lead = (start - np.floor(start * ring) / ring) * ring * 360
+        error = (lead + 180) % 360 - 180
+        value = swing * np.sin(np.radians(error - lock_deg))
+        held[t >= start + 1e-9] = value
+    return {"time": t, "v(ref_in)": ref, "v(xbq.ck0)": ring_diff / 2, "v(xbq.ck180)": -ring_diff / 2,
+            "v(xbq.vs_p)": held / 2, "v(xbq.vs_n)": -held / 2}
+
+
+@pytest.mark.parametrize("lock_deg", [-40.0, 25.0])
+def test_lock_phase_finds_zero(lock_deg):
+    waves = sweep_waves(lock_deg)
+    found, held, error = loop.lock_phase(waves, VDD, 600e6)
+    assert found == pytest.approx(lock_deg, abs=2.0)
+
+
+def test_lock_phase_ignores_falling_zero():
+    # A falling zero crossing of the held difference is the unstable point, 180 degrees away
+    waves = sweep_waves(-40.0)
+    waves["v(xbq.vs_p)"], waves["v(xbq.vs_n)"] = waves["v(xbq.vs_n)"], waves["v(xbq.vs_p)"]
+    found, _, _ = loop.lock_phase(waves, VDD, 600e6)
+    assert found == pytest.approx(140.0, abs=2.0)
+
+
+def test_lock_phase_without_crossing_fails():
+    waves = sweep_waves(-40.0)
+    waves["v(xbq.vs_p)"] = np.abs(waves["v(xbq.vs_p)"]) + 0.1
+    waves["v(xbq.vs_n)"] = -np.abs(waves["v(xbq.vs_n)"])
+    with pytest.raises(SimulationError):
+        loop.lock_phase(waves, VDD, 600e6)

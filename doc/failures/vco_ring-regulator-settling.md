@@ -2,8 +2,8 @@
 
 ## What failed
 
-With the ring on the regulator for every run, band 10 at vctrl 0.47 V read 597 MHz at tt. A 1.8 us run
-of the same point settled at 623 MHz, 4% higher, which is about one band step.
+With the ring on the regulator for every run (and the earlier base size), band 10 at vctrl 0.47 V read
+597 MHz at tt. A 1.8 us run of the same point settled at 623 MHz, 4% higher, which is about one band step.
 
 ## Cause
 
