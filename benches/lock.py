@@ -40,7 +40,7 @@ def main():
     lags = loop.helper_run(point, placement, RATIO, state, 3e-9)
     closed_started = time.time()
     waves, lead_waves, lag_waves = loop.parallel(
-        lambda: loop.simulate(bench, "closed_loop", main_run, behavioural),
+        lambda: loop.simulate(bench, "closed_loop", main_run, behavioural, step=loop.CLOSED_STEP),
         lambda: loop.simulate(bench, "helper_ref_leads", leads, behavioural),
         lambda: loop.simulate(bench, "helper_ref_lags", lags, behavioural))
     seconds = time.time() - closed_started
@@ -65,8 +65,7 @@ def main():
     print(f"vctrl_start_v = {placement['vctrl']:.4f}")
     print(f"placement_skew_ps = {placement['skew'] * 1e12:.0f}")
     print(f"lock_point_deg = {placement['lock_deg']:.2f}")
-    print(f"phase_start_deg = {result['error'][0] - placement['lock_deg']:.2f}")
-    print(f"phase_end_deg = {settled - placement['lock_deg']:.2f}")
+    print(f"phase_start_deg = {result['error'][0] - settled:.2f}")
     print(f"move_deg = {decision['move_deg']:.3f}")
     print(f"freq_error_ppm = {decision['freq_error'] * 1e6:.1f}")
     print(f"helper_lead_mv = {lead_mv:.2f}")

@@ -19,7 +19,7 @@ XMT1 s1 nb vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 5 uA tail, wide for a low satur
 XMT2 s2 nb vss vss sg13_lv_nmos w=8u l=1u ng=4
 XM1 d1 vs_p s1 vss sg13_lv_nmos w=4u l=0.5u ng=2 ; weak inversion keeps Vgs low for the tails
 XM2 d2 vs_n s2 vss sg13_lv_nmos w=4u l=0.5u ng=2
-XRS s1 s2 vss rppd w=0.5u l=165u ; about 86 kohm, sets gm near 20 uS with the full output mirror
+XRS s1 s2 vss rppd w=0.5u l=165u ; about 86 kohm, sets gm near 10 uS with k = 1/2
 
 * PMOS LOADS
 XMP1 x1 d1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2
@@ -28,14 +28,14 @@ XMP2 x2 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMP2C d2 pbr x2 vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * OUTPUT MIRRORS
-XMP3 x3 d1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; all of I1 sourced, gm near 20 uS
-XMP3C op pbr x3 vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XMP4 x4 d2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; all of I2 into the NMOS mirror
-XMP4C n3 pbr x4 vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XMN3C n3 ncr y3 vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMN3 y3 n3 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XMN4C on ncr y4 vss sg13_lv_nmos w=4u l=0.5u ng=2
-XMN4 y4 n3 vss vss sg13_lv_nmos w=4u l=1u ng=2 ; all of I2 sunk
+XMP3 x3 d1 vdd vdd sg13_lv_pmos w=2u l=1u ; half of I1 sourced
+XMP3C op pbr x3 vdd sg13_lv_pmos w=2u l=0.5u
+XMP4 x4 d2 vdd vdd sg13_lv_pmos w=2u l=1u ; half of I2 into the NMOS mirror
+XMP4C n3 pbr x4 vdd sg13_lv_pmos w=2u l=0.5u
+XMN3C n3 ncr y3 vss sg13_lv_nmos w=2u l=0.5u
+XMN3 y3 n3 vss vss sg13_lv_nmos w=2u l=1u
+XMN4C on ncr y4 vss sg13_lv_nmos w=2u l=0.5u
+XMN4 y4 n3 vss vss sg13_lv_nmos w=2u l=1u ; half of I2 sunk
 
 * STEERING
 XAND pulon pul en vdd vss sg13g2_and2_1

@@ -183,3 +183,10 @@ def test_lock_phase_without_crossing_fails():
     waves["v(xbq.vs_n)"] = -np.abs(waves["v(xbq.vs_n)"])
     with pytest.raises(SimulationError):
         loop.lock_phase(waves, VDD, 600e6)
+
+
+def test_lock_phase_sweeping_backwards():
+    # A ring slow enough to outrun the sweep moves the phase error the other way
+    waves = sweep_waves(-40.0, sweep=-80e-12)
+    found, _, _ = loop.lock_phase(waves, VDD, 600e6)
+    assert found == pytest.approx(-40.0, abs=2.0)

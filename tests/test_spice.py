@@ -157,11 +157,10 @@ def test_state_of_a_real_run():
     assert sorted(state) == sorted(voltages)
     assert "time" not in state
 
-    # Band bits from the folder name, and the last vreg of the same run's wrdata file
+    # Band bits from the folder name, and vreg at the level the settling run held it to
     band = int(run.name.removeprefix("settle_b"))
     assert [state[f"band{bit}"] for bit in range(5)] == [
         state["vdd"] if band >> bit & 1 else 0.0 for bit in range(5)]
-    stop = float(next(line for line in (run / "deck.sp").read_text().splitlines()
-                      if line.startswith("tran ")).split()[2])
-    waves = read_waves(run / "waves.txt", ["v(vreg)"], stop)
-    assert state["vreg"] == waves["v(vreg)"][-1]
+    held = next(line for line in (run.parent / "top_held.spice").read_text().splitlines()
+                if line.startswith("Vhold "))
+    assert state["vreg"] == pytest.approx(float(held.split()[-1]), abs=1e-6)

@@ -53,15 +53,17 @@ def keep_ports(lines):
     return [f"Rkeep_{port} {port} vss 1g" for port in ports if port not in used]
 
 
-def reduce_top(text):
+def reduce_top(text, hold=None):
     """The top netlist without the pumps and the helper's divider and PFD, for timing the ring.
     The prescaler's clock input is the aux-load inverter, so qbuf_dummy stands in for it, and the
-    ring's supply current is sensed."""
+    ring's supply current is sensed. With hold, a source at that level replaces the regulator."""
     kept = []
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0] in REDUCED_OUT:
+        if fields and (fields[0] in REDUCED_OUT or (hold is not None and fields[0] == "Xldo")):
             continue
+        if hold is not None and line.startswith(".ends"):
+            kept.append(f"Vhold vreg vss DC {hold:.6f}")
         if fields and fields[0] == "Xring":
             line = line.replace("Xring vreg ", "Xring vreg_ring ", 1)
             kept.append("Vringsense vreg vreg_ring 0")
@@ -98,19 +100,20 @@ def finish_top(kept, extra):
     return "\n".join(lines) + "\n"
 
 
-def top_netlist(workdir, behavioural=(), reduced=False, ring_current=None):
+def top_netlist(workdir, behavioural=(), reduced=False, ring_current=None, hold=None):
     """The top netlist, with the named blocks' instances moved to their bench models."""
     text = (ROOT / "ip/bauquad.spice").read_text()
     if ring_current is not None:
         text = supply_top(text, ring_current)
     elif reduced:
-        text = reduce_top(text)
+        text = reduce_top(text, hold)
     unknown = set(behavioural) - set(BLOCKS)
     if unknown:
         raise SimulationError(f"no bench model for {sorted(unknown)}")
     for block in behavioural:
         text = re.sub(rf"^(X\S+ .*) {block}$", rf"\1 {block}_beh", text, flags=re.MULTILINE)
-    name = "top_supply" if ring_current is not None else "top_reduced" if reduced else "top"
+    name = ("top_supply" if ring_current is not None else "top_held" if hold is not None
+            else "top_reduced" if reduced else "top")
     path = Path(workdir) / f"{name}.spice"
     path.write_text(text)
     # signoff's netlist carries qbuf but not the dummy load beside it in the same file.
@@ -201,8 +204,8 @@ def deck_body(run, bench):
 
 
 def simulate(bench, name, run, behavioural=(), step=STEP, signals=SIGNALS, reduced=False,
-             snapshot=False, start=0.0):
-    includes = top_netlist(bench.workdir, behavioural, reduced)
+             snapshot=False, start=0.0, hold=None):
+    includes = top_netlist(bench.workdir, behavioural, reduced, hold=hold)
     body = deck_body(run, bench)
     body += f"\n.option tmax={step:.3e}"
     return bench.tran(name, body, step, run.stop, signals, includes=includes, start=start,
@@ -212,25 +215,33 @@ def simulate(bench, name, run, behavioural=(), step=STEP, signals=SIGNALS, reduc
 def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     """Node voltages that start a run with the ring swinging and the regulator settled. The
     regulator settles in microseconds, so its state comes from an operating point with the ring's
-    mean current as its load; the ring, its loads and the sampler then run 60 ns from it."""
+    mean current as its load. The ring, its loads and the sampler run 60 ns on a source at that
+    vreg, and their state at the end joins the regulator's."""
     probe = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9)
     waves = simulate(bench, f"settle_b{band}_probe", probe, behavioural, reduced=True,
                      signals=[RING_CURRENT])
     current = measure.mean(waves["time"], waves[RING_CURRENT], 30e-9, 59e-9)
     includes = top_netlist(bench.workdir, behavioural, ring_current=current)
     supply = spice.operating_point(bench, f"settle_b{band}_supply", deck_body(probe, bench), includes)
-    state = {node: value for node, value in supply.items() if node.startswith("xbq.") or node == "vreg"}
-    state.update({"xbq.ck0": 0.8 * bench.vdda, "xbq.ck180": 0.0, "xbq.ck90": 0.4 * bench.vdda,
-                  "xbq.ck270": 0.4 * bench.vdda})
-    ring = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9, state=state)
-    waves = simulate(bench, f"settle_b{band}", ring, behavioural, signals=["v(vreg)"],
-                     reduced=True, snapshot=True, start=40e-9)
-    log(f"settle: band {band}, ring {current * 1e3:.3f} mA, vreg {supply['vreg']:.4f} V at the "
-        f"operating point, {waves['v(vreg)'][-1]:.4f} V after 60 ns")
-    # The filter's inner node and vctrl are set by each run itself.
-    return {node: value for node, value in waves["state"].items()
-            if (node.startswith("xbq.") and not node.startswith("xbq.xfilter.")
-                and node not in UNLOADED) or node == "vreg"}
+    vreg = supply["vreg"]
+    ring = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9)
+    waves = simulate(bench, f"settle_b{band}", ring, behavioural, signals=[RING_CURRENT],
+                     reduced=True, snapshot=True, start=40e-9, hold=vreg)
+    swinging = measure.mean(waves["time"], waves[RING_CURRENT], 41e-9, 59e-9)
+    # The probe ran on an unsettled vreg, so the regulator's state is found again for the current
+    # the ring draws on the settled level.
+    includes = top_netlist(bench.workdir, behavioural, ring_current=swinging)
+    supply = spice.operating_point(bench, f"settle_b{band}_supply", deck_body(probe, bench), includes)
+    log(f"settle: band {band}, ring {current * 1e3:.3f} mA then {swinging * 1e3:.3f} mA, "
+        f"vreg {vreg:.4f} then {supply['vreg']:.4f} V at the regulator's operating point")
+    vreg = supply["vreg"]
+    state = {node: value for node, value in waves["state"].items()
+             if node.startswith("xbq.") and not node.startswith(("xbq.xfilter.", "xbq.xbias."))
+             and node not in UNLOADED}
+    state.update({node: value for node, value in supply.items()
+                  if node.startswith(("xbq.xldo.", "xbq.xbias.")) or node == "xbq.ib_ldo"})
+    state["vreg"] = vreg
+    return state
 
 
 def ring_difference(waves):
@@ -318,36 +329,47 @@ def lock_phase(waves, vdd, target):
     edges = edges[edges < time_axis[-1] - 4e-9]
     error = measure.phase_error_deg(edges, time_axis, ring_difference(waves), 1 / target)
     held = np.array([held_difference(waves, edge + 3e-9) for edge in edges])
+    # The sweep may run either way, since the ring's own frequency error adds to it.
     for index in range(len(edges) - 1):
-        low, high = held[index], held[index + 1]
+        first, second = held[index], held[index + 1]
         step = (error[index + 1] - error[index] + 180) % 360 - 180
-        if low < 0 <= high and 0 < step < 40:
-            return float(error[index] + step * (-low) / (high - low)), held, error
+        if first * second <= 0 and first != second and 0 < abs(step) < 40 \
+                and (second - first) * step > 0:
+            return float(error[index] + step * (-first) / (second - first)), held, error
     raise SimulationError("the held difference never crosses zero rising in the sweep")
 
 
 def place_reference(bench, point, ratio, state, target, behavioural=(), offset_deg=-20.0, log=print):
-    """Reference timing for the closed loop, with the pumps off. The search ran without the
-    divider, PFD and pumps, so vctrl is first trimmed on the whole deck; the same run sweeps the
-    reference's phase across the sampler to find the phase error at which the held difference is
-    zero, the lock point. The first edge then comes offset_deg away from it, on the ring crossing
-    next to a divider edge, so the PFD skew starts inside the dead zone."""
+    """Reference timing for the closed loop, with the pumps off. The search ran with the reference
+    still and without the helper, so vctrl is trimmed on the whole deck by two runs and a secant.
+    A run whose reference sweeps its phase across the sampler then finds the phase error at which
+    the held difference is zero, the lock point. The first edge comes offset_deg away from it, on
+    the ring crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
     half = bench.vdd / 2
     vctrl = point["vctrl"]
     period = 1 / target
 
-    # SWEEP AND TRIM
-    # 21 edges 80 ps apart in ring phase cover one whole ring period.
-    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=320e-9,
-                sweep=80e-12, state=state)
-    waves = simulate(bench, "placement_sweep", sweep, behavioural)
-    frequency = free_frequency(waves, 30e-9, 319e-9)
-    lock, held, error = lock_phase(waves, bench.vdd, target)
-    vctrl += (target - frequency) / point["kvco"]
+    # TRIM ON THE WHOLE DECK
+    def whole(vctrl, name):
+        trial = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9,
+                    state=state)
+        return free_frequency(simulate(bench, name, trial, behavioural), 30e-9, 69e-9)
 
-    # CROSSING NEXT TO A DIVIDER EDGE
+    frequency = whole(vctrl, "placement_trim")
+    trimmed = vctrl + (target - frequency) / point["kvco"]
+    second = whole(trimmed, "placement_trim2")
+    if second != frequency:
+        trimmed += (target - second) * (trimmed - vctrl) / (second - frequency)
+    vctrl = trimmed
+
+    # PHASE SWEEP, AND THE CROSSINGS AND DIVIDER EDGES AT THE TRIMMED VCTRL
+    # 22 edges 110 ps apart cover more than a ring period, with room for the ring's own error.
+    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=330e-9,
+                sweep=110e-12, state=state)
     run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9, state=state)
-    waves = simulate(bench, "placement", run, behavioural)
+    swept, waves = parallel(lambda: simulate(bench, "placement_sweep", sweep, behavioural),
+                            lambda: simulate(bench, "placement", run, behavioural))
+    lock, held, error = lock_phase(swept, bench.vdd, target)
     trimmed = free_frequency(waves, 30e-9, 69e-9)
     time_axis = waves["time"]
     ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
@@ -370,6 +392,9 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
         f"PFD skew {best[1] * 1e12:.0f} ps")
     return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
                 ref_delay=ref_delay)
+
+
+CLOSED_STEP = 40e-12
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):

@@ -33,9 +33,10 @@ schematic with estimated wire loads; none comes from a model or an extracted lay
 
 | Figure | Limit | Value | Status | Run |
 |---|---|---|---|---|
-| Lock on transistors (lock.locked) | 1 | LOCKED | LOCKSTATUS | `make lock CORNER=tt` |
-| Reference spur | at most -35 dBc | SPUR dBc | SPURSTATUS | `make lock CORNER=tt` |
-| Power, both rails, 600 MHz | at most 20 mW | POWER mW | met | `make lock CORNER=tt` |
+| Lock on transistors, tt (lock.locked) | 1 | 1 (0.03 deg moved over the last 16 cycles, -14 ppm) | met | `make lock CORNER=tt` |
+| Lock on transistors, ss and ff | 1 | not tuned yet | pending | `make lock CORNER=ss` |
+| Reference spur, tt | at most -35 dBc | -44.5 dBc | met at tt, pending at ss and ff | `make lock CORNER=tt` |
+| Power, both rails, 600 MHz, tt | at most 20 mW | 4.08 mW | met | `make lock CORNER=tt` |
 | Oscillator low end, lowest band at vctrl 0.8 V | at most 450 MHz | 298.8 / 208.3 / 425.2 MHz (tt/ss/ff) | met | `make bench BLOCK=vco CORNER=<corner>` |
 | Oscillator high end, highest band at vctrl 0.3 V | at least 600 MHz | 1128 / 774.5 / 1602 MHz | met | `make bench BLOCK=vco CORNER=<corner>` |
 | Adjacent band overlap | at least 15% | 26.6 / 22.8 / 30.9% | met | `make bench BLOCK=vco CORNER=<corner>` |
@@ -47,6 +48,28 @@ schematic with estimated wire loads; none comes from a model or an extracted lay
 | Quadrature error | at most 2.5 deg | not built | pending | the quad bench |
 
 The full list of what is not met or not built, with reasons, is signoff/pending, which CI prints.
+
+## The closed-loop run
+
+benches/lock.py is the lock bench. It runs the top netlist with every block on transistors, the reference
+through 50 ohm with 150 ps edges, and the serializer inputs as loads, in these steps:
+
+- The regulator's state is the operating point of regulator, bias and filter with the ring's mean current as
+  their load, and the ring, buffers and sampling path then run 60 ns on that level. Every later run starts from
+  these node voltages, because the regulator itself takes microseconds to settle.
+- A successive-approximation search over the five band bits at vctrl 0.55 V and a secant on vctrl find the band
+  and vctrl for 600 MHz with the pumps off. vctrl is then trimmed on the whole deck.
+- A run whose reference edges sweep across one ring period finds the phase at which the sampler's held
+  difference is zero. The first reference edge is placed 20 degrees from it, on the ring crossing next to a
+  divider edge, so that the PFD skew starts inside the dead zone.
+- The closed loop runs 1.2 us with both pumps on and the dead zone on, the reference steps 25 ps later, and it
+  runs 1.3 us more. lock.locked is 1 when the phase error moves less than 1 degree over the last 16 reference
+  cycles, the mean frequency is within 0.1% of 600 MHz, fire stays low over the last 32 cycles, and the helper
+  pulls the right way in two more runs with the dead zone off and the reference moved 3 ns each way.
+
+The phase error and vctrl of the tt run are in doc/plots/lock_tt.png (benches/plot_lock.py on the run's
+phase_error.csv). The sweep's estimate of the lock point is not exact, so the run prints its real start against
+its settled phase (phase_start_deg).
 
 ## Sign-off
 
@@ -82,4 +105,14 @@ list. It is what CI runs.
 
 ## Run times
 
-TIMES
+The times below are wall-clock on the 8-core development machine, whose ngspice is a faster build than
+the stock ngspice 45 that CI runs. The stock build took 4.2 to 5 times as long on the same closed-loop deck.
+
+| Run | Time here | Notes |
+|---|---|---|
+| `make lock CORNER=tt` | 8 min (closed loop 6 min) | stock ngspice: about 35 min estimated from the ratio; the plan's 25 minutes is met here only |
+| `make bench BLOCK=vco` | 5 to 9 min a corner | |
+| `make bench BLOCK=ldo` | 4 to 5 min a corner for each of its two benches | |
+| `make bench BLOCK=sspd` | 1.5 min a corner | |
+| other block benches | under 1 min a corner | |
+| `bash .ci/run` | CITIME | |

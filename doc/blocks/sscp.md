@@ -5,13 +5,8 @@
 The pump is an NMOS differential pair with split 5 uA tails and an 86 kohm rppd resistor between
 the sources. The degeneration sets the transconductance, so the pair runs in weak inversion and
 its own 1/gm adds only about 14 kohm. Each drain current feeds a low-voltage cascode PMOS load.
-I1 is mirrored straight to the output, and I2 is mirrored through an NMOS cascode mirror and sunk
-from it, so the output is I1 - I2 = gm (vs_p - vs_n) with gm near 20 uS.
-
-The plan asked for 10 uS with a detector gain of 1.2 V/rad. With the real ring the sampler gives 0.45
-to 0.9 V/rad (lock bench, tt), and the first closed loop at 10 uS slipped a cycle while acquiring. The
-output mirrors were therefore made full size instead of half size, which doubles gm and keeps the
-product of the two near the plan's 12 uA/rad. The linear range is unchanged.
+Half of I1 is mirrored straight to the output, and half of I2 is mirrored through an NMOS cascode
+mirror and sunk from it, so the output is (I1 - I2) / 2 = gm (vs_p - vs_n).
 
 The output nodes of the PMOS and NMOS cascodes are steered by small switches to vctrl while pul is
 high and to a dump node otherwise. The dump is a pair of long diode-connected devices near
@@ -35,9 +30,8 @@ pul is gated with en by a kit and2 and nand2.
 - PMOS and NMOS mirrors 1 um long with 0.5 um cascodes. The cascode gates come from a diode of the
   same current density plus 30 kohm at 5 uA, so each mirror device keeps about 150 mV across it.
   This leaves vctrl room from 0.3 V up to 0.8 V at vdd = 1.14 V.
-- Output mirrors as large as the loads (4 um, two fingers), so each copies its drain current whole.
-- Steering switches 0.3 um / 0.13 um, the smallest that pass 5 uA, to keep injection into vctrl low.
-- Supply current is about 50 uA.
+- Steering switches 0.3 um / 0.13 um, the smallest that pass 2.5 uA, to keep injection into vctrl low.
+- Supply current is about 40 uA.
 
 ## Results
 
@@ -45,16 +39,15 @@ From `make bench BLOCK=sscp CORNER=<corner>`, schematic.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| gm_us | 19.0 | 15.9 | 22.1 | 20 |
+| gm_us | 9.53 | 8.02 | 11.08 | 10 |
 | linear_v (V) | 0.4 | 0.4 | 0.4 | at least 0.25 |
-| spread_pct | 2.2 | 14.6 | 1.7 | at most 20 |
-| leak_na | 5.5e-5 | 0.016 | 1.3e-4 | |
-| charge_fc | 3.25 | 2.51 | 3.94 | about 3.3 at 20 uS |
+| spread_pct | 2.3 | 7.7 | 1.7 | at most 20 |
+| leak_na | 5.4e-5 | 0.016 | 1.3e-4 | |
+| charge_fc | 1.55 | 1.18 | 1.87 | about 1.67 at 10 uS |
 
 linear_v is limited by the sweep, which ends at 0.4 V. The linearity check removes the current at
-zero input first. The charge at ss is under gm times the nominal pulse, partly from the lower gm
-and partly from the pulse edges of the kit inverter. At 10 uS (half-size mirrors) the same runs gave
-gm 9.53, 8.02 and 11.08 uS and spread 2.3, 7.7 and 1.7%.
+zero input first. The charge at ss is 12% under gm times the nominal pulse, partly from the lower gm
+and partly from the pulse edges of the kit inverter.
 
 ## Notes
 

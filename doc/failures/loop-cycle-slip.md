@@ -1,18 +1,23 @@
-# Closed loop slipped a cycle and parked the helper against the sub-sampling pump
+# Closed loop slipped a cycle, then rang with the transconductor doubled
 
-The first closed loop on transistors at tt started 70 degrees from its lock point with the ring 0.4% slow.
-The held difference saturated near 0.8 V, the 10 uS transconductor could not hold the phase, and the loop
-slipped one ring period while acquiring. That moved the div edge 1.67 ns, out of the dead zone, and the
-helper then fired every cycle against the sub-sampling pump (the balance of design-review finding R2).
+The first closed loops on transistors at tt started up to 90 degrees from their lock point with the ring
+0.4% off frequency. The held difference saturated near 0.8 V, the loop could not hold the phase, and it
+slipped one ring period while acquiring. The div edge then sat 1.67 ns further out, beyond the dead zone,
+and the helper fired every cycle against the sub-sampling pump (the balance of design-review finding R2).
 
 Causes:
-- The ring was timed for the operating point on a deck without the divider, PFD and pumps, and its
-  frequency on the whole deck was 0.4% lower, so the phase ran 12 degrees a reference cycle.
-- The sampler's gain with the real ring is 0.45 to 0.9 V/rad, not the planned 1.2, so the loop gain was half
-  the plan's.
-- The regulator started from the DC operating point each run, so vreg drooped 50 mV while the ring
-  started.
+- The regulator started from the DC operating point in each run, so vreg drooped 50 mV while the ring started
+  and then crept back over microseconds.
+- The ring was timed for the operating point on a deck without the divider, PFD and pumps, which runs 0.5%
+  faster than the whole deck.
+- The reference was placed from a sampler gain estimated at one phase, so the start was far from 20 degrees.
 
-Fixes: the runs start from the node voltages of a settled run of the regulator, bias and ring; vctrl is
-trimmed on the whole deck before the reference is placed; the transconductor's output mirrors were made
-full size (gm 19 uS at tt).
+Fixes: every run starts from the regulator's operating point with the ring's mean current as its load and
+from the ring's own state after 60 ns on that level; vctrl is trimmed twice on the whole deck; a run whose
+reference sweeps its phase finds the lock point directly.
+
+A first attempt at the gain doubled the transconductor (full-size output mirrors, 19 uS). With the start
+fixed, that loop settled before the reference step but rang at about 5.8 MHz after it without decaying: the
+sampler's gain at the lock point is about 1.4 V/rad, not the 0.45 V/rad first estimated, so the crossover had
+moved near 7 MHz, where the ripple pole and the sampling delay leave no margin. The transconductor went back
+to 10 uS.
