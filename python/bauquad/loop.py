@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure
 from .spice import ROOT, SimulationError
 
 REF_HZ = 75e6
@@ -222,7 +222,7 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
                      signals=[RING_CURRENT])
     current = measure.mean(waves["time"], waves[RING_CURRENT], 30e-9, 59e-9)
     includes = top_netlist(bench.workdir, behavioural, ring_current=current)
-    supply = spice.operating_point(bench, f"settle_b{band}_supply", deck_body(probe, bench), includes)
+    supply = bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
     vreg = supply["vreg"]
     ring = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9)
     waves = simulate(bench, f"settle_b{band}", ring, behavioural, signals=[RING_CURRENT],
@@ -231,7 +231,7 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     # The probe ran on an unsettled vreg, so the regulator's state is found again for the current
     # the ring draws on the settled level.
     includes = top_netlist(bench.workdir, behavioural, ring_current=swinging)
-    supply = spice.operating_point(bench, f"settle_b{band}_supply", deck_body(probe, bench), includes)
+    supply = bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
     log(f"settle: band {band}, ring {current * 1e3:.3f} mA then {swinging * 1e3:.3f} mA, "
         f"vreg {vreg:.4f} then {supply['vreg']:.4f} V at the regulator's operating point")
     vreg = supply["vreg"]

@@ -84,24 +84,35 @@ class Bench:
              snapshot=False):
         """Runs one transient and returns {"time": ..., signal: ...} as numpy arrays. With
         snapshot, "state" holds every node voltage at the last time point."""
+        control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+                   f"tran {step:.6g} {stop:.12g} {start:.12g}",
+                   "wrdata waves.txt " + " ".join(signals)]
+        if snapshot:
+            control += ["set filetype=ascii", "write snapshot.raw"]
+        rundir = self.run(name, ".option method=trap\n" + body, control, includes, timeout)
+        waves = read_waves(rundir / "waves.txt", signals, stop)
+        if snapshot:
+            waves["state"] = read_state(rundir / "snapshot.raw")
+        return waves
+
+    def operating_point(self, name, body, includes=(), timeout=600):
+        """Node voltages of one operating point."""
+        rundir = self.run(name, body, ["op", "set filetype=ascii", "write op.raw"], includes,
+                          timeout)
+        return read_state(rundir / "op.raw")
+
+    def run(self, name, body, control, includes, timeout):
+        """Writes and runs one deck in its own folder, one ngspice thread."""
         rundir = self.workdir / name
         if rundir.exists():
             shutil.rmtree(rundir)
         rundir.mkdir(parents=True)
         shutil.copy(SPICEINIT, rundir / ".spiceinit")
-        lines = [f"* {name} at {self.corner}",
-                 f".include {self.header}",
-                 f".include {self.netlist}"]
+        lines = [f"* {name} at {self.corner}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {Path(path).resolve()}" for path in includes]
-        lines += [f".include {STDCELLS}", ".option method=trap", body,
-                  ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=15", f"tran {step:.6g} {stop:.12g} {start:.12g}",
-                  "wrdata waves.txt " + " ".join(signals)]
-        if snapshot:
-            lines += ["set filetype=ascii", "write snapshot.raw"]
-        lines += ["quit", ".endc", ".end"]
-        deck = rundir / "deck.sp"
-        deck.write_text("\n".join(lines) + "\n")
+        lines += [f".include {STDCELLS}", body, ".control", "set num_threads=1", *control, "quit",
+                  ".endc", ".end"]
+        (rundir / "deck.sp").write_text("\n".join(lines) + "\n")
         env = dict(os.environ, PDK="ihp-sg13g2")
         try:
             run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env,
@@ -115,34 +126,7 @@ class Bench:
             lowered = line.lower()
             if lowered.startswith("error") or "timestep too small" in lowered:
                 raise SimulationError(f"{name}: {line.strip()}")
-        waves = read_waves(rundir / "waves.txt", signals, stop)
-        if snapshot:
-            waves["state"] = read_state(rundir / "snapshot.raw")
-        return waves
-
-
-def operating_point(bench, name, body, includes=(), timeout=600):
-    """Node voltages of one operating point."""
-    rundir = bench.workdir / name
-    if rundir.exists():
-        shutil.rmtree(rundir)
-    rundir.mkdir(parents=True)
-    shutil.copy(SPICEINIT, rundir / ".spiceinit")
-    lines = [f"* {name} at {bench.corner}", f".include {bench.header}", f".include {bench.netlist}"]
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += [f".include {STDCELLS}", body, ".control", "set num_threads=1", "op",
-              "set filetype=ascii", "write op.raw", "quit", ".endc", ".end"]
-    (rundir / "deck.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env,
-                             capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    (rundir / "ngspice.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {run.returncode}, see {rundir}/ngspice.log")
-    return read_state(rundir / "op.raw")
+        return rundir
 
 
 def read_state(path):
