@@ -57,7 +57,9 @@ First review
      - The lock bench could not finish inside signoff's run limit.
      - medium
      - The closed loop runs a fixed 2.5 us from 20 degrees, the lock bench's minutes are set to 40.
-     - The time of each bench and of the whole CI run, recorded in the README.
+     - The time of each bench and of the whole CI run, recorded in the README. The lock bench takes 8
+       minutes on the development machine and about 45 on CI's stock ngspice, so its minutes are 90 and the
+       overrun is pending (lock_bench_time).
    * - R7
      - The supply-jitter chain needs -29.7 dB of regulator rejection at 5 MHz, not -26.5 dB.
      - medium

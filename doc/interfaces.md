@@ -19,7 +19,8 @@ expanded most significant bit first (band4 ... band0, s1 s0). The top netlist ip
 - pul rises on the first rising edge of ck90 after ref rises and falls on the next, so it lasts one ring period.
 - The prescaler divides by 3 while mc is high and by 2 while it is low. The counter gives div one rising edge
   every N = 6 + S ring cycles, S = 2 s1 + s0 (0 to 2).
-- fire pulses high for every helper pulse that passes the dead zone while dz is high.
+- fire pulses high for every helper pulse that passes the dead zone while dz is high. A pulse just past the
+  window can give a runt about 0.2 ns wide, so the logic must catch fire asynchronously and synchronise it.
 - The helper is silent while the ref to div skew, PFD reset pulse included, lies inside the window. The window
   is at least 1.3 ns and at most 3 ns on each side, at every corner.
 

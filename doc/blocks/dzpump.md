@@ -62,3 +62,12 @@ The same deck was run by hand at two crossings of the corners, schematic:
 - The pump current is 41 to 48 uA over corners rather than 40 uA, because the mirrors copy with a different drain voltage from their diodes. The loop model should take ipump_ua from the bench.
 - The window is 0.05 to 0.1 ns wider with div leading than with ref leading.
 - The bench has no limit rows yet for these figures.
+
+## Window at 450 MHz
+
+At 450 MHz the nearest sub-sampling lock point can lie half a ring period (1.11 ns) from the helper's rest
+point. The silent window must therefore stay above 1.11 ns plus the helper's own offset plus the drift of the
+ref to div delay after lock, on each side and at every corner. The smallest window measured here is 1.65 ns
+(ff), and the drift of the two paths from tt to ss is about 0.15 ns (pulser, qbuf and divider benches). The
+check by drifting temperature and supply after a worst-phase lock at 450 MHz belongs to the model and is on the
+pending list.
