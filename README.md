@@ -34,8 +34,9 @@ schematic with estimated wire loads; none comes from a model or an extracted lay
 | Figure | Limit | Value | Status | Run |
 |---|---|---|---|---|
 | Lock on transistors, tt (lock.locked) | 1 | 1 (0.03 deg moved over the last 16 cycles, -14 ppm) | met | `make lock CORNER=tt` |
-| Lock on transistors, ss and ff | 1 | not tuned yet | pending | `make lock CORNER=ss` |
-| Reference spur, tt | at most -35 dBc | -44.5 dBc | met at tt, pending at ss and ff | `make lock CORNER=tt` |
+| Lock on transistors, ss | 1 | 1 (0.88 deg moved over the last 16 cycles, 18 ppm) | met | `make lock CORNER=ss` |
+| Lock on transistors, ff | 1 | no figure: the reference placement finds no lock point | pending | `make lock CORNER=ff` |
+| Reference spur | at most -35 dBc | -44.5 dBc (tt), -47.0 dBc (ss), none at ff | pending at ff | `make lock CORNER=<corner>` |
 | Power, both rails, 600 MHz, tt | at most 20 mW | 4.08 mW | met | `make lock CORNER=tt` |
 | Oscillator low end, lowest band at vctrl 0.8 V | at most 450 MHz | 298.8 / 208.3 / 425.2 MHz (tt/ss/ff) | met | `make bench BLOCK=vco CORNER=<corner>` |
 | Oscillator high end, highest band at vctrl 0.3 V | at least 600 MHz | 1128 / 774.5 / 1602 MHz | met | `make bench BLOCK=vco CORNER=<corner>` |
@@ -68,8 +69,9 @@ through 50 ohm with 150 ps edges, and the serializer inputs as loads, in these s
   pulls the right way in two more runs with the dead zone off and the reference moved 3 ns each way.
 
 The phase error and vctrl of the tt run are in doc/plots/lock_tt.png (benches/plot_lock.py on the run's
-phase_error.csv). The sweep's estimate of the lock point is not exact, so the run prints its real start against
-its settled phase (phase_start_deg).
+phase_error.csv, schematic). The sweep's estimate of the lock point is 15 to 30 degrees off, so the runs start
+5.5 degrees (tt) and 3.8 degrees (ss) from the phase they settle at rather than 20 (phase_start_deg), and the
+start is on the pending list. At ff the sweep finds no lock point and the bench stops before the closed loop.
 
 ## Sign-off
 
@@ -115,4 +117,4 @@ the stock ngspice 45 that CI runs. The stock build took 4.2 to 5 times as long o
 | `make bench BLOCK=ldo` | 4 to 5 min a corner for each of its two benches | |
 | `make bench BLOCK=sspd` | 1.5 min a corner | |
 | other block benches | under 1 min a corner | |
-| `bash .ci/run` | CITIME | |
+| `signoff run signoff/bauquad.toml` | 8 min | every bench at three corners side by side; about 45 min estimated on the stock ngspice |
