@@ -40,7 +40,7 @@ def main():
     lags = loop.helper_run(point, placement, RATIO, state, 3e-9)
     closed_started = time.time()
     waves, lead_waves, lag_waves = loop.parallel(
-        lambda: loop.simulate(bench, "closed_loop", main_run, behavioural, step=loop.CLOSED_STEP),
+        lambda: loop.simulate(bench, "closed_loop", main_run, behavioural),
         lambda: loop.simulate(bench, "helper_ref_leads", leads, behavioural),
         lambda: loop.simulate(bench, "helper_ref_lags", lags, behavioural))
     seconds = time.time() - closed_started

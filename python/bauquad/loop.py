@@ -20,7 +20,6 @@ STEP = 40e-12
 UNLOADED = {"xbq.ib_ss", "xbq.ib_fll", "xbq.xauxload0.out", "xbq.vreg_ring"}
 RING_CURRENT = "i(v.xbq.vringsense)"
 SWALLOW = {6: 0, 7: 1, 8: 2}
-HELD = ["v(xbq.vs_p)", "v(xbq.vs_n)"]
 SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(xbq.div)", "v(vctrl)",
            "v(vreg)", "v(out0)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)"]
 
@@ -395,9 +394,6 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
         f"PFD skew {best[1] * 1e12:.0f} ps")
     return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
                 ref_delay=ref_delay)
-
-
-CLOSED_STEP = 40e-12
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):

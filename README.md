@@ -27,8 +27,9 @@ not built yet.
 
 ## Results
 
-Schematic figures at the typical corner (tt, 27 C, vdd 1.2 V, vdda 1.5 V) unless a corner is named. Each run
-is named by the command that makes it. Every figure here comes from a transistor simulation of the
+Schematic figures at the typical corner (tt, 27 C, vdd 1.2 V, vdda 1.5 V) unless a corner is named, from
+`signoff run signoff/bauquad.toml` on a clean clone (SIGNOFF OPEN). Each run is named by the command that makes
+the same figure by hand. Every figure here comes from a transistor simulation of the
 schematic with estimated wire loads; none comes from a model or an extracted layout yet.
 
 | Figure | Limit | Value | Status | Run |
@@ -41,8 +42,8 @@ schematic with estimated wire loads; none comes from a model or an extracted lay
 | Oscillator low end, lowest band at vctrl 0.8 V | at most 450 MHz | 298.8 / 208.3 / 425.2 MHz (tt/ss/ff) | met | `make bench BLOCK=vco CORNER=<corner>` |
 | Oscillator high end, highest band at vctrl 0.3 V | at least 600 MHz | 1128 / 774.5 / 1602 MHz | met | `make bench BLOCK=vco CORNER=<corner>` |
 | Adjacent band overlap | at least 15% | 26.6 / 22.8 / 30.9% | met | `make bench BLOCK=vco CORNER=<corner>` |
-| Regulator settling after enable (R1) | at most 2 us | 0.99 / 1.49 / 0.70 us | met | `make bench BLOCK=ldo CORNER=<corner>` |
-| Regulator rejection at 5 MHz (R7) | at most -33 dB | -39.0 / -40.7 / -34.0 dB | met | `make bench BLOCK=ldo CORNER=<corner>` |
+| Regulator settling after enable (R1) | at most 2 us | 1.00 / 1.55 / 0.71 us | met | `make bench BLOCK=ldo CORNER=<corner>` |
+| Regulator rejection at 5 MHz (R7) | at most -33 dB | -39.0 / -41.2 / -34.5 dB | met | `make bench BLOCK=ldo CORNER=<corner>` |
 | Helper silent window, ref leads / div leads (R2) | 1.3 to 3 ns | 2.10 / 2.65 / 1.65 ns, 2.20 / 2.75 / 1.70 ns | met | `make bench BLOCK=pfd CORNER=<corner>` |
 | Transconductor linear within 10% (R8) | at least 0.25 V | 0.4 V (end of sweep), every corner | met | `make bench BLOCK=sscp CORNER=<corner>` |
 | Integrated jitter, bandwidth, phase margin, lock time, supply jitter, model agreement | specification | not built | pending | the model |
