@@ -5,9 +5,11 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from bauquad import loop, spice  # noqa: E402
+from bauquad import loop, measure, spice  # noqa: E402
 
 TARGET = 600e6
 RATIO = 8
@@ -30,7 +32,7 @@ def main():
 
     # OPERATING POINT AND REFERENCE PLACEMENT
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
-    point = loop.operating_point(bench, TARGET, RATIO, state, behavioural, log=log)
+    point = loop.search_band(bench, TARGET, RATIO, state, behavioural, log=log)
     state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
     placement = loop.place_reference(bench, point, RATIO, state, TARGET, behavioural, log=log)
 
@@ -53,7 +55,7 @@ def main():
         handle.write("edge_s,phase_error_deg,held_v,vctrl_v\n")
         for edge, error in zip(result["edges"], result["error"]):
             held = loop.held_difference(waves, edge + 3e-9)
-            vctrl = loop.np.interp(edge, waves["time"], waves["v(vctrl)"])
+            vctrl = np.interp(edge, waves["time"], waves["v(vctrl)"])
             handle.write(f"{edge:.12e},{error:.4f},{held:.5f},{vctrl:.5f}\n")
 
     decision = result["decision"]
@@ -82,6 +84,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
+    except (spice.SimulationError, measure.MeasureError) as error:
         print(f"# lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

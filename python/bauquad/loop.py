@@ -40,16 +40,14 @@ class Run:
     state: dict = field(default_factory=dict)   # node voltages that start the run
 
 
-def keep_ports(lines):
-    """A 1 Gohm resistor on every port of the top that no instance uses any more."""
-    header = " ".join(line.lstrip("+") for line in lines if line.startswith((".subckt", "+")))
-    ports = header.split()[2:]
+def nets_used(lines):
+    """Nets that an instance or a source still touches."""
     used = set()
     for line in lines:
         fields = line.split(";")[0].split()
         if fields and fields[0][0] in "XxVvIi":
             used.update(fields[1:])
-    return [f"Rkeep_{port} {port} vss 1g" for port in ports if port not in used]
+    return used
 
 
 def reduce_top(text, hold=None):
@@ -83,18 +81,17 @@ def supply_top(text, ring_current):
 
 
 def finish_top(kept, extra):
-    used = set()
-    for line in kept + extra:
-        fields = line.split(";")[0].split()
-        if fields and fields[0][0] in "XxVvIi":
-            used.update(fields[1:])
+    """Drops the wire loads of nets no longer used and ties every unused port through 1 Gohm."""
+    used = nets_used(kept + extra)
+    header = " ".join(line.lstrip("+") for line in kept if line.startswith((".subckt", "+")))
+    keep = [f"Rkeep_{port} {port} vss 1g" for port in header.split()[2:] if port not in used]
     lines = []
     for line in kept:
         fields = line.split()
         if fields and fields[0].startswith("Cw") and fields[1] not in used:
             continue
         if line.startswith(".ends"):
-            lines += extra + keep_ports(kept + extra)
+            lines += extra + keep
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -220,29 +217,30 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     mean current as its load. The ring, its loads and the sampler run 60 ns on a source at that
     vreg, and their state at the end joins the regulator's."""
     probe = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9)
+
+    def regulator(current):
+        includes = top_netlist(bench.workdir, behavioural, ring_current=current)
+        return bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
+
     waves = simulate(bench, f"settle_b{band}_probe", probe, behavioural, reduced=True,
                      signals=[RING_CURRENT])
     current = measure.mean(waves["time"], waves[RING_CURRENT], 30e-9, 59e-9)
-    includes = top_netlist(bench.workdir, behavioural, ring_current=current)
-    supply = bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
-    vreg = supply["vreg"]
-    ring = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=60e-9)
-    waves = simulate(bench, f"settle_b{band}", ring, behavioural, signals=[RING_CURRENT],
-                     reduced=True, snapshot=True, start=40e-9, hold=vreg)
+    held = regulator(current)["vreg"]
+    waves = simulate(bench, f"settle_b{band}", probe, behavioural, signals=[RING_CURRENT],
+                     reduced=True, snapshot=True, start=40e-9, hold=held)
     swinging = measure.mean(waves["time"], waves[RING_CURRENT], 41e-9, 59e-9)
+
     # The probe ran on an unsettled vreg, so the regulator's state is found again for the current
     # the ring draws on the settled level.
-    includes = top_netlist(bench.workdir, behavioural, ring_current=swinging)
-    supply = bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
+    supply = regulator(swinging)
     log(f"settle: band {band}, ring {current * 1e3:.3f} mA then {swinging * 1e3:.3f} mA, "
-        f"vreg {vreg:.4f} then {supply['vreg']:.4f} V at the regulator's operating point")
-    vreg = supply["vreg"]
+        f"vreg {held:.4f} then {supply['vreg']:.4f} V at the regulator's operating point")
     state = {node: value for node, value in waves["state"].items()
              if node.startswith("xbq.") and not node.startswith(("xbq.xfilter.", "xbq.xbias."))
              and node not in UNLOADED}
     state.update({node: value for node, value in supply.items()
                   if node.startswith(("xbq.xldo.", "xbq.xbias.")) or node == "xbq.ib_ldo"})
-    state["vreg"] = vreg
+    state["vreg"] = supply["vreg"]
     return state
 
 
@@ -267,7 +265,7 @@ def free_frequency(waves, start, stop):
     return measure.frequency(waves["time"], ring_difference(waves), 0.0, start, stop)
 
 
-def operating_point(bench, target, ratio, state, behavioural=(), log=print):
+def search_band(bench, target, ratio, state, behavioural=(), log=print):
     """Band and vctrl that give the target, searched with the pumps off on the ring and its loads."""
     runs = {}
 
