@@ -12,10 +12,14 @@ BENCHES_counter := divider
 BENCHES_vco_ring := vco
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench lock loop-behavioural swaps test signoff pending
+.PHONY: bench crossings lock loop-behavioural swaps test signoff pending
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
+
+crossings:
+	@for b in $(benches); do for corner in ss_cold ff_hot; do \
+	  signoff sim benches/crossings.toml $$b --corner $$corner || exit 1; done; done
 
 lock:
 	signoff sim $(CONFIG) lock --corner $(CORNER)

@@ -1,5 +1,5 @@
 .subckt bauquad vdda vdd vss ref_in en_bias en_ldo fast band4 band3 band2 band1 band0 s1 s0
-+ preset en_ss en_fll dz out0 out90 out180 out270 fire vreg vctrl
++ preset en_ss en_fll dz out0 out90 out180 out270 fire div vreg vctrl
 
 * SUPPLY
 Xbias vdd vss en_bias ib_ss ib_fll ib_ldo bias

@@ -185,7 +185,7 @@ def deck_body(run, bench):
         ".option reltol=1e-3",
         "* THE IP",
         "Xbq vdda vdd 0 ref_in en_bias en_ldo fast band4 band3 band2 band1 band0 s1 s0",
-        "+ preset en_ss en_fll dz out0 out90 out180 out270 fire vreg vctrl bauquad",
+        "+ preset en_ss en_fll dz out0 out90 out180 out270 fire div vreg vctrl bauquad",
         "* SERIALIZER INPUTS",
     ]
     for phase in ("0", "90", "180", "270"):
