@@ -43,3 +43,8 @@ The delay from a rising ck edge to the rising edge of div is 355 ps (ff), 487 ps
 Each ratio is the mean number of input cycles per div period over 10 periods, after four div edges of start-up, and it is printed only when every period is within 0.05 of the same whole number.
 
 Hand runs of a scratch copy of the bench (not part of CI) show correct counting from 330 to 1300 MHz at ss and up to 1800 MHz at tt. From the illegal state 11 the first div edge came after 12.5 ns at 600 MHz. The counter draws 20 uA at tt, 600 MHz and N = 8 (24 uW).
+
+## Crossings
+
+The counter is benched with the prescaler in one deck. Its results at the crossings ss_cold and ff_hot are in
+the prescaler's note: every ratio holds at both.

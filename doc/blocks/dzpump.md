@@ -50,7 +50,7 @@ We call the pump silent when the net charge into vctrl is under 5 fC per cycle. 
 
 Runs: `make bench BLOCK=pfd CORNER=tt`, `CORNER=ss` and `CORNER=ff`, schematic (`BLOCK=dzpump` runs the same deck). The currents are averaged from 2 to 5 ns into a 6 ns pulse, where only one pump is on.
 
-The same deck was run by hand at two crossings of the corners, schematic:
+The same deck was run at two crossings of the corners (`make crossings BLOCK=pfd`, benches/crossings.toml), schematic:
 
 | Crossing | window_lead_ns | window_lag_ns | reset_ps | spread_pct |
 |---|---|---|---|---|

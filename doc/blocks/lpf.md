@@ -41,3 +41,20 @@ Schematic, `make bench BLOCK=lpf CORNER=<corner>`. The impedance figures come fr
 
 The passive corners move R by +12% and -11% and C by +10% and -10%, so the loop gain and zero move with them.
 The model takes these figures from the bench at each corner.
+
+## Crossings
+
+`make crossings BLOCK=lpf` (benches/crossings.toml), schematic. ss_cold has the bcs passives, ff_hot the wcs
+ones, so the passives run against the transistors.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| preset_ratio | 0.4611 | 0.4629 |
+| preset_ua | 41.3 | 33.0 |
+| off_na | 0.004 | 39.2 |
+| c_total_pf | 37.6 | 46.0 |
+| r_kohm | 10.7 | 13.4 |
+
+preset_level holds at both. The preset switch leaks 39 nA at ff_hot with preset low, which the sub-sampling
+pump must supply at lock. With gm 10 uS, a duty of 1/8 and Kpd 1.2 V/rad that needs a held difference of
+31 mV, a static phase offset of about 1.5 degrees.

@@ -25,3 +25,6 @@ The bench is `benches/pfd_dz.sp`, shared with dzpump, and its setup is described
 | reset_ps | 527.5 | 746.5 | 381.0 |
 
 Runs: `make bench BLOCK=pfd CORNER=tt`, `CORNER=ss` and `CORNER=ff`, schematic.
+
+The PFD is benched with dzpump in one deck. Its reset pulse at the crossings ss_cold and ff_hot (725 and 486 ps)
+is in the dzpump note.

@@ -66,3 +66,17 @@ Further hand runs of a scratch copy of the bench (120 ns each, not part of CI):
 
 - The operating point with ck standing high converged poorly before the keepers were added (see doc/failures/prescaler-operating-point.md). The bench starts with the clock low and raises itl1.
 - Wire loads are estimates (1 to 4 fF on internal nets).
+
+## Crossings
+
+The divider bench (prescaler and counter together) was run at the two crossings with
+`make crossings BLOCK=prescaler` (benches/crossings.toml), schematic. ss_cold is ss transistors at -40 C with
+bcs passives and vdd 1.14 V, ff_hot is ff transistors at 125 C with wcs passives and vdd 1.14 V.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| ratio_6, ratio_7, ratio_8 | 6, 7, 8 | 6, 7, 8 |
+| ratio_8_fast (1000 MHz) | 8 | 8 |
+| delay_ps, ck to div rising | 657.2 | 441.3 |
+
+Every ratio holds at both crossings, including N = 8 at 1000 MHz.

@@ -66,3 +66,19 @@ the qbuf.
   early at tt.
 - en low holding pul low was checked in a hand-run copy of the bench at tt (pul stayed below 1 mV while en was
   low across a reference edge). The bench itself raises en at 1 ns.
+
+## Crossings
+
+The same deck was run at the two crossings with `make crossings BLOCK=pulser` (benches/crossings.toml),
+schematic. ss_cold is ss transistors at -40 C with bcs passives, vdd 1.14 V; ff_hot is ff transistors at
+125 C with wcs passives, vdd 1.14 V.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| pul_ratio | 1.0116 | 1.0053 |
+| margin_ps | 738.4 | 630.6 |
+| ref_delay_ps | 305.2 | 212.7 |
+| skew_ps | 7.2 | 4.7 |
+
+Both rows hold. The skew is four times the typical figure at ss_cold, still a few ps against the sampler's
+aperture.
