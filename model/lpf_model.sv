@@ -47,6 +47,12 @@ module lpf_model #(
         u2 = u1 + d;
       end
     end
+
+    // The pumps lose their current at the rails, so vctrl stays between vss and vreg.
+    if (u1 > 0.0) u1 = 0.0;
+    if (u1 < -vreg) u1 = -vreg;
+    if (u2 > 0.0) u2 = 0.0;
+    if (u2 < -vreg) u2 = -vreg;
     vctrl = vreg + u2;
   endtask
 
