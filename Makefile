@@ -12,7 +12,7 @@ BENCHES_counter := divider
 BENCHES_vco_ring := vco
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench crossings lock loop-behavioural swaps test signoff pending
+.PHONY: bench crossings lock loop-behavioural swaps test signoff pending logic lint
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
@@ -39,3 +39,11 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+logic:
+	$(PYTHON) benches/logic/run.py --check
+
+# A latch would show up as a DLATCH or SR cell after synthesis.
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv; synth -top pll_ctrl; select -assert-none t:\$$_DLATCH* t:\$$_SR_*"
