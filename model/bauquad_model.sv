@@ -8,6 +8,7 @@ module bauquad_model #(
   parameter real temp_nom           = 27.0,
   parameter real vdda_nom           = 1.5,
   parameter real kpd_v_per_rad      = 1.27,
+  parameter real sspd_carry         = 0.27,
   parameter real gm_s               = 9.53e-6,
   parameter real sscp_linear_v      = 0.4,
   parameter real r_ohm              = 12.0e3,
@@ -69,7 +70,7 @@ module bauquad_model #(
 
   pulser_model pulser (.ref_in(ref_in), .ck90(aux90), .en(en_ss), .ref_clk(ref_clk), .pul(pul));
 
-  sspd_model #(.kpd_v_per_rad(kpd_v_per_rad)) sampler (
+  sspd_model #(.kpd_v_per_rad(kpd_v_per_rad), .carry(sspd_carry)) sampler (
     .ref_clk(ref_clk), .phase_t0_s(phase_t0_s), .phase_c0(phase_c0), .freq_hz(ring_hz),
     .vs(vs), .error_rad(phase_err_rad)
   );

@@ -209,7 +209,8 @@ def parse_result(text):
             raise SimulationError(f"unparsed field {field!r}")
         result[name] = float(value)
     for name in ("locked", "lock_time_us", "holds", "assertions", "checks", "vctrl_min_v", "vctrl_max_v",
-                 "skew_min_ns", "skew_max_ns", "count_errors", "fire_pulses", "lock_drops"):
+                 "skew_min_ns", "skew_max_ns", "count_errors", "fire_pulses", "lock_drops", "fault_seen",
+                 "fault_temp_c", "fault_vdda_v", "fault_skew_ns"):
         if name not in result:
             raise SimulationError(f"RESULT line lacks {name}")
     result["kinds"] = {k: int(n) for k, n in KIND_RE.findall(text)}
@@ -296,6 +297,9 @@ def report_drift(results):
         excursion = r["vctrl_max_v"] - r["vctrl_min_v"] if r["locked"] == 1 else float("nan")
         lines.append(f"drift_holds_{name} = {int(r['holds'])}")
         lines.append(f"vctrl_excursion_v_{name} = {excursion:.4f}")
+        if r["fault_seen"] == 1:
+            lines.append(f"# {name}: first fault at {r['fault_temp_c']:.1f} C, vdda {r['fault_vdda_v']:.4f} V, "
+                         f"added div delay {r['fault_skew_ns']:.3f} ns")
         lines.append(f"# {name}: locked {int(r['locked'])}, vctrl {r['vctrl_min_v']:.4f} to {r['vctrl_max_v']:.4f} V, "
                      f"count errors {int(r['count_errors'])}, fire {int(r['fire_pulses'])}, "
                      f"lock drops {int(r['lock_drops'])}, div after ref {r['skew_min_ns']:.3f} to {r['skew_max_ns']:.3f} ns, "
@@ -309,7 +313,7 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="parameter file from the model bench")
     parser.add_argument("--workdir", required=True, help="folder for the include, the build and the logs")
     parser.add_argument("--drift", action="store_true", help="run the drift cases after the cold start")
-    parser.add_argument("--drift-us", type=float, default=10.0, help="time for one crossing of a range")
+    parser.add_argument("--drift-us", type=float, default=300.0, help="time for one crossing of a range")
     parser.add_argument("--rtl", default=str(RTL_DIR), help="folder holding pll_ctrl.sv")
     args = parser.parse_args(argv)
 

@@ -2,7 +2,8 @@
 // Sub-sampling detector: the held ck0 minus ck180 at the reference's rising edge.
 
 module sspd_model #(
-  parameter real kpd_v_per_rad = 1.27
+  parameter real kpd_v_per_rad = 1.27,
+  parameter real carry         = 0.27   // share of the last held value left on vs, 8 fF against 22 fF
 ) (
   input  logic ref_clk,
   input  real  phase_t0_s,
@@ -29,10 +30,11 @@ module sspd_model #(
     return kpd_v_per_rad * theta;
   endfunction
 
+  // The transfer switch shares the new sample with the charge left on vs, a first-order pole per cycle.
   always @(posedge ref_clk) begin
     cycles = phase_c0 + freq_hz * ($realtime * 1.0e-9 - phase_t0_s);
     error_rad = 2.0 * PI * (cycles - $floor(cycles + 0.5));
-    vs = held_v(error_rad);
+    vs = carry * vs + (1.0 - carry) * held_v(error_rad);
   end
 
 endmodule

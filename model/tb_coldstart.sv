@@ -76,16 +76,38 @@ module tb_coldstart;
   int   div_in_cycle = 0, count_errors = 0, fire_pulses = 0, lock_drops = 0;
   real  vctrl_min = 10.0, vctrl_max = -10.0;
 
+  // The operating point at the first fault tells how far a drift can go.
+  logic fault_seen = 1'b0;
+  real  fault_temp_c = 0.0, fault_vdda_v = 0.0, fault_skew_ns = 0.0;
+  task automatic fault;
+    if (!fault_seen) begin
+      fault_seen = 1'b1;
+      fault_temp_c = temp_c;
+      fault_vdda_v = vdda;
+      fault_skew_ns = skew_s * 1.0e9;
+    end
+  endtask
+
   always @(posedge div) div_in_cycle++;
   always @(negedge ref_in) begin
-    if (watching && div_in_cycle != 1) count_errors++;
+    if (watching && div_in_cycle != 1) begin
+      count_errors++;
+      fault();
+    end
     div_in_cycle = 0;
   end
-  always @(posedge fire) if (watching) fire_pulses++;
-  always @(negedge locked) if (watching) lock_drops++;
+  always @(posedge fire) if (watching) begin
+    fire_pulses++;
+    fault();
+  end
+  always @(negedge locked) if (watching) begin
+    lock_drops++;
+    fault();
+  end
   always @(posedge ref_in) if (watching) begin
     if (vctrl < vctrl_min) vctrl_min = vctrl;
     if (vctrl > vctrl_max) vctrl_max = vctrl;
+    if (vctrl < 0.30 || vctrl > 0.80) fault();
   end
 
   // Skew of div after ref, taken within half a reference period
@@ -162,10 +184,11 @@ module tb_coldstart;
 
     holds = watching && count_errors == 0 && fire_pulses == 0 && lock_drops == 0 && locked === 1'b1
             && vctrl_min >= 0.30 && vctrl_max <= 0.80;
-    $display("RESULT ratio=%0d phase=%0d drift=%0d locked=%0d lock_time_us=%.4f band=%0d vctrl_v=%.4f ring_mhz=%.3f cal_failed=%0b holds=%0d count_errors=%0d fire_pulses=%0d lock_drops=%0d vctrl_min_v=%.4f vctrl_max_v=%.4f skew_min_ns=%.4f skew_max_ns=%.4f assertions=%0d checks=%0d",
+    $display("RESULT ratio=%0d phase=%0d drift=%0d locked=%0d lock_time_us=%.4f band=%0d vctrl_v=%.4f ring_mhz=%.3f cal_failed=%0b holds=%0d count_errors=%0d fire_pulses=%0d lock_drops=%0d vctrl_min_v=%.4f vctrl_max_v=%.4f skew_min_ns=%.4f skew_max_ns=%.4f fault_seen=%0d fault_temp_c=%.2f fault_vdda_v=%.4f fault_skew_ns=%.4f assertions=%0d checks=%0d",
              ratio, phase, drift, watching, lock_time_us, band, vctrl, ring_hz * 1.0e-6, cal_failed, holds,
              count_errors, fire_pulses, lock_drops, watching ? vctrl_min : 0.0, watching ? vctrl_max : 0.0,
              watching ? skew_min_ns : 0.0, watching ? skew_max_ns : 0.0,
+             fault_seen, fault_temp_c, fault_vdda_v, fault_skew_ns,
              failures, checks);
     assertions.summary();
     $finish;
