@@ -108,7 +108,8 @@ def test_runner_exits_on_bad_file(tmp_path):
 def test_result_line_parses_and_rejects_garbage():
     line = ("RESULT ratio=6 phase=2 drift=0 locked=1 lock_time_us=14.5 band=5 vctrl_v=0.5 ring_mhz=450.0 "
             "cal_failed=0 holds=1 count_errors=0 fire_pulses=0 lock_drops=0 vctrl_min_v=0.5 vctrl_max_v=0.51 "
-            "skew_min_ns=0.4 skew_max_ns=0.5 assertions=3 checks=100\nASSERTIONS regulator_not_recovered = 3\n")
+            "skew_min_ns=0.4 skew_max_ns=0.5 fault_seen=0 fault_temp_c=27.0 fault_vdda_v=1.5 fault_skew_ns=0.0 "
+            "assertions=3 checks=100\nASSERTIONS regulator_not_recovered = 3\n")
     result = coldstart.parse_result(line)
     assert result["lock_time_us"] == 14.5 and result["kinds"] == {"regulator_not_recovered": 3}
     with pytest.raises(coldstart.SimulationError):
@@ -296,3 +297,60 @@ def test_filter_preset_and_charge(lpf):
                                           rel=0.1)
     assert lpf["settled_v"] == pytest.approx(20e-15 / 41.5e-12, rel=1e-4)
     assert lpf["follow_v"] == pytest.approx(20e-15 / 41.5e-12 - 0.1, rel=1e-4)
+
+
+def test_unlocked_run_reports_the_bound():
+    table = {}
+    for ratio in coldstart.RATIOS:
+        for phase in coldstart.PHASES:
+            table[ratio, phase] = {"lock_time_us": 12.0, "locked": 1, "kinds": {}, "checks": 1, "assertions": 0}
+    bound_us = coldstart.BOUND_CYCLES / coldstart.REF_HZ * 1e6
+    table[7, 3] = {"lock_time_us": bound_us, "locked": 0, "kinds": {}, "checks": 1, "assertions": 0}
+    figures = dict(line.split(" = ") for line in coldstart.report_cold(table) if not line.startswith("#"))
+    assert figures["lock_time_us_n7"] == f"{bound_us:.3f}"
+    assert figures["lock_time_us"] == f"{bound_us:.3f}"
+    assert figures["cold_start_failures"] == "1"
+
+
+# SAMPLER SIGN
+
+SAMPLER_BENCH = r"""
+`timescale 1ns/1fs
+module sampler_bench;
+  logic ref_clk = 1'b0;
+  real t0 = 0.0, c0 = 0.0, freq_hz = 600e6, vs, error_rad;
+  sspd_model #(.kpd_v_per_rad(1.2), .carry(0.25)) sampler (
+    .ref_clk(ref_clk), .phase_t0_s(t0), .phase_c0(c0), .freq_hz(freq_hz), .vs(vs), .error_rad(error_rad));
+  initial begin
+    // The ring crossed 0.05 cycles before this edge, so it leads.
+    c0 = 7.0;
+    t0 = 10e-9 - 0.05 / 600e6;
+    #10 ref_clk = 1'b1;
+    #1 $display("lead_rad = %.9f", error_rad);
+    $display("first_v = %.9f", vs);
+    ref_clk = 1'b0;
+    t0 = 20e-9 - 0.05 / 600e6;
+    #9 ref_clk = 1'b1;
+    #1 $display("second_v = %.9f", vs);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def sampler(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sampler")
+    bench = folder / "sampler_bench.sv"
+    bench.write_text(SAMPLER_BENCH)
+    return simulate(folder, [bench, MODEL / "sspd_model.sv"], "sampler_bench")
+
+
+def test_sampler_reads_a_leading_ring_as_positive(sampler):
+    assert sampler["lead_rad"] == pytest.approx(2 * math.pi * 0.05, rel=1e-5)
+
+
+def test_sampler_carry_over(sampler):
+    held = 1.2 * 2 * math.pi * 0.05
+    assert sampler["first_v"] == pytest.approx(0.75 * held, rel=1e-5)
+    assert sampler["second_v"] == pytest.approx(0.25 * 0.75 * held + 0.75 * held, rel=1e-5)
