@@ -316,7 +316,11 @@ module tb_pll_ctrl;
     check(vctrl <= 0.005, "helper did not rail vctrl");
     top_hz = ring_hz / (1.0 + ring_shift);
     ring_shift = 0.985 * 600.0e6 / top_hz - 1.0;
-    $display("  search kept band %0d, whose top is now %.2f MHz", chosen, top_hz * (1.0 + ring_shift) * 1.0e-6);
+    repeat (20) @(negedge ref_in);
+    $display("  search kept band %0d, which now tops out at %.2f MHz with vctrl at %.3f V", chosen,
+             ring_hz * 1.0e-6, vctrl);
+    check(vctrl <= 0.005 && ring_hz > 0.982 * 600.0e6 && ring_hz < 0.988 * 600.0e6,
+          "the chosen band does not top out 1.5% short");
 
     wait_state(S_HELPER_COUNT, 200, "first exact count", ok);
     cycles = 0;
@@ -398,8 +402,8 @@ module tb_pll_ctrl;
           v_worst = (vctrl > v_before) ? vctrl - v_before : v_before - vctrl;
       end
       v_held = vctrl;
-      $display("  pumps off at divider edge %0d, lost_ref at %0d, vctrl held %.1f mV from its value before the stop",
-               pumps_off_at, lost_at, (v_held - v_before) * 1.0e3);
+      $display("  pumps off at divider edge %0d, lost_ref at %0d, vctrl moved at most %.1f mV and held %.1f mV away",
+               pumps_off_at, lost_at, v_worst * 1.0e3, (v_held - v_before) * 1.0e3);
       check(pumps_off_at >= 1 && pumps_off_at <= 4,
             $sformatf("pumps off at divider edge %0d after the last reference edge, not within 4", pumps_off_at));
       check(lost_at >= 15 && lost_at <= 16, $sformatf("lost_ref at divider edge %0d, not 16", lost_at));
@@ -620,7 +624,8 @@ module tb_pll_ctrl;
 
   // CASES
   initial begin
-    #1;
+    // Reset falls before the first reference edge, so no flop can leave X through a clocked branch.
+    #1 rst_n = 1'b0;
     invariants = 1'b1;
     cold_start_case(6, 0);
     cold_start_case(6, 3);
