@@ -28,12 +28,12 @@ module pll_ctrl (
   localparam logic [1:0] LOCK_RESTARTS   = 2'd3;
 
   // The reference domain sees the end of a loss 8 returned cycles after the first returned edge (its
-  // own synchroniser, the acknowledge and the lost flag's way back), so it waits 56 more to restart
-  // the helper on the 64th returned cycle.
+  // own synchroniser, the acknowledge and the lost flag's way back). It waits 56 more and restarts the
+  // helper on the 64th returned cycle.
   localparam logic [7:0] RETURN_CYCLES   = 8'd56;
 
-  // A divider edge sees the reference stop three edges late (two synchroniser flops and the edge
-  // detector), so the quiet count that raises lost_ref on the 16th divider edge is 13.
+  // The divider domain sees the reference stop three edges late (two synchroniser flops and the edge
+  // detector). A quiet count of 13 therefore raises lost_ref on the 16th divider edge.
   localparam logic [3:0] LOST_GAP        = 4'd13;
 
   typedef enum logic [3:0] {
@@ -116,7 +116,7 @@ module pll_ctrl (
     end
 
   // CROSSINGS INTO THE REFERENCE DOMAIN
-  // The divider count is sampled on the reference's falling edge, so a locked window counts exactly.
+  // The divider count is sampled on the reference's falling edge, at least 3 ns from a locked divider edge.
   logic [9:0] div_seen;
   logic       lost_seen;
 
@@ -128,7 +128,7 @@ module pll_ctrl (
   wire [9:0] div_edges = gray_to_binary(div_seen);
 
   // FIRE CATCHER
-  // fire clocks a two-bit Gray counter of its own, so a runt is caught without a reference edge.
+  // fire clocks a two-bit Gray counter of its own. A runt is then caught without a reference edge.
   logic [1:0] fire_gray, fire_seen, fire_seen_last;
 
   always_ff @(posedge fire or negedge rst_n)
@@ -340,7 +340,7 @@ module pll_ctrl (
     end
 
   // OUTPUTS
-  // Every analog control is a flop decoded from the next state, so none of them glitches.
+  // Every analog control comes from a flop decoded from the next state, to avoid glitches.
   logic en_fll_seq, en_ss_seq, locked_seq;
 
   function automatic logic [4:0] controls(input state_t st);   // fast preset en_fll en_ss dz
@@ -388,8 +388,8 @@ module pll_ctrl (
   logic      lost_lock;
   logic [7:0] last_count;
 
-  // This group is released by rst_n itself, so a write on the first reference edge after reset is
-  // taken. Unless written, its flops load their reset values, so the asynchronous release is safe.
+  // This group is released by rst_n itself to take a write on the first reference edge after reset.
+  // Its flops load their reset values unless written, which makes the asynchronous release safe.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       ratio           <= 2'd2;

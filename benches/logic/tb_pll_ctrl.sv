@@ -48,7 +48,7 @@ module tb_pll_ctrl;
   );
 
   // REFERENCE
-  // Edges sit on a fixed grid of half periods. A stop skips slots, so the reference comes back on its old phase.
+  // Edges sit on a fixed grid of half periods. A stop skips slots and the reference comes back on its old phase.
   int     ref_skip = 0;
   longint ref_slot = 0;
 
@@ -201,8 +201,8 @@ module tb_pll_ctrl;
     check(ok, $sformatf("%s: no lock within %0d cycles", what, bound));
   endtask
 
-  // Power-up: the regulator stays off long enough for the model's vreg and vctrl to fall to zero, and reset
-  // is released a given number of eighths of a period after a reference edge.
+  // The regulator stays off long enough for the model's vreg and vctrl to fall to zero. Reset is then
+  // released a given number of eighths of a period after a reference edge.
   real release_ns;
 
   task automatic power_up(input int phase);
@@ -215,7 +215,7 @@ module tb_pll_ctrl;
     release_ns = $realtime;
   endtask
 
-  // Lock held: one divider edge in every reference cycle, lock kept, no fire.
+  // A held lock has one divider edge in every reference cycle and no fire pulse.
   task automatic hold_lock(input int n, input string what);
     int bad, fires_before, drops;
     bad = 0;
@@ -240,7 +240,7 @@ module tb_pll_ctrl;
   endtask
 
   // COLD START
-  // The sequence is timed against the plan: fast start 1 us, search from 2.5 us, helper, count, handover, lock.
+  // Each step is timed from reset (fast start 1 us, search from 2.5 us, then helper, count, handover and lock).
   task automatic cold_start(input int n, input int phase, input bit timed, output bit ok);
     int  cycles, fast_cycles, helper_at, handover_at;
     real lock_us;
@@ -267,7 +267,7 @@ module tb_pll_ctrl;
             $sformatf("helper on %0d cycles after reset, not 2.5 us plus the search (615 cycles)", helper_at));
     check(en_fll === 1'b1 && !preset && !dz && !en_ss, "helper not alone with its dead zone off after the search");
 
-    // Handover: the sub-sampling pump and the dead zone together
+    // Handover with en_ss and dz together
     while (en_ss !== 1'b1 && cycles < LOCK_BOUND) begin @(negedge ref_in); cycles++; end
     handover_at = int'(($realtime - release_ns) / REF_PERIOD_NS);
     check(en_ss === 1'b1 && dz === 1'b1, "no handover with en_ss and dz together");
@@ -336,7 +336,7 @@ module tb_pll_ctrl;
     wait_locked(LOCK_BOUND, "after the band retry", ok, cycles);
     if (ok) begin
       t0 = ($realtime - release_ns) * 1.0e-3;
-      $display("  locked at %.2f us, band %0d, %.3f MHz", t0, band, ring_hz * 1.0e-6);
+      $display("  locked at %.2f us, band %0d, %.3f MHz, vctrl %.3f V", t0, band, ring_hz * 1.0e-6, vctrl);
       check(t0 <= 20.0, $sformatf("lock with one retry at %.2f us, over 20 us", t0));
       check(band == chosen + 1, $sformatf("locked in band %0d, not %0d", band, chosen + 1));
       check_frequency(8, "at lock");
@@ -387,7 +387,7 @@ module tb_pll_ctrl;
       v_before = vctrl;
       ref_skip = 80;
 
-      // Stop: pumps off, lost_ref, vctrl held
+      // Stop
       edges = 0;
       pumps_off_at = 0;
       lost_at = 0;
@@ -410,7 +410,7 @@ module tb_pll_ctrl;
       check(v_worst < 0.05, $sformatf("vctrl moved %.1f mV while the reference was stopped", v_worst * 1.0e3));
       check(!locked, "lock still flagged without a reference");
 
-      // Return: lost_ref held and the helper restarted after 64 cycles
+      // Return and restart
       returned = 0;
       helper_at = 0;
       while (helper_at == 0 && returned < 200) begin
@@ -510,7 +510,7 @@ module tb_pll_ctrl;
       reg_write(4'h2, 8'h08);
       expect_reg(4'h2, 8'h09, 8'h01, "lost_lock cleared by writing 1");
 
-      // Frequency step of 4%: the count goes wrong and the helper pulls the ring back
+      // Frequency step of 4%
       ring_shift = 0.04;
       cycles = 0;
       while (locked === 1'b1 && cycles < 64) begin @(negedge ref_in); cycles++; end
@@ -566,14 +566,14 @@ module tb_pll_ctrl;
     power_up(0);
     repeat (4) @(negedge ref_in);
 
-    // Reset values, during the fast start
+    // Reset values during the fast start
     expect_reg(4'h0, 8'hFF, 8'h02, "CONTROL after reset");
     expect_reg(4'h1, 8'hFF, 8'h00, "BAND_OVERRIDE after reset");
     expect_reg(4'h2, 8'hFF, {S_REGULATOR, 4'b0000}, "STATUS after reset");
     expect_reg(4'h3, 8'hFF, 8'h10, "BAND after reset");
     for (int a = 5; a < 16; a++) expect_reg(4'(a), 8'hFF, 8'h00, "unmapped address");
 
-    // Read and write, read-only fields
+    // Writable and read-only fields
     reg_write(4'h1, 8'hE5);
     expect_reg(4'h1, 8'hFF, 8'h05, "BAND_OVERRIDE keeps five bits");
     reg_write(4'h1, 8'h00);
@@ -606,7 +606,7 @@ module tb_pll_ctrl;
     check(!searched, "band search ran with the override enabled");
     check(locked === 1'b1 && band == band_found, $sformatf("override: band %0d, locked %b", band, locked));
 
-    // A forced band that cannot reach: calibration fails at once, the band is kept
+    // Forced band that cannot reach
     reg_write(4'h1, 8'h00);
     reg_write(4'h0, 8'h0E);
     cycles = 0;
@@ -614,7 +614,7 @@ module tb_pll_ctrl;
     check(cal_failed === 1'b1 && band == 5'd0 && !en_fll && !en_ss, "forced band 0 did not fail with band 0 held");
     check(cycles < 113 + 278 + 20, $sformatf("forced band retried: %0d cycles to the failure", cycles));
 
-    // Override off and restart: search and lock again
+    // Override off and restart
     reg_write(4'h0, 8'h0A);
     wait_locked(LOCK_BOUND, "restart after a failed calibration", ok, cycles);
     check(!cal_failed, "cal_failed kept after a successful restart");
@@ -624,7 +624,8 @@ module tb_pll_ctrl;
 
   // CASES
   initial begin
-    // Reset falls before the first reference edge, so no flop can leave X through a clocked branch.
+    // Reset falls before the first reference edge. Otherwise Icarus lets a flop without reset leave X through
+    // its clocked branch on an unknown reset, and the reset test would miss it.
     #1 rst_n = 1'b0;
     invariants = 1'b1;
     cold_start_case(6, 0);
