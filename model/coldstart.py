@@ -17,6 +17,7 @@ PHASES = range(8)
 REF_HZ = 75e6
 BOUND_CYCLES = 3000
 HOLD_CYCLES = 256
+REF_STOP_CYCLES = 40
 RUN_TIMEOUT_S = 600
 
 TEMP_RANGE_C = (-40.0, 125.0)
@@ -210,7 +211,8 @@ def parse_result(text):
         result[name] = float(value)
     for name in ("locked", "lock_time_us", "holds", "assertions", "checks", "vctrl_min_v", "vctrl_max_v",
                  "skew_min_ns", "skew_max_ns", "count_errors", "fire_pulses", "lock_drops", "fault_seen",
-                 "fault_temp_c", "fault_vdda_v", "fault_skew_ns"):
+                 "fault_temp_c", "fault_vdda_v", "fault_skew_ns", "stop_move_mv", "lost_ref_seen", "relocked",
+                 "relock_us"):
         if name not in result:
             raise SimulationError(f"RESULT line lacks {name}")
     result["kinds"] = {k: int(n) for k, n in KIND_RE.findall(text)}
@@ -235,6 +237,10 @@ def cold_start(binary, workdir):
         for phase in PHASES:
             results[ratio, phase] = run(binary, workdir, f"cold_n{ratio}_p{phase}", ratio=ratio, phase=phase,
                                         bound_cycles=BOUND_CYCLES, hold_cycles=HOLD_CYCLES)
+    for ratio in RATIOS:
+        results[ratio, "ref_stop"] = run(binary, workdir, f"ref_stop_n{ratio}", ratio=ratio, phase=0,
+                                         bound_cycles=BOUND_CYCLES, hold_cycles=HOLD_CYCLES,
+                                         ref_stop_cycles=REF_STOP_CYCLES)
     return results
 
 
@@ -277,9 +283,15 @@ def report_cold(results):
         lines.append(f"lock_time_us_n{ratio} = {worst[ratio]:.3f}")
     lines.append(f"lock_time_us = {max(worst.values()):.3f}")
     failed = [key for key, r in results.items() if r["locked"] != 1]
+    stops = [results[key] for key in results if key[1] == "ref_stop"]
+    if stops:
+        lines.append(f"ref_stop_vctrl_move_mv = {max(abs(r['stop_move_mv']) for r in stops):.3f}")
+        lines.append(f"ref_stop_lost_ref = {int(all(r['lost_ref_seen'] == 1 for r in stops))}")
+        lines.append(f"ref_stop_relocks = {int(all(r['relocked'] == 1 for r in stops))}")
+        lines.append(f"ref_stop_relock_us = {max(r['relock_us'] for r in stops):.3f}")
     lines.append(f"cold_start_failures = {len(failed)}")
     for ratio, phase in failed:
-        lines.append(f"# no lock within {BOUND_CYCLES} reference cycles: N = {ratio}, phase {phase}/8")
+        lines.append(f"# no lock within {BOUND_CYCLES} reference cycles: N = {ratio}, phase {phase}")
     kinds = {}
     for r in results.values():
         for name, count in r["kinds"].items():

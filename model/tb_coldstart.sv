@@ -19,6 +19,7 @@ module tb_coldstart;
   real vdda_start = 1.5, vdda_end = 1.5;
   real skew_start_ns = 0.0, skew_end_ns = 0.0;
   real drift_us = 10.0;
+  int  ref_stop_cycles = 0;       // reference held low after lock
 
   logic       ref_in = 1'b0;
   logic       rst_n = 1'b1;
@@ -59,12 +60,14 @@ module tb_coldstart;
   // Edges are placed on absolute times so that no rounding accumulates over thousands of cycles.
   real ref_start_ns;
   longint edge_index = 0;
+  logic ref_level = 1'b0, ref_gate = 1'b1;
   initial begin
     #0;
     ref_start_ns = 20.0 + phase * REF_PERIOD_NS / 8.0;
     #(ref_start_ns);
     forever begin
-      ref_in = ~ref_in;
+      ref_level = ~ref_level;
+      ref_in = ref_level & ref_gate;
       edge_index++;
       #(ref_start_ns + edge_index * REF_PERIOD_NS / 2.0 - $realtime);
     end
@@ -122,6 +125,8 @@ module tb_coldstart;
 
   // SEQUENCE
   real t_release_ns, lock_time_us;
+  real vctrl_stop = 0.0, stop_move_mv = 0.0, t_return_ns, relock_us = 0.0;
+  logic lost_ref_seen = 1'b0, relocked = 1'b0;
   int  cycles, holds;
 
   task automatic ramp(input real start, input real stop, input real fraction, output real value);
@@ -141,6 +146,7 @@ module tb_coldstart;
     void'($value$plusargs("skew_start_ns=%f", skew_start_ns));
     void'($value$plusargs("skew_end_ns=%f", skew_end_ns));
     void'($value$plusargs("drift_us=%f", drift_us));
+    void'($value$plusargs("ref_stop_cycles=%d", ref_stop_cycles));
     temp_c = temp_start;
     vdda = vdda_start;
     skew_s = skew_start_ns * 1.0e-9;
@@ -182,13 +188,35 @@ module tb_coldstart;
       repeat (hold_cycles) @(posedge ref_in);
     end
 
+    // Loss of reference
+    if (ref_stop_cycles > 0 && watching) begin
+      watching = 1'b0;
+      @(negedge ref_in);
+      ref_gate = 1'b0;
+      vctrl_stop = vctrl;
+      #(ref_stop_cycles * REF_PERIOD_NS);
+      stop_move_mv = (vctrl - vctrl_stop) * 1.0e3;
+      lost_ref_seen = lost_ref;
+      ref_gate = 1'b1;
+      t_return_ns = $realtime;
+      cycles = 0;
+      while (locked !== 1'b1 && cycles < bound_cycles) begin
+        @(posedge ref_in);
+        cycles++;
+      end
+      relock_us = ($realtime - t_return_ns) * 1.0e-3;
+      relocked = (locked === 1'b1);
+      repeat (hold_cycles) @(posedge ref_in);
+      watching = relocked;
+    end
+
     holds = watching && count_errors == 0 && fire_pulses == 0 && lock_drops == 0 && locked === 1'b1
             && vctrl_min >= 0.30 && vctrl_max <= 0.80;
-    $display("RESULT ratio=%0d phase=%0d drift=%0d locked=%0d lock_time_us=%.4f band=%0d vctrl_v=%.4f ring_mhz=%.3f cal_failed=%0b holds=%0d count_errors=%0d fire_pulses=%0d lock_drops=%0d vctrl_min_v=%.4f vctrl_max_v=%.4f skew_min_ns=%.4f skew_max_ns=%.4f fault_seen=%0d fault_temp_c=%.2f fault_vdda_v=%.4f fault_skew_ns=%.4f assertions=%0d checks=%0d",
+    $display("RESULT ratio=%0d phase=%0d drift=%0d locked=%0d lock_time_us=%.4f band=%0d vctrl_v=%.4f ring_mhz=%.3f cal_failed=%0b holds=%0d count_errors=%0d fire_pulses=%0d lock_drops=%0d vctrl_min_v=%.4f vctrl_max_v=%.4f skew_min_ns=%.4f skew_max_ns=%.4f fault_seen=%0d fault_temp_c=%.2f fault_vdda_v=%.4f fault_skew_ns=%.4f stop_move_mv=%.3f lost_ref_seen=%0d relocked=%0d relock_us=%.4f assertions=%0d checks=%0d",
              ratio, phase, drift, watching, lock_time_us, band, vctrl, ring_hz * 1.0e-6, cal_failed, holds,
              count_errors, fire_pulses, lock_drops, watching ? vctrl_min : 0.0, watching ? vctrl_max : 0.0,
              watching ? skew_min_ns : 0.0, watching ? skew_max_ns : 0.0,
-             fault_seen, fault_temp_c, fault_vdda_v, fault_skew_ns,
+             fault_seen, fault_temp_c, fault_vdda_v, fault_skew_ns, stop_move_mv, lost_ref_seen, relocked, relock_us,
              failures, checks);
     assertions.summary();
     $finish;

@@ -109,6 +109,7 @@ def test_result_line_parses_and_rejects_garbage():
     line = ("RESULT ratio=6 phase=2 drift=0 locked=1 lock_time_us=14.5 band=5 vctrl_v=0.5 ring_mhz=450.0 "
             "cal_failed=0 holds=1 count_errors=0 fire_pulses=0 lock_drops=0 vctrl_min_v=0.5 vctrl_max_v=0.51 "
             "skew_min_ns=0.4 skew_max_ns=0.5 fault_seen=0 fault_temp_c=27.0 fault_vdda_v=1.5 fault_skew_ns=0.0 "
+            "stop_move_mv=0.0 lost_ref_seen=0 relocked=0 relock_us=0.0 "
             "assertions=3 checks=100\nASSERTIONS regulator_not_recovered = 3\n")
     result = coldstart.parse_result(line)
     assert result["lock_time_us"] == 14.5 and result["kinds"] == {"regulator_not_recovered": 3}
