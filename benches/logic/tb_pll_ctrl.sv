@@ -437,6 +437,89 @@ module tb_pll_ctrl;
     end_case();
   endtask
 
+  // SHORT REFERENCE GAP
+  // Five missing cycles turn the pumps off without lost_ref, and the watch window then sees a count error.
+  task automatic reference_gap_case;
+    bit ok;
+    int cycles, edges, pumps_off_at, lost_seen;
+
+    begin_case("reference_gap_5_cycles");
+    cold_start(8, 3, 1'b0, ok);
+    if (ok) begin
+      repeat (16) @(negedge ref_in);
+      ref_skip = 10;
+      edges = 0;
+      pumps_off_at = 0;
+      lost_seen = 0;
+      while (ref_skip > 0 && edges < 20) begin
+        @(posedge div);
+        #0.05;
+        edges++;
+        if (pumps_off_at == 0 && !en_fll && !en_ss) pumps_off_at = edges;
+      end
+      cycles = 0;
+      while (state_seen == S_LOCKED && cycles < 40) begin
+        @(negedge ref_in);
+        #1;
+        cycles++;
+        if (lost_ref !== 1'b0) lost_seen++;
+      end
+      check(state_seen == S_HELPER, $sformatf("state %0d after the gap, not a restart from the helper step", state_seen));
+      cycles = 0;
+      while (locked !== 1'b1 && cycles < RELOCK_BOUND) begin
+        @(negedge ref_in);
+        #1;
+        cycles++;
+        if (lost_ref !== 1'b0) lost_seen++;
+      end
+      check(pumps_off_at >= 1 && pumps_off_at <= 4, $sformatf("pumps off at divider edge %0d, not within 4", pumps_off_at));
+      check(lost_seen == 0, "lost_ref raised by a gap of five cycles");
+      check(locked === 1'b1, "no relock after the gap");
+      expect_reg(4'h2, 8'h0B, 8'h09, "lost_lock after the gap");
+      $display("  pumps off at divider edge %0d, relock %.2f us after the restart", pumps_off_at,
+               cycles * REF_PERIOD_NS * 1.0e-3);
+    end
+    end_case();
+  endtask
+
+  // REFERENCE STOPPED DURING THE SEARCH
+  // The search cannot be trusted after a loss, so the sequence resumes at the preset.
+  task automatic reference_search_case;
+    bit ok;
+    int cycles, edges, lost_at, preset_seen;
+
+    begin_case("reference_stop_in_search");
+    power_up(4);
+    wait_state(S_SEARCH_COUNT, 400, "search", ok);
+    repeat (5) @(negedge ref_in);
+    ref_skip = 80;
+    edges = 0;
+    lost_at = 0;
+    while (ref_skip > 0 && edges < 400) begin
+      @(posedge div);
+      #0.05;
+      edges++;
+      if (lost_at == 0 && lost_ref) lost_at = edges;
+    end
+    check(lost_at != 0, "lost_ref not raised by a stop during the search");
+    preset_seen = 0;
+    cycles = 0;
+    while (locked !== 1'b1 && cycles < LOCK_BOUND) begin
+      @(negedge ref_in);
+      #1;
+      cycles++;
+      if (state_seen == S_PRESET) preset_seen++;
+    end
+    check(preset_seen != 0, "the sequence did not resume at the preset");
+    check(locked === 1'b1, "no lock after a stop during the search");
+    if (locked === 1'b1) begin
+      check_frequency(8, "at lock");
+      $display("  lost_ref at divider edge %0d, lock %.2f us after the reference returned", lost_at,
+               cycles * REF_PERIOD_NS * 1.0e-3);
+    end
+    end_case();
+  endtask
+
   // R2: FIRE PULSES IN THE LOCK WINDOW
   // Runts of 0.2 ns come every 4 reference cycles from the first lock window on. Lock must not be flagged, and
   // after the first window and three restarts have failed the sequence must go back to the search.
@@ -641,6 +724,8 @@ module tb_pll_ctrl;
     no_band_case("no_band_too_slow", -0.60, 5'd31);
     no_band_case("no_band_too_fast", 1.50, 5'd0);
     reference_stop_case();
+    reference_gap_case();
+    reference_search_case();
     fire_case();
     loss_of_lock_case();
     ratio_case();

@@ -91,6 +91,8 @@ benches/logic/tb_pll_ctrl.sv closes the loops of the real pll_ctrl around bauqua
 | band_short_r3 | after the search the ring is offset until the chosen band tops out 1.5% short. No lock in that band, a retry to the next band up, lock within 20 us | band 10 tops out at 590.46 MHz. Lock in band 11 at 18.84 us |
 | no_band_too_slow, no_band_too_fast | ring offset by -60% and +150%. cal_failed and its status bit, both pumps off, nearest band held | failed at 11.93 us, band 31 and band 0 held |
 | reference_stop_r4 | reference stopped for 40 cycles while locked at 600 MHz. Pumps off within 4 divider edges, lost_ref on the 15th or 16th, vctrl held within 50 mV, helper restarted after 64 to 66 returned cycles, relock | pumps off at edge 4, lost_ref at 16, vctrl moved 41.4 mV, restart on returned cycle 64 |
+| reference_gap_5_cycles | reference stopped for 5 cycles while locked. Pumps off within 4 divider edges, no lost_ref, a restart from the helper step on the count error, lost_lock set, relock | pumps off at edge 4, relock 6.91 us after the restart |
+| reference_stop_in_search | reference stopped for 40 cycles during the search. lost_ref, a new preset and search once it returns, lock at 600 MHz | lost_ref at edge 16, lock 14.96 us after the return |
 | fire_in_lock_window_r2 | runts of 0.2 ns every 4 cycles from the first lock window. No lock while they come, the search again after 4 failed lock windows, lock once they stop | 4 windows failed, then the search, then lock |
 | loss_of_lock | one runt while locked, then a 4% step of the ring. Lock dropped, restart from the helper step in the same band, lost_lock set, kept and cleared by writing 1, relock | pass |
 | ratio_change_while_locked | ratio 0 written while locked at 600 MHz. Lock dropped at once, a new band search, lock at 450 MHz | lock 14.11 us after the write, band 4 |
@@ -103,7 +105,7 @@ Figures from `make logic` (model, Icarus 13), and the same from `signoff sim sig
 | failures | 0 |
 | unknown_outputs | 0 |
 
-The run takes about 23 s for 476 us of simulated time.
+The run takes about 25 s for 528 us of simulated time.
 
 Note that the model's ring extrapolates its tuning grid below vctrl 0.30 V down to 0 V, so a band reaches about 19% above its preset frequency. The 1.5%-short case therefore needs an offset of about -16%, and it locks in band 11 at vctrl 0.06 V, outside the tuning window.
 
