@@ -125,7 +125,12 @@ module pll_ctrl (
   );
   pll_sync u_lost_to_ref (.clk(ref_clk), .rst_n(ref_rst_n), .d(lost), .q(lost_seen));
 
-  wire [9:0] div_edges = gray_to_binary(div_seen);
+  // The count is decoded into a rising-edge flop, which leaves only the decode in the half-cycle path.
+  logic [9:0] div_edges;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) div_edges <= '0;
+    else            div_edges <= gray_to_binary(div_seen);
 
   // FIRE CATCHER
   // fire clocks a two-bit Gray counter of its own. A runt is then caught without a reference edge.
