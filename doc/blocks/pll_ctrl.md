@@ -10,7 +10,7 @@ pll_ctrl starts the loop, searches the band, hands over to the sub-sampling loop
 | fire | input | dzpump flag, asynchronous, with runts down to 0.2 ns |
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | input | register port, synchronous to ref_clk |
 | reg_rdata[7:0] | output | read data, follows reg_addr |
-| en_bias, en_ldo | output | high from the third reference edge after reset |
+| en_bias, en_ldo | output | high from the third reference edge after the release of reset |
 | fast | output | regulator fast start |
 | band[4:0] | output | band4 ... band0 |
 | s[1:0] | output | swallow count, N = 6 + s |
@@ -19,7 +19,7 @@ pll_ctrl starts the loop, searches the band, hands over to the sub-sampling loop
 | en_ss | output | sub-sampling pump enable |
 | locked, lost_ref, cal_failed | output | status |
 
-Every output except s comes from a flop. en_fll, en_ss and locked are also gated by a flop of the divider domain, which turns the pumps off when the reference stops (below).
+Every output except reg_rdata comes from a flop. en_fll, en_ss and locked are also gated by a flop of the divider domain, which turns the pumps off when the reference stops (below).
 
 ## Sequence
 
@@ -44,7 +44,7 @@ en_bias and en_ldo stay high in every state.
 
 The band search is a binary search from band4. Each step sets the next bit, waits 200 ns for the regulator and counts divider edges. At the target the divider gives one edge per reference cycle whatever N is, so the target is the window length (32 or 128). The bit is kept when the count is at most the target. The search therefore ends on the highest band that is not too fast at the preset vctrl. It takes 427 cycles (5.7 us).
 
-The preset is then released and the helper runs alone with its dead zone off. After 2 us the divider count over 128 cycles must be exactly 128. If it is short the band steps up by one, and if it is long the band steps down, and the helper step repeats. At most three retries are made. When no retry is left, the band is at the end of its range or the band is forced by BAND_OVERRIDE, the sequence ends in CAL_FAILED. It then holds the band whose helper count came nearest to 128 since the search, keeps the preset on and both pumps off.
+The preset is then released and the helper runs alone with its dead zone off. After 2 us the divider count over 128 cycles must be exactly 128. A short count steps the band up by one and a long count steps it down, and the helper step repeats. At most three retries are made. The sequence ends in CAL_FAILED when no retry is left, when the band is at the end of its range or when BAND_OVERRIDE forces the band. It then holds the band whose helper count came nearest to 128 since the search, keeps the preset on and both pumps off.
 
 At handover en_ss and dz rise on the same edge. After 1.5 us of settling, lock is flagged when a window of 128 cycles counts exactly 128 with no fire pulse. In LOCKED every window of 32 cycles must count exactly 32 with no fire pulse.
 
@@ -77,7 +77,7 @@ The same detector also turns the pumps off for one divider cycle whenever two di
 | fire_gray, 2-bit Gray count clocked by fire | fire | ref_clk | two flops and an edge detector |
 | rst_n release | pin | ref_clk, div_clk | two flops in each domain |
 
-A runt on fire clocks its own counter, so it needs no reference edge to be caught. Four fire pulses between two reference edges would be missed, against at most one helper pulse in each reference cycle. The reference count has four bits because the divider can run as slow as a third of the reference during the search, and several reference edges between two divider edges must not look like none.
+A runt on fire clocks its own counter, so it needs no reference edge to be caught. Four fire pulses between two samples would be missed, against at most one helper pulse in each reference cycle. The reference count has four bits because the divider can run as slow as a third of the reference during the search, and several reference edges between two divider edges must not look like none.
 
 The register group is released by rst_n directly, so a write on the first reference edge after reset is taken. Its flops load their reset values unless written, so the asynchronous release is safe. The flow's constraints must treat every path into the first flop of a pll_sync instance as asynchronous, and div_clk and fire as clocks unrelated to ref_clk.
 
