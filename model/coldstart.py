@@ -231,16 +231,17 @@ def run(binary, workdir, label, **plusargs):
     return parse_result(done.stdout)
 
 
-def cold_start(binary, workdir):
+def cold_start(params, binary, workdir):
+    corner = dict(temp_start=params["temp_c"], temp_end=params["temp_c"], vdda_start=params["vdda"],
+                  vdda_end=params["vdda"], bound_cycles=BOUND_CYCLES, hold_cycles=HOLD_CYCLES)
     results = {}
     for ratio in RATIOS:
         for phase in PHASES:
             results[ratio, phase] = run(binary, workdir, f"cold_n{ratio}_p{phase}", ratio=ratio, phase=phase,
-                                        bound_cycles=BOUND_CYCLES, hold_cycles=HOLD_CYCLES)
+                                        **corner)
     for ratio in RATIOS:
         results[ratio, "ref_stop"] = run(binary, workdir, f"ref_stop_n{ratio}", ratio=ratio, phase=0,
-                                         bound_cycles=BOUND_CYCLES, hold_cycles=HOLD_CYCLES,
-                                         ref_stop_cycles=REF_STOP_CYCLES)
+                                         ref_stop_cycles=REF_STOP_CYCLES, **corner)
     return results
 
 
@@ -338,7 +339,7 @@ def main(argv=None):
     workdir = Path(args.workdir)
     try:
         binary = compile_bench(params, workdir, args.rtl)
-        for line in report_cold(cold_start(binary, workdir)):
+        for line in report_cold(cold_start(params, binary, workdir)):
             print(line, flush=True)
         if args.drift:
             for line in report_drift(drift_runs(params, binary, workdir, args.drift_us)):
