@@ -355,3 +355,61 @@ def test_sampler_carry_over(sampler):
     held = 1.2 * 2 * math.pi * 0.05
     assert sampler["first_v"] == pytest.approx(0.75 * held, rel=1e-5)
     assert sampler["second_v"] == pytest.approx(0.25 * 0.75 * held + 0.75 * held, rel=1e-5)
+
+
+# DIVIDER
+
+DIVIDER_BENCH = r"""
+`timescale 1ns/1fs
+module divider_bench;
+  logic ck = 1'b0, mc, out, div;
+  logic [1:0] s;
+  int ck_count = 0, last = 0, periods = 0;
+  real t_ck = 0.0, delay_sum = 0.0;
+  prescaler_model prescaler (.ck(ck), .mc(mc), .out(out));
+  counter_model #(.delay_s(400e-12)) counter (.ck(out), .s(s), .extra_delay_s(100e-12), .mc(mc), .div(div));
+  always #(0.5e3 / 600.0) ck = ~ck;
+  always @(posedge ck) begin ck_count++; t_ck = $realtime; end
+  always @(posedge div) begin
+    if (periods > 0) delay_sum = delay_sum + ($realtime - t_ck);
+    periods++;
+    last = ck_count;
+  end
+  task measure(input int code);
+    int first;
+    s = code;
+    #200;
+    @(posedge div);
+    first = last;
+    periods = 0;
+    delay_sum = 0.0;
+    repeat (10) @(posedge div);
+    $display("n%0d = %.6f", code, (last - first) / 10.0);
+    $display("delay%0d_ns = %.6f", code, delay_sum / (periods - 1));
+  endtask
+  initial begin
+    measure(0);
+    measure(1);
+    measure(2);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def divider(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
+    bench = folder / "divider_bench.sv"
+    bench.write_text(DIVIDER_BENCH)
+    return simulate(folder, [bench, MODEL / "prescaler_model.sv", MODEL / "counter_model.sv"], "divider_bench")
+
+
+@pytest.mark.parametrize("code", [0, 1, 2])
+def test_divider_ratio(divider, code):
+    assert divider[f"n{code}"] == 6 + code
+
+
+def test_divider_delay(divider):
+    # div follows the ring edge by the block delay plus the added skew
+    assert divider["delay2_ns"] == pytest.approx(0.5, abs=1e-6)

@@ -1,30 +1,5 @@
 `timescale 1ns/1fs
-// Divider: TSPC 2/3 prescaler and program and swallow counter, N = 2 P + S.
-
-module prescaler_model (
-  input  logic ck,
-  input  logic mc,
-  output logic out
-);
-
-  int count = 0;
-  int modulus = 2;
-
-  initial out = 1'b0;
-
-  // The modulus is taken one ck cycle after out rises, once the counter has settled mc.
-  always @(posedge ck) begin
-    if (count == 1) modulus = mc ? 3 : 2;
-    if (count + 1 >= modulus) begin
-      count = 0;
-      out <= 1'b1;
-    end else begin
-      count = count + 1;
-      out <= 1'b0;
-    end
-  end
-
-endmodule
+// Program and swallow counter: P = 3 prescaler cycles, S of them divided by 3, so N = 2 P + S.
 
 module counter_model #(
   parameter int  p_count = 3,

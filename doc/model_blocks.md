@@ -22,7 +22,8 @@ and runs it from a parameter file.
 | sscp | sscp_model.sv | gm_s times the held value, clipped at sscp_linear_v, into vctrl while pul and en are high |
 | pfd | pfd_model.sv | up on ref, dn on div, both cleared pfd_reset_s after both are high |
 | dzpump | dzpump_model.sv | helper_a sunk on up and sourced on dn. With dz high a pulse passes only after its timer, dead_zone_s plus pfd_reset_s, and fire is high from then until the pulse ends. |
-| prescaler, counter | divider_model.sv | divide by 2 or 3 on mc, program and swallow with P = 3, so N = 6 + s. div rises 487 ps after the ring edge (the divider bench at tt) plus the div_skew_s input. |
+| prescaler | prescaler_model.sv | divide by 2, or by 3 while mc is high, with the modulus taken two ring cycles after out rises |
+| counter | counter_model.sv | program and swallow with P = 3, so N = 6 + s. div rises 487 ps after the ring edge (the divider bench at tt) plus the div_skew_s input. |
 | lpf | lpf_model.sv | C1 through R and C2, both returned to vreg. Between events the total charge grows by the pump current and the voltage across R relaxes with tau = R C1 C2 / (C1 + C2). Preset holds the node at preset_ratio vreg through the 7.4 kOhm divider, so C1 charges through R plus the divider. vctrl is limited to vss and vreg. |
 
 ## Ports of bauquad_model
