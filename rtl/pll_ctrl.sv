@@ -32,8 +32,8 @@ module pll_ctrl (
   // helper on the 64th returned cycle.
   localparam logic [7:0] RETURN_CYCLES   = 8'd56;
 
-  // The divider domain sees the reference stop three edges late (two synchroniser flops and the edge
-  // detector). A quiet count of 13 therefore raises lost_ref on the 16th divider edge.
+  // Counted from the last reference edge, the first quiet divider edge is at most the fourth, and it
+  // turns the pumps off. A quiet count of 13 then raises lost_ref on the 16th divider edge.
   localparam logic [3:0] LOST_GAP        = 4'd13;
 
   typedef enum logic [3:0] {
@@ -65,10 +65,11 @@ module pll_ctrl (
   pll_sync u_div_reset (.clk(div_clk), .rst_n(rst_n), .d(1'b1), .q(div_rst_n));
 
   // REFERENCE ACTIVITY
-  // The Gray count moves on the falling edge, half a period away from a locked divider edge.
+  // The Gray count moves on the rising edge. The divider domain takes it on div's falling edge, two or
+  // three ring cycles after a locked divider edge and well clear of the reference edges.
   logic [3:0] ref_count, ref_gray;
 
-  always_ff @(negedge ref_clk or negedge ref_rst_n)
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       ref_count <= '0;
       ref_gray  <= '0;
@@ -93,26 +94,30 @@ module pll_ctrl (
   logic [3:0] ref_seen, ref_seen_last;
   logic [3:0] gap;                          // divider edges without reference movement
   logic       lost_ack, lost_ack_div;
-  logic       pumps_off, lost;
+  logic       pumps_off, stalled, lost;
 
-  pll_sync #(.WIDTH(4)) u_ref_to_div (.clk(div_clk), .rst_n(div_rst_n), .d(ref_gray), .q(ref_seen));
+  pll_sync #(.WIDTH(4), .FIRST_FALLING(1'b1)) u_ref_to_div (
+    .clk(div_clk), .rst_n(div_rst_n), .d(ref_gray), .q(ref_seen)
+  );
   pll_sync u_ack_to_div (.clk(div_clk), .rst_n(div_rst_n), .d(lost_ack), .q(lost_ack_div));
 
   wire ref_moved = ref_seen != ref_seen_last;
-  wire lost_set  = !ref_moved && gap >= LOST_GAP - 4'd1;
+  wire lost_next = (!ref_moved && gap >= LOST_GAP - 4'd1) || (lost && !lost_ack_div);
 
   always_ff @(posedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
       ref_seen_last <= '0;
       gap           <= '0;
       pumps_off     <= 1'b0;
+      stalled       <= 1'b0;
       lost          <= 1'b0;
     end else begin
       ref_seen_last <= ref_seen;
       if (ref_moved)            gap <= '0;
       else if (gap != LOST_GAP) gap <= gap + 4'd1;
-      pumps_off <= !ref_moved || lost_set || (lost && !lost_ack_div);
-      lost      <= lost_set || (lost && !lost_ack_div);
+      pumps_off <= !ref_moved || lost_next;
+      stalled   <= (!ref_moved && gap != '0) || lost_next;
+      lost      <= lost_next;
     end
 
   // CROSSINGS INTO THE REFERENCE DOMAIN
@@ -120,7 +125,7 @@ module pll_ctrl (
   logic [9:0] div_seen;
   logic       lost_seen;
 
-  pll_sync #(.WIDTH(10), .FALLING(1'b1)) u_div_to_ref (
+  pll_sync #(.WIDTH(10), .FIRST_FALLING(1'b1), .SECOND_FALLING(1'b1)) u_div_to_ref (
     .clk(ref_clk), .rst_n(ref_rst_n), .d(div_gray), .q(div_seen)
   );
   pll_sync u_lost_to_ref (.clk(ref_clk), .rst_n(ref_rst_n), .d(lost), .q(lost_seen));
@@ -378,10 +383,11 @@ module pll_ctrl (
     end
 
   // The divider domain turns both pumps off and drops locked by itself, because the reference domain
-  // stops with its clock.
+  // stops with its clock. A divider that runs fast can see one quiet edge, which blanks the pumps for a
+  // cycle, and locked waits for a second one to avoid such a glitch.
   assign en_fll   = en_fll_seq && !pumps_off;
   assign en_ss    = en_ss_seq && !pumps_off;
-  assign locked   = locked_seq && !pumps_off;
+  assign locked   = locked_seq && !stalled;
   assign lost_ref = lost || lost_hold;
   assign s        = ratio;
 

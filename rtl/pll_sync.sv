@@ -1,7 +1,8 @@
 // Two-flop synchroniser into one clock domain.
 module pll_sync #(
   parameter int WIDTH = 1,
-  parameter bit FALLING = 1'b0              // sample on the falling edge of clk
+  parameter bit FIRST_FALLING = 1'b0,       // first flop on the falling edge of clk
+  parameter bit SECOND_FALLING = 1'b0       // second flop on the falling edge of clk
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -11,14 +12,26 @@ module pll_sync #(
 
   logic [WIDTH-1:0] stage1;
 
-  if (FALLING) begin : g_falling
+  // FIRST FLOP
+  if (FIRST_FALLING) begin : g_first_falling
     always_ff @(negedge clk or negedge rst_n)
-      if (!rst_n) {q, stage1} <= '0;
-      else        {q, stage1} <= {stage1, d};
-  end else begin : g_rising
+      if (!rst_n) stage1 <= '0;
+      else        stage1 <= d;
+  end else begin : g_first_rising
     always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) {q, stage1} <= '0;
-      else        {q, stage1} <= {stage1, d};
+      if (!rst_n) stage1 <= '0;
+      else        stage1 <= d;
+  end
+
+  // SECOND FLOP
+  if (SECOND_FALLING) begin : g_second_falling
+    always_ff @(negedge clk or negedge rst_n)
+      if (!rst_n) q <= '0;
+      else        q <= stage1;
+  end else begin : g_second_rising
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) q <= '0;
+      else        q <= stage1;
   end
 
 endmodule

@@ -146,8 +146,9 @@ module tb_pll_ctrl;
     div_in_cycle = 0;
   end
 
-  int model_fires = 0;
+  int model_fires = 0, locked_falls = 0;
   always @(posedge model_fire) model_fires++;
+  always @(negedge locked) locked_falls++;
 
   // REGISTER PORT
   task automatic reg_write(input logic [3:0] addr, input logic [7:0] data);
@@ -217,10 +218,11 @@ module tb_pll_ctrl;
 
   // A held lock has one divider edge in every reference cycle and no fire pulse.
   task automatic hold_lock(input int n, input string what);
-    int bad, fires_before, drops;
+    int bad, fires_before, drops, falls_before;
     bad = 0;
     drops = 0;
     fires_before = model_fires;
+    falls_before = locked_falls;
     repeat (n) begin
       @(negedge ref_in);
       #0.1;
@@ -228,7 +230,8 @@ module tb_pll_ctrl;
       if (locked !== 1'b1) drops++;
     end
     check(bad == 0, $sformatf("%s: %0d of %0d cycles without exactly one divider edge", what, bad, n));
-    check(drops == 0, $sformatf("%s: lock dropped in %0d of %0d cycles", what, drops, n));
+    check(drops == 0 && locked_falls == falls_before,
+          $sformatf("%s: lock dropped in %0d of %0d cycles and fell %0d times", what, drops, n, locked_falls - falls_before));
     check(model_fires == fires_before, $sformatf("%s: %0d fire pulses while locked", what, model_fires - fires_before));
   endtask
 
@@ -384,15 +387,21 @@ module tb_pll_ctrl;
     cold_start(8, 6, 1'b0, ok);
     if (ok) begin
       repeat (64) @(negedge ref_in);
+      @(posedge ref_in);
       v_before = vctrl;
-      ref_skip = 80;
+      fork
+        begin
+          @(negedge ref_in);
+          ref_skip = 80;
+        end
+      join_none
 
-      // Stop
+      // Stop, counted in divider edges from the last rising reference edge
       edges = 0;
       pumps_off_at = 0;
       lost_at = 0;
       v_worst = 0.0;
-      while (ref_skip > 2 && edges < 100) begin
+      while (edges < 36) begin
         @(posedge div);
         #0.05;
         edges++;
@@ -582,9 +591,8 @@ module tb_pll_ctrl;
       #2.0 extra_fire = 1'b1;
       #0.2 extra_fire = 1'b0;
       cycles = 0;
-      while (locked === 1'b1 && cycles < 40) begin @(negedge ref_in); cycles++; end
+      while (state_seen == S_LOCKED && cycles < 40) begin @(negedge ref_in); #1; cycles++; end
       check(locked !== 1'b1, "one fire pulse did not drop lock within its window");
-      #1;
       check(state_seen == S_HELPER && en_fll && !en_ss && !dz && !preset && band == band_locked,
             "loss of lock did not restart the helper in the same band");
       expect_reg(4'h2, 8'h08, 8'h08, "lost_lock after a fire pulse");
@@ -596,7 +604,7 @@ module tb_pll_ctrl;
       // Frequency step of 4%
       ring_shift = 0.04;
       cycles = 0;
-      while (locked === 1'b1 && cycles < 64) begin @(negedge ref_in); cycles++; end
+      while (state_seen == S_LOCKED && cycles < 64) begin @(negedge ref_in); #1; cycles++; end
       check(locked !== 1'b1, "a 4% frequency step did not drop lock");
       expect_reg(4'h2, 8'h08, 8'h08, "lost_lock after a frequency step");
       wait_locked(RELOCK_BOUND, "after the frequency step", ok, cycles);

@@ -14,3 +14,7 @@ The first RTL and bench gave failures = 26 and unknown_outputs = 0.
 ## Attempt 2
 
 The register group is released by rst_n, locked is gated with the pumps, and the return wait is 56 cycles. The bench counts from reset, judges vctrl from the eighth divider edge after the pumps stop and reads COUNT 40 cycles after lock. The result is failures = 0 and unknown_outputs = 0, and both rows are met in `signoff sim signoff/bauquad.toml logic --corner tt`.
+
+## Attempt 3
+
+The cold-start runner (`python3 model/coldstart.py --params tests/cases/model_params_ss.json`, and ff) counted 3 assertions of pumps on at the fifth divider edge after the reference stopped (doc/failures/pll_ctrl-pumps-off-late.md). The reference count now moves on the rising edge and enters the divider domain on div's falling edge, and locked waits for a second quiet divider edge. The logic bench gives failures = 0 and unknown_outputs = 0 with vctrl moving 26.4 mV in the R4 case (41.4 mV before), and the runner counts no such assertion at tt, ss or ff.

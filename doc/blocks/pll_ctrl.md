@@ -19,7 +19,7 @@ pll_ctrl starts the loop, searches the band, hands over to the sub-sampling loop
 | en_ss | output | sub-sampling pump enable |
 | locked, lost_ref, cal_failed | output | status |
 
-Every output except reg_rdata comes from a flop. en_fll, en_ss and locked are also gated by a flop of the divider domain, which turns the pumps off when the reference stops (below).
+Every output except reg_rdata comes from a flop. en_fll, en_ss and locked are also gated by flops of the divider domain, which act when the reference stops (below).
 
 ## Sequence
 
@@ -58,20 +58,21 @@ A write of a new ratio or of the restart bit goes to PRESET, which leaves 1.5 us
 
 ## Loss of reference
 
-The reference domain stops with its clock, so the divider domain watches the reference. A four-bit Gray count of reference falling edges is synchronised into the divider domain, and each divider edge checks whether it has moved.
+The reference domain stops with its clock, so the divider domain watches the reference. A four-bit Gray count of rising reference edges is synchronised into the divider domain, its first flop on the falling edge of div and its second on the rising edge. Each rising divider edge checks whether the count has moved. At lock the falling edge of div comes two or three ring cycles after the reference edge, well clear of both reference edges.
 
-- Both pumps and locked go off on the fourth divider edge after the last reference edge. The detector needs two synchroniser flops and an edge detector, and one quiet divider edge then turns the pumps off.
+- Both pumps go off on the fourth divider edge after the last rising reference edge at the latest (the third when div leads the reference). This is the first quiet divider edge after the synchroniser and the edge detector.
+- locked falls one divider edge later, on the second quiet edge. A divider that runs faster than the reference can show a single quiet edge, and locked does not glitch on it.
 - lost_ref rises on the 16th divider edge, after 13 quiet divider edges.
 - When the reference returns, the reference domain enters REF_LOST, acknowledges the loss by a four-phase handshake, and counts returned cycles in REF_RETURN. The helper restarts on the 64th returned cycle, from the helper step (or from PRESET when the loss came during start-up or the search, or back to CAL_FAILED). lost_ref stays high until then.
 
-The same detector also turns the pumps off for one divider cycle whenever two divider edges fall between reference falling edges, which can happen while the divider runs faster than the reference in the search or in the helper's acquisition. It never happens at lock.
+The same detector also turns the pumps off for one divider cycle whenever two divider edges fall between rising reference edges, which can happen while the divider runs faster than the reference in the search or in the helper's acquisition. It never happens at lock.
 
 ## Clock-domain crossings
 
 | Signal | From | To | Crossing |
 |---|---|---|---|
 | div_gray, 10-bit Gray count of divider edges | div_clk | ref_clk, falling edge | two flops on the falling edge |
-| ref_gray, 4-bit Gray count of reference falling edges | ref_clk | div_clk | two flops and an edge detector |
+| ref_gray, 4-bit Gray count of rising reference edges | ref_clk | div_clk | two flops (falling, then rising edge of div) and an edge detector |
 | lost | div_clk | ref_clk | two flops, held until acknowledged |
 | lost_ack | ref_clk | div_clk | two flops, the other half of the handshake |
 | fire_gray, 2-bit Gray count clocked by fire | fire | ref_clk | two flops and an edge detector |
@@ -87,12 +88,12 @@ benches/logic/tb_pll_ctrl.sv closes the loops of the real pll_ctrl around bauqua
 
 | Case | What is checked | Result |
 |---|---|---|
-| start_n6, n7, n8, three reference phases each | fast for 75 cycles, helper on 615 to 620 cycles after reset, handover with en_ss and dz together, lock within 20 us at N times 75 MHz within 0.1%, 256 locked cycles with one divider edge each and no fire, STATUS and BAND | lock at 15.13 to 15.14 us in band 4, 7 and 10 for 450, 525 and 600 MHz |
+| start_n6, n7, n8, three reference phases each | fast for 75 cycles, helper on 615 to 620 cycles after reset, handover with en_ss and dz together, lock within 20 us at N times 75 MHz within 0.1%, 256 locked cycles with one divider edge each, no fire and no fall of locked, STATUS and BAND | lock at 15.13 to 15.14 us in band 4, 7 and 10 for 450, 525 and 600 MHz |
 | band_short_r3 | after the search the ring is offset until the chosen band tops out 1.5% short. No lock in that band, a retry to the next band up, lock within 20 us | band 10 tops out at 590.46 MHz. Lock in band 11 at 18.84 us |
 | no_band_too_slow, no_band_too_fast | ring offset by -60% and +150%. cal_failed and its status bit, both pumps off, nearest band held | failed at 11.93 us, band 31 and band 0 held |
-| reference_stop_r4 | reference stopped for 40 cycles while locked at 600 MHz. Pumps off within 4 divider edges, lost_ref on the 15th or 16th, vctrl held within 50 mV, helper restarted after 64 to 66 returned cycles, relock | pumps off at edge 4, lost_ref at 16, vctrl moved 41.4 mV, restart on returned cycle 64 |
-| reference_gap_5_cycles | reference stopped for 5 cycles while locked. Pumps off within 4 divider edges, no lost_ref, a restart from the helper step on the count error, lost_lock set, relock | pumps off at edge 4, relock 6.91 us after the restart |
-| reference_stop_in_search | reference stopped for 40 cycles during the search. lost_ref, a new preset and search once it returns, lock at 600 MHz | lost_ref at edge 16, lock 14.96 us after the return |
+| reference_stop_r4 | reference stopped low for 40 cycles while locked at 600 MHz. Counted from the last rising reference edge, pumps off within 4 divider edges and lost_ref on the 15th or 16th. vctrl held within 50 mV, helper restarted after 64 to 66 returned cycles, relock | pumps off at edge 4, lost_ref at 16, vctrl moved 26.4 mV, restart on returned cycle 64 |
+| reference_gap_5_cycles | reference stopped for 5 cycles while locked. Pumps off within 4 divider edges of the last falling reference edge, no lost_ref, a restart from the helper step on the count error, lost_lock set, relock | pumps off at edge 3, relock 6.91 us after the restart |
+| reference_stop_in_search | reference stopped for 40 cycles during the search. lost_ref, a new preset and search once it returns, lock at 600 MHz | lost_ref at edge 15, lock 14.95 us after the return |
 | fire_in_lock_window_r2 | runts of 0.2 ns every 4 cycles from the first lock window. No lock while they come, the search again after 4 failed lock windows, lock once they stop | 4 windows failed, then the search, then lock |
 | loss_of_lock | one runt while locked, then a 4% step of the ring. Lock dropped, restart from the helper step in the same band, lost_lock set, kept and cleared by writing 1, relock | pass |
 | ratio_change_while_locked | ratio 0 written while locked at 600 MHz. Lock dropped at once, a new band search, lock at 450 MHz | lock 14.11 us after the write, band 4 |
