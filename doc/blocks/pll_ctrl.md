@@ -123,4 +123,4 @@ The fault is entered in signoff/bauquad.toml as fault_logic on the row logic_ben
 
 ## Lint and synthesis
 
-`make lint` runs `verilator --lint-only -Wall` on rtl/, which is clean with one lint_off for the unused bits 7:5 of reg_wdata, and `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`, which must leave no latch. Yosys maps the design to 171 flip-flops and 728 other generic cells.
+`make lint` runs `verilator --lint-only -Wall` on rtl/, which is clean with one lint_off for the unused bits 7:5 of reg_wdata, and `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`, which must leave no latch. Yosys maps the design to 172 flip-flops and 717 other generic cells.
