@@ -139,6 +139,8 @@ module pll_ctrl (
 
   // FIRE CATCHER
   // fire clocks a two-bit Gray counter of its own. A runt is then caught without a reference edge.
+  // Only one of its flops has an input that differs from its output, so a runt that upsets that flop
+  // still leaves the old code or the new one.
   logic [1:0] fire_gray, fire_seen, fire_seen_last;
 
   always_ff @(posedge fire or negedge rst_n)

@@ -78,7 +78,7 @@ The same detector also turns the pumps off for one divider cycle whenever two di
 | fire_gray, 2-bit Gray count clocked by fire | fire | ref_clk | two flops and an edge detector |
 | rst_n release | pin | ref_clk, div_clk | two flops in each domain |
 
-A runt on fire clocks its own counter, so it needs no reference edge to be caught. Four fire pulses between two samples would be missed, against at most one helper pulse in each reference cycle. The reference count has four bits because the divider can run as slow as a third of the reference during the search, and several reference edges between two divider edges must not look like none.
+A runt on fire clocks its own counter, so it needs no reference edge to be caught. Only one flop of that counter has an input that differs from its output, and a runt that leaves it metastable still resolves to the old code or the new one. Four fire pulses between two samples would be missed, against at most one helper pulse in each reference cycle. The reference count has four bits because the divider can run as slow as a third of the reference during the search, and several reference edges between two divider edges must not look like none.
 
 The register group is released by rst_n directly, so a write on the first reference edge after reset is taken. Its flops load their reset values unless written, so the asynchronous release is safe. The flow's constraints must treat every path into the first flop of a pll_sync instance as asynchronous, and div_clk and fire as clocks unrelated to ref_clk.
 
