@@ -3,8 +3,8 @@
 Each analog block has a real-number SystemVerilog model in model/, one block a file, and
 model/bauquad_model.sv joins them as ip/bauquad.spice joins the subcircuits. The models run in Icarus
 (iverilog -g2012) with `timescale 1ns/1fs`. Real values cross ports as `real`, which Icarus 13 carries, so
-no $realtobits conversion is used. Every event of the ring, the divider and the pumps is placed at its own
-time, and the analog state (vreg, the filter) is advanced exactly between events and on a 1 ns step.
+no $realtobits conversion is used. Every edge of the ring, the divider and the pumps is placed at its own
+time. The filter is advanced exactly between events and on a 1 ns step, and the regulator on a 1 ns step.
 
 The real pll_ctrl from rtl/ runs around the model in model/tb_coldstart.sv, and model/coldstart.py builds
 and runs it from a parameter file.
@@ -117,7 +117,7 @@ The assertions are in model/bauquad_checks.sv and each failure is counted and pr
 
 ### Results
 
-Model, with rtl/pll_ctrl.sv at commit 365ac40, from `python3 model/coldstart.py --params
+Model, with rtl/pll_ctrl.sv as committed at 8bafd16, from `python3 model/coldstart.py --params
 tests/cases/model_params_CORNER.json --workdir build/model/coldstart_CORNER --drift`.
 
 | Figure | tt | ss | ff |
@@ -127,10 +127,10 @@ tests/cases/model_params_CORNER.json --workdir build/model/coldstart_CORNER --dr
 | band, vctrl at N = 6 | 4 at 0.353 V or 5 at 0.569 V | 13 at 0.417 V | 0 at 0.507 V |
 | band, vctrl at N = 7 | 7 at 0.432 V | 18 at 0.503 V | 1 at 0.350 V |
 | band, vctrl at N = 8 | 10 at 0.504 V | 24 at 0.723 V | 3 at 0.474 V |
-| ref_stop_vctrl_move_mv | 41.5 | 35.4 | 50.6 |
+| ref_stop_vctrl_move_mv | 26.3 | 22.2 | 32.4 |
 | ref_stop_relock_us | 7.77 | 7.77 | 7.77 |
 | model_assertions_regulator_not_recovered | 122 | 126 | 117 |
-| model_assertions_pumps_off_without_reference | 3 | 3 | 3 |
+| model_assertions_pumps_off_without_reference | 0 | 0 | 0 |
 | model_assertions_band_change_while_locked, vctrl_outside_window | 0, 0 | 0, 0 | 0, 0 |
 
 We read these as follows:
@@ -142,28 +142,25 @@ We read these as follows:
   leaves 30 mV after 200 ns. This is design review R12, and the model shows its effect. At ss and N = 8 the
   search picks band 24 and locks at 0.723 V, 77 mV from the top of the window. With the droop removed
   (band_step_mv 1e-4 in a scratch copy of the ss file) it picks band 22 and locks at 0.457 V.
-- pll_ctrl turns the pumps off on the fifth divider edge after the last reference edge. That is four
-  divider periods plus the ref-to-div skew (0.49 ns) after it, so the check fails once in each run with a
-  stopped reference. Whether the architecture's "within four divider cycles" allows the edge that follows
-  the last reference edge by the skew is for the sequencer's owner to settle.
-- With the reference stopped, vctrl moves 32 to 51 mV. At ff the largest move, 50.6 mV, is over design
-  review R4's 50 mV.
+- With the reference stopped, vctrl moves 22 to 32 mV, inside design review R4's 50 mV. An earlier
+  pll_ctrl (d847515) turned the pumps off one divider edge later. It failed pumps_off_without_reference once
+  in each of these runs and moved vctrl 50.6 mV at ff (doc/failures/model-reference-loss-move.md).
 - At tt and N = 6 the search ends in band 4 at 0.353 V on five of the eight phases, 53 mV from the bottom of
   the window, and in band 5 on the other three.
 
 ## Drift after lock
 
 With `--drift`, each case locks from reset at one end of a range and then moves the operating point linearly
-to the other end in 300 us, then holds for 256 reference cycles. A drift holds (drift_holds_CASE = 1) when
-from lock to the end no reference cycle holds other than one divider edge, fire never rises, locked never
+to the other end in 300 us, then holds for 256 reference cycles. A drift holds (drift_holds_CASE = 1) when,
+from lock to the end, every reference cycle holds exactly one divider edge, fire never rises, locked never
 falls and vctrl stays within 0.30 to 0.80 V. The script also prints the vctrl excursion (its highest less
 its lowest value over the same time) and the operating point of the first fault.
 
 The drift takes 300 us because the sub-sampling loop cannot slew faster. Its pump gives at most gm times
 0.4 V for one ring period in N, about 0.5 uA on average into 41.8 pF at tt, which moves the ring by about
-1.9 MHz/us. The temperature range moves the ring by 160 MHz. At 10 us a crossing the loop slipped cycles
-within the first 7 C. At 300 us the drift needs about 0.5 MHz/us, and the tracking error stays near
-8 degrees.
+1.9 MHz/us. The temperature range moves the ring by 160 MHz. At 10 us a crossing (tt) the loop slipped
+cycles within the first 7 C. At 300 us the drift needs about 0.5 MHz/us, and we estimate the tracking error
+at about 8 degrees.
 
 | Case | Start, end | Ratio |
 |---|---|---|
@@ -180,22 +177,23 @@ Model, same runs as above:
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| temp_cold_to_hot | fails at 6.2 C | fails at 33.6 C | fails at -3.9 C |
+| temp_cold_to_hot | fails at 6.2 C | fails at 8.6 C | fails at -3.9 C |
 | temp_hot_to_cold | fails at 107.8 C | fails at 119.8 C | fails at 95.9 C |
 | vdda_low_to_high | fails at 1.491 V | fails at 1.438 V | fails at 1.492 V |
 | vdda_high_to_low | fails at 1.521 V | fails at 1.525 V | fails at 1.515 V |
 | s4_450_div_late | holds, skew 1.09 to 1.24 ns | holds | holds |
 | s4_450_div_early | holds, skew -1.09 to -1.24 ns | holds | holds |
 
-Every temperature and supply case fails, as expected of the first cut. The first fault is vctrl leaving the
-window. Over -40 to 125 C the ring moves about 27% at a fixed vreg, and over 1.425 to 1.575 V vreg moves
-120 mV with vdda, or about 14% of the ring, against the +6.8 and -5.2% that one band tunes. The temperature
-cases hold for 17 to 74 C of the 165 C, depending on where in the window the search left vctrl. After the
-fault pll_ctrl drops lock, retries the helper and locks again with vctrl beyond the window, which the
-vctrl_outside_window assertion counts. Beyond 0.30 and 0.80 V the model extrapolates the grid, so those
-later locks are not a prediction. The fixes are those of the architecture (Drift after lock): a regulator
-reference from the bias block that follows neither rail, with a temperature coefficient against the ring's,
-and band windows wide enough for what drift is left.
+Every temperature and supply case fails, as expected of the first cut. Over -40 to 125 C the ring moves about
+27% at a fixed vreg, and over 1.425 to 1.575 V vreg moves 120 mV with vdda, or about 14% of the ring, against
+the +6.8 and -5.2% that one band tunes. The temperature cases hold for 5 to 49 C of the 165 C and the vdda
+cases for 13 to 67 mV of the 150 mV, depending on where in the window the search left vctrl. In the tt
+temperature case the first fault is vctrl leaving the window while the counts are still exact. After the fault
+pll_ctrl drops lock, retries the helper and locks again with vctrl beyond the window, which the
+vctrl_outside_window assertion counts. Beyond 0.30 and 0.80 V the model extrapolates the grid, so those later
+locks are not a prediction. The fixes are those of the architecture (Drift after lock): a regulator reference
+from the bias block that follows neither rail, with a temperature coefficient against the ring's, and band
+windows wide enough for what drift is left.
 
 The S4 cases hold at every corner. The skew reaches 1.24 ns against a smallest silent window of 1.65 ns (ff,
 ref leading), so 0.41 ns of margin is left for drift beyond 0.15 ns. The drift of the ref-to-div delay over
@@ -208,9 +206,11 @@ Run by hand once each:
 - tests/test_coldstart.py on a scratch copy of model/ with the temperature term's sign reversed and the
   transconductor's gate changed from en and pul to en or pul: three tests failed
   (test_ring_temperature_slows_it, test_pump_duty_is_one_period_in_eight, test_pump_off_without_enable).
-- regulator_not_recovered on a scratch tt file with recover_s 0.05 us, and again with band_step_mv 1e-4:
-  0 failures in both, against 109 with the file's figures (with a development stand-in for pll_ctrl).
-- The S4 and drift verdicts fail when the loop cannot hold. The temperature and supply cases above read 0.
+- regulator_not_recovered on a scratch tt file with recover_s 0.05 us, and again with band_step_mv 1e-4
+  (pll_ctrl at 8bafd16): 0 failures in both, against 122 with the file's figures.
+- band_change_while_locked on a scratch copy of tb_coldstart.sv that forces the band up by one after
+  lock: 1 failure, against 0 in every run above.
+- drift_holds reads 0 in every temperature and supply case above, where the loop cannot hold.
 
 ## What the model leaves out
 

@@ -3,7 +3,7 @@
 ## What failed
 
 Every temperature and vdda drift case of the model loses lock at tt, ss and ff. Locked at one end of the
-range and moved to the other in 300 us, the loop held for 5 to 74 C of the 165 C and for 13 to 67 mV of the
+range and moved to the other in 300 us, the loop held for 5 to 49 C of the 165 C and for 13 to 67 mV of the
 150 mV of vdda before vctrl left the 0.30 to 0.80 V window.
 
 ## Cause
