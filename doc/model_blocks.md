@@ -160,7 +160,8 @@ The drift takes 300 us because the sub-sampling loop cannot slew faster. Its pum
 0.4 V for one ring period in N, about 0.5 uA on average into 41.8 pF at tt, which moves the ring by about
 1.9 MHz/us. The temperature range moves the ring by 160 MHz. At 10 us a crossing (tt) the loop slipped
 cycles within the first 7 C. At 300 us the drift needs about 0.5 MHz/us, and we estimate the tracking error
-at about 8 degrees.
+at about 8 degrees. At 600 us (tt, run by hand from the same build) the first faults moved by 0.1 C and 3 mV
+of vdda, the latter from the regulator's 12 us reference filter, so 300 us is close enough to quasi-static.
 
 | Case | Start, end | Ratio |
 |---|---|---|
