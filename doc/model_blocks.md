@@ -212,6 +212,9 @@ Run by hand once each:
 - band_change_while_locked on a scratch copy of tb_coldstart.sv that forces the band up by one after
   lock: 1 failure, against 0 in every run above.
 - drift_holds reads 0 in every temperature and supply case above, where the loop cannot hold.
+- The S4 cases at ff with the delay drifting 1.0 ns instead of 0.15 ns (vvp run by hand on the ff build): fire
+  first rose with div 1.650 ns after ref and 1.700 ns before it, the two windows of the ff file. At tt and
+  ss nothing fired within 1.0 ns of drift.
 
 ## What the model leaves out
 
