@@ -127,6 +127,32 @@ def frequency(t, v, level, t_start, t_stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def frequency_deviation_hz(t, v, level, f_mod, t_start, t_stop):
+    """Peak deviation and mean of the instantaneous frequency, from a least-squares fit of a sine
+    at f_mod plus a straight line (for a slow drift) to the cycle-by-cycle frequency."""
+    t, v = _waveform(t, v)
+    f_mod = _scalar("f_mod", f_mod, positive=True)
+    t_start, t_stop = _window(t, t_start, t_stop)
+    if (t_stop - t_start) * f_mod < 2.0:
+        raise MeasureError("the window holds less than two periods of f_mod")
+
+    edges = crossings(t, v, level, +1)
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if edges.size < 20:
+        raise MeasureError(f"{edges.size} rising crossings in the window, at least 20 needed")
+    periods = np.diff(edges)
+    if np.any(periods <= 0.0):
+        raise MeasureError("crossings are not in order")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    instant = 1.0 / periods
+
+    # Least squares on mean, drift, sine and cosine
+    phase = 2 * np.pi * f_mod * middle
+    basis = np.column_stack([np.ones_like(middle), middle - middle.mean(), np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, instant, rcond=None)
+    return float(np.hypot(coefficients[2], coefficients[3])), float(coefficients[0])
+
+
 # PHASE AND LOCK
 
 def phase_error_deg(ref_edges, t, v_diff, period):

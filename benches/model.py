@@ -1,0 +1,162 @@
+"""Block measurements at one corner, the linear loop and the cold start; run by signoff as the model bench, or by hand."""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from bauquad import blocks, loop, loopmodel, measure, spice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+COLDSTART = ROOT / "model/coldstart.py"
+COLDSTART_SECONDS = 600
+TARGET = 600e6
+ENDS = {"low": 0.30, "high": 0.80}
+
+
+def measure_blocks(bench, log):
+    # REGULATOR LEVEL AND RING GRID
+    state = loop.settle(bench, 16, 0.55, 8, log=log)
+    table = blocks.ring_grid(bench, state["vreg"], log=log)
+
+    # OSCILLATOR GAIN AT EACH RATIO AND WINDOW END
+    kvco = {}
+    for ratio, target in blocks.TARGETS.items():
+        for end, vctrl in ENDS.items():
+            kvco[ratio, end] = blocks.kvco_at(bench, table, state["vreg"], target, vctrl, log=log)
+
+    # 600 MHZ POINT: SETTLED REGULATOR, TEMPERATURE AND SUPPLY GAIN
+    band, vctrl = blocks.tuning_point(table, TARGET, 0.55)
+    settled = loop.settle(bench, band, vctrl, 8, log=log)
+    vreg = settled["vreg"]
+    frequency, current = blocks.ring_run(bench, "point", band, vctrl, vreg)
+    cold, hot = (blocks.ring_frequency(bench, f"point_t{temp:g}", band, vctrl, vreg, temp=temp)
+                 for temp in blocks.TEMPERATURES)
+    step = blocks.VREG_STEP
+    down = blocks.ring_frequency(bench, "point_vreg_low", band, vctrl - step, vreg - step)
+    up = blocks.ring_frequency(bench, "point_vreg_high", band, vctrl + step, vreg + step)
+    span = blocks.TEMPERATURES[1] - blocks.TEMPERATURES[0]
+    log(f"point: band {band} vctrl {vctrl:.3f} V, {frequency / 1e6:.2f} MHz, "
+        f"{cold / 1e6:.1f} MHz at {blocks.TEMPERATURES[0]:g} C, {hot / 1e6:.1f} MHz at "
+        f"{blocks.TEMPERATURES[1]:g} C, ring {current * 1e3:.3f} mA")
+
+    # DETECTOR, TRANSCONDUCTOR, FILTER AND HELPER
+    sampler = blocks.sampler_sweep(bench, band, vctrl, vreg, log=log)
+    gm, linear = blocks.transconductor(bench, sampler["common_v"])
+    lpf, preset = blocks.loop_filter(bench)
+    helper = blocks.helper_current(bench)
+
+    # REGULATOR DRIFT AND RIPPLE
+    drift = blocks.regulator_drift(bench, current)
+    deviation, ripple_hz = blocks.ripple_deviation(bench, band, vctrl, settled, log=log)
+
+    if bench.corner not in blocks.PFD_DZ_RECORDED:
+        raise blocks.BlockError(f"no recorded pfd_dz figures for corner {bench.corner}")
+    recorded = blocks.PFD_DZ_RECORDED[bench.corner]
+    params = {
+        "corner": bench.corner, "vdd": bench.vdd, "vdda": bench.vdda, "temp_c": bench.temp,
+        "ring": {"bands": list(blocks.BANDS), "vctrl_v": list(blocks.WINDOW),
+                 "freq_hz": table.tolist()},
+        "ring_temp_per_c": (hot - cold) / span / frequency,
+        "ring_vreg_hz_per_v": (up - down) / (2 * step),
+        "kpd_v_per_rad": sampler["kpd"],
+        "gm_s": gm,
+        "sscp_linear_v": linear,
+        "filter": lpf,
+        "preset_ratio": preset,
+        "helper_a": helper,
+        "dead_zone_s": recorded["dead_zone_s"],
+        "pfd_reset_s": recorded["pfd_reset_s"],
+        "ldo": {"vreg_v": vreg, **blocks.LDO_DESIGN, **drift},
+        "loop_delay_s": 0.5 / loopmodel.REF_HZ,
+    }
+    extra = dict(kvco=kvco, ripple_deviation_hz=deviation, ripple_ring_hz=ripple_hz,
+                 lock_deg=sampler["lock_deg"], common_v=sampler["common_v"],
+                 band=band, vctrl=vctrl, ring_ma=current * 1e3)
+    return params, extra
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
+    parser.add_argument("--workdir", default="build/model")
+    parser.add_argument("--cells", help="by hand, the folder of cells to use in place of ip/")
+    options = parser.parse_args()
+    if options.corner:
+        bench = spice.Bench.hand(options.corner, Path(options.workdir) / options.corner,
+                                 cells_from=options.cells)
+    else:
+        bench = spice.Bench.from_env()
+    log = lambda text: print(f"# {text}", flush=True)
+    started = time.time()
+
+    try:
+        params, extra = measure_blocks(bench, log)
+    except (spice.SimulationError, measure.MeasureError, loopmodel.ModelError) as error:
+        print(f"# model bench failed: {error}", file=sys.stderr)
+        return 1
+    path = bench.workdir / "model_params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+
+    # LOOP CASES
+    print(f"kpd_v_per_rad = {params['kpd_v_per_rad']:.4f}")
+    print(f"gm_us = {params['gm_s'] * 1e6:.3f}")
+    print(f"sscp_linear_v = {params['sscp_linear_v']:.3f}")
+    print(f"r_kohm = {params['filter']['r_ohm'] / 1e3:.3f}")
+    print(f"c1_pf = {params['filter']['c1_f'] * 1e12:.3f}")
+    print(f"c2_pf = {params['filter']['c2_f'] * 1e12:.3f}")
+    print(f"helper_ua = {params['helper_a'] * 1e6:.2f}")
+    print(f"ring_temp_pct_per_c = {params['ring_temp_per_c'] * 100:.4f}")
+    print(f"ring_vreg_mhz_per_v = {params['ring_vreg_hz_per_v'] / 1e6:.1f}")
+    print(f"vreg_v = {params['ldo']['vreg_v']:.4f}")
+    print(f"lock_point_deg = {extra['lock_deg']:.1f}")
+    print(f"held_common_v = {extra['common_v']:.3f}")
+    error_at_ripple = 0.0
+    for (ratio, end), point in extra["kvco"].items():
+        model = loopmodel.Loop(params, ratio, point["kvco"])
+        name = f"n{ratio}_{end}"
+        bandwidth = model.bandwidth_hz() / 1e6
+        margin = model.phase_margin_deg()
+        print(f"kvco_mhz_per_v_{name} = {point['kvco'] / 1e6:.1f}")
+        print(f"crossover_mhz_{name} = {model.crossover_hz() / 1e6:.3f}")
+        print(f"bandwidth_mhz_{name} = {bandwidth:.3f}")
+        print(f"phase_margin_deg_{name} = {margin:.2f}")
+        print(f"bandwidth_mhz = {bandwidth:.3f}")
+        print(f"phase_margin_deg = {margin:.2f}")
+        if ratio == 8:
+            error_at_ripple = max(error_at_ripple, float(abs(model.error_transfer(blocks.RIPPLE_HZ))))
+
+    # SUPPLY-INDUCED JITTER
+    jitter = loopmodel.supply_jitter_pp_s(extra["ripple_deviation_hz"], blocks.RIPPLE_HZ,
+                                          extra["ripple_ring_hz"], error_at_ripple)
+    print(f"ripple_deviation_khz = {extra['ripple_deviation_hz'] / 1e3:.2f}")
+    print(f"error_transfer_5mhz = {error_at_ripple:.3f}")
+    print(f"supply_jitter_pp_ps = {jitter * 1e12:.2f}")
+    print(f"measure_s = {time.time() - started:.0f}", flush=True)
+
+    # COLD START OF THE REAL-NUMBER MODEL
+    if not COLDSTART.exists():
+        print(f"# cold start: {COLDSTART.relative_to(ROOT)} is missing", file=sys.stderr)
+        return 1
+    try:
+        run = subprocess.run([sys.executable, str(COLDSTART), "--params", str(path),
+                              "--workdir", str(bench.workdir / "coldstart")],
+                             cwd=ROOT, capture_output=True, text=True, timeout=COLDSTART_SECONDS)
+    except subprocess.TimeoutExpired:
+        print(f"# cold start ran past {COLDSTART_SECONDS} s", file=sys.stderr)
+        return 1
+    sys.stdout.write(run.stdout)
+    sys.stderr.write(run.stderr)
+    if run.returncode != 0:
+        print(f"# cold start failed with exit {run.returncode}", file=sys.stderr)
+        return 1
+    print(f"bench_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+import pytest
+
+from bauquad import blocks, loop, measure
+from bauquad.blocks import BlockError
+from bauquad.spice import ROOT, SimulationError
+
+VDD = 1.2
+
+# A grid that tunes 10% over the window in every band, bands 10% apart at mid window
+GRID = np.array([[f * 1.06, f, f * 0.96] for f in (300e6, 450e6, 600e6, 750e6, 900e6)])
+
+
+# PRINTED FIGURES
+
+def test_printed_figures_are_read():
+    text = "Circuit: lpf\npreset_ratio = 4.618e-01\n  r_kohm = 12.04\nc2_pf = 1.45\nnote = x\n"
+    assert blocks.printed_figures(text, ["r_kohm", "preset_ratio"]) == {"r_kohm": 12.04,
+                                                                       "preset_ratio": 0.4618}
+
+
+@pytest.mark.parametrize("text", ["r_kohm = 12\n", "", "r_kohm = 12\nc2_pf = abc\n",
+                                  "r_kohm = 12\nc2_pf = nan\n"],
+                         ids=["one missing", "empty", "garbled", "not finite"])
+def test_printed_figures_missing_or_garbled(text):
+    with pytest.raises(BlockError):
+        blocks.printed_figures(text, ["r_kohm", "c2_pf"])
+
+
+def test_deck_parts_set_a_parameter():
+    circuit, control = blocks.deck_parts(ROOT / "benches/sscp.sp", {"vcm": 0.19})
+    assert ".param vcm=0.19 vc=0.55" in circuit
+    assert "sg13g2_stdcell" not in circuit
+    assert control[0].startswith("* TRANSFER SWEEP") or control[0] == ""
+    assert "set num_threads=1" not in control
+
+
+def test_deck_parts_unknown_parameter():
+    with pytest.raises(BlockError):
+        blocks.deck_parts(ROOT / "benches/lpf.sp", {"vcm": 0.2})
+
+
+# TUNING POINTS
+
+def test_band_rows_between_grid_bands():
+    rows = blocks.band_rows(GRID)
+    assert rows.shape == (32, 3)
+    assert rows[8] == pytest.approx(GRID[1])
+    assert rows[4] == pytest.approx(0.5 * (GRID[0] + GRID[1]))
+    assert rows[28] == pytest.approx(GRID[3] + (GRID[4] - GRID[3]) * 4 / 7)
+
+
+@pytest.mark.parametrize("end", [0.30, 0.80])
+def test_tuning_point_near_each_end(end):
+    band, vctrl = blocks.tuning_point(GRID, 600e6, end)
+    row = blocks.band_rows(GRID)[band]
+    assert np.interp(-600e6, -row, blocks.WINDOW) == pytest.approx(vctrl)
+    others = [float(np.interp(-600e6, -row, blocks.WINDOW)) for row in blocks.band_rows(GRID)
+              if row[-1] <= 600e6 <= row[0]]
+    assert abs(vctrl - end) == pytest.approx(min(abs(value - end) for value in others))
+    assert (vctrl < 0.55) == (end < 0.55)
+
+
+def test_tuning_point_unreachable():
+    with pytest.raises(BlockError):
+        blocks.tuning_point(GRID, 1.5e9, 0.55)
+
+
+# DETECTOR GAIN FROM A SWEEP
+
+def sweep_waves(held_of, ring=600e6, step_deg=12.0, start_deg=-70.0, edges=30):
+    """A free ring (ck0 - ck180 a sine) and a reference whose edges move step_deg of ring phase
+    each; the held difference is held_of(phase error in degrees)."""
+    period = (8 + step_deg / 360) / ring
+    t = np.arange(0, 20e-9 + (edges + 1) * period, 4e-12)
+    ring_phase = 2 * np.pi * ring * t
+    first = 15e-9 + start_deg / 360 / ring
+    times = first + period * np.arange(edges)
+    ref = np.zeros_like(t)
+    held = np.zeros_like(t)
+    for index, edge in enumerate(times):
+        ref += np.clip((t - edge) / 150e-12 + 0.5, 0, 1) - np.clip((t - edge - period / 2) / 150e-12 + 0.5, 0, 1)
+        error = (start_deg + step_deg * index + 180) % 360 - 180
+        held = np.where(t >= edge + 0.5e-9, held_of(error), held)
+    return {"time": t, "v(ref_in)": VDD * ref,
+            "v(xbq.ck0)": 0.45 + 0.45 * np.sin(ring_phase), "v(xbq.ck180)": 0.45 - 0.45 * np.sin(ring_phase),
+            "v(xbq.vs_p)": 0.2 + held / 2, "v(xbq.vs_n)": 0.2 - held / 2}
+
+
+def linear(kpd, lock):
+    return lambda error: kpd * math.radians(float(np.clip((error - lock + 180) % 360 - 180, -60, 60)))
+
+
+@pytest.mark.parametrize("kpd, lock", [(1.2, 20.0), (0.6, -35.0), (2.4, 75.0)])
+def test_detector_gain_known(kpd, lock):
+    result = blocks.detector_gain(sweep_waves(linear(kpd, lock)), 600e6, VDD)
+    assert result["kpd"] == pytest.approx(kpd, rel=0.01)
+    assert result["lock_deg"] == pytest.approx(lock, abs=0.5)
+    assert result["common_v"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_detector_gain_of_a_sine():
+    # The fit spans 25 degrees each side, where a sine is within 4% of its slope at zero
+    result = blocks.detector_gain(sweep_waves(lambda error: 0.5 * math.sin(math.radians(error - 10))),
+                                  600e6, VDD)
+    assert result["kpd"] == pytest.approx(0.5, rel=0.04)
+    assert result["lock_deg"] == pytest.approx(10.0, abs=1.0)
+
+
+def test_detector_gain_without_a_zero():
+    with pytest.raises(SimulationError):
+        blocks.detector_gain(sweep_waves(lambda error: 0.6 + 0.4 * math.sin(math.radians(error))),
+                             600e6, VDD)
+
+
+def test_detector_gain_too_few_edges():
+    with pytest.raises(BlockError):
+        blocks.detector_gain(sweep_waves(linear(1.2, 20.0), step_deg=30.0), 600e6, VDD)
+
+
+# FREQUENCY DEVIATION
+
+def fm_ring(deviation, f_mod=5e6, ring=600e6, stop=700e-9, drift=0.0):
+    t = np.arange(0, stop, 10e-12)
+    phase = 2 * np.pi * (ring * t + drift * t ** 2 / 2) - deviation / f_mod * np.cos(2 * np.pi * f_mod * t)
+    return t, np.sin(phase)
+
+
+@pytest.mark.parametrize("deviation", [236e3, 472e3, 1e6])
+def test_deviation_known(deviation):
+    t, v = fm_ring(deviation)
+    peak, mean = measure.frequency_deviation_hz(t, v, 0.0, 5e6, 150e-9, 550e-9)
+    assert peak == pytest.approx(deviation, rel=0.02)
+    assert mean == pytest.approx(600e6, rel=1e-5)
+
+
+def test_deviation_ignores_a_drift():
+    t, v = fm_ring(236e3, drift=2e13)
+    peak, _ = measure.frequency_deviation_hz(t, v, 0.0, 5e6, 150e-9, 550e-9)
+    assert peak == pytest.approx(236e3, rel=0.03)
+
+
+def test_deviation_of_a_steady_ring():
+    t, v = fm_ring(0.0)
+    peak, _ = measure.frequency_deviation_hz(t, v, 0.0, 5e6, 150e-9, 550e-9)
+    assert peak < 2e3
+
+
+@pytest.mark.parametrize("start, stop", [(150e-9, 450e-9), (150e-9, 800e-9)],
+                         ids=["under two periods", "outside the record"])
+def test_deviation_bad_window(start, stop):
+    t, v = fm_ring(236e3)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_deviation_hz(t, v, 0.0, 5e6, start, stop)
+
+
+def test_deviation_no_ring():
+    t = np.arange(0, 700e-9, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_deviation_hz(t, np.full_like(t, 0.3), 0.0, 5e6, 150e-9, 550e-9)
+
+
+# DECKS
+
+def test_sampler_top_keeps_the_pump_as_a_load():
+    text = blocks.sampler_top(0.5)
+    assert "Xload vdd vss vs_p vs_n pul ib_ss en_ss vpump sscp" in text
+    assert "Vpump vpump vss DC 0.5000" in text
+    assert "\nXpump " not in text
+    reduced = loop.reduce_top(text, hold=1.2)
+    assert "Xload " in reduced and "Vhold vreg vss DC 1.200000" in reduced
+
+
+def test_temperature_check(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+    blocks.check_temperature(log, -40.0)
+    with pytest.raises(BlockError):
+        blocks.check_temperature(log, 125.0)
+    log.write_text("no analysis\n")
+    with pytest.raises(BlockError):
+        blocks.check_temperature(log, -40.0)
