@@ -12,7 +12,7 @@ BENCHES_counter := divider
 BENCHES_vco_ring := vco
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench crossings lock loop-behavioural swaps test signoff pending
+.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
@@ -23,6 +23,9 @@ crossings:
 
 lock:
 	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 loop-behavioural:
 	$(PYTHON) benches/lock.py --corner $(CORNER) --workdir build/loop-behavioural \

@@ -95,18 +95,38 @@ def linear(kpd, lock):
 
 @pytest.mark.parametrize("kpd, lock", [(1.2, 20.0), (0.6, -35.0), (2.4, 75.0)])
 def test_detector_gain_known(kpd, lock):
-    result = blocks.detector_gain(sweep_waves(linear(kpd, lock)), 600e6, VDD)
+    result = blocks.detector_gain(sweep_waves(linear(kpd, lock)), 600e6, VDD, span=25.0)
     assert result["kpd"] == pytest.approx(kpd, rel=0.01)
     assert result["lock_deg"] == pytest.approx(lock, abs=0.5)
     assert result["common_v"] == pytest.approx(0.2, abs=1e-6)
+    assert result["step_deg"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_detector_gain_fine_sweep():
+    waves = sweep_waves(linear(1.5, 4.0), step_deg=3.0, start_deg=-20.0, edges=14)
+    result = blocks.detector_gain(waves, 600e6, VDD, skip=2)
+    assert result["kpd"] == pytest.approx(1.5, rel=0.01)
+    assert result["lock_deg"] == pytest.approx(4.0, abs=0.2)
+
+
+def test_detector_gain_skips_the_first_edges():
+    # The first held value is left from the sampler's start and makes a false rising zero
+    def held(error):
+        return -0.9 if error < -68 else 0.2 if error < -50 else linear(1.2, 20.0)(error)
+    waves = sweep_waves(held)
+    assert blocks.detector_gain(waves, 600e6, VDD, span=25.0)["lock_deg"] < -50
+    result = blocks.detector_gain(waves, 600e6, VDD, span=25.0, skip=2)
+    assert result["lock_deg"] == pytest.approx(20.0, abs=0.5)
+    assert result["kpd"] == pytest.approx(1.2, rel=0.01)
 
 
 def test_detector_gain_of_a_sine():
-    # The fit spans 25 degrees each side, where a sine is within 4% of its slope at zero
-    result = blocks.detector_gain(sweep_waves(lambda error: 0.5 * math.sin(math.radians(error - 10))),
-                                  600e6, VDD)
-    assert result["kpd"] == pytest.approx(0.5, rel=0.04)
-    assert result["lock_deg"] == pytest.approx(10.0, abs=1.0)
+    # Within 9 degrees each side a sine is within 1% of its slope at zero
+    waves = sweep_waves(lambda error: 0.5 * math.sin(math.radians(error - 10)), step_deg=3.0,
+                        start_deg=-20.0, edges=14)
+    result = blocks.detector_gain(waves, 600e6, VDD)
+    assert result["kpd"] == pytest.approx(0.5, rel=0.01)
+    assert result["lock_deg"] == pytest.approx(10.0, abs=0.2)
 
 
 def test_detector_gain_without_a_zero():
@@ -117,7 +137,7 @@ def test_detector_gain_without_a_zero():
 
 def test_detector_gain_too_few_edges():
     with pytest.raises(BlockError):
-        blocks.detector_gain(sweep_waves(linear(1.2, 20.0), step_deg=30.0), 600e6, VDD)
+        blocks.detector_gain(sweep_waves(linear(1.2, 20.0), step_deg=30.0), 600e6, VDD, span=25.0)
 
 
 # FREQUENCY DEVIATION

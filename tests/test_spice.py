@@ -1,15 +1,11 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from bauquad.spice import SimulationError, read_state, read_waves
+from bauquad import loop
+from bauquad.spice import Bench, SimulationError, read_state, read_waves
 
 SIGNALS = ["v(ck0)", "v(ck180)"]
 STOP = 2e-9
-# Settling runs of the lock bench, taken only once ngspice.log shows they finished
-SETTLE_RUNS = sorted(log.parent for log in (Path(__file__).resolve().parents[1] / "build").glob(
-    "*/*/settle_b*/ngspice.log") if (log.parent / "snapshot.raw").exists())
 
 
 # WRDATA FILES
@@ -147,15 +143,27 @@ def test_state_wrong_columns(tmp_path, declared):
         read_state(raw(tmp_path / "snapshot.raw", declared=declared))
 
 
-@pytest.mark.skipif(not SETTLE_RUNS, reason="no settling run has been left in build/")
-def test_state_of_a_real_run():
-    run = SETTLE_RUNS[0]
+# A REAL RUN
+
+@pytest.fixture(scope="module")
+def settling_run(tmp_path_factory):
+    # A settling run of the lock runner, cut to 2 ns, on the ring held at a level of its own
+    bench = Bench.hand("tt", tmp_path_factory.mktemp("settle"))
+    run = loop.Run(band=13, vctrl=0.55, first_edge=1.0, stop=2e-9)
+    loop.simulate(bench, "settle_b13", run, reduced=True, snapshot=True, start=1e-9, hold=1.1937,
+                  signals=[loop.RING_CURRENT])
+    return bench.workdir / "settle_b13"
+
+
+def test_state_of_a_real_run(settling_run):
+    run = settling_run
     text = (run / "snapshot.raw").read_text()
     header = text[:text.index("Values:")].splitlines()
     voltages = [line.split()[1][2:-1] for line in header if line.endswith("\tvoltage")]
     state = read_state(run / "snapshot.raw")
     assert sorted(state) == sorted(voltages)
     assert "time" not in state
+    assert len(state) > 100
 
     # Band bits from the folder name, and vreg at the level the settling run held it to
     band = int(run.name.removeprefix("settle_b"))
@@ -164,3 +172,4 @@ def test_state_of_a_real_run():
     held = next(line for line in (run.parent / "top_held.spice").read_text().splitlines()
                 if line.startswith("Vhold "))
     assert state["vreg"] == pytest.approx(float(held.split()[-1]), abs=1e-6)
+    assert state["vreg"] == pytest.approx(1.1937, abs=1e-6)

@@ -16,10 +16,14 @@ RING_FROM = 8e-9
 KVCO_STEP = 0.05
 VREG_STEP = 0.02
 TEMPERATURES = (-40.0, 125.0)
-SWEEP_EDGES = 30
-SWEEP_DEG = 12.0
+SWEEP_EDGES = 18
+SWEEP_DEG = 22.0
 SWEEP_START_DEG = -70.0
-KPD_SPAN_DEG = 25.0
+FINE_EDGES = 20
+FINE_DEG = 3.5
+FINE_START_DEG = -35.0         # the coarse sweep lags, so its zero reads late
+LEAD_EDGES = 2                 # the first held values carry the sampler's start state
+KPD_SPAN_DEG = 9.0
 RIPPLE_HZ = 5e6
 RIPPLE_PP = 20e-3
 RIPPLE_SETTLE = 150e-9
@@ -193,12 +197,24 @@ def sampler_run(bench, name, run, vreg):
                       includes=[ROOT / "ip/qbuf.spice", path])
 
 
-def detector_gain(waves, ring_hz, vdd):
+def after_edges(waves, vdd, skip):
+    """The record from just before reference edge number skip on."""
+    if skip == 0:
+        return waves
+    edges = measure.crossings(waves["time"], waves["v(ref_in)"], vdd / 2)
+    if edges.size <= skip:
+        raise BlockError(f"{edges.size} reference edges, more than {skip} needed")
+    keep = waves["time"] >= 0.5 * (edges[skip - 1] + edges[skip])
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def detector_gain(waves, ring_hz, vdd, span=KPD_SPAN_DEG, skip=0):
     """Kpd (V/rad), lock phase and the common mode of the held samples at the rising zero of the
-    held difference, by a straight-line fit over the edges within KPD_SPAN_DEG of it."""
+    held difference, by a straight-line fit over the edges within span degrees of it."""
+    waves = after_edges(waves, vdd, skip)
     lock, held, error = loop.lock_phase(waves, vdd, ring_hz)
     offset = (error - lock + 180.0) % 360.0 - 180.0
-    near = np.abs(offset) < KPD_SPAN_DEG
+    near = np.abs(offset) < span
     if np.count_nonzero(near) < 3:
         raise BlockError(f"{np.count_nonzero(near)} sweep edges near the lock point, 3 needed")
     slope = np.polyfit(np.radians(offset[near]), held[near], 1)[0]
@@ -209,28 +225,49 @@ def detector_gain(waves, ring_hz, vdd):
     common = [0.5 * (np.interp(edge + 3e-9, waves["time"], waves["v(xbq.vs_p)"])
                      + np.interp(edge + 3e-9, waves["time"], waves["v(xbq.vs_n)"]))
               for edge in edges[near]]
-    return dict(kpd=float(slope), lock_deg=float(lock), common_v=float(np.mean(common)))
+    step = np.median((np.diff(error) + 180.0) % 360.0 - 180.0)
+    return dict(kpd=float(slope), lock_deg=float(lock), common_v=float(np.mean(common)),
+                step_deg=float(step))
+
+
+def sweep_run(bench, name, band, vctrl, vreg, ratio, ring_hz, crossing, start_deg, step_deg, edges):
+    """Reference edges that move step_deg of ring phase each, the first start_deg from the ring's
+    rising crossing at crossing."""
+    period = (ratio + step_deg / 360.0) / ring_hz
+    first = crossing + start_deg / 360.0 / ring_hz - loop.REF_EDGE / 2
+    run = loop.Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=first,
+                   stop=first + (edges + 0.5) * period, sweep=period - 1 / REF_HZ, ss_on=1e-9)
+    return sampler_run(bench, name, run, vreg)
 
 
 def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
-    """The reference sweeps the sampling phase by SWEEP_DEG each edge across one ring period, from
-    SWEEP_START_DEG, on a free ring whose phase is read first from a run without reference."""
+    """A coarse sweep of the sampling phase across one ring period finds the rising zero of the
+    held difference, and a fine sweep around it gives Kpd. The held value carries part of the
+    previous sample, so a fast sweep lags and flattens the steep part of the curve."""
     pilot = loop.Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=40e-9, ss_on=1e-9)
     waves = sampler_run(bench, "sampler_pilot", pilot, vreg)
     ring_hz = loop.free_frequency(waves, 10e-9, 40e-9)
     rising = measure.crossings(waves["time"], loop.ring_difference(waves), 0.0)
     crossing = rising[np.argmin(np.abs(rising - 30e-9))]
 
-    # Edge times
-    period = (ratio + SWEEP_DEG / 360.0) / ring_hz
-    first = crossing + SWEEP_START_DEG / 360.0 / ring_hz - loop.REF_EDGE / 2
-    run = loop.Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=first,
-                   stop=first + (SWEEP_EDGES + 0.5) * period, sweep=period - 1 / REF_HZ, ss_on=1e-9)
-    waves = sampler_run(bench, "sampler_sweep", run, vreg)
-    result = detector_gain(waves, ring_hz, bench.vdd)
+    # COARSE
+    waves = sweep_run(bench, "sampler_sweep", band, vctrl, vreg, ratio, ring_hz, crossing,
+                      SWEEP_START_DEG, SWEEP_DEG, SWEEP_EDGES)
+    coarse = detector_gain(waves, ring_hz, bench.vdd, span=30.0, skip=LEAD_EDGES)
+
+    # FINE
+    # The sampler's switching moves the ring a little, so the coarse sweep's own drift per edge
+    # is taken off the fine sweep's.
+    drift = coarse["step_deg"] - SWEEP_DEG
+    waves = sweep_run(bench, "sampler_fine", band, vctrl, vreg, ratio, ring_hz, crossing,
+                      coarse["lock_deg"] + FINE_START_DEG - LEAD_EDGES * FINE_DEG,
+                      FINE_DEG - drift, FINE_EDGES)
+    result = detector_gain(waves, ring_hz, bench.vdd, skip=LEAD_EDGES)
     result["ring_hz"] = ring_hz
-    log(f"sampler: ring {ring_hz / 1e6:.2f} MHz, lock at {result['lock_deg']:.1f} deg, "
-        f"Kpd {result['kpd']:.3f} V/rad, held common mode {result['common_v']:.3f} V")
+    log(f"sampler: ring {ring_hz / 1e6:.2f} MHz, coarse lock {coarse['lock_deg']:.1f} deg "
+        f"(Kpd {coarse['kpd']:.3f} V/rad), fine lock {result['lock_deg']:.1f} deg at "
+        f"{result['step_deg']:.1f} deg an edge, Kpd {result['kpd']:.3f} V/rad, held common mode "
+        f"{result['common_v']:.3f} V")
     return result
 
 
