@@ -21,24 +21,25 @@ ENDS = {"low": 0.30, "high": 0.80}
 def measure_blocks(bench, log):
     # REGULATOR LEVEL AND RING GRID
     state = loop.settle(bench, 16, 0.55, 8, log=log)
-    table = blocks.ring_grid(bench, state["vreg"], log=log)
+    table = blocks.ring_grid(bench, state["vreg"], state, log=log)
 
     # OSCILLATOR GAIN AT EACH RATIO AND WINDOW END
     kvco = {}
     for ratio, target in blocks.TARGETS.items():
         for end, vctrl in ENDS.items():
-            kvco[ratio, end] = blocks.kvco_at(bench, table, state["vreg"], target, vctrl, log=log)
+            kvco[ratio, end] = blocks.kvco_at(bench, table, state["vreg"], target, vctrl, state, log=log)
 
     # 600 MHZ POINT: SETTLED REGULATOR, TEMPERATURE AND SUPPLY GAIN
     band, vctrl = blocks.tuning_point(table, TARGET, 0.55)
     settled = loop.settle(bench, band, vctrl, 8, log=log)
     vreg = settled["vreg"]
-    frequency, current = blocks.ring_run(bench, "point", band, vctrl, vreg)
-    cold, hot = (blocks.ring_frequency(bench, f"point_t{temp:g}", band, vctrl, vreg, temp=temp)
+    frequency, current = blocks.ring_run(bench, "point", band, vctrl, vreg, state=settled)
+    cold, hot = (blocks.ring_frequency(bench, f"point_t{temp:g}", band, vctrl, vreg, temp=temp,
+                                       state=settled)
                  for temp in blocks.TEMPERATURES)
     step = blocks.VREG_STEP
-    down = blocks.ring_frequency(bench, "point_vreg_low", band, vctrl - step, vreg - step)
-    up = blocks.ring_frequency(bench, "point_vreg_high", band, vctrl + step, vreg + step)
+    down = blocks.ring_frequency(bench, "point_vreg_low", band, vctrl - step, vreg - step, state=settled)
+    up = blocks.ring_frequency(bench, "point_vreg_high", band, vctrl + step, vreg + step, state=settled)
     span = blocks.TEMPERATURES[1] - blocks.TEMPERATURES[0]
     log(f"point: band {band} vctrl {vctrl:.3f} V, {frequency / 1e6:.2f} MHz, "
         f"{cold / 1e6:.1f} MHz at {blocks.TEMPERATURES[0]:g} C, {hot / 1e6:.1f} MHz at "

@@ -19,9 +19,9 @@ TEMPERATURES = (-40.0, 125.0)
 SWEEP_EDGES = 18
 SWEEP_DEG = 22.0
 SWEEP_START_DEG = -70.0
-FINE_EDGES = 20
+FINE_EDGES = 24
 FINE_DEG = 3.5
-FINE_START_DEG = -35.0         # the coarse sweep lags, so its zero reads late
+FINE_START_DEG = -50.0         # the coarse sweep lags, so its zero reads late
 LEAD_EDGES = 2                 # the first held values carry the sampler's start state
 KPD_SPAN_DEG = 9.0
 RIPPLE_HZ = 5e6
@@ -94,15 +94,19 @@ def run_deck(bench, name, path, names, params=None):
 
 # RING ON A HELD VREG, WITH ITS LOADS
 
-def ring_frequency(bench, name, band, vctrl, vreg, temp=None, stop=RING_STOP):
+def ring_frequency(bench, name, band, vctrl, vreg, temp=None, stop=RING_STOP, state=None):
     """Free-running frequency of the ring with the top netlist's loads on it, vreg held by a
     source and vctrl on the filter. With temp the run is at that temperature."""
-    return ring_run(bench, name, band, vctrl, vreg, temp, stop)[0]
+    return ring_run(bench, name, band, vctrl, vreg, temp, stop, state)[0]
 
 
-def ring_run(bench, name, band, vctrl, vreg, temp=None, stop=RING_STOP):
-    """Frequency and mean supply current of the ring, as ring_frequency runs it."""
-    run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=stop)
+def ring_run(bench, name, band, vctrl, vreg, temp=None, stop=RING_STOP, state=None):
+    """Frequency and mean supply current of the ring, as ring_frequency runs it. A settled state
+    from loop.settle starts the run where the operating point alone does not converge (the
+    pulser's flip-flops at -40 C on ss)."""
+    start = {node: value for node, value in (state or {}).items()
+             if node != "vreg" and not node.startswith("xbq.xldo.")}
+    run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=stop, state=start)
     includes = loop.top_netlist(bench.workdir, reduced=True, hold=vreg)
     body = loop.deck_body(run, bench) + f"\n.option tmax={loop.STEP:.3e}"
     runner = bench
@@ -131,11 +135,12 @@ def check_temperature(log, temp):
         raise BlockError(f"{log}: the run was not at {temp} C ({found})")
 
 
-def ring_grid(bench, vreg, log=print):
+def ring_grid(bench, vreg, state=None, log=print):
     table = np.zeros((len(BANDS), len(WINDOW)))
     for row, band in enumerate(BANDS):
         for column, vctrl in enumerate(WINDOW):
-            table[row, column] = ring_frequency(bench, f"grid_b{band}_v{vctrl:.2f}", band, vctrl, vreg)
+            table[row, column] = ring_frequency(bench, f"grid_b{band}_v{vctrl:.2f}", band, vctrl, vreg,
+                                                state=state)
         log(f"grid: band {band} " + " ".join(f"{value / 1e6:.1f}" for value in table[row]) + " MHz")
     return table
 
@@ -160,14 +165,14 @@ def tuning_point(table, target, end):
     return best
 
 
-def kvco_at(bench, table, vreg, target, end, log=print):
+def kvco_at(bench, table, vreg, target, end, state=None, log=print):
     """Kvco at the target near one end of the window, from a chord of KVCO_STEP inward, scaled to
     the target because Kvco is close to proportional to frequency."""
     band, vctrl = tuning_point(table, target, end)
     inward = KVCO_STEP if end < 0.55 else -KVCO_STEP
     label = f"kvco_{target / 1e6:.0f}_{'low' if end < 0.55 else 'high'}"
-    first = ring_frequency(bench, label + "_a", band, vctrl, vreg)
-    second = ring_frequency(bench, label + "_b", band, vctrl + inward, vreg)
+    first = ring_frequency(bench, label + "_a", band, vctrl, vreg, state=state)
+    second = ring_frequency(bench, label + "_b", band, vctrl + inward, vreg, state=state)
     kvco = (second - first) / inward * target / (0.5 * (first + second))
     log(f"kvco: {target / 1e6:.0f} MHz near {end:.2f} V, band {band} at {vctrl:.3f} V "
         f"({first / 1e6:.1f} MHz), {kvco / 1e6:.1f} MHz/V")
