@@ -202,3 +202,12 @@ def test_temperature_check(tmp_path):
     log.write_text("no analysis\n")
     with pytest.raises(BlockError):
         blocks.check_temperature(log, -40.0)
+
+
+def test_header_without_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    bench = blocks.Bench(header, header, tmp_path, "tt", 1.2, 1.5, 27)
+    text = blocks.at_temperature(bench).header.read_text()
+    assert ".temp" not in text
+    assert ".lib models.lib mos_tt" in text and ".param vdd=1.2" in text

@@ -174,3 +174,25 @@ a gain within the plan's spread.
 The model bench runs its cold start through model/coldstart.py, which is built in another part of the
 project. Without it the bench prints its own figures and exits non-zero, and signoff then takes no figure
 from it at all. The runs above were made with that script present, so that every row could be judged.
+
+## Run time
+
+The bench runs one ngspice process at a time: 32 short ring runs, two calls of loop.settle (two runs and
+two operating points each), the sampler's pilot and two sweeps (about 0.55 us of reduced top netlist),
+the ripple run (0.55 us of regulator and ring), the transconductor, filter and helper decks, and four
+operating points of the regulator for its drift. With the stock ngspice it
+took 418 s at tt, 388 s at ss and 524 s at ff before the cold start (444, 416 and 551 s with it), against
+10 minutes a corner. ff is slowest because its ring runs fastest. If the machine is busier than it was
+for these runs, ff can come close to the limit. The grid runs (30 ns) and the fine sweep (24 edges) are
+then the places to cut.
+
+## What the model leaves out
+
+- The sampler keeps about a third of the previous held value on its output. This is a discrete pole at
+  each reference edge that neither G(s) nor the step response includes yet, and it adds phase lag, so the
+  margins above are optimistic.
+- Kpd is the small-signal slope at the lock point. The held difference is strongly nonlinear (see Block
+  measurements), so the response to a 5.4 degree step will differ from the linear model's.
+- The bands between the grid's five bands are interpolated linearly in the band code, so a case's lock
+  point is off by up to 1.6% in frequency (609 MHz for 600 MHz at ff). Kvco is scaled back to the target.
+- The helper loop is not part of this linear model. The cold start models it.
