@@ -118,7 +118,7 @@ then multiplied by the largest |E| at 5 MHz of the two N = 8 cases. With |E| = 1
 ## Results
 
 Model figures on the schematic's block measurements, from `signoff sim signoff/bauquad.toml model --corner
-tt` (and `--corner ss`, `--corner ff`), the runs of this branch's last commit. Each case gives Kvco, the
+tt` (and `--corner ss`, `--corner ff`), with the bench as it stands in this branch. Each case gives Kvco, the
 closed-loop -3 dB bandwidth and the phase margin.
 
 | Figure | tt | ss | ff |
@@ -174,6 +174,26 @@ a gain within the plan's spread.
 The model bench runs its cold start through model/coldstart.py, which is built in another part of the
 project. Without it the bench prints its own figures and exits non-zero, and signoff then takes no figure
 from it at all. The runs above were made with that script present, so that every row could be judged.
+
+## Negative controls
+
+Two hand runs at tt, `python3 benches/model.py --corner tt --cells DIR` on a copy of ip/ with a planted
+break, schematic:
+
+| Break in the copy | Figure | Intact (signoff run) | Broken | Row |
+|---|---|---|---|---|
+| regulator's 60 pF gate capacitor (XCD) returned to vss instead of vdda, and filter R cut to 3 kOhm (rppd l=11.6u) | supply_jitter_pp_ps | 9.08 | 373.2 (vreg ripple 9.22 mV peak-to-peak, 3.07 MHz deviation) | fails |
+| the same run | bandwidth_mhz, worst low case | 3.37 (N = 6 high) | 1.22 (N = 6 high) | bandwidth_min fails |
+| the same run | phase_margin_deg, worst case | 39.5 | 28.3 | fails (it already fails intact) |
+| filter capacitors returned to vss, and the transconductor's degeneration halved (XRS l=82.5u) | supply_jitter_pp_ps | 9.08 | 11.24 (77 kHz deviation) | still passes |
+| the same run | gm_us | 10.77 | 10.33 | bandwidth 2.91 MHz worst low case, within the spread between runs |
+
+The second break did not move either figure far. With only 0.2 mV of ripple left on vreg at 5 MHz, the
+filter's return changes the deviation by about a fifth, and the transconductor's gain at the held common
+mode is not set by its degeneration. The first break shows that both rows fail on a broken circuit.
+
+The same three runs also show how far Kpd repeats: 2.03, 1.87 and 1.92 V/rad at tt for the same sampler
+and ring, and gm moves from 8.7 to 10.8 uS between runs whose held common mode differs by 15 mV.
 
 ## Run time
 
