@@ -1,4 +1,5 @@
-"""Tuning range, gain and supply gain of the regulated ring; run by signoff as the vco bench, or by hand."""
+"""Tuning range, linearity, swing, drift headroom and gains of the regulated ring; run by signoff
+as the vco bench, or by hand."""
 
 import argparse
 import sys
@@ -11,16 +12,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from bauquad import measure, spice, tuning  # noqa: E402
 
 BANDS = 32
-WINDOW = (0.30, 0.55, 0.80)
-TARGET = 600e6
-KVCO_STEP = 0.05
+WINDOW = (0.30, 0.425, 0.55, 0.675, 0.80)
+MIDDLE = 2
+TARGETS = (450e6, 525e6, 600e6)
+SWING_TARGETS = (450e6, 600e6)
+VREG_RANGE = (1.164, 1.236)
+VREG_GUESS = 1.2
 VREG_STEP = 0.02
 ENABLE_AT = 10e-9
 FAST_TIME = 1e-6
 REGULATOR_STOP = 3.5e-6
 REGULATOR_BAND = 16
 SETTLE = 6e-9
-CYCLES = 20
+CYCLES = 12
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
 # The qbuf input inverter, a sampler switch held open, and 10 fF of wire on every phase.
@@ -87,55 +91,100 @@ def deck(bench, band, vctrl, level=None, reference=None):
     return "\n".join(lines)
 
 
-def regulated_level(bench):
-    """vreg once the regulator has started from enable and settled with the ring running."""
-    expected = 800e6
+def regulator_point(bench, name, current):
+    """vreg at the operating point of regulator and bias with the ring's mean current as load."""
+    body = "\n".join(["Vsupply vdd 0 {vdd}", "Vground vss 0 0", supply(),
+                      f"Iring vreg vss DC {current:.6e}"])
     try:
-        waves = bench.tran("regulator", deck(bench, REGULATOR_BAND, WINDOW[1]),
-                           1.0 / (50 * expected), REGULATOR_STOP, ["v(vreg)"])
+        state = bench.operating_point(name, body)
     except spice.SimulationError as error:
-        raise Failure(f"regulator: {error}") from None
-    time, vreg = waves["time"], waves["v(vreg)"]
-    last = vreg[time >= REGULATOR_STOP - 200e-9].mean()
-    before = vreg[(time >= REGULATOR_STOP - 400e-9) & (time < REGULATOR_STOP - 200e-9)].mean()
-    if last < 0.7 * 0.8 * bench.vdda:
-        raise Failure(f"regulator: it is off, vreg {last:.3f} V")
-    if abs(last - before) > 3e-3:
-        raise Failure(f"regulator: vreg still moves {1e3 * (last - before):.1f} mV in 200 ns")
-    return last
+        raise Failure(f"{name}: {error}") from None
+    if "vreg" not in state:
+        raise Failure(f"{name}: no vreg in the operating point")
+    return state["vreg"]
+
+
+def regulated_level(bench):
+    """vreg with the ring running in REGULATOR_BAND. The regulator settles in microseconds, so
+    its level is its operating point with the ring's mean current as load, found twice: once for
+    the current at a first guess of the level and once for the current at that level."""
+    _, first, _ = run(bench, "regulator_probe", REGULATOR_BAND, WINDOW[MIDDLE], 800e6, VREG_GUESS)
+    level = regulator_point(bench, "regulator_first", first)
+    _, second, _ = run(bench, "regulator_check", REGULATOR_BAND, WINDOW[MIDDLE], 800e6, level)
+    settled = regulator_point(bench, "regulator_settled", second)
+    if settled < 0.7 * VREG_GUESS:
+        raise Failure(f"regulator: it is off, vreg {settled:.3f} V")
+    if abs(settled - level) > 3e-3:
+        raise Failure(f"regulator: vreg moves {1e3 * (settled - level):.1f} mV between the two "
+                      "operating points")
+    return settled
 
 
 def run(bench, name, band, vctrl, expected, level, reference=None):
-    """Frequency in Hz and ring current in A over about CYCLES cycles."""
+    """Frequency in Hz, ring current in A and (high, low, cross) of ck0 in V over CYCLES cycles."""
     stop = SETTLE + CYCLES / expected
     step = 1.0 / (50 * 1.5 * expected)
     try:
         waves = bench.tran(name, deck(bench, band, vctrl, level, reference), step, stop,
                            ["v(ck0)", "v(ck180)", "i(vring)"])
         time = waves["time"]
-        frequency = measure.frequency(time, waves["v(ck0)"] - waves["v(ck180)"], 0.0,
-                                      SETTLE, time[-1])
+        first, second = waves["v(ck0)"], waves["v(ck180)"]
+        frequency = measure.frequency(time, first - second, 0.0, SETTLE, time[-1])
+        levels = tuning.swing(time, first, second, SETTLE, time[-1])
     except (spice.SimulationError, measure.MeasureError) as error:
         raise Failure(f"{name}: {error}") from None
     inside = time >= SETTLE
     current = np.trapezoid(waves["i(vring)"][inside], time[inside]) / (time[-1] - SETTLE)
-    return frequency, current
+    return frequency, current, levels
+
+
+def single_points(bench, requests, level):
+    """Frequency, current and swing of single points, for hand runs."""
+    for request in requests:
+        try:
+            band, vctrl = request.split(":")
+            band, vctrl = int(band), float(vctrl)
+        except ValueError:
+            print(f"# failed: point '{request}' is not BAND:VCTRL", file=sys.stderr)
+            return 1
+        try:
+            frequency, current, (high, low, cross) = run(bench, f"point_b{band}_v{vctrl:.3f}",
+                                                         band, vctrl, 500e6, level)
+        except Failure as error:
+            print(f"# failed: {error}", file=sys.stderr)
+            return 1
+        print(f"band {band} vctrl {vctrl:.3f} V vreg {level:.3f} V: {frequency / 1e6:.2f} MHz, "
+              f"{current * 1e3:.3f} mA, high {high:.3f} low {low:.3f} cross {cross:.3f} V")
+    return 0
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/vco")
+    parser.add_argument("--point", action="append", metavar="BAND:VCTRL",
+                        help="with --corner, run only these points on a source at --vreg")
+    parser.add_argument("--vreg", type=float, default=VREG_GUESS)
+    parser.add_argument("--temp", type=float, help="with --corner, this temperature instead")
+    parser.add_argument("--cells", help="with --corner, the cells of this folder instead of ip/")
     options = parser.parse_args()
     if options.corner:
-        bench = spice.Bench.hand(options.corner, Path(options.workdir) / options.corner)
+        bench = spice.Bench.hand(options.corner, Path(options.workdir) / options.corner,
+                                 options.cells)
+        if options.temp is not None:
+            header = bench.header.read_text().splitlines()
+            header = [f".temp {options.temp:g}" if line.startswith(".temp") else line
+                      for line in header]
+            bench.header.write_text("\n".join(header) + "\n")
     else:
         bench = spice.Bench.from_env()
+    if options.point:
+        if not options.corner:
+            print("# failed: --point needs --corner", file=sys.stderr)
+            return 1
+        return single_points(bench, options.point, options.vreg)
 
     # REGULATOR LEVEL
-    # The regulator starts from enable with its fast start, as in the start-up sequence, and
-    # settles in microseconds. That is far longer than one sweep run, so the sweep runs on a
-    # source at the level it settles to. Its operating point alone does not converge at ff.
     try:
         level = regulated_level(bench)
     except Failure as error:
@@ -145,49 +194,99 @@ def main():
 
     # TUNING SWEEP
     table = np.full((BANDS, len(WINDOW)), np.nan)
+    currents = np.full_like(table, np.nan)
+    levels = {}
     rows = []
     failed = []
     for column, vctrl in enumerate(WINDOW):
         expected = 250e6
         for band in range(BANDS):
             try:
-                frequency, _ = run(bench, f"b{band}_v{vctrl:.2f}", band, vctrl, expected, level)
+                frequency, current, swing = run(bench, f"b{band}_v{vctrl:.3f}", band, vctrl,
+                                                expected, level)
             except Failure as error:
                 failed.append(str(error))
                 continue
             table[band, column] = frequency
+            currents[band, column] = current
+            levels[band, column] = swing
             rows.append((band, vctrl, frequency))
             expected = frequency
 
-    # OVERLAP AND LOCK POINT
-    point = overlap = None
-    if not np.isnan(table).any():
+    # FIGURES FROM THE TABLE
+    figures = []
+    comments = []
+    points = {}
+    if np.isnan(table).any():
+        failed.append("the tuning table is incomplete")
+    else:
         try:
-            overlap = tuning.overlap_pct(table)
-            point = tuning.lock_band(table, WINDOW, TARGET)
+            figures.append(("fmin_mhz", table[0, -1] / 1e6, "{:.2f}"))
+            figures.append(("fmax_mhz", table[-1, 0] / 1e6, "{:.2f}"))
+            figures.append(("overlap_pct", tuning.overlap_pct(table), "{:.1f}"))
+            ratio, worst = tuning.slope_ratio(table, WINDOW)
+            figures.append(("tuning_slope_ratio", ratio, "{:.3f}"))
+            comments.append(f"worst slope ratio in band {worst}")
+            up, down = tuning.drift_headroom(table, WINDOW, TARGETS[0], TARGETS[-1])
+            figures.append(("drift_up_pct", up, "{:.1f}"))
+            figures.append(("drift_down_pct", down, "{:.1f}"))
+            for target in TARGETS:
+                point = tuning.search_band(table, WINDOW, target)
+                if point is None:
+                    failed.append(f"the band search finds no lock point for {target / 1e6:.0f} MHz")
+                    continue
+                points[target] = point
         except tuning.TuningError as error:
             failed.append(str(error))
-        else:
-            if point is None:
-                failed.append(f"no band holds {TARGET / 1e6:.0f} MHz inside the window")
-    kvco = ring_current = kvreg = None
-    if point is not None:
-        band, vctrl = point
-        try:
-            low = run(bench, "kvco_low", band, vctrl - KVCO_STEP, TARGET, level)
-            middle = run(bench, "kvco_mid", band, vctrl, TARGET, level)
-            high = run(bench, "kvco_high", band, vctrl + KVCO_STEP, TARGET, level)
-            kvco = (high[0] - low[0]) / (2 * KVCO_STEP)
-            ring_current = middle[1]
-            rows += [(band, vctrl - KVCO_STEP, low[0]), (band, vctrl, middle[0]),
-                     (band, vctrl + KVCO_STEP, high[0])]
 
-            # Supply gain, vctrl held against vreg
-            down = run(bench, "kvreg_low", band, vctrl, TARGET, level - VREG_STEP, level)
-            up = run(bench, "kvreg_high", band, vctrl, TARGET, level + VREG_STEP, level)
-            kvreg = (up[0] - down[0]) / (2 * VREG_STEP)
+    # GAINS AT THE LOCK POINTS
+    # Kvco is the slope of the 125 mV segment that holds the lock point.
+    for target, (band, vctrl) in points.items():
+        mhz = round(target / 1e6)
+        row = table[band]
+        kvco = tuning.segment_slope(row, WINDOW, vctrl)
+        figures.append((f"kvco_{mhz}_mhz_per_v", kvco / 1e6, "{:.1f}"))
+        figures.append((f"kvco_{mhz}_top_mhz_per_v",
+                        tuning.segment_slope(row, WINDOW, WINDOW[0]) / 1e6, "{:.1f}"))
+        figures.append((f"kvco_{mhz}_bottom_mhz_per_v",
+                        tuning.segment_slope(row, WINDOW, WINDOW[-1]) / 1e6, "{:.1f}"))
+        comments.append(f"{mhz} MHz: band {band}, vctrl {vctrl:.3f} V")
+    if TARGETS[-1] in points:
+        band, vctrl = points[TARGETS[-1]]
+        current = np.interp(vctrl, WINDOW, currents[band])
+        figures.append(("kvco_mhz_per_v", tuning.segment_slope(table[band], WINDOW, vctrl) / 1e6,
+                        "{:.1f}"))
+        figures.append(("ring_ma", current * 1e3, "{:.3f}"))
+        try:
+            # Supply gain, vctrl held against vreg as the filter holds it
+            down = run(bench, "kvreg_low", band, vctrl, TARGETS[-1], level - VREG_STEP, level)
+            up = run(bench, "kvreg_high", band, vctrl, TARGETS[-1], level + VREG_STEP, level)
+            figures.append(("kvreg_mhz_per_v", (up[0] - down[0]) / (2 * VREG_STEP) / 1e6, "{:.1f}"))
         except Failure as error:
             failed.append(str(error))
+
+    # SWING AT MID-WINDOW
+    for target in SWING_TARGETS:
+        if target not in points:
+            continue
+        mhz = round(target / 1e6)
+        band = points[target][0]
+        high, low, cross = levels[band, MIDDLE]
+        comments.append(f"swing at {mhz} MHz in band {band}, vctrl {WINDOW[MIDDLE]:.3f} V")
+        figures += [(f"ring_high_v_{mhz}", high, "{:.3f}"), (f"ring_low_v_{mhz}", low, "{:.3f}"),
+                    (f"ring_cross_v_{mhz}", cross, "{:.3f}"),
+                    (f"ring_high_share_{mhz}", high / level, "{:.3f}"),
+                    (f"ring_low_share_{mhz}", low / level, "{:.3f}"),
+                    (f"ring_cross_share_{mhz}", cross / level, "{:.3f}")]
+
+    # RANGE AT THE ENDS OF THE REGULATED LEVEL
+    try:
+        low_end = run(bench, "fmax_vreg_low", BANDS - 1, WINDOW[0], table[-1, 0], VREG_RANGE[0])
+        high_end = run(bench, "fmin_vreg_high", 0, WINDOW[-1], table[0, -1], VREG_RANGE[1])
+        figures.append(("fmax_vreg_low_mhz", low_end[0] / 1e6, "{:.2f}"))
+        figures.append(("fmin_vreg_high_mhz", high_end[0] / 1e6, "{:.2f}"))
+    except Failure as error:
+        failed.append(str(error))
 
     # CSV
     with open(bench.workdir / "tuning.csv", "w") as handle:
@@ -195,21 +294,10 @@ def main():
         for band, vctrl, frequency in sorted(rows):
             handle.write(f"{band},{vctrl:.4f},{frequency / 1e6:.3f}\n")
 
-    # FIGURES
-    if not np.isnan(table[0, -1]):
-        print(f"fmin_mhz = {table[0, -1] / 1e6:.2f}")
-    if not np.isnan(table[-1, 0]):
-        print(f"fmax_mhz = {table[-1, 0] / 1e6:.2f}")
-    if overlap is not None:
-        print(f"overlap_pct = {overlap:.1f}")
-    if point is not None:
-        print(f"# lock band {point[0]}, vctrl {point[1]:.3f} V")
-    if kvco is not None:
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-        print(f"ring_ma = {ring_current * 1e3:.3f}")
-    if kvreg is not None:
-        print(f"kvreg_mhz_per_v = {kvreg / 1e6:.1f}")
-
+    for comment in comments:
+        print(f"# {comment}")
+    for name, value, form in figures:
+        print(f"{name} = {form.format(value)}")
     for message in failed:
         print(f"# failed: {message}", file=sys.stderr)
     return 1 if failed else 0

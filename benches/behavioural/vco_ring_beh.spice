@@ -1,5 +1,5 @@
 .subckt vco_ring_beh vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270
-+ params: f16=600e6 step=21.6e6 kv=100e6 vsg0=0.65 sharp=0.3 cring=2.78p rout=500
++ params: f16=745e6 step=26.0e6 curve=-0.23e6 kv=1480e6 vsg0=0.65 sharp=0.3 cring=2.31p rout=500
 
 * BAND CODE
 Bcode code 0 V = 16*0.5*(1+tanh((v(band4,vss)-0.5*v(vreg,vss))/30m))
@@ -9,10 +9,12 @@ Bcode code 0 V = 16*0.5*(1+tanh((v(band4,vss)-0.5*v(vreg,vss))/30m))
 + + 0.5*(1+tanh((v(band0,vss)-0.5*v(vreg,vss))/30m))
 
 * FREQUENCY IN HZ
-* Bands are geometric, so the band step and the gain both scale with frequency.
-* The tuning PMOS sees vreg - vctrl, which makes the ring follow vreg as well.
+* Bands are close to evenly spaced in frequency, and the gain is proportional to the band's
+* frequency. Fitted to the vco bench at tt, where the gain from vreg with vctrl held against it is
+* small, so the tuning sees vreg - vctrl alone.
 Bfreq freq 0 V = 0.5*(1+tanh((v(vreg,vss)-0.5)/50m))
-+ * max(0.05, 1 + kv/f16*(v(vreg,vctrl)-vsg0)) * f16*exp((v(code)-16)*ln(1+step/f16))
++ * max(0.05, 1 + kv/f16*(v(vreg,vctrl)-vsg0))
++ * (f16 + step*(v(code)-16) + curve*(v(code)-16)*(v(code)-16))
 
 * PHASE INTEGRATOR
 * v(ph) counts cycles and is zero at the rising crossing of ck0 over ck180. Its
