@@ -46,30 +46,29 @@ XMndiode ndrain ndrain vreg vreg sg13_lv_pmos w=16u l=0.5u
 XMnmirror vtune ndrain vreg vreg sg13_lv_pmos w=16u l=0.5u ; 1:1, takes from the diode current
 
 * DIODE
-XRbase vtune vss vss rppd w=1u l=35u ; 9.2 kohm, keeps the diode on at vctrl 0.8 V at every corner
+XRbase vtune vss vss rppd w=1u l=45u ; 11.8 kohm, keeps the diode on at vctrl 0.8 V at every corner
 XMdiode vtune vtune vreg vreg sg13_lv_pmos w=4u l=0.5u ; the fingers' length, so they mirror it
 .ends vco_ring_tuning
 
 .subckt vco_ring_stage out main opposite vreg vss vtune tune4 tune3 tune2 tune1 tune0
 
 * INPUTS
-XMmain out main vss vss sg13_lv_nmos w=12u l=0.5u ; must pull down against band 31 at vctrl 0.3 V
-XMff out opposite vss vss sg13_lv_nmos w=8u l=0.5u ; feed-forward, with XMcross an inverter from the opposite node
+XMmain out main vss vss sg13_lv_nmos w=8u l=0.5u ; pulls down against band 31 at vctrl 0.3 V, and no more, to keep the crossing up
+XMff out opposite vss vss sg13_lv_nmos w=6u l=0.5u ; feed-forward, with XMcross an inverter from the opposite node
 
 * NEGATIVE-RESISTANCE LOAD
-XMcross out opposite vreg vreg sg13_lv_pmos w=1.6u l=0.5u ; small, it sets the untuned floor of every band
+XMcross out opposite vreg vreg sg13_lv_pmos w=0.8u l=0.5u ; small, it sets the untuned floor of every band
 
 * BASE PULL-UP
-XMtune out vtune vreg vreg sg13_lv_pmos w=4u l=0.5u ; widens band 0 beyond the floor
-XMfixed out vss vreg vreg sg13_lv_pmos w=0.15u l=0.5u ; minimum width, keeps every node pulled up with the diode off
+XMtune out vtune vreg vreg sg13_lv_pmos w=8u l=0.5u ; six units, so band 0 has a wide window and a small step to band 1
 
 * BAND FINGERS
 * Every finger is tuned, with no fixed share, so each band's window is as wide as the floor allows.
-XMtune4 out tune4 vreg vreg sg13_lv_pmos w=41.6u ng=16 l=0.5u ; 16 units
-XMtune3 out tune3 vreg vreg sg13_lv_pmos w=20.8u ng=8 l=0.5u ; 8 units
-XMtune2 out tune2 vreg vreg sg13_lv_pmos w=10.4u ng=4 l=0.5u ; 4 units
-XMtune1 out tune1 vreg vreg sg13_lv_pmos w=5.2u ng=2 l=0.5u ; 2 units
-XMtune0 out tune0 vreg vreg sg13_lv_pmos w=2.6u l=0.5u ; 1 unit, about 30 MHz a band at mid-window
+XMtune4 out tune4 vreg vreg sg13_lv_pmos w=20.8u ng=16 l=0.5u ; 16 units
+XMtune3 out tune3 vreg vreg sg13_lv_pmos w=10.4u ng=8 l=0.5u ; 8 units
+XMtune2 out tune2 vreg vreg sg13_lv_pmos w=5.2u ng=4 l=0.5u ; 4 units
+XMtune1 out tune1 vreg vreg sg13_lv_pmos w=2.6u ng=2 l=0.5u ; 2 units
+XMtune0 out tune0 vreg vreg sg13_lv_pmos w=1.3u l=0.5u ; 1 unit, a band step of about 7% at 450 MHz at ff
 .ends vco_ring_stage
 
 .subckt vco_ring_switch band tune vreg vss vtune

@@ -1,5 +1,5 @@
 .subckt vco_ring_beh vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270
-+ params: f16=745e6 step=26.0e6 curve=-0.23e6 kv=1480e6 vsg0=0.65 sharp=0.3 cring=2.31p rout=500
++ params: f16=572e6 step=16.1e6 curve=-0.11e6 kv=1420e6 vsg0=0.65 sharp=0.3 cring=1.84p rout=500
 
 * BAND CODE
 Bcode code 0 V = 16*0.5*(1+tanh((v(band4,vss)-0.5*v(vreg,vss))/30m))

@@ -50,3 +50,57 @@ each within 1.01 times of a straight line over the three points.
 The fixed fingers carried most of the ring's temperature drift. At vreg 1.2 V and vctrl 0.55 V,
 band 5 at tt process runs 481.6 MHz at -40 C, 434.8 MHz at 27 C and 385.5 MHz at 125 C, a ratio of
 1.249 over the range (0.134% per degree), against 1.314 with attempt 2 and 1.382 in the first cut.
+
+The whole vco bench on this ring (`signoff sim signoff/bauquad.toml vco --corner tt`, and
+`python3 benches/vco.py --corner ss` and `--corner ff` by hand, each on the first-cut regulator at
+0.8 vdda) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vreg (V) | 1.2007 | 1.1418 | 1.2598 |
+| fmin_mhz | 212.2 | 144.5 | 311.5 |
+| fmax_mhz | 1600 | 1149 | 2114 |
+| overlap_pct | 88.6 | 89.4 | 84.3 |
+| tuning_slope_ratio | 1.321 | 1.446 | 1.329 |
+| drift_up_pct | 29.7 | 47.5 | 8.8 |
+| drift_down_pct | 41.0 | 49.6 | 26.5 |
+| kvco_600_mhz_per_v | -1110 | -1411 | -740 |
+| ring_cross_v_450 | 0.160 | 0.273 | 0.103 |
+| ring_cross_v_600 | 0.225 | 0.373 | 0.149 |
+
+It failed at ff. The ring is fastest there, so 450 MHz fell in band 1, where the untuned floor
+held most of the pull-up and a band step was 12%. That band tuned only 8.8% up from its worst
+lock point (doc/failures/vco_ring-ff-window.md). The ss_cold crossing
+(`signoff sim benches/crossings.toml vco --corner ss_cold`) also read a slope ratio of 1.601.
+
+## Attempt 4: a tuned base and a smaller unit (for ff)
+
+We made the base pull-up six tuned units (8u), halved the finger unit to 1.3u, cut the
+cross-coupled PMOS to 0.8u and the NMOS inputs to 8u and 6u, removed the base fixed device, and
+raised the converter's base resistor to 11.8 kohm, which takes its current ratio over the window
+from about 5 to about 9. Hand runs at ff with vreg 1.26 V
+(`python3 benches/vco.py --corner ff --vreg 1.26 --point 1:0.3 ...`) then put 450 MHz in band 1
+at a step of 7%, with 29.7% up from the worst lock point (band 1 at vctrl 0.30 V, 607.6 MHz,
+against band 2 at 0.55 V, 468.5 MHz).
+
+On the way, a unit of 1.1u gave the same coverage at ff but a top of 872 MHz at ss, and a unit of
+1.5u with the smaller base resistor left band 0 at 20.9% up at ff.
+
+The whole bench on this ring (the same commands as for attempt 3):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vreg (V) | 1.2017 | 1.1429 | 1.2608 |
+| fmin_mhz | 156.2 | 107.4 | 242.4 |
+| fmax_mhz | 1263 | 919.1 | 1670 |
+| overlap_pct | 98.8 | 98.9 | 97.7 |
+| tuning_slope_ratio | 1.279 | 1.291 | 1.377 |
+| drift_up_pct | 50.4 | 53.2 | 29.6 |
+| drift_down_pct | 59.7 | 67.6 | 44.5 |
+| kvco_600_mhz_per_v | -1502 | -1606 | -1094 |
+| ring_cross_v_450 | 0.181 | 0.293 | 0.124 |
+| ring_cross_v_600 | 0.251 | 0.375 | 0.169 |
+
+Every row is met at tt, ss and ff except ring_cross_450 at ff. The windows are much wider than the
+drift needs at tt and ss, because ff sets them, and Kvco at 600 MHz is 11 to 16 times the plan's
+-100 MHz/V. At fixed vreg the ring now drifts 1.22 times from -40 to 125 C (bands 8 and 17 at tt).

@@ -7,95 +7,160 @@ period. Every stage has:
 
 - a main NMOS driven by the previous node,
 - a feed-forward NMOS and one PMOS of the cross-coupled pair, both driven by the node of opposite phase,
-- a base pull-up made of one PMOS with its gate on vctrl and one fixed PMOS with its gate on vss,
-- five binary-weighted band fingers, each a fixed PMOS and a tuned PMOS in the same ratio.
+- a tuned base pull-up,
+- five binary-weighted tuned band fingers.
 
-The band bits switch the fingers at their gates. A band's fixed fingers take the inverted bit, and its tuned
-fingers take vctrl through a transmission gate or are held at vreg. No switch is in series with a finger, and
-the four stages share the five switch cells, so the stages stay identical and equally loaded. Frequency falls as
-vctrl rises.
+Every tuned pull-up takes its gate from vtune, the diode node of a small voltage-to-current converter
+(vco_ring_tuning). In it a degenerated PMOS branch falls with vctrl, a degenerated NMOS branch rises
+with it, and a resistor gives a standing current. The PMOS branch fades as vctrl nears vreg minus its
+threshold, and the NMOS branch takes over there with the same slope, so the diode current, and with it
+every finger's current, is linear in vctrl across the window. Frequency falls as vctrl rises.
+
+A band's fingers take vtune through a transmission gate when its bit is high and are held at vreg when
+it is low. No switch is in series with a finger, and the four stages share the five switch cells, so the
+stages stay identical and equally loaded in every band.
 
 | Port | Direction | Description |
 |---|---|---|
-| vreg, vss | supply | regulated ring supply (0.8 vdda) and ground |
-| vctrl | input | tuning voltage, window 0.30 to 0.80 V |
-| band4 ... band0 | input | band code at vdd level, higher code gives higher frequency |
-| ck0, ck90, ck180, ck270 | output | quadrature phases, vss to about vreg |
+| vreg, vss | supply | regulated ring supply (1.2 V within 3% from the repaired regulator) and ground |
+| vctrl | input | tuning voltage, window 0.30 to 0.80 V, gates only (no DC current) |
+| band4 ... band0 | input | band code at vdd level, a higher code gives a higher frequency |
+| ck0, ck90, ck180, ck270 | output | quadrature phases |
 
 ## Sizes
 
-Every ring device has l = 0.5u, about four times minimum length, for flicker noise and matching. The ring
-still covers its range at that length.
+Every device of the ring and the converter has l = 0.5u, about four times minimum, for flicker noise and
+matching. The switches use l = 0.13u.
 
-| Device (per stage) | Size | Reason |
+| Device | Size | Reason |
 |---|---|---|
-| main NMOS | 26u | pulls the node down against the top band's pull-ups |
-| feed-forward NMOS | 16u | with the cross-coupled PMOS forms the latch between opposite nodes |
-| cross-coupled PMOS | 3.2u | kept small because it sets the floor of the lowest band |
-| base tuned PMOS | 1.8u | wider than the fingers' ratio to widen the lowest bands' windows |
-| base fixed PMOS | 0.8u | keeps band 0 under 450 MHz at ff |
-| finger unit, fixed and tuned | 0.5u and 0.2u | each bit is 2^bit unit fingers (ng), so current scales with the code |
+| main NMOS, per stage | 8u | pulls down against band 31 at vctrl 0.3 V, and no more, to keep the crossing up |
+| feed-forward NMOS, per stage | 6u | with the cross-coupled PMOS an inverter from the opposite node |
+| cross-coupled PMOS, per stage | 0.8u | small, because its pull-up is untuned and sets the floor of every band |
+| base tuned PMOS, per stage | 8u (six units) | gives band 0 a wide window and a small step to band 1 |
+| finger unit, per stage | 1.3u | band step about 7% at 450 MHz at ff, each bit is 2^bit units (ng) |
+| converter PMOS and NMOS inputs | 16u and 8u | wide, so their 5 kohm rppd resistors set the slope |
+| converter base resistor | rppd 11.8 kohm | keeps the diode on at vctrl 0.8 V at every corner |
+| converter diode | 4u | the fingers' length, so every finger mirrors it |
 
-Each ring node carries 15 fF of estimated wire inside the cell. The bench adds the next stage on each phase
-(the qbuf input inverter, a sampler switch held open and 10 fF of wire).
+Each ring node carries 15 fF of estimated wire and vtune 20 fF. The bench adds the next stage on each
+phase (the qbuf input inverter, a sampler switch held open and 10 fF of wire).
 
 ## Bench
 
-benches/vco.py first enables bias and ldo from vdda with the fast start of the start-up sequence, with the
-ring running in band 16, and waits for vreg to settle (3.5 us). The sweep, Kvco and kvreg then run on a
-source at that level, because the regulator needs about 1.5 us to recover from the ring's start and every
-sweep run is 20 to 90 ns long. vctrl is set through 10 kOhm, with the lpf cell on vctrl. Every band is run
-at vctrl 0.30, 0.55 and 0.80 V. Kvco is taken at ±50 mV around the vctrl that gives 600 MHz, in the band
-whose window holds 600 MHz nearest 0.55 V. kvreg moves vreg by ±20 mV with vctrl held against vreg, as the
-filter holds it. The bench writes tuning.csv (band, vctrl, f_mhz), and benches/plot_tuning.py draws it.
+benches/vco.py is the vco bench. It finds vreg as the operating point of bias and ldo with the ring's
+mean current in band 16 as their load, taken twice (at a first guess of 1.2 V and at the level found),
+and fails if the two differ by more than 3 mV. A 3.5 us start-up transient did the same job before and
+cost more than four minutes a corner. Every band then runs on a source at that level at vctrl 0.30,
+0.425, 0.55, 0.675 and 0.80 V (through 10 kohm, with the lpf cell on vctrl), 12 cycles after 6 ns of
+settling. The figures come from that table:
+
+| Figure | Definition |
+|---|---|
+| fmin_mhz, fmax_mhz, overlap_pct | band 0 at 0.80 V, band 31 at 0.30 V, worst overlap of adjacent bands |
+| tuning_slope_ratio | steepest over flattest 125 mV segment, worst band |
+| kvco_450/525/600_mhz_per_v | slope of the segment that holds the lock point that the search and helper reach (the highest band whose frequency at 0.55 V is at most the target) |
+| kvco_*_top, kvco_*_bottom | slope of the first and last segment of that band |
+| drift_up_pct, drift_down_pct | worst rise and fall left in a band from any lock point the search can choose for 450 to 600 MHz |
+| ring_high, ring_low, ring_cross (_v and _share) | ck0's mean per-cycle maximum and minimum, and its mean level where ck0 and ck180 cross, at 0.55 V in the 450 and 600 MHz bands, in volts and as a share of vreg |
+| kvreg_mhz_per_v | ±20 mV of vreg at the 600 MHz lock point, vctrl held against vreg as the filter holds it |
+| fmax_vreg_low_mhz, fmin_vreg_high_mhz | band 31 at 0.30 V on vreg 1.164 V and band 0 at 0.80 V on 1.236 V |
+| ring_ma | vreg current at the 600 MHz lock point |
+
+The bench writes tuning.csv (band, vctrl, f_mhz), and benches/plot_tuning.py draws it. Single points can
+be run by hand with `python3 benches/vco.py --corner tt --point BAND:VCTRL` (and `--vreg`, `--temp`,
+`--cells` for a scratch copy of ip/).
 
 ## Results
 
-All figures are schematic, from `make bench BLOCK=vco CORNER=tt` (and `CORNER=ss`, `CORNER=ff`).
+All figures are schematic. tt is `signoff sim signoff/bauquad.toml vco --corner tt`, ss and ff are
+`python3 benches/vco.py --corner ss` (and ff) by hand, which runs the same deck outside signoff. Every run
+used the regulator of this branch, which still gives 0.8 vdda, so vreg sits 1.4% and 2% outside the
+repaired regulator's range at ss and ff. fmax_vreg_low and fmin_vreg_high show the range at the ends of
+the repaired regulator's range.
 
-| Figure | tt | ss | ff | Limit or budget |
+| Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| vco.fmin_mhz (band 0, vctrl 0.8 V) | 298.8 | 208.3 | 425.2 | at most 450 |
-| vco.fmax_mhz (band 31, vctrl 0.3 V) | 1128 | 774.5 | 1602 | at least 600 |
-| vco.overlap_pct (always bands 0 and 1) | 26.6 | 22.8 | 30.9 | at least 15 |
-| vco.kvco_mhz_per_v | -170.4 | -115.0 | -198.9 | about -100, within 25% |
-| vco.kvreg_mhz_per_v | 724.8 | 761.9 | 645.7 | |
-| vco.ring_ma (vreg current at 600 MHz) | 1.769 | 2.037 | 1.530 | about 2.1 (2.5 mW) |
-| settled vreg (V) | 1.199 | 1.143 | 1.259 | |
-| band and vctrl for 600 MHz | 10, 0.50 V | 23, 0.57 V | 3, 0.47 V | |
+| vreg (V) | 1.2017 | 1.1429 | 1.2608 | |
+| fmin_mhz | 156.2 | 107.4 | 242.4 | at most 450 |
+| fmax_mhz | 1263 | 919.1 | 1670 | at least 600 |
+| overlap_pct | 98.8 | 98.9 | 97.7 | at least 15 |
+| tuning_slope_ratio (worst band) | 1.279 (31) | 1.291 (0) | 1.377 (31) | at most 1.5 |
+| drift_up_pct | 50.4 | 53.2 | 29.6 | at least 25 |
+| drift_down_pct | 59.7 | 67.6 | 44.5 | at least 20 |
+| bands for 450, 525, 600 MHz | 8, 13, 17 | 20, 28, 31 | 1, 3, 6 | |
+| kvco_600_mhz_per_v (top, bottom) | -1502 (-1319, -1475) | -1606 (-1335, -1409) | -1094 (-992, -1206) | |
+| kvco_525_mhz_per_v (top, bottom) | -1313 (-1161, -1269) | -1532 (-1313, -1316) | -867 (-793, -949) | |
+| kvco_450_mhz_per_v (top, bottom) | -1038 (-935, -992) | -1285 (-1162, -1059) | -707 (-645, -761) | |
+| kvreg_mhz_per_v | -224 | -275 | -35.6 | |
+| ring_ma at 600 MHz | 1.325 | 1.433 | 1.240 | |
+| fmax_vreg_low_mhz (1.164 V) | 1208 | 943.2 | 1507 | |
+| fmin_vreg_high_mhz (1.236 V) | 173.6 | 140.3 | 224.7 | |
 
-The tuning curves at tt are in doc/plots/tuning_tt.png. Kvco is close to proportional to frequency across
-the bands of one corner. Averaged over the window, Kvco/f is 0.240 to 0.273 per volt at tt, 0.218 to 0.252
-at ss and 0.261 to 0.289 at ff. Inside the window it is not linear, and the slope between 0.30 and 0.55 V
-is about 2.5 times the slope between 0.55 and 0.80 V. Band steps are 10% at the bottom of the range and 2%
-at the top.
+| Swing at vctrl 0.55 V | tt | ss | ff | Row |
+|---|---|---|---|---|
+| ring_high_v_450 (share of vreg) | 1.044 (0.868) | 1.062 (0.929) | 0.958 (0.760) | share at least 0.7 |
+| ring_low_v_450 | 0.028 (0.023) | 0.063 (0.055) | 0.014 (0.011) | share at most 0.1 |
+| ring_cross_v_450 | 0.181 (0.151) | 0.293 (0.257) | 0.124 (0.098) | 0.15 to 0.6 V |
+| ring_high_v_600 | 1.098 (0.914) | 1.081 (0.946) | 1.047 (0.831) | share at least 0.7 |
+| ring_low_v_600 | 0.046 (0.038) | 0.088 (0.077) | 0.024 (0.019) | share at most 0.1 |
+| ring_cross_v_600 | 0.251 (0.209) | 0.375 (0.328) | 0.169 (0.134) | 0.15 to 0.6 V |
 
-## What misses
+Every row is met at every corner except ring_cross_450 at ff. The first cut crossed at 0.13 of vreg in
+the 600 MHz band at tt, and smaller NMOS inputs raised that to 0.21. The crossing still sits low because
+the NMOS inputs are sized for band 31, and it rises with the band.
 
-- Kvco at the lock point is -115 to -199 MHz/V over the corners, against about -100 MHz/V within 25%. The
-  spread is 1.73 to 1, and every corner is above the budget. The base tuned device was widened so that the
-  lowest bands overlap, and at 600 MHz it adds to the fingers' share. The loop model must use the measured
-  Kvco, and the planned Kvco calibration will probably be needed.
-- Coverage after layout is short at ss. The ss schematic reaches 774 MHz, so 600 MHz is kept only if
-  extraction costs less than 22% of the frequency. ff keeps 450 MHz after layout, since its schematic already
-  starts at 425 MHz.
-- The tt schematic range is 299 to 1128 MHz against the 330 to 1000 MHz target, so it covers the target.
-- Ring current at 600 MHz is 1.77 mA at tt (2.1 mW from vreg). The jitter estimate should use the measured
-  figure.
-- The high level of a ring node is 0.75 V in band 0, 0.88 V in band 10 and 1.0 V in band 31 at tt, because
-  the rising edge is slow against the main NMOS. The qbuf input threshold sits near 0.6 V, so the buffer's duty cycle
-  will depend on the band.
+A corner takes 6 to 8 minutes on the stock ngspice (tt 7 min 48 s through signoff, ss 6 min 10 s and ff
+7 min 33 s by hand, on a shared machine).
+
+The tuning curves at tt are in doc/plots/tuning_tt.png.
 
 ## Drift after lock
 
-The band is fixed after start-up. At tt the 600 MHz band (10, locked at vctrl 0.50 V) reaches +6.8% and
--5.2% of frequency before vctrl leaves the window.
+The band is fixed while locked, so one band's window must cover the ring's drift from any lock point the
+search can choose. At a fixed vreg of 1.2 V and vctrl 0.55 V, at tt process, the ring runs:
 
-- Supply: kvreg is 725 MHz/V, or 1.21% of frequency per 10 mV of vreg. The band holds lock while vreg
-  falls by up to 56 mV or rises by up to 43 mV, that is vdda from about 1.430 to 1.554 V. The top of the
-  specified range (1.575 V) is not covered.
-- Temperature: in a hand run at tt process with vreg held at 1.199 V, band 10 at vctrl 0.50 V ran at
-  690.5 MHz at -40 C, 597.2 MHz at 27 C and 499.5 MHz at 125 C, about -0.165% per degree. A band chosen at
-  27 C holds lock from about -5 C to 68 C.
+| Band (tt) | -40 C (MHz) | 27 C (MHz) | 125 C (MHz) | -40 C over 125 C |
+|---|---|---|---|---|
+| 8 (450 MHz) | 477.30 | 434.95 | 391.20 | 1.220 |
+| 17 (600 MHz) | 640.56 | 584.71 | 526.15 | 1.217 |
 
-A drift over the whole temperature or supply range therefore needs a new band search.
+These are hand runs, `python3 benches/vco.py --corner tt --temp T --point 8:0.55 --point 17:0.55`.
+That is 0.12% per degree, against 0.165% in the first cut, because the converter's current hardly moves
+with temperature (under 3% from -40 to 125 C at tt) and the untuned pull-ups that carried most of the
+drift are gone.
+
+A band chosen cold must therefore rise by 22% when the chip warms, and a band chosen hot must fall by
+18% when it cools. The rows drift_cover_up (at least 25%) and drift_cover_down (at
+least 20%) hold the bench's headroom to that, with a few percent to spare. ff binds, because the ring is
+fastest there and 450 MHz falls in band 1. The ring's gain from vreg is now small (kvreg in the table),
+so vdda drift through the regulator adds well under 1%, and a temperature coefficient on vreg cannot
+help: +0.35 mV/C over 165 C moves the ring by about 1%.
+
+## Crossings
+
+CROSSINGS
+
+## Negative controls
+
+NEGATIVE
+
+## What misses
+
+- Kvco at the 600 MHz lock point is -1094 (ff) to -1606 MHz/V (ss), 11 to 16 times the plan's
+  -100 MHz/V, and -707 to -1285 MHz/V at 450 MHz. The windows are set by ff, where 450 MHz falls in
+  band 1, and are two to three times wider than the drift needs at tt and ss. The transconductor's gm
+  must come down by the same factor. Because the pump's duty is 1/N, the loop gain follows Kvco over
+  frequency, which runs from 1.57 per volt (ff, 450 MHz) to 2.92 per volt (ss, 525 MHz), a spread of
+  1.86 times against the 2.8 times (0.6 to 1.7) that the plan allows. The planned Kvco calibration is
+  the fallback if the model shows more.
+- The crossing at 450 MHz is 0.124 V at ff, under the transconductor's 0.15 V design floor
+  (ring_cross_450, pending). NMOS inputs weighted with the band would keep the crossing from falling in
+  the low bands.
+- At ss, 600 MHz falls in band 31 at vctrl 0.52 V and the top of the range is 919 MHz. An extracted ring
+  at 0.8 of the schematic still reaches 600 MHz, but one at 0.65 or less does not, and after extraction
+  the top band's headroom above 600 MHz is less than the drift needs.
+- The converter's noise reaches every stage at once through vtune, so the jitter estimate must include
+  it (its devices' .noise at the lock point, times the gain from vtune). A cap_cmim from vtune to vreg
+  would filter it at the cost of a pole in the loop.
+- tuning_slope_ratio is 1.68 at the slow and cold crossing, in band 0, which is never chosen there.

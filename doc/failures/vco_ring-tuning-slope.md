@@ -19,6 +19,7 @@ follows the device's transconductance, which falls toward zero there.
 - vctrl now drives a small voltage-to-current converter inside the ring (vco_ring_tuning). A
   degenerated PMOS branch falls with vctrl, a degenerated NMOS branch rises with it, and a
   resistor gives a standing current. The NMOS branch takes over where the PMOS branch fades,
-  so the sum is linear in vctrl within 1.2 times at tt, ss and ff, and at the crossings.
+  so the sum is linear in vctrl. The ring's worst band now reads 1.28 to 1.38 at tt, ss and ff, but
+  1.68 in band 0 at the slow and cold crossing, where the converter's NMOS branch turns on late.
 - The diode that carries that current sets vtune, and every tuned finger is a mirror of it.
 - The slope is now held by the tuning_linear row (vco.tuning_slope_ratio, at most 1.5).
