@@ -19,9 +19,6 @@ SWING_TARGETS = (450e6, 600e6)
 VREG_RANGE = (1.164, 1.236)
 VREG_GUESS = 1.2
 VREG_STEP = 0.02
-ENABLE_AT = 10e-9
-FAST_TIME = 1e-6
-REGULATOR_STOP = 3.5e-6
 REGULATOR_BAND = 16
 SETTLE = 6e-9
 CYCLES = 12
@@ -41,13 +38,9 @@ class Failure(Exception):
     pass
 
 
-def supply(start=False):
-    """Regulator and bias from vdda, as in the top netlist, enabled at ENABLE_AT when start is set."""
+def supply():
+    """Regulator and bias from vdda, as in the top netlist, enabled and past the fast start."""
     enable, fast = "{vdd}", "0"
-    if start:
-        on, off = ENABLE_AT + 10e-9, ENABLE_AT + FAST_TIME
-        enable = f"pwl(0 0 {ENABLE_AT:.4g} 0 {on:.4g} {{vdd}})"
-        fast = f"pwl(0 0 {ENABLE_AT:.4g} 0 {on:.4g} {{vdd}} {off:.4g} {{vdd}} {off + 10e-9:.4g} 0)"
     return "\n".join([
         "Vsupplya vdda 0 {vdda}",
         f"Ven en 0 {enable}",
@@ -59,14 +52,11 @@ def supply(start=False):
     ])
 
 
-def deck(bench, band, vctrl, level=None, reference=None):
-    """The ring on the regulator from enable, or on a source at level; vctrl follows vreg when reference is set."""
+def deck(bench, band, vctrl, level, reference=None):
+    """The ring on a source at level; vctrl follows vreg when reference is set."""
     bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
-    lines = ["* SUPPLIES", "Vsupply vdd 0 {vdd}", "Vground vss 0 0"]
-    if level is None:
-        lines.append(supply(start=True))
-    else:
-        lines.append(f"Vregulated vreg 0 {level:.5f}")
+    lines = ["* SUPPLIES", "Vsupply vdd 0 {vdd}", "Vground vss 0 0",
+             f"Vregulated vreg 0 {level:.5f}"]
 
     lines.append("* CONTROL")
     if reference is not None:
@@ -84,9 +74,6 @@ def deck(bench, band, vctrl, level=None, reference=None):
               "Xring vring vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
               "* LOADS"]
     lines += [PHASE_LOAD.format(phase=phase) for phase in PHASES]
-    if level is None:
-        # The ring starts on its own as vreg rises
-        return "\n".join(lines)
     lines.append(f".ic v(ck0)={level:.4f} v(ck180)=0 v(ck90)={level / 2:.4f} v(ck270)={level / 2:.4f}")
     return "\n".join(lines)
 
@@ -281,6 +268,8 @@ def main():
 
     # RANGE AT THE ENDS OF THE REGULATED LEVEL
     try:
+        if np.isnan(table[[0, -1], [-1, 0]]).any():
+            raise Failure("no range at the ends of vreg without band 0 and band 31")
         low_end = run(bench, "fmax_vreg_low", BANDS - 1, WINDOW[0], table[-1, 0], VREG_RANGE[0])
         high_end = run(bench, "fmin_vreg_high", 0, WINDOW[-1], table[0, -1], VREG_RANGE[1])
         figures.append(("fmax_vreg_low_mhz", low_end[0] / 1e6, "{:.2f}"))

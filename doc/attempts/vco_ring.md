@@ -4,7 +4,9 @@ Figures are from the schematic with estimated wire loads. The early attempts wer
 vco bench's deck on a few bands at tt, with vreg from a source at 1.2 V and 20 cycles a point. The
 same points can be run with `python3 benches/vco.py --corner tt --point BAND:VCTRL` (add `--temp` and
 `--vreg` for the drift runs). The slope ratio is the steepest over the flattest of the four 125 mV
-segments of vctrl 0.30 to 0.80 V, and the range is f(0.30) over f(0.80) in one band.
+segments of vctrl 0.30 to 0.80 V, and the range is f(0.30) over f(0.80) in one band. Figures for the
+converter alone come from DC sweeps of vco_ring_tuning (vctrl 0.30 to 0.80 V in 125 mV steps) in a
+scratch deck that is not kept in the project.
 
 ## Attempt 1: linear tuning (tuning_linear, R9)
 

@@ -127,7 +127,7 @@ search can choose. At a fixed vreg of 1.2 V and vctrl 0.55 V, at tt process, the
 
 These are hand runs, `python3 benches/vco.py --corner tt --temp T --point 8:0.55 --point 17:0.55`.
 That is 0.12% per degree, against 0.165% in the first cut, because the converter's current hardly moves
-with temperature (under 3% from -40 to 125 C at tt) and the untuned pull-ups that carried most of the
+with temperature (within 4% at vctrl 0.55 V from -40 to 125 C at tt, in a scratch DC sweep of the converter alone) and the untuned pull-ups that carried most of the
 drift are gone.
 
 A band chosen cold must therefore rise by 22% when the chip warms, and a band chosen hot must fall by
@@ -139,11 +139,43 @@ help: +0.35 mV/C over 165 C moves the ring by about 1%.
 
 ## Crossings
 
-CROSSINGS
+The bench ran at both crossings of benches/crossings.toml (`signoff sim benches/crossings.toml vco
+--corner ss_cold`, and `ff_hot`), schematic, on this branch's regulator. That configuration holds no
+rows, so the table compares the figures with the rows of signoff/bauquad.toml by hand.
+
+| Figure | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) |
+|---|---|---|
+| vreg (V) | 1.1409 | 1.2618 |
+| fmin_mhz, fmax_mhz | 125.7, 1209 | 205.0, 1176 |
+| overlap_pct | 99.4 | 96.0 |
+| tuning_slope_ratio (worst band) | 1.675 (0), misses 1.5 | 1.362 (31) |
+| drift_up_pct, drift_down_pct | 67.0, 68.4 | 35.9, 43.2 |
+| kvco_600_mhz_per_v | -2005 | -1146 |
+| kvreg_mhz_per_v | -337 | -211 |
+| ring_cross_v_450, ring_cross_v_600 | 0.166, 0.232 | 0.232, 0.324 |
+| ring_high_share_450, _600 | 0.922, 0.947 | 0.842, 0.895 |
+| ring_low_share_450, _600 | 0.020, 0.032 | 0.038, 0.063 |
+
+Every figure keeps its row at the crossings except the slope ratio at ss_cold. There the converter's
+NMOS branch turns on late, and band 0, which the search never keeps at that crossing (450 MHz is band
+12), tunes 1.68 times faster in its middle than at its ends. The ss_cold corner also gives the largest
+Kvco, -2005 MHz/V at 600 MHz.
 
 ## Negative controls
 
-NEGATIVE
+Each control is a scratch copy of ip/ with one change, run by hand at tt with
+`python3 benches/vco.py --corner tt --cells DIR`, and compared with the rows by eye.
+
+| Change | Row figures | Rows that fail |
+|---|---|---|
+| first-cut ring (tuned fingers on vctrl, fixed fingers, 26u and 16u inputs) | tuning_slope_ratio 5.133, drift_up_pct 2.5, drift_down_pct 3.5, ring_high_share_450 0.680, ring_cross_v_450 0.100 V | tuning_linear, drift_cover_up, drift_cover_down, ring_high_450, ring_cross_450 |
+| converter's NMOS branch with its gate on vss | drift_up_pct 10.4, drift_down_pct 16.3, tuning_slope_ratio 1.288 | drift_cover_up, drift_cover_down |
+| main NMOS 24u instead of 8u | ring_high_share_450 0.501, ring_high_share_600 0.531 | ring_high_450, ring_high_600 |
+| main and feed-forward NMOS 2u and 1.5u | bands 17 to 31 stop at vctrl 0.30 V, the bench exits with a failure and prints no figure | every row of the vco bench |
+BASE_ROW
+
+The NMOS branch control shows that the degenerated PMOS branch does most of the linearising and the
+NMOS branch most of the widening.
 
 ## What misses
 
