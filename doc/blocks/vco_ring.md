@@ -22,7 +22,7 @@ stages stay identical and equally loaded in every band.
 
 | Port | Direction | Description |
 |---|---|---|
-| vreg, vss | supply | regulated ring supply (1.2 V within 3% from the repaired regulator) and ground |
+| vreg, vss | supply | regulated ring supply, designed for 1.164 to 1.236 V, and ground |
 | vctrl | input | tuning voltage, window 0.30 to 0.80 V, gates only (no DC current) |
 | band4 ... band0 | input | band code at vdd level, a higher code gives a higher frequency |
 | ck0, ck90, ck180, ck270 | output | quadrature phases |
@@ -75,9 +75,8 @@ be run by hand with `python3 benches/vco.py --corner tt --point BAND:VCTRL` (and
 
 All figures are schematic. tt is `signoff sim signoff/bauquad.toml vco --corner tt`, ss and ff are
 `python3 benches/vco.py --corner ss` (and ff) by hand, which runs the same deck outside signoff. Every run
-used the regulator of this branch, which still gives 0.8 vdda, so vreg sits 1.4% and 2% outside the
-repaired regulator's range at ss and ff. fmax_vreg_low and fmin_vreg_high show the range at the ends of
-the repaired regulator's range.
+used the first-cut regulator, which gives 0.8 vdda, so vreg sits 1.8% below the 1.164 to 1.236 V range at
+ss and 2% above it at ff. fmax_vreg_low and fmin_vreg_high show the range at the ends of that range.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -127,20 +126,24 @@ search can choose. At a fixed vreg of 1.2 V and vctrl 0.55 V, at tt process, the
 
 These are hand runs, `python3 benches/vco.py --corner tt --temp T --point 8:0.55 --point 17:0.55`.
 That is 0.12% per degree, against 0.165% in the first cut, because the converter's current hardly moves
-with temperature (within 4% at vctrl 0.55 V from -40 to 125 C at tt, in a scratch DC sweep of the converter alone) and the untuned pull-ups that carried most of the
-drift are gone.
+with temperature (within 4% at vctrl 0.55 V from -40 to 125 C at tt, in a scratch DC sweep of the
+converter alone) and the untuned pull-ups that carried most of the drift are gone.
 
 A band chosen cold must therefore rise by 22% when the chip warms, and a band chosen hot must fall by
-18% when it cools. The rows drift_cover_up (at least 25%) and drift_cover_down (at
-least 20%) hold the bench's headroom to that, with a few percent to spare. ff binds, because the ring is
-fastest there and 450 MHz falls in band 1. The ring's gain from vreg is now small (kvreg in the table),
-so vdda drift through the regulator adds well under 1%, and a temperature coefficient on vreg cannot
-help: +0.35 mV/C over 165 C moves the ring by about 1%.
+18% when it cools. The rows drift_cover_up (at least 25%) and drift_cover_down (at least 20%) hold the
+bench's headroom to that, with 3% and 2% to spare. ff binds, because the ring is fastest there and
+450 MHz falls in band 1.
+
+The ring's gain from vreg (vctrl held against vreg) is now -36 to -275 MHz/V, so each 10 mV that vreg
+moves after lock costs up to 0.5% at 600 MHz. Its sign is negative, so a positive temperature
+coefficient on vreg would add to the drift: +0.35 mV/C over 165 C would slow the ring by a further
+2.2% at 600 MHz at tt, which nearly uses up the rows' margin. vreg should have no temperature
+coefficient, or a small negative one.
 
 ## Crossings
 
 The bench ran at both crossings of benches/crossings.toml (`signoff sim benches/crossings.toml vco
---corner ss_cold`, and `ff_hot`), schematic, on this branch's regulator. That configuration holds no
+--corner ss_cold`, and `ff_hot`), schematic, on the first-cut regulator. That configuration holds no
 rows, so the table compares the figures with the rows of signoff/bauquad.toml by hand.
 
 | Figure | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) |
@@ -172,10 +175,13 @@ Each control is a scratch copy of ip/ with one change, run by hand at tt with
 | converter's NMOS branch with its gate on vss | drift_up_pct 10.4, drift_down_pct 16.3, tuning_slope_ratio 1.288 | drift_cover_up, drift_cover_down |
 | main NMOS 24u instead of 8u | ring_high_share_450 0.501, ring_high_share_600 0.531 | ring_high_450, ring_high_600 |
 | main and feed-forward NMOS 2u and 1.5u | bands 17 to 31 stop at vctrl 0.30 V, the bench exits with a failure and prints no figure | every row of the vco bench |
-BASE_ROW
+| base PMOS gate on vss instead of vtune | band 0 does not tune (745.6 MHz at every vctrl), fmin_mhz 745.6, the bench exits with a failure and prints no other figure from the table | vco_fmin and every row built on the table |
+| 500 ohm rppd under both NMOS inputs of every stage | bands 19 to 31 stop at vctrl 0.30 V, the bench exits with a failure and prints no figure | every row of the vco bench |
 
 The NMOS branch control shows that the degenerated PMOS branch does most of the linearising and the
-NMOS branch most of the widening.
+NMOS branch most of the widening. No control failed ring_low_450 or ring_low_600 alone. Both breaks that
+raise the low level (weaker NMOS inputs, a resistor under them) stop the top bands before the low level
+in the 450 and 600 MHz bands passes 0.1 vreg, and the bench then fails as a whole.
 
 ## What misses
 
@@ -184,7 +190,8 @@ NMOS branch most of the widening.
   band 1, and are two to three times wider than the drift needs at tt and ss. The transconductor's gm
   must come down by the same factor. Because the pump's duty is 1/N, the loop gain follows Kvco over
   frequency, which runs from 1.57 per volt (ff, 450 MHz) to 2.92 per volt (ss, 525 MHz), a spread of
-  1.86 times against the 2.8 times (0.6 to 1.7) that the plan allows. The planned Kvco calibration is
+  1.86 times against the 2.8 times (0.6 to 1.7) that the plan allows (3.34 per volt at the ss_cold
+  crossing, 2.1 times). The planned Kvco calibration is
   the fallback if the model shows more.
 - The crossing at 450 MHz is 0.124 V at ff, under the transconductor's 0.15 V design floor
   (ring_cross_450, pending). NMOS inputs weighted with the band would keep the crossing from falling in
