@@ -30,15 +30,17 @@ We cut the untuned share of the pull-up in steps: the fixed finger unit from 0.5
 fixed device to 0.15u, the cross-coupled PMOS from 3.2u to 1.6u, the main and feed-forward NMOS from
 26u and 16u to 12u and 8u, and a larger base resistor in the converter (larger current ratio).
 
-| Step (tt) | Band near 450 MHz, range | Band near 600 MHz, range | Crossing at 600 MHz |
-|---|---|---|---|
-| first cut | 1.07 (band 3 of a trial) | 1.13 | 0.15 V |
-| converter | 1.58 (band 4) | 1.73 (band 10) | 0.24 V |
-| smaller fixed units and inputs | 1.63 (band 3) | 1.76 (band 6) | 0.22 V |
-| smaller cross-coupled PMOS, larger base resistor | 1.82 (band 4) | 1.97 (band 8) | 0.22 V |
+| Step (tt) | Band (f at 0.55 V): range, crossing | Band (f at 0.55 V): range, crossing |
+|---|---|---|
+| first cut | | 10 (590 MHz): 1.13, 0.154 V |
+| converter | 0 (311 MHz): 1.15, 0.075 V | 10 (714 MHz): 1.63, 0.238 V |
+| NMOS 14u and 9u, cross-coupled 2.4u, base 3.6u tuned and 0.15u fixed | 4 (489 MHz): 1.58, 0.167 V | 10 (739 MHz): 1.73, 0.276 V |
+| fixed unit 0.15u, NMOS 12u and 8u, base 5u tuned | 3 (449 MHz): 1.63, 0.158 V | 6 (571 MHz): 1.76, 0.216 V |
+| tuned unit 2.1u, base 4u tuned, cross-coupled 1.6u, base resistor 9.2 kohm | 4 (439 MHz): 1.82, 0.158 V | 8 (586 MHz): 1.97, 0.222 V |
 
-Smaller NMOS inputs raised the crossing from 0.13 to about 0.2 of vreg and raised the frequency, and
-a larger cross-coupled PMOS lowered the crossing. The band for 450 MHz still tuned only about +20%
+Smaller NMOS inputs raised the crossing and the frequency. A trial with the cross-coupled PMOS at 8u
+instead of 3.2u lowered the crossing (0.12 of vreg in band 10). The band for 450 MHz still tuned only
+about +20%
 up from its worst lock point, because a band step there was 8%, against the 31% that the ring's
 drift needed at that point.
 
