@@ -40,9 +40,8 @@ fixed device to 0.15u, the cross-coupled PMOS from 3.2u to 1.6u, the main and fe
 
 Smaller NMOS inputs raised the crossing and the frequency. A trial with the cross-coupled PMOS at 8u
 instead of 3.2u lowered the crossing (0.12 of vreg in band 10). The band for 450 MHz still tuned only
-about +20%
-up from its worst lock point, because a band step there was 8%, against the 31% that the ring's
-drift needed at that point.
+about +20% up from its worst lock point, because a band step there was 8%, against the 31% that the
+ring's drift needed at that point.
 
 ## Attempt 3: every finger tuned
 
