@@ -1,11 +1,21 @@
 .subckt qbuf in out aux vdd vss
 
+* COUPLING AND SELF-BIAS
+* The ring node is AC-coupled, and the input stage biases itself through a long-channel
+* transmission gate from its own output. The gate then sits where the mean of mid equals its own
+* mean, which pulls the threshold from the ring's mean toward the level that gives half a period.
+XCc in gate cap_cmim w=6u l=6u ; about 55 fF, ten times the input stage
+XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=4u ; a few hundred kohm, 20 ns with the coupling cap
+XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=4u ; keeps the resistance flat as mid swings
+
 * INPUT STAGE
-XM1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ; small load on the ring node
-XM2 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ; 2x NMOS for a mid-rail threshold
+XM1 mid gate vss vss sg13_lv_nmos w=1.5u l=0.13u ; 3 to 1 puts the threshold below vdd/2
+XM2 mid gate vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak, the ring's slow top is not used
 Cmid mid vss 3f ; wire
 
 * OUT DRIVER
+* The drivers switch above the input stage's threshold, so at DC, where the input stage sits at its
+* own threshold, out and aux rest high instead of at mid-rail.
 XM3 out mid vss vss sg13_lv_nmos w=2u l=0.13u ; fanout of about 4 into the serializer load
 XM4 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ; balanced edges for duty
 
