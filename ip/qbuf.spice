@@ -1,15 +1,15 @@
 .subckt qbuf in out aux vdd vss
 
 * COUPLING AND SELF-BIAS
-* The ring node is AC-coupled, and the input stage biases itself through a long-channel
-* transmission gate from its own output. The gate then sits where the mean of mid equals its own
-* mean, which pulls the threshold from the ring's mean toward the level that gives half a period.
+* The gate's DC level comes from mid, so the threshold settles between the ring's mean and the level
+* at which opposite phases cross, wherever the ring's levels are.
 XCc in gate cap_cmim w=6u l=6u ; about 55 fF, ten times the input stage
-XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=4u ; a few hundred kohm, 20 ns with the coupling cap
+Cgate gate vss 2f ; bottom plate and wire
+XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=4u ; a few hundred kohm, settles within 40 ns
 XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=4u ; keeps the resistance flat as mid swings
 
 * INPUT STAGE
-XM1 mid gate vss vss sg13_lv_nmos w=1.5u l=0.13u ; 3 to 1 puts the threshold below vdd/2
+XM1 mid gate vss vss sg13_lv_nmos w=1.1u l=0.13u ; 2.2 to 1 puts the threshold below vdd/2, centring the duty over corners
 XM2 mid gate vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak, the ring's slow top is not used
 Cmid mid vss 3f ; wire
 
