@@ -76,13 +76,30 @@ unequal aux loads, since the bench has no mismatch.
 
 The band is the search's choice, so f_mhz lies up to one band step below the target. The power stays well inside the 1.5 mW budget of the four buffers with their serializer loads. The first-cut
 buffer drew 0.253 mW at tt in the 600 MHz band on the same bench, and its delay from the crossing was 526 ps
-(600 MHz) and 724 ps (450 MHz), because it switched on the slow top of the ring's rise.
+(600 MHz) and 723 ps (450 MHz), because it switched on the slow top of the ring's rise.
 
 ## Negative control
 
-With the first-cut ip/qbuf.spice the same bench reads a duty of 22.65% in the 600 MHz band and 19.20% in the
-450 MHz band at tt (`signoff sim signoff/bauquad.toml qbuf --corner tt`, before the bench's start moved to
-uic), so qbuf_duty fails on the buffer it was written for.
+With the first-cut ip/qbuf.spice in a scratch copy of the tree, the same bench reads a duty of 22.66% in the
+600 MHz band and 19.21% in the 450 MHz band at tt (`signoff sim signoff/bauquad.toml qbuf --corner tt`), so
+qbuf_duty fails on the buffer it was written for.
+
+## Crossings
+
+`make crossings BLOCK=qbuf` runs the same bench at ss_cold and ff_hot (schematic).
+
+| Figure | ss_cold 600 | ss_cold 450 | ff_hot 600 and 450 |
+|---|---|---|---|
+| band | 12 | 6 | 7 to 14 |
+| f_mhz | 593.7 | 444.9 | 445.5 to 585.5 |
+| ring_cross_v | 0.142 | 0.100 | 0.170 to 0.230 |
+| duty_pct | 56.40 | 51.63 | 48.46 to 50.51 |
+| delay_ps | 457.5 | 566.0 | not kept |
+
+ff_hot is met. ss_cold misses in the 600 MHz band by 1.4%, and the miss is listed in signoff/pending. The
+figures over the corners and crossings run from 46.03% (ff, 450 MHz) to 56.40% (ss_cold, 600 MHz), wider
+than the 10% window, so no centring of this input stage meets both. The integrating loop of attempt 3 is the
+repair.
 
 ## Settling
 
@@ -96,11 +113,13 @@ droop of the coupled waveform over a half period is part of every figure above.
 
 ## Notes
 
-- The duty follows the ring's shape. It is highest where the ring's crossing is highest (ss, 600 MHz band,
-  0.28 V) and lowest where it is lowest (ff, 450 MHz band, 0.08 V), with 0.65% and 1.0% of margin. If
-  the ring's sizing moves the crossing toward mid-swing, the duty rises and the input stage must be
-  re-centred. In the scratch runs, 1.5u of NMOS instead of 1.1u raised both ends by about 1%, and 1u of PMOS
-  instead of 0.5u (with a 2u NMOS) lowered the ff 450 MHz figure by 4.5%.
+- The duty follows the ring's shape and the input stage's threshold against vdd. Over the three corners it
+  is highest at ss in the 600 MHz band (ring crossing at 0.28 V) and lowest at ff in the 450 MHz band
+  (0.08 V), with 0.65% and 1.0% of margin. At ss_cold the crossing is low (0.14 V) and the duty still reads
+  56.4%, so the cold threshold counts as much as the ring's shape. If the ring's sizing moves the crossing
+  toward mid-swing, the duty rises and the input stage must be re-centred. In the scratch runs, 1.5u of NMOS
+  instead of 1.1u raised both corner ends by about 1%, and 1u of PMOS instead of 0.5u (with a 2u NMOS)
+  lowered the ff 450 MHz figure by 4.5%.
 - The self-bias removes only part of the shape dependence, because its loop gain is about one. An integrating
   loop on out's mean holds the duty far better and is in doc/attempts/qbuf.md, where it missed on settling.
 - The input stage conducts through its threshold while the ring is stopped, so a buffer draws a static current
