@@ -34,8 +34,8 @@ output. It is the aux load of the ck180 and ck270 buffers.
 
 Both drivers switch above the input stage's threshold. With the ring stopped the input stage sits at its own
 threshold, and out and aux then rest within 0.06 V of vdd (scratch operating point at tt, ss and ff) rather
-than at mid-rail, so the kit flip-flops behind
-aux see a defined clock level at the operating point.
+than at mid-rail, so the kit flip-flops behind aux see a defined clock level at the operating point. The gate
+carries 2 fF of estimated bottom-plate and wire load.
 
 ## Bench
 
