@@ -3,8 +3,8 @@
 Each attempt lists the circuit, its duty figures on the ring and what it showed. Bench figures are schematic
 runs of `signoff sim signoff/bauquad.toml qbuf --corner <corner>`. Figures marked scratch come from copies of
 the bench deck at a fixed band (the band the bench's search picked at that corner), run by hand for 60 ns.
-Every attempt keeps the coupling capacitor (cap_cmim 6u x 6u), the out and aux drivers of the first cut and
-the ports.
+Every attempt keeps the coupling capacitor (cap_cmim 6u x 6u) and the ports, and all but attempt 3 keep the
+out and aux drivers of the first cut.
 
 ## Attempt 1
 
