@@ -1,11 +1,21 @@
 .subckt qbuf in out aux vdd vss
 
+* COUPLING AND SELF-BIAS
+* The gate's DC level comes from mid, so the threshold settles between the ring's mean and the level
+* at which opposite phases cross, wherever the ring's levels are.
+XCc in gate cap_cmim w=6u l=6u ; about 55 fF, ten times the input stage
+Cgate gate vss 2f ; bottom plate and wire
+XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=4u ; a few hundred kohm, settles within 40 ns
+XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=4u ; keeps the resistance flat as mid swings
+
 * INPUT STAGE
-XM1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ; small load on the ring node
-XM2 mid in vdd vdd sg13_lv_pmos w=2u l=0.13u ; 2x NMOS for a mid-rail threshold
+XM1 mid gate vss vss sg13_lv_nmos w=1.1u l=0.13u ; 2.2 to 1 puts the threshold below vdd/2, centring the duty over corners
+XM2 mid gate vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak, the ring's slow top is not used
 Cmid mid vss 3f ; wire
 
 * OUT DRIVER
+* The drivers switch above the input stage's threshold, so at DC, where the input stage sits at its
+* own threshold, out and aux rest high instead of at mid-rail.
 XM3 out mid vss vss sg13_lv_nmos w=2u l=0.13u ; fanout of about 4 into the serializer load
 XM4 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ; balanced edges for duty
 

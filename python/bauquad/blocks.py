@@ -13,6 +13,7 @@ WINDOW = (0.30, 0.55, 0.80)
 TARGETS = {6: 450e6, 7: 525e6, 8: 600e6}
 RING_STOP = 30e-9
 RING_FROM = 8e-9
+SLOW_STOP = 60e-9
 KVCO_STEP = 0.05
 VREG_STEP = 0.02
 TEMPERATURES = (-40.0, 125.0)
@@ -136,11 +137,18 @@ def check_temperature(log, temp):
 
 
 def ring_grid(bench, vreg, state=None, log=print):
+    """The ring's frequency over BANDS and WINDOW. A point too slow for RING_STOP to hold three
+    cycles (the lowest bands at the top of the window) is run again over SLOW_STOP."""
     table = np.zeros((len(BANDS), len(WINDOW)))
     for row, band in enumerate(BANDS):
         for column, vctrl in enumerate(WINDOW):
-            table[row, column] = ring_frequency(bench, f"grid_b{band}_v{vctrl:.2f}", band, vctrl, vreg,
-                                                state=state)
+            name = f"grid_b{band}_v{vctrl:.2f}"
+            try:
+                value = ring_frequency(bench, name, band, vctrl, vreg, state=state)
+            except measure.MeasureError:
+                value = ring_frequency(bench, name + "_slow", band, vctrl, vreg, stop=SLOW_STOP,
+                                       state=state)
+            table[row, column] = value
         log(f"grid: band {band} " + " ".join(f"{value / 1e6:.1f}" for value in table[row]) + " MHz")
     return table
 
