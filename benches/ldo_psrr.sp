@@ -21,11 +21,12 @@ Cwire_en en vss 5f ; wire
 Cwire_fast fast vss 5f ; wire
 
 * BIAS AND REGULATOR
-Xbias vdd vss en ib_ss ib_fll ib_ldo bias
+Xbias vdd vss en ib_ss ib_fll ib_ldo vref bias
 Xss_diode ib_ss ib_ss vss vss sg13_lv_nmos w=4u l=2u
 Xfll_diode ib_fll ib_fll vss vss sg13_lv_nmos w=4u l=2u
 Cwire_ib ib_ldo vss 5f ; wire
-Xdut vdda vss ib_ldo en fast vreg ldo
+Cwire_vref vref vss 5f ; wire
+Xdut vdda vss ib_ldo vref en fast vreg ldo
 
 * RING LOAD
 Vctrl_src vctrl_src 0 0.55

@@ -48,8 +48,8 @@ def supply(start=False):
         "Vsupplya vdda 0 {vdda}",
         f"Ven en 0 {enable}",
         f"Vfast fast 0 {fast}",
-        "Xbias vdd vss en ib_ss ib_fll ib_ldo bias",
-        "Xldo vdda vss ib_ldo en fast vreg ldo",
+        "Xbias vdd vss en ib_ss ib_fll ib_ldo vref bias",
+        "Xldo vdda vss ib_ldo vref en fast vreg ldo",
         "XDss ib_ss ib_ss vss vss sg13_lv_nmos w=2u l=1u",
         "XDfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=1u",
     ])

@@ -2,8 +2,8 @@
 + preset en_ss en_fll dz out0 out90 out180 out270 fire div vreg vctrl
 
 * SUPPLY
-Xbias vdd vss en_bias ib_ss ib_fll ib_ldo bias
-Xldo vdda vss ib_ldo en_ldo fast vreg ldo
+Xbias vdd vss en_bias ib_ss ib_fll ib_ldo vref bias
+Xldo vdda vss ib_ldo vref en_ldo fast vreg ldo
 
 * OSCILLATOR AND BUFFERS
 Xring vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring

@@ -1,4 +1,4 @@
-.subckt ldo_beh vdda vss ib en fast vreg
+.subckt ldo_beh vdda vss ib vref en fast vreg
 + params: gm=2 imax=5m ibleed=50u tslow=8u tfast=5n feed=22.4m cout=300p
 
 * BIAS INPUT
