@@ -44,6 +44,16 @@ Cwire_ck270 ck270 vss 10f ; wire
 .control
 set num_threads=1
 
+* OVERHEAD AT THE CORNER
+* Regulator current from vdda besides the ring, and the bias from vdd (the kit inverters draw
+* only leakage).
+op
+let overhead = (-i(vdda) - i(vring))*v(vdda) - i(vdd)*v(vdd)
+if ( overhead > 0 )
+  let overhead_mw = overhead*1000
+  echo "overhead_mw = $&overhead_mw"
+end
+
 * LINE SWEEP AT THE CORNER
 dc Vdda 1.425 1.575 0.025
 let low = -1

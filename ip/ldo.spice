@@ -18,8 +18,8 @@ XIFP2 fastb_h fast_h vdda vdda sg13_hv_pmos w=8u l=0.45u ; drives the kick switc
 Cwire_shift fastb_h vss 10f ; wire
 
 * REFERENCE FILTER
-XRF vref ref vss rppd w=0.5u l=3840u ; 2 Mohm, with XCF a 13 kHz corner
-XCF ref vss cap_cmim w=63u l=63u ; 6 pF
+XRF vref ref vss rppd w=0.5u l=7680u ; 4 Mohm, with XCF a 13 kHz corner
+XCF ref vss cap_cmim w=44u l=44u ; 3 pF, small so the 36 kohm source of vref charges it within fast
 XMBY vref fastb_h ref vref sg13_hv_pmos w=20u l=0.45u ; bypass while fast is high, own well at vref to avoid the body effect
 XMBN vref fast_h ref vss sg13_hv_nmos w=10u l=0.45u
 
