@@ -41,8 +41,8 @@ XMOFF pg en_h vdda vdda sg13_hv_pmos w=2u l=0.45u ; pass gate to vdda while en i
 
 * SLEW BOOST
 * While fast is high a copy of XM4 at three times its width adds pull-up on pg, so the gate
-* closes quickly when vreg overshoots. It also shifts the OTA's balance, so vreg regulates about
-* 60 mV low during fast and the last step is taken from below.
+* closes quickly when vreg overshoots. It also shifts the OTA's balance, so vreg regulates a few
+* percent low during fast and the last step is taken from below.
 XMSE pg mir sesw vdda sg13_hv_pmos w=120u l=1u
 XMSS sesw fastb_h vdda vdda sg13_hv_pmos w=40u l=0.45u
 
