@@ -22,8 +22,8 @@ Cwire_fll ib_fll vss 5f ; wire
 Cwire_ldo ib_ldo vss 5f ; wire
 * The regulator's reference filter charges through vref for tens of microseconds, so every
 * figure is read at the end of a 40 us run.
-Xref_filter vref ref_filter vss rppd w=0.5u l=7680u
-Xref_cap ref_filter vss cap_cmim w=44u l=44u
+Xref_filter vref ref_filter vss rppd w=0.5u l=2560u
+Xref_cap ref_filter vss cap_cmim w=77u l=77u
 Cwire_vref vref vss 5f ; wire
 
 .tran 1n 40u

@@ -28,11 +28,11 @@ XMO2 ib_fll pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 XMO3 ib_ldo pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * REFERENCE BRANCHES
-* vref = 4 R3 (VBE/R2 + VT ln8/R1), a sum of currents in matched rppd, so the resistors'
+* vref = 12 R3 (VBE/R2 + VT ln8/R1), a sum of currents in matched rppd, so the resistors'
 * spread cancels.
 XMA na rgate vdd vdd sg13_lv_pmos w=60u l=2u ng=15 ; wide, weak inversion saturates at the 0.22 V left above vref
 XMB nb rgate vdd vdd sg13_lv_pmos w=60u l=2u ng=15 ; matched to XMA
-XMR vref rgate vdd vdd sg13_lv_pmos w=240u l=2u ng=60 ; four units of XMA, so vref charges the regulator's filter in 0.2 us
+XMR vref rgate vdd vdd sg13_lv_pmos w=720u l=2u ng=180 ; twelve units of XMA, so vref charges the regulator's filter within fast
 XQA vss vss na pnpMPA ; one unit
 XRA na vss vss rppd w=1u l=768u ; R2, 200 kohm, the CTAT share
 XR1 nb eb vss rppd w=1u l=86u ; R1 sets the PTAT share, so the temperature coefficient
@@ -45,7 +45,7 @@ XQB6 vss vss eb pnpMPA
 XQB7 vss vss eb pnpMPA
 XQB8 vss vss eb pnpMPA
 XRB nb vss vss rppd w=1u l=768u ; R2, matched to XRA
-XRR vref vss vss rppd w=1u l=138u ; R3 sets vref to 0.9 V at 42 C
+XRR vref vss vss rppd w=1u l=46u ; R3 sets vref to 0.9 V at 42 C
 
 * REFERENCE AMPLIFIER
 * The loads carry the same current density as XMA, so od and rgate sit at the same level and the

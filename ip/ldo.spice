@@ -18,9 +18,13 @@ XIFP2 fastb_h fast_h vdda vdda sg13_hv_pmos w=8u l=0.45u ; drives the kick switc
 Cwire_shift fastb_h vss 10f ; wire
 
 * REFERENCE FILTER
-XRF vref ref vss rppd w=0.5u l=7680u ; 4 Mohm, with XCF a 13 kHz corner
-XCF ref vss cap_cmim w=44u l=44u ; 3 pF, small so the 36 kohm source of vref charges it within fast
-XMBY vref fastb_h ref vref sg13_hv_pmos w=20u l=0.45u ; bypass while fast is high, own well at vref to avoid the body effect
+XRF vref ref vss rppd w=0.5u l=2560u ; 1.33 Mohm, with XCF a 13 kHz corner
+XCF ref vss cap_cmim w=77u l=77u ; 9 pF, large against the pair's Cgd from pg, small enough for the 12 kohm source of vref to charge within fast
+* The bypass PMOS is switched between vss and vref rather than to vdda, so its gate does not
+* couple vdda ripple into vref and ref while it is off.
+XIBN bypass_g fast vss vss sg13_hv_nmos w=1u l=0.45u
+XIBP bypass_g fast vref vref sg13_hv_pmos w=1u l=0.45u
+XMBY vref bypass_g ref vref sg13_hv_pmos w=20u l=0.45u ; bypass while fast is high, own well at vref to avoid the body effect
 XMBN vref fast_h ref vss sg13_hv_nmos w=10u l=0.45u
 
 * FEEDBACK DIVIDER
@@ -59,11 +63,11 @@ XCZ cz vdda cap_cmim w=480u l=480u ; 345 pF
 * would need several microseconds to slew the 400 pF on the gate network.
 XMKS srep fastb_h vdda vdda sg13_hv_pmos w=200u l=0.45u
 XMKD srep fastb_h vss vss sg13_hv_nmos w=1u l=0.45u ; a floating srep stops the operating point at ff
-XMREP cz cz srep vdda sg13_hv_pmos w=2400u l=1u ng=120 ; 0.8 of the pass device
+XMREP cz cz srep vdda sg13_hv_pmos w=4800u l=1u ng=240 ; 0.8 of the pass device
 XMKE cz fast_h kick vss sg13_hv_nmos w=200u l=0.45u
 XRK kick vss vss rppd w=10u l=22u ; 600 ohm, aimed below the ring's mean load to limit the light-load overshoot
 
 * PASS DEVICE AND OUTPUT CAPACITOR
-XMP vreg pg vdda vdda sg13_hv_pmos w=3000u l=1u ng=150 ; 0.2 V overdrive at 3 mA, saturated at 0.285 V drop
+XMP vreg pg vdda vdda sg13_hv_pmos w=6000u l=1u ng=300 ; wide so it stays saturated at the 0.225 V drop left at vdda 1.425 V
 XCO vreg vss cap_cmim w=900u l=900u ; 1.2 nF, the impedance at vreg sets the 5 MHz rejection
 .ends ldo
