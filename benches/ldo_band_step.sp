@@ -56,6 +56,10 @@ Eprobe probe_in 0 vreg 0 1
 Rprobe probe_in vreg_avg 2k
 Cprobe vreg_avg 0 1p
 
+* The operating point with en high does not converge at ff without a path from every node to
+* ground. 10 Gohm loads vreg by 0.1 nA.
+.option rshunt=1e10
+
 .option method=trap
 .tran 20p 2.5u
 

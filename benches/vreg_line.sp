@@ -41,6 +41,10 @@ Cwire_ck90 ck90 vss 10f ; wire
 Cwire_ck180 ck180 vss 10f ; wire
 Cwire_ck270 ck270 vss 10f ; wire
 
+* The operating point with en high does not converge at ff without a path from every node to
+* ground. 10 Gohm loads vreg by 0.1 nA.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 

@@ -47,3 +47,21 @@ What is still weak:
 - The capacitors total 1.6 nF (about 1.1 mm2), four times the minimum at vreg.
 - The kick overshoots at light load (1.46 V with 0.3 mA, scratch, tt).
 - Recovery from a step in the ring current has a slow tail, with a time constant estimated near 0.5 us from the zero. It was not simulated.
+
+## Attempt 3: reference from the bias block, level shifters (R13, R14)
+
+The reference divider from vdda was removed. vref now comes from the bias block's bandgap (doc/blocks/bias.md) and is filtered at 13 kHz by 4 Mohm and 3 pF, with a transmission gate as the bypass during fast. en and fast enter through level shifters into the vdda domain. The start-up kick now aims at about 1 mA instead of 2.5 mA (XRK 600 ohm), and while fast is high a copy of XM4 at three times its width adds pull-up on the pass gate. The OTA, gate network, pass device and output capacitor are those of attempt 2.
+
+The overshoot work was done in scratch start-up runs with bias, regulator and a resistive load (tt, 27 C, vdda 1.5 V unless named), because they take 2 s against several minutes with the ring. The light-load figure uses 2.5 kohm, which is about the current of the ring's lightest band.
+
+| Change tried | Peak at light load | Peak near 2.5 mA | Settling near 2.5 mA | What it showed |
+|---|---|---|---|---|
+| kick as in attempt 2 (300 ohm), 4 kohm load | 1.478 V | 1.315 V (400 ohm) | 1.57 us | the first cut's overshoot is still there with the new reference |
+| OTA tail raised to 400 uA while fast is high | 1.45 V (4 kohm) | 1.30 V (400 ohm) | 1.6 us | the larger sink current pulls the gate lower and the pass device delivers up to 10 mA, so the overshoot does not fall |
+| 400 ohm bleed on vreg while fast is high, kick at 600 ohm | 1.44 V (4 kohm) | 1.22 V (400 ohm) | 1.27 us | the overshoot moves to the release of fast, when cz is still at the heavy-load level |
+| tail boost held for about 1 us after fast | 1.36 to 1.41 V (4 kohm) | 1.18 to 1.25 V (400 ohm) | 1.2 to 2.7 us | cz still slews at 0.3 V/us after the boost |
+| 4.5 kohm in series with XRZ while fast is high | 1.46 to 1.48 V | 1.34 to 1.40 V (480 ohm) | 1.6 to 1.9 us | more authority on the gate, but the jump at release makes it worse |
+| kick at 600 ohm (about 1 mA) | 1.422 V | 1.236 V (480 ohm) | 1.22 us | the best kick aim; heavier aims overshoot more and lighter ones settle late at 3 mA |
+| kick at 600 ohm and slew boost (k = 3), kept | 1.298 V (tt), 1.371 V (ss), 1.325 V (ff), 1.361 V (ff, 125 C, vdd 1.14 V) | 1.19 V (480 ohm, tt) | 1.27 us (tt) | the boost closes the gate quickly during fast, but at ss it leaves the peak unchanged |
+
+A kick aimed at the lightest load would leave cz at the right level after fast, but then the OTA has to slew cz down at heavy load: with XRK at 1.8 kohm the 350 ohm case settled 0.6 us later than with 600 ohm. The remaining overshoot at ss needs cz to follow the load during fast, for example by servoing the replica's current, which was not tried.

@@ -8,9 +8,9 @@ An NMOS pair with a 1:4 ratio and a 10 kohm rppd resistor in the source of the w
 
 ## Reference
 
-Three equal PMOS sources on rgate feed two branches and the output. Branch A is one pnpMPA unit with R2 (200 kohm) across it. Branch B is R1 in series with eight pnpMPA units, again with R2 across the pair. An amplifier on the core's current holds na and nb equal, so each source carries VBE/R2 + VT ln8/R1, and the output source (four units) drives that current into R3:
+Three equal PMOS sources on rgate feed two branches and the output. Branch A is one pnpMPA unit with R2 (200 kohm) across it. Branch B is R1 in series with eight pnpMPA units, again with R2 across the pair. An amplifier on the core's current holds na and nb equal, so each source carries VBE/R2 + VT ln8/R1, and the output source (twelve units) drives twelve times that current into R3:
 
-vref = 4 R3 (VBE/R2 + VT ln8/R1)
+vref = 12 R3 (VBE/R2 + VT ln8/R1)
 
 Every resistor is the same rppd width, so vref depends on resistor ratios and on VBE, and the resistors' corner spread cancels. R2/R1 sets the balance between the falling VBE term and the rising VT term. We set it for a small positive coefficient, because the ring at a fixed vreg slows by about 0.165% per degree and speeds up with vreg. The coefficient stays well inside the 0.35 mV/C (at vreg) that keeps vreg within 3% of 1.2 V from -40 to 125 C.
 
@@ -32,11 +32,11 @@ When en is low, pgate and rgate are pulled to vdd and ngate to vss, so nothing c
 | XMSP | w=0.5u l=8u | weak pull-up of the start node |
 | XMSN | w=4u l=2u | copy of XM1 that turns the start-up off |
 | XMA, XMB | sg13_lv_pmos w=60u l=2u | weak inversion, saturated with 0.22 V across |
-| XMR | w=240u l=2u | four units, so vref has a 36 kohm source and charges the regulator's filter in about 0.2 us |
+| XMR | w=720u l=2u | twelve units, so vref has a 12 kohm source and charges the regulator's 9 pF filter within fast |
 | XQA, XQB1 to XQB8 | pnpMPA, 1 and 8 units | VT ln8 = 54 mV at 27 C |
 | XRA, XRB | rppd w=1u l=768u (200 kohm) | R2, the VBE share |
 | XR1 | rppd w=1u l=86u | R1, the VT share and so the coefficient |
-| XRR | rppd w=1u l=138u | R3, vref near 0.9 V at 42 C |
+| XRR | rppd w=1u l=46u | R3, vref near 0.9 V at 42 C |
 | XMN1, XMN2 | sg13_lv_nmos w=4u l=2u | amplifier pair at na and nb |
 | XMP1, XMP2 | sg13_lv_pmos w=44u l=2u | loads at the sources' current density |
 | XMT | w=4u l=2u | 10 uA tail from the core |
