@@ -51,11 +51,11 @@ let peak_light_v = -1
 let peak_full_v = -1
 
 * LIGHT LOAD
-tran 20p 2.5u
+tran 20p 2u
 let peak = -1
 let iload = -1
-meas tran peak max v(vreg) from=0 to=2.5u > /dev/null
-meas tran iload avg i(vring) from=2.4u to=2.5u > /dev/null
+meas tran peak max v(vreg) from=0 to=2u > /dev/null
+meas tran iload avg i(vring) from=1.9u to=2u > /dev/null
 if ( peak > 0.5 & iload > 0 )
   let peak_light_v = peak
   let light_ma = iload*1000
@@ -66,11 +66,11 @@ end
 * FULL LOAD
 alterparam full=1
 reset
-tran 20p 2.5u
+tran 20p 2u
 let peak = -1
 let iload = -1
-meas tran peak max v(vreg) from=0 to=2.5u > /dev/null
-meas tran iload avg i(vring) from=2.4u to=2.5u > /dev/null
+meas tran peak max v(vreg) from=0 to=2u > /dev/null
+meas tran iload avg i(vring) from=1.9u to=2u > /dev/null
 if ( peak > 0.5 & iload > 0 )
   let peak_full_v = peak
   let full_ma = iload*1000
