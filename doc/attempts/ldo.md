@@ -65,3 +65,24 @@ The overshoot work was done in scratch start-up runs with bias, regulator and a 
 | kick at 600 ohm and slew boost (k = 3), kept | 1.298 V (tt), 1.371 V (ss), 1.325 V (ff), 1.361 V (ff, 125 C, vdd 1.14 V) | 1.19 V (480 ohm, tt) | 1.27 us (tt) | the boost closes the gate quickly during fast, but at ss it leaves the peak unchanged |
 
 A kick aimed at the lightest load would leave cz at the right level after fast, but then the OTA has to slew cz down at heavy load: with XRK at 1.8 kohm the 350 ohm case settled 0.6 us later than with 600 ohm. The remaining overshoot at ss needs cz to follow the load during fast, for example by servoing the replica's current, which was not tried.
+
+The figures of attempt 3 on the benches, with the ring as load, are in the block note. ldo_settle and ldo_rejection stay met at tt, ss and ff (1.35, 1.40 and 1.09 us, and -36.1 dB at ss and -33.9 dB at ff). The rejection needed the pass device doubled to w=6000u and a quiet bypass gate first (doc/failures/ldo-psrr-dropout.md).
+
+### vreg_line
+
+| Attempt | tt | ss | ff | What it showed |
+|---|---|---|---|---|
+| 1, this circuit | 0.33% | 0.55% | 0.62% | met with margin. vreg moves less than 0.6 mV over vdda, and 1.181 to 1.223 V over -40 to 125 C at the three processes |
+
+### vreg_peak
+
+| Attempt | tt | ss | ff | What it showed |
+|---|---|---|---|---|
+| first cut (design review R14, scratch, 0.3 mA) | 1.46 V | | | the kick aimed at 2.5 mA |
+| 1, this circuit on the ring | 1.305 V | not run | not run | met at tt with the ring's lightest band (0.62 mA). The scratch runs above predict a miss at ss |
+
+### ldo_band_step
+
+| Attempt | tt | ss | ff | What it showed |
+|---|---|---|---|---|
+| 1, this circuit | 1337 ns (42 mV droop) | not run | not run | the recovery follows the pole-zero pair of the gate network (about 0.5 us), so it is far from 200 ns |

@@ -43,3 +43,17 @@ When en is low, pgate and rgate are pulled to vdd and ngate to vss, so nothing c
 | XCC | cap_cmim 30u x 30u (1.4 pF) | dominant pole of the reference loop |
 | XMRU | w=0.5u l=2u | weak, so vref does not overshoot when the regulator's filter loads it |
 
+## Results
+
+The consumer diodes in the bench are sg13_lv_nmos w=4u l=2u for ib_ss and ib_fll and sg13_hv_nmos w=20u l=2u for ib_ldo, as in the regulator. vref is loaded by a copy of the regulator's filter (1.33 Mohm and 9 pF), which charges through vref for tens of microseconds, so the currents and vref are read at the end of a 40 us run. start_us is the time from en crossing vdd/2 to ib_ldo at 95% of its final value.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| ib_ss_ua | 9.84 | 11.79 | 9.11 | 8.20 | 12.31 | `signoff sim signoff/bauquad.toml bias --corner <corner>`, and `signoff sim benches/crossings.toml bias --corner <crossing>`, schematic |
+| ib_ldo_ua | 9.71 | 11.64 | 8.99 | 8.01 | 12.20 | same |
+| vref_v | 0.896 | 0.902 | 0.894 | 0.890 | 0.906 | same |
+| start_us | 0.015 | 0.022 | 0.011 | 0.018 | 0.018 | same |
+
+The current moves from -9% to +18% over the corners, and from -17% to +25% at the crossings. That spread follows the resistor and the mobility, as expected for a constant-gm reference, and every consumer that needs a fixed current must allow for it. vref stays within 0.890 to 0.906 V over the corners and crossings.
+
+vref over temperature was checked in scratch .dc sweeps of the bias alone (vdd 1.14 and 1.26 V). With the final sizes it is seen at the regulator's output in the vreg_line bench (doc/blocks/ldo.md): vreg moves +0.17 mV/C at tt.

@@ -40,4 +40,57 @@ The capacitors total about 1.6 nF of cap_cmim (1.1 mm2).
 
 ## Stability
 
-The OTA, gate network, pass device and output capacitor are those of attempt 2 in doc/attempts/ldo.md, whose scratch AC runs (loop broken at fb, ideal 10 uA ib, resistive loads) gave at least 49 degrees from 0.3 to 3 mA at every corner. They were not rerun with the new reference path, which sits outside the loop.
+The OTA, gate network, pass device and output capacitor are those of attempt 2 in doc/attempts/ldo.md, whose scratch AC runs (loop broken at fb, ideal 10 uA ib, resistive loads) gave at least 49 degrees from 0.3 to 3 mA at every corner. They were not rerun with the new reference path, which sits outside the loop, nor with the w=6000u pass device.
+
+## Results
+
+Every bench uses the real bias and the real ring as load, with vctrl through 10 kohm. The rows are in signoff/bauquad.toml, and every figure below is a transistor simulation of the schematic with estimated wire loads.
+
+- ldo_start starts the regulator from en with fast high for 1 us (band 16, vctrl 0.55 V). settle_us runs from en crossing vdd/2 to the last time vreg leaves a 2% band around its mean over the last 100 ns of a 3.5 us run.
+- ldo_psrr reads the 5 MHz component of vreg over ten ripple cycles from 2.5 us with a Hann window.
+- vreg_line takes the operating point with en high and fast low, sweeps vdda from 1.425 to 1.575 V at the corner, and gives the worst distance of vreg from 1.2 V (line_err_pct). It then repeats the operating point at -40 and 125 C at the corner's process and supplies (vreg_cold_v, vreg_hot_v), and prints the power of regulator and bias besides the ring (overhead_mw). The ring rests balanced in the operating point, where it draws about the mean current of the running ring (2.35 mA at tt against about 2.5 mA running).
+- vreg_peak starts the regulator as ldo_start twice, with the ring in band 0 at vctrl 0.8 V (its lightest load) and in band 24, and gives the highest vreg from t = 0 to 2 us (peak_v).
+- ldo_band_step starts from the operating point with the ring's phases set apart, lets the ring run 1 us, then switches band3 through two kit inverters, so the code goes from 16 to 24. recovery_ns is the time from the step until a 2 ns average of vreg last leaves a 1 mV band around its level over the last 100 ns of the 2.5 us run.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| settle_us | 1.35 | 1.40 | 1.09 | at most 2 | `signoff sim signoff/bauquad.toml ldo_start --corner <corner>` |
+| psrr_db | TT_PSRR | -36.1 | -33.9 | at most -33 | `signoff sim signoff/bauquad.toml ldo_psrr --corner <corner>` |
+| line_err_pct | 0.33 | 0.55 | 0.62 | at most 3 | `signoff sim signoff/bauquad.toml vreg_line --corner <corner>` |
+| vreg over vdda (V) | 1.1961 to 1.1963 | 1.2060 to 1.2066 | 1.1925 to 1.1927 | | same |
+| vreg_cold_v, vreg_hot_v | 1.1872, 1.2150 | 1.1810, 1.2066 | 1.1925, 1.2234 | 1.164 to 1.236 | same |
+| overhead_mw | 0.464 | 0.447 | 0.508 | about 0.5 | same |
+| peak_v (lightest ring, full ring) | 1.305 (0.62 mA), 1.203 (3.0 mA) | not run | not run | at most 1.32 | `signoff sim signoff/bauquad.toml vreg_peak --corner <corner>` |
+| recovery_ns | 1337 | not run | not run | at most 200 | `signoff sim signoff/bauquad.toml ldo_band_step --corner <corner>` |
+
+The temperature coefficient of vreg at tt is (1.2150 - 1.1872)/165 C = +0.17 mV/C, against the 0.35 mV/C allowed. vreg moves by less than 0.6 mV over the whole vdda range at every corner, because vref follows neither rail.
+
+## Crossings
+
+The shortest benches were run at the crossings of benches/crossings.toml (ss_cold: ss, -40 C, vdd 1.14 V, vdda 1.425 V, passives bcs; ff_hot: ff, 125 C, vdd 1.14 V, vdda 1.575 V, passives wcs) with `signoff sim benches/crossings.toml vreg_line --corner <crossing>`.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| line_err_pct | 1.02 | 0.93 |
+| vreg over vdda (V) | 1.1878 to 1.1879 | 1.2106 to 1.2111 |
+| vreg_cold_v, vreg_hot_v | 1.1879, 1.2119 | 1.1827, 1.2106 |
+| overhead_mw | 0.422 | 0.505 |
+
+The bias bench at the crossings is in doc/blocks/bias.md.
+
+## Power
+
+Regulator and bias together draw 0.464 mW besides the ring at tt (overhead_mw of vreg_line): the 100 uA tail and the 100 uA feedback divider from vdda, and about 100 uA of bias from vdd, of which the reference's output branch is 82 uA. At ff it is 0.508 mW, slightly above the 0.5 mW budget, and 0.447 mW at ss. The kick draws about 1 mA only while fast is high.
+
+## Negative controls
+
+- vreg_line: with the filter fed from a 0.6 vdda divider of rppd (the first cut's reference) in a scratch copy, line_err_pct read 4.98% at tt (vreg 1.140 to 1.260 V over vdda), so the row fails.
+- vreg_peak and ldo_band_step: no negative control was run. ldo_band_step misses on the circuit itself.
+- The level shifters were not broken by hand on a bench.
+
+## Open points
+
+- Recovery after a band step takes about 1.3 us at tt, not 200 ns. The band search must wait for it, or the compensation must change (signoff/pending).
+- vreg_peak is met at tt only. ss and ff were not run on the ring, and scratch runs at ss with a light resistive load still overshoot to 1.37 V.
+- The loop's phase margin was not rerun after the pass device was doubled to w=6000u. Only the transient benches above were run with it, and an AC check at 0.3 and 3 mA is still to be done.
+- ldo_start and ldo_psrr were not run at the crossings.
