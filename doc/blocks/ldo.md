@@ -8,7 +8,7 @@ The output capacitor is 1.2 nF, four times the minimum, because the impedance at
 
 ## Level shifters
 
-en and fast come from the vdd domain, but they switch thick-oxide PMOS gates whose sources sit at vdda. At vdda 1.575 V and vdd 1.14 V a vdd-level high leaves 0.435 V of gate drive on such a PMOS, so each input drives an sg13_hv_nmos against a weak sg13_hv_pmos pull-up, followed by two vdda inverters. The pull-up of en draws about 2 uA while en is high, and that of fast draws about 30 uA only during fast, so fast_h falls within a few nanoseconds of fast. en_h and enb_h, fast_h and fastb_h swing from vss to vdda and drive the tail switch, the pass gate pull-up, the bypass and the kick.
+en and fast come from the vdd domain, but they switch thick-oxide PMOS gates whose sources sit at vdda. At vdda 1.575 V and vdd 1.14 V a vdd-level high leaves 0.435 V of gate drive on such a PMOS, so each input drives an sg13_hv_nmos against a weak sg13_hv_pmos pull-up, followed by two vdda inverters. The pull-up of en is sized for about 2 uA while en is high, and that of fast for about 30 uA during fast only, so that fast_h falls within a few nanoseconds of fast. These currents are hand estimates and were not measured on their own. en_h and enb_h, fast_h and fastb_h swing from vss to vdda and drive the tail switch, the pass gate pull-up, the bypass and the kick.
 
 ## Start-up
 
