@@ -66,7 +66,7 @@ The overshoot work was done in scratch start-up runs with bias, regulator and a 
 
 A kick aimed at the lightest load would leave cz at the right level after fast, but then the OTA has to slew cz down at heavy load: with XRK at 1.8 kohm the 350 ohm case settled 0.6 us later than with 600 ohm. The remaining overshoot at ss needs cz to follow the load during fast, for example by servoing the replica's current, which was not tried.
 
-The figures of attempt 3 on the benches, with the ring as load, are in the block note. ldo_settle and ldo_rejection stay met at tt, ss and ff (1.35, 1.40 and 1.09 us, and -36.1 dB at ss and -33.9 dB at ff). The rejection needed the pass device doubled to w=6000u and a quiet bypass gate first (doc/failures/ldo-psrr-dropout.md).
+The figures of attempt 3 on the benches, with the ring as load, are in the block note. ldo_settle and ldo_rejection stay met at tt, ss and ff (1.35, 1.40 and 1.09 us, and -37.4, -36.1 and -33.9 dB). The rejection needed the pass device doubled to w=6000u and a quiet bypass gate first (doc/failures/ldo-psrr-dropout.md).
 
 ### vreg_line
 
@@ -79,7 +79,7 @@ The figures of attempt 3 on the benches, with the ring as load, are in the block
 | Attempt | tt | ss | ff | What it showed |
 |---|---|---|---|---|
 | first cut (design review R14, scratch, 0.3 mA) | 1.46 V | | | the kick aimed at 2.5 mA |
-| 1, this circuit on the ring | 1.305 V | not run | not run | met at tt with the ring's lightest band (0.62 mA). The scratch runs above predict a miss at ss |
+| 1, this circuit on the ring | 1.305 V | not run | not run | met at tt with the ring's lightest band (0.62 mA), and 1.302 V at ff_hot. The scratch runs above predict a miss at ss |
 
 ### ldo_band_step
 

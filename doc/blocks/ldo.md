@@ -55,7 +55,7 @@ Every bench uses the real bias and the real ring as load, with vctrl through 10 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | settle_us | 1.35 | 1.40 | 1.09 | at most 2 | `signoff sim signoff/bauquad.toml ldo_start --corner <corner>` |
-| psrr_db | TT_PSRR | -36.1 | -33.9 | at most -33 | `signoff sim signoff/bauquad.toml ldo_psrr --corner <corner>` |
+| psrr_db | -37.4 | -36.1 | -33.9 | at most -33 | `signoff sim signoff/bauquad.toml ldo_psrr --corner <corner>` |
 | line_err_pct | 0.33 | 0.55 | 0.62 | at most 3 | `signoff sim signoff/bauquad.toml vreg_line --corner <corner>` |
 | vreg over vdda (V) | 1.1961 to 1.1963 | 1.2060 to 1.2066 | 1.1925 to 1.1927 | | same |
 | vreg_cold_v, vreg_hot_v | 1.1872, 1.2150 | 1.1810, 1.2066 | 1.1925, 1.2234 | 1.164 to 1.236 | same |
@@ -76,7 +76,7 @@ The shortest benches were run at the crossings of benches/crossings.toml (ss_col
 | vreg_cold_v, vreg_hot_v | 1.1879, 1.2119 | 1.1827, 1.2106 |
 | overhead_mw | 0.422 | 0.505 |
 
-The bias bench at the crossings is in doc/blocks/bias.md.
+vreg_peak was run once at ff_hot (`signoff sim benches/crossings.toml vreg_peak --corner ff_hot`), the crossing of vdda 1.575 V with vdd 1.14 V where the level shifters matter most. vreg peaked at 1.302 V with the ring's lightest band (0.71 mA) and at 1.215 V in band 24 (3.08 mA), under the 1.32 V limit. The bias bench at the crossings is in doc/blocks/bias.md.
 
 ## Power
 
@@ -91,6 +91,6 @@ Regulator and bias together draw 0.464 mW besides the ring at tt (overhead_mw of
 ## Open points
 
 - Recovery after a band step takes about 1.3 us at tt, not 200 ns. The band search must wait for it, or the compensation must change (signoff/pending).
-- vreg_peak is met at tt only. ss and ff were not run on the ring, and scratch runs at ss with a light resistive load still overshoot to 1.37 V.
+- vreg_peak is met at tt and at ff_hot. ss and ff were not run on the ring, and scratch runs at ss with a light resistive load still overshoot to 1.37 V.
 - The loop's phase margin was not rerun after the pass device was doubled to w=6000u. Only the transient benches above were run with it, and an AC check at 0.3 and 3 mA is still to be done.
 - ldo_start and ldo_psrr were not run at the crossings.
