@@ -67,6 +67,14 @@ def test_plan_budget_figures():
     assert loopmodel.bandwidth_mhz(PLAN, RATIO, KVCO) == pytest.approx(2.71, abs=0.01)
 
 
+def test_margin_below_zero_is_not_wrapped():
+    # A gain 15 times the plan's puts the crossover where the delay alone takes 60 degrees
+    crossover, margin, _ = hand_figures(gain=15.0)
+    assert margin < 0
+    params = dict(PLAN, gm_s=PLAN["gm_s"] * 15.0)
+    assert loopmodel.phase_margin_deg(params, RATIO, KVCO) == pytest.approx(margin, abs=0.01)
+
+
 @pytest.mark.parametrize("gain, low, high", [(0.6, 1.55, 1.65), (1.7, 4.9, 5.05)])
 def test_plan_gain_spread(gain, low, high):
     # Allowed loop gain spread 0.6 to 1.7: bandwidth 1.6 to 5.0 MHz, margin at least 59 degrees

@@ -94,7 +94,11 @@ class Loop:
         return math.sqrt(low * high)
 
     def phase_margin_deg(self):
-        return 180.0 + math.degrees(np.angle(self.open_loop(self.crossover_hz())))
+        """180 degrees plus the open-loop phase at the crossover, summed term by term so that a
+        delay past half a turn reads as a negative margin rather than wrapping."""
+        omega = 2 * math.pi * self.crossover_hz()
+        return math.degrees(math.atan(omega * self.r * self.c1) - math.atan(omega * self.tau)
+                            - omega * self.delay)
 
     def bandwidth_hz(self):
         """Highest frequency where |H| falls through 1/sqrt(2)."""
