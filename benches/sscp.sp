@@ -1,115 +1,393 @@
-sscp transconductor: gm, linear range, vctrl spread, leakage and charge per pulse
+sscp transconductor on the ring: gm, linear range and vctrl spread at the sampler's common mode, charge per pul
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcm=0.6 vc=0.55 tref=13.333n tpul=1.667n
+.param vctrl0=0.55
 
 * SUPPLIES AND BIAS
+* vreg comes from a 1.2 V source through 2 ohm and the regulator's 300 pF, as the regulator gives it.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+Vsupply vsupply 0 1.2
+Rsupply vsupply vreg 2
+Creg vreg vss 300p
 Iib vdd ib 10u
 Ven en 0 {vdd}
 
-* DIFFERENTIAL INPUT
-* Vd sits between two equal resistors to the common mode, so each side moves by half of it.
-Vcm cm 0 {vcm}
-Rcmp vs_p cm 1k
-Rcmn cm vs_n 1k
-Vd vs_p vs_n 0
-Cvsp vs_p vss 5f ; wire
-Cvsn vs_n vss 5f ; wire
+* TUNING AND BAND
+Vtune vtune 0 {vctrl0}
+Rtune vtune vctrl 10k
+Ctune vctrl vreg 1.5p
+Vband4 band4 0 0
+Vband3 band3 0 0
+Vband2 band2 0 0
+Vband1 band1 0 0
+Vband0 band0 0 0
 
-* PULSE FROM A KIT INVERTER
-* DC 0 gives pul high for the sweeps, and the pulse drives the transient.
-Vpin pin 0 DC 0 PULSE({vdd} 0 {tref-0.5n} 100p 100p {tpul} {tref})
-Xpinv pul pin vdd vss sg13g2_inv_1
-Cpul pul vss 5f ; wire
+* RING AND ITS LOADS AS IN THE TOP NETLIST
+Xring vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring
+Xbuf0 ck0 out0 aux0 vdd vss qbuf
+Xbuf90 ck90 out90 aux90 vdd vss qbuf
+Xbuf180 ck180 out180 aux180 vdd vss qbuf
+Xbuf270 ck270 out270 aux270 vdd vss qbuf
+Xprescale aux0 vdd vss qbuf_dummy
+Xdummy180 aux180 vdd vss qbuf_dummy
+Xdummy270 aux270 vdd vss qbuf_dummy
+Xs0 out0 vdd vss qbuf_dummy
+Xs90 out90 vdd vss qbuf_dummy
+Xs180 out180 vdd vss qbuf_dummy
+Xs270 out270 vdd vss qbuf_dummy
+Cw0 ck0 vss 10f ; wire
+Cw90 ck90 vss 10f ; wire
+Cw180 ck180 vss 10f ; wire
+Cw270 ck270 vss 10f ; wire
+Cwaux0 aux0 vss 5f ; wire
+Cwaux90 aux90 vss 5f ; wire
+Cwaux180 aux180 vss 5f ; wire
+Cwaux270 aux270 vss 5f ; wire
+Cwout0 out0 vss 20f ; wire
+Cwout90 out90 vss 20f ; wire
+Cwout180 out180 vss 20f ; wire
+Cwout270 out270 vss 20f ; wire
 
-* OUTPUT
-* The filter moves only 40 uV per pulse, so a source at vctrl stands in for it and reads the current.
-Vctl vctrl 0 {vc}
-Cctl vctrl vss 5f ; wire
+* REFERENCE, 75 MHZ THROUGH 50 OHM INTO THE PULSER
+Vref source 0 PULSE(0 {vdd} 5n 150p 150p 6.5167n 13.3333n)
+Rref source ref_in 50
+Xpulser vdd vss ref_in aux90 en ref refb pul pulser
+Cwref ref vss 5f ; wire
+Cwrefb refb vss 5f ; wire
+Cwpul pul vss 5f ; wire
 
-Xdut vdd vss vs_p vs_n pul ib en vctrl sscp
+* SAMPLER AND THE TRANSCONDUCTOR UNDER TEST
+Xsampler vdd vss ref refb ck0 ck90 ck180 ck270 vs_p vs_n sspd
+Cwvsp vs_p vss 5f ; wire
+Cwvsn vs_n vss 5f ; wire
+Xdut vdd vss vs_p vs_n pul ib en pump sscp
+Vpump pump 0 {vctrl0}
+Cwpump pump vss 5f ; wire
+
+* TRANSFER COPY
+* A second transconductor takes a staircase around the common mode that the sampler gave, with pul held
+* high by a kit inverter. Each step lasts 3 ns and is read after 0.7 ns. The first input step and the
+* vctrl staircase each start after a longer wait, because the copy leaves a clipped state there.
+Iibcopy vdd ibcopy 10u
+Vcm cm 0 0.2
+Rcmp lin_p cm 1k
+Rcmn cm lin_n 1k
+Vdiff lin_p lin_n PWL(0 -0.4 8.0n -0.4 8.2n -0.375 11.0n -0.375 11.2n -0.35 14.0n -0.35 14.2n -0.325
++ 17.0n -0.325 17.2n -0.3 20.0n -0.3 20.2n -0.275 23.0n -0.275 23.2n -0.25 26.0n -0.25 26.2n -0.225
++ 29.0n -0.225 29.2n -0.2 32.0n -0.2 32.2n -0.175 35.0n -0.175 35.2n -0.15 38.0n -0.15 38.2n -0.125
++ 41.0n -0.125 41.2n -0.1 44.0n -0.1 44.2n -0.075 47.0n -0.075 47.2n -0.05 50.0n -0.05 50.2n -0.025
++ 53.0n -0.025 53.2n 0.0 56.0n 0.0 56.2n 0.025 59.0n 0.025 59.2n 0.05 62.0n 0.05 62.2n 0.075
++ 65.0n 0.075 65.2n 0.1 68.0n 0.1 68.2n 0.125 71.0n 0.125 71.2n 0.15 74.0n 0.15 74.2n 0.175
++ 77.0n 0.175 77.2n 0.2 80.0n 0.2 80.2n 0.225 83.0n 0.225 83.2n 0.25 86.0n 0.25 86.2n 0.275
++ 89.0n 0.275 89.2n 0.3 92.0n 0.3 92.2n 0.325 95.0n 0.325 95.2n 0.35 98.0n 0.35 98.2n 0.375
++ 101.0n 0.375 101.2n 0.4 104.0n 0.4 104.2n 0.1)
+Cwlinp lin_p vss 5f ; wire
+Cwlinn lin_n vss 5f ; wire
+Vhigh pin 0 0
+Xpulinv pulcopy pin vdd vss sg13g2_inv_1
+Cwpulcopy pulcopy vss 5f ; wire
+Xcopy vdd vss lin_p lin_n pulcopy ibcopy en out sscp
+Vout out 0 PWL(0 0.55 107.0n 0.55 107.2n 0.3 110.0n 0.3 110.2n 0.35 113.0n 0.35 113.2n 0.4
++ 116.0n 0.4 116.2n 0.45 119.0n 0.45 119.2n 0.5 122.0n 0.5 122.2n 0.55 125.0n 0.55 125.2n 0.6
++ 128.0n 0.6 128.2n 0.65 131.0n 0.65 131.2n 0.7 134.0n 0.7 134.2n 0.75 137.0n 0.75 137.2n 0.8
++ 140.0n 0.8)
+Cwout out vss 5f ; wire
+
+* Every run starts from these levels without an operating point, because the ring has none to find.
+.ic v(vreg)=1.2 v(vctrl)={vctrl0} v(ck0)=1.2 v(ck180)=0 v(ck90)=0.6 v(ck270)=0.6
 
 .option method=trap
 
 .control
 set num_threads=1
-
-* TRANSFER SWEEP
-dc Vd -0.4 0.4 0.01
+tran 1p 2p 0 1p uic
 let vsup = v(vdd)[0]
 set vsupply = "$&vsup"
-let npts = length(v(vs_p))
-let vdiff = v(vs_p) - v(vs_n)
-let iout = i(Vctl)
-if npts = 81
-  let i0 = iout[40]
-  let gm = (iout[41] - iout[39]) / (vdiff[41] - vdiff[39])
+destroy all
+set failed = 0
+
+* Each band is found by a binary search at vctrl 0.55 V, and its reference period is then set to N
+* measured ring periods, so every reference edge meets the ring at the same phase.
+foreach target 600e6 450e6
+  if $target > 500e6
+    set ratio = 8
+    set names = ( gm_us linear_v spread_pct cm_v gm_pulse_us pul_ratio )
+  else
+    set ratio = 6
+    set names = ( gm_450_us linear_450_v spread_450_pct cm_450_v gm_pulse_450_us pul_450_ratio )
+  end
+
+  * BAND SEARCH
+  set code = 0
+  set fband = 0
+  foreach bit 16 8 4 2 1
+    let trial = $code + $bit
+    let bit4 = trial ge 16
+    let rest = trial - 16 * bit4
+    let bit3 = rest ge 8
+    let rest = rest - 8 * bit3
+    let bit2 = rest ge 4
+    let rest = rest - 4 * bit2
+    let bit1 = rest ge 2
+    let bit0 = rest - 2 * bit1
+    let level4 = bit4 * $vsupply
+    let level3 = bit3 * $vsupply
+    let level2 = bit2 * $vsupply
+    let level1 = bit1 * $vsupply
+    let level0 = bit0 * $vsupply
+    set b4 = "$&level4"
+    set b3 = "$&level3"
+    set b2 = "$&level2"
+    set b1 = "$&level1"
+    set b0 = "$&level0"
+    alter vband4 dc = $b4
+    alter vband3 dc = $b3
+    alter vband2 dc = $b2
+    alter vband1 dc = $b1
+    alter vband0 dc = $b0
+    alter @vref[pulse] = [ 0 $vsupply 20n 150p 150p 6.5167n 13.3333n ]
+    tran 20p 12n 0 20p uic
+    let nt = length(time)
+    let freq = 0
+    if nt > 100
+      let index = vector(nt)
+      let xd = v(ck0) - v(ck180)
+      let xup = xd gt 0
+      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt 2e-9)
+      let count = (mean(xedge) * length(xedge))
+      let ilast = vecmax(xedge * index[1, nt - 1]) + 1
+      let xfirst = xedge * (time[1, nt - 1] lt 4e-9)
+      let ifirst = vecmax(xfirst * index[1, nt - 1]) + 1
+      let nfirst = (mean(xedge * (time[1, nt - 1] le time[ifirst])) * (nt - 1))
+      if count > 2 and ilast > ifirst
+        let freq = (count - nfirst) / (time[ilast] - time[ifirst])
+      end
+    end
+    if freq > 0 and freq <= $target
+      let codenew = trial
+      set code = "$&codenew"
+      set fband = "$&freq"
+    end
+    destroy all
+  end
+
+  * SET THE BAND FOUND
+  let bit4 = $code ge 16
+  let rest = $code - 16 * bit4
+  let bit3 = rest ge 8
+  let rest = rest - 8 * bit3
+  let bit2 = rest ge 4
+  let rest = rest - 4 * bit2
+  let bit1 = rest ge 2
+  let bit0 = rest - 2 * bit1
+  let level4 = bit4 * $vsupply
+  let level3 = bit3 * $vsupply
+  let level2 = bit2 * $vsupply
+  let level1 = bit1 * $vsupply
+  let level0 = bit0 * $vsupply
+  set b4 = "$&level4"
+  set b3 = "$&level3"
+  set b2 = "$&level2"
+  set b1 = "$&level1"
+  set b0 = "$&level0"
+  alter vband4 dc = $b4
+  alter vband3 dc = $b3
+  alter vband2 dc = $b2
+  alter vband1 dc = $b1
+  alter vband0 dc = $b0
+
+  * PILOT, RING PERIOD AND PHASE WITH THE REFERENCE RUNNING
+  * The reference runs at N free-running periods. The crossings at the first edge's lead give the
+  * period with the sampler's kicks in it and the phase from which the placed runs start.
+  set tring = 0
+  if $fband > 0
+    let tref = $ratio / $fband
+    let width = tref / 2 - 150e-12
+    set tref = "$&tref"
+    set width = "$&width"
+    alter @vref[pulse] = [ 0 $vsupply 10n 150p 150p $width $tref ]
+    let tstop = 10e-9 + 4.6 * tref
+    set tstop = "$&tstop"
+    tran 20p $tstop 0 10p uic
+    let nt = length(time)
+    if nt > 100
+      let index = vector(nt)
+      let xd = v(ck0) - v(ck180)
+      let xup = xd gt 0
+      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2])
+      let up = v(ref) gt $vsupply / 2
+      let redge = up[1, nt - 1] * (1 - up[0, nt - 2])
+      let tcross = vector(5)
+      let tedge = vector(5)
+      let found = 0
+      let lead = 0
+      foreach edge 0 1 2 3 4
+        let tguess = 10e-9 + $edge * tref
+        let win = redge * (time[1, nt - 1] gt tguess) * (time[1, nt - 1] lt tguess + 1e-9)
+        let ir = vecmax(win * index[1, nt - 1]) + 1
+        if ir > 2
+          let tr = time[ir - 1] + ($vsupply / 2 - v(ref)[ir - 1]) * (time[ir] - time[ir - 1]) / (v(ref)[ir] - v(ref)[ir - 1])
+          let tc = tr - lead
+          let xwin = xedge * (time[1, nt - 1] gt tc - 0.5 / $fband) * (time[1, nt - 1] le tc + 0.5 / $fband)
+          let ix = vecmax(xwin * index[1, nt - 1]) + 1
+          if ix > 2
+            let tcross[$edge] = time[ix - 1] - xd[ix - 1] * (time[ix] - time[ix - 1]) / (xd[ix] - xd[ix - 1])
+            let tedge[$edge] = tr
+            let found = found + 1
+            if $edge = 0
+              let slope = (xd[ix] - xd[ix - 1]) / (time[ix] - time[ix - 1])
+              let lead = tr - tcross[0]
+            end
+          end
+        end
+      end
+      if found = 5
+        let period = (tcross[4] - tcross[0]) / (4 * $ratio)
+        let delay = tedge[0] - 10e-9
+        let first = tcross[0]
+        set tring = "$&period"
+        set tcross = "$&first"
+        set slope = "$&slope"
+        set delay = "$&delay"
+      end
+    end
+    destroy all
+  end
+  if $tring = 0
+    set failed = 1
+    echo "failure: no ring period in band $code"
+    break
+  end
+
+  * PLACED RUNS
+  * Run 0 puts ref on the rising crossing of ck0 over ck180. Run 1 moves it by what the pilot's slope
+  * says gives a held difference near 0.1 V, inside the linear range, and gives the figures.
+  let tref = $ratio * $tring
+  let width = tref / 2 - 150e-12
+  set tref = "$&tref"
+  set width = "$&width"
+  set cm = 0
+  set held = 0
+  foreach run 0 1
+    let tstart = $tcross - $delay
+    if $run = 1
+      let tstart = tstart + (0.1 - $held) / $slope
+    end
+    set tstart = "$&tstart"
+    alter @vref[pulse] = [ 0 $vsupply $tstart 150p 150p $width $tref ]
+    let tstop = tstart + 5 * tref
+    set tstop = "$&tstop"
+    tran 20p $tstop 0 10p uic
+    let nt = length(time)
+    set cm = 0
+    if nt > 100
+      let index = vector(nt)
+      let up = v(ref) gt $vsupply / 2
+      let redge = up[1, nt - 1] * (1 - up[0, nt - 2])
+      let tguess = tstart + 4 * tref
+      let win = redge * (time[1, nt - 1] gt tguess) * (time[1, nt - 1] lt tguess + 1e-9)
+      let ir = vecmax(win * index[1, nt - 1]) + 1
+      if ir > 2
+        let tr = time[ir]
+        let pon = (v(pul) gt $vsupply / 2) * (time ge tr) * (time lt tr + 3 * $tring)
+        let cycle = (time ge tr) * (time lt tr + tref - 0.5e-9)
+        let spw = integ(pon)
+        let sd = integ((v(vs_p) - v(vs_n)) * pon)
+        let sm = integ((v(vs_p) + v(vs_n)) / 2 * pon)
+        let sq = integ(i(vpump) * cycle)
+        if spw[nt - 1] > 0.5 * $tring
+          let hk = sd[nt - 1] / spw[nt - 1]
+          let common = sm[nt - 1] / spw[nt - 1]
+          let gmpulse = sq[nt - 1] / (hk * spw[nt - 1]) * 1e6
+          let pulratio = spw[nt - 1] / $tring
+          set held = "$&hk"
+          set cm = "$&common"
+          set gmpulse = "$&gmpulse"
+          set pulratio = "$&pulratio"
+        end
+      end
+    end
+    destroy all
+    if $cm = 0
+      break
+    end
+  end
+  if $cm = 0
+    set failed = 1
+    echo "failure: no held common mode in band $code"
+    break
+  end
+
+  * STAIRCASES ON THE COPY
+  * The ring is stopped for this run because only the copy is read.
+  alter vcm dc = $cm
+  alter vsupply dc = 0
+  tran 20p 140n 0 20p uic
+  alter vsupply dc = 1.2
+  let nt = length(time)
+  if nt < 100
+    set failed = 1
+    break
+  end
+  let current = vector(33)
+  let input = vector(33)
+  foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+    let w = (time ge (5e-9 + $step * 3e-9 + 0.7e-9)) * (time lt (5e-9 + $step * 3e-9 + 2.9e-9))
+    let sw = integ(w)
+    let si = integ(i(vout) * w)
+    let sv = integ((v(lin_p) - v(lin_n)) * w)
+    let current[$step] = si[nt - 1] / sw[nt - 1]
+    let input[$step] = sv[nt - 1] / sw[nt - 1]
+  end
+  let window = vector(11)
+  foreach step 0 1 2 3 4 5 6 7 8 9 10
+    let w = (time ge (107e-9 + $step * 3e-9 + 0.7e-9)) * (time lt (107e-9 + $step * 3e-9 + 2.9e-9))
+    let sw = integ(w)
+    let si = integ(i(vout) * w)
+    let window[$step] = si[nt - 1] / sw[nt - 1]
+  end
+
+  * FIGURES
+  let i0 = current[16]
+  let gm = (current[17] - current[15]) / (input[17] - input[15])
   let lin = 0
   let k = 1
   let go = 1
   while go > 0.5
-    let vup = vdiff[40 + k]
-    let vdn = vdiff[40 - k]
-    let eup = abs(iout[40 + k] - i0 - gm * vup) / abs(gm * vup)
-    let edn = abs(iout[40 - k] - i0 - gm * vdn) / abs(gm * vdn)
+    let vup = input[16 + k]
+    let vdn = input[16 - k]
+    let eup = abs(current[16 + k] - i0 - gm * vup) / abs(gm * vup)
+    let edn = abs(current[16 - k] - i0 - gm * vdn) / abs(gm * vdn)
     if eup > 0.1 or edn > 0.1
       let go = 0
     else
       let lin = abs(vup)
       let k = k + 1
-      if k > 40
+      if k > 16
         let go = 0
       end
     end
   end
-  if gm > 0
-    let gm_us = gm * 1e6
-    let linear_v = lin
-    echo "gm_us = $&gm_us"
-    echo "linear_v = $&linear_v"
+  let imid = window[5]
+  let spread = 100 * vecmax(abs(window - imid)) / abs(imid)
+  if gm <= 0 or imid <= 0
+    set failed = 1
+    echo "failure: the copy's current has the wrong sign in band $code"
+    destroy all
+    break
   end
+  let gmus = gm * 1e6
+  echo "$names[1] = $&gmus"
+  echo "$names[2] = $&lin"
+  echo "$names[3] = $&spread"
+  echo "$names[4] = $cm"
+  echo "$names[5] = $gmpulse"
+  echo "$names[6] = $pulratio"
+  destroy all
 end
-
-* VCTRL WINDOW AT 0.1 V INPUT
-alter Vd dc = 0.1
-dc Vctl 0.3 0.8 0.01
-let vcs = v(vctrl)
-let ics = i(Vctl)
-if length(vcs) = 51
-  if abs(vcs[0] - 0.3) < 1e-6
-    let imid = ics[25]
-    let dev = abs(ics - imid)
-    let spread_pct = 100 * vecmax(dev) / abs(imid)
-    if imid > 0
-      echo "spread_pct = $&spread_pct"
-    end
-  end
-end
-
-* LEAKAGE WITH PUL LOW
-alter Vctl dc = 0.55
-alter Vd dc = 0.2
-alter Vpin dc = $vsupply
-op
-let ileak = i(Vctl)
-if length(ileak) = 1
-  let leak_na = abs(ileak) * 1e9
-  echo "leak_na = $&leak_na"
-end
-
-* CHARGE PER PULSE
-alter Vd dc = 0.1
-tran 20p 40n
-let nt = length(time)
-if nt > 100
-  if time[nt - 1] > 39.9n
-    let win = (time ge 25n) * (time lt 38.333n)
-    let qv = integ(i(Vctl) * win)
-    let charge_fc = qv[nt - 1] * 1e15
-    echo "charge_fc = $&charge_fc"
-  end
+if $failed = 1
+  quit 1
 end
 .endc
 

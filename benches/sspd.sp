@@ -1,179 +1,395 @@
-sspd sub-sampling detector: gain at the lock point, offset and droop
+sspd sub-sampling detector on the ring: gain at the lock point, offset, carry-over, common mode and droop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vreg={0.8*vdda} tring=1.6667n tref=13.3333n tedge=0.5n
-.param tring0=1n
+.param vctrl0=0.55
 
 * SUPPLIES AND BIAS
+* vreg comes from a 1.2 V source through 2 ohm and the regulator's 300 pF, as the regulator gives it.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vreg vreg 0 {vreg}
+Vsupply vsupply 0 1.2
+Rsupply vsupply vreg 2
+Creg vreg vss 300p
 Iib vdd ib 10u
 Ven en 0 {vdd}
 
-* RING-LIKE PHASES
-* Trapezoids through 3 kohm give the ring's edges and its output impedance. ck90 lags ck0.
-Vr0 r0 0 PULSE(0 {vreg} {tring0} {tedge} {tedge} {tring/2-tedge} {tring})
-Vr90 r90 0 PULSE(0 {vreg} {tring0+tring/4} {tedge} {tedge} {tring/2-tedge} {tring})
-Vr180 r180 0 PULSE(0 {vreg} {tring0+tring/2} {tedge} {tedge} {tring/2-tedge} {tring})
-Vr270 r270 0 PULSE(0 {vreg} {tring0+3*tring/4} {tedge} {tedge} {tring/2-tedge} {tring})
-Rr0 r0 ck0 3k
-Rr90 r90 ck90 3k
-Rr180 r180 ck180 3k
-Rr270 r270 ck270 3k
-Cck0 ck0 vss 10f ; wire
-Cck90 ck90 vss 10f ; wire
-Cck180 ck180 vss 10f ; wire
-Cck270 ck270 vss 10f ; wire
+* TUNING AND BAND
+Vtune vtune 0 {vctrl0}
+Rtune vtune vctrl 10k
+Ctune vctrl vreg 1.5p
+Vband4 band4 0 0
+Vband3 band3 0 0
+Vband2 band2 0 0
+Vband1 band1 0 0
+Vband0 band0 0 0
 
-* BUFFERS ON THE PHASES
-Xq0 ck0 q0 a0 vdd vss qbuf
-Xq90 ck90 q90 a90 vdd vss qbuf
-Xq180 ck180 q180 a180 vdd vss qbuf
-Xq270 ck270 q270 a270 vdd vss qbuf
-Xf0 f0 f0n q0 vss vdd vdd vss sg13g2_dfrbp_1
-Xf90 f90 f90n q90 vss vdd vdd vss sg13g2_dfrbp_1
-Xf180 f180 f180n q180 vss vdd vdd vss sg13g2_dfrbp_1
-Xf270 f270 f270n q270 vss vdd vdd vss sg13g2_dfrbp_1
-Cq0 q0 vss 20f ; wire
-Cq90 q90 vss 20f ; wire
-Cq180 q180 vss 20f ; wire
-Cq270 q270 vss 20f ; wire
-XMa0n an0 a0 vss vss sg13_lv_nmos w=1u l=0.13u
-XMa0p an0 a0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMa90n an90 a90 vss vss sg13_lv_nmos w=1u l=0.13u
-XMa90p an90 a90 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMa180n an180 a180 vss vss sg13_lv_nmos w=1u l=0.13u
-XMa180p an180 a180 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMa270n an270 a270 vss vss sg13_lv_nmos w=1u l=0.13u
-XMa270p an270 a270 vdd vdd sg13_lv_pmos w=2u l=0.13u
+* RING AND ITS LOADS AS IN THE TOP NETLIST
+Xring vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring
+Xbuf0 ck0 out0 aux0 vdd vss qbuf
+Xbuf90 ck90 out90 aux90 vdd vss qbuf
+Xbuf180 ck180 out180 aux180 vdd vss qbuf
+Xbuf270 ck270 out270 aux270 vdd vss qbuf
+Xprescale aux0 vdd vss qbuf_dummy
+Xdummy180 aux180 vdd vss qbuf_dummy
+Xdummy270 aux270 vdd vss qbuf_dummy
+Xs0 out0 vdd vss qbuf_dummy
+Xs90 out90 vdd vss qbuf_dummy
+Xs180 out180 vdd vss qbuf_dummy
+Xs270 out270 vdd vss qbuf_dummy
+Cw0 ck0 vss 10f ; wire
+Cw90 ck90 vss 10f ; wire
+Cw180 ck180 vss 10f ; wire
+Cw270 ck270 vss 10f ; wire
+Cwaux0 aux0 vss 5f ; wire
+Cwaux90 aux90 vss 5f ; wire
+Cwaux180 aux180 vss 5f ; wire
+Cwaux270 aux270 vss 5f ; wire
+Cwout0 out0 vss 20f ; wire
+Cwout90 out90 vss 20f ; wire
+Cwout180 out180 vss 20f ; wire
+Cwout270 out270 vss 20f ; wire
 
-* REFERENCE, 75 MHZ THROUGH 50 OHM AND KIT INVERTERS
-* ref and refb come from opposite sources through equal chains, so their edges line up.
-Vrefa sa 0 PULSE({vdd} 0 2n 150p 150p {tref/2-150p} {tref})
-Vrefb sb 0 PULSE(0 {vdd} 2n 150p 150p {tref/2-150p} {tref})
-Rsa sa ina 50
-Rsb sb inb 50
-Xia1 ma ina vdd vss sg13g2_inv_1
-Xia2 ref ma vdd vss sg13g2_inv_4
-Xib1 mb inb vdd vss sg13g2_inv_1
-Xib2 refb mb vdd vss sg13g2_inv_4
-Cref ref vss 10f ; wire
-Crefb refb vss 10f ; wire
+* REFERENCE, 75 MHZ THROUGH 50 OHM INTO THE PULSER
+Vref source 0 PULSE(0 {vdd} 5n 150p 150p 6.5167n 13.3333n)
+Rref source ref_in 50
+Xpulser vdd vss ref_in aux90 en ref refb pul pulser
+Cwref ref vss 5f ; wire
+Cwrefb refb vss 5f ; wire
+Cwpul pul vss 5f ; wire
 
 * DETECTOR AND ITS TRANSCONDUCTOR
 Xdut vdd vss ref refb ck0 ck90 ck180 ck270 vs_p vs_n sspd
-Cvsp vs_p vss 5f ; wire
-Cvsn vs_n vss 5f ; wire
-Xgm vdd vss vs_p vs_n vss ib en vctrl sscp
-Vctl vctrl 0 0.55
+Cwvsp vs_p vss 5f ; wire
+Cwvsn vs_n vss 5f ; wire
+Xgm vdd vss vs_p vs_n pul ib en pump sscp
+Vpump pump 0 {vctrl0}
+
+* Every run starts from these levels without an operating point, because the ring has none to find.
+.ic v(vreg)=1.2 v(vctrl)={vctrl0} v(ck0)=1.2 v(ck180)=0 v(ck90)=0.6 v(ck270)=0.6
 
 .option method=trap
 
 .control
 set num_threads=1
-
-* PILOT, FINDS THE SKEW OF THE REFERENCE EDGE FROM THE CROSSING
-* Crossings and averages are read from the vectors, since every printed line is taken as a figure.
-tran 2p 72n 0 5p
-let nt = length(time)
-if nt < 100
-  quit 1
-end
+tran 1p 2p 0 1p uic
 let vsup = v(vdd)[0]
-let index = vector(nt)
-let up = v(ref) gt vsup / 2
-let edge = up[1, nt - 1] * (1 - up[0, nt - 2]) * (time[1, nt - 1] gt 57e-9) * (time[1, nt - 1] lt 67e-9)
-let ir = vecmax(edge * index[1, nt - 1]) + 1
-let xd = v(ck0) - v(ck180)
-let xup = xd gt 0
-let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt time[ir] - 0.8333e-9) * (time[1, nt - 1] lt time[ir] + 0.8333e-9)
-let ix = vecmax(xedge * index[1, nt - 1]) + 1
-if ir < 3 or ix < 3
-  quit 1
-end
-let tr = time[ir - 1] + (vsup / 2 - v(ref)[ir - 1]) * (time[ir] - time[ir - 1]) / (v(ref)[ir] - v(ref)[ir - 1])
-let tx = time[ix - 1] - xd[ix - 1] * (time[ix] - time[ix - 1]) / (xd[ix] - xd[ix - 1])
-let skew = tr - tx
 set vsupply = "$&vsup"
-set skew = "$&skew"
-set slope = 0
-set ok = 0
+destroy all
+set failed = 0
 
-* HELD DIFFERENCE AGAINST OFFSET
-* Runs 0 and 1 sit at the ring crossing and 20 ps before it, and give the offset. Runs 2 and 3
-* sit 10 ps either side of the estimated lock point, where the held difference is zero.
-set toff0 = 0
-set toff1 = -20e-12
-foreach k 0 1 2 3
-  if $k = 2
-    let slope = ($held0 - $held1) / 20e-12
-    let tlock = 0
-    if slope > 0
-      let tlock = -$held0 / slope
+* Each band is found by a binary search at vctrl 0.55 V, and its reference period is then set to N
+* measured ring periods, so every reference edge meets the ring at the same phase.
+foreach target 600e6 450e6
+  if $target > 500e6
+    set ratio = 8
+    set names = ( band f_mhz kpd_v_per_rad offset_mv offset_deg dc_offset_mv carry_pct cm_v droop_mv placement_deg )
+  else
+    set ratio = 6
+    set names = ( band_450 f_450_mhz kpd_450_v_per_rad offset_450_mv offset_450_deg dc_offset_450_mv carry_450_pct cm_450_v droop_450_mv placement_450_deg )
+  end
+
+  * BAND SEARCH
+  set code = 0
+  set fband = 0
+  foreach bit 16 8 4 2 1
+    let trial = $code + $bit
+    let bit4 = trial ge 16
+    let rest = trial - 16 * bit4
+    let bit3 = rest ge 8
+    let rest = rest - 8 * bit3
+    let bit2 = rest ge 4
+    let rest = rest - 4 * bit2
+    let bit1 = rest ge 2
+    let bit0 = rest - 2 * bit1
+    let level4 = bit4 * $vsupply
+    let level3 = bit3 * $vsupply
+    let level2 = bit2 * $vsupply
+    let level1 = bit1 * $vsupply
+    let level0 = bit0 * $vsupply
+    set b4 = "$&level4"
+    set b3 = "$&level3"
+    set b2 = "$&level2"
+    set b1 = "$&level1"
+    set b0 = "$&level0"
+    alter vband4 dc = $b4
+    alter vband3 dc = $b3
+    alter vband2 dc = $b2
+    alter vband1 dc = $b1
+    alter vband0 dc = $b0
+    alter @vref[pulse] = [ 0 $vsupply 20n 150p 150p 6.5167n 13.3333n ]
+    tran 20p 12n 0 20p uic
+    let nt = length(time)
+    let freq = 0
+    if nt > 100
+      let index = vector(nt)
+      let xd = v(ck0) - v(ck180)
+      let xup = xd gt 0
+      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt 2e-9)
+      let count = (mean(xedge) * length(xedge))
+      let ilast = vecmax(xedge * index[1, nt - 1]) + 1
+      let xfirst = xedge * (time[1, nt - 1] lt 4e-9)
+      let ifirst = vecmax(xfirst * index[1, nt - 1]) + 1
+      let nfirst = (mean(xedge * (time[1, nt - 1] le time[ifirst])) * (nt - 1))
+      if count > 2 and ilast > ifirst
+        let freq = (count - nfirst) / (time[ilast] - time[ifirst])
+      end
     end
-    let t2 = tlock - 10e-12
-    let t3 = tlock + 10e-12
-    set slope = "$&slope"
-    set toff2 = "$&t2"
-    set toff3 = "$&t3"
+    if freq > 0 and freq <= $target
+      let codenew = trial
+      set code = "$&codenew"
+      set fband = "$&freq"
+    end
+    destroy all
   end
-  set toff = $toff0
-  if $k = 1
-    set toff = $toff1
+
+  * SET THE BAND FOUND
+  let bit4 = $code ge 16
+  let rest = $code - 16 * bit4
+  let bit3 = rest ge 8
+  let rest = rest - 8 * bit3
+  let bit2 = rest ge 4
+  let rest = rest - 4 * bit2
+  let bit1 = rest ge 2
+  let bit0 = rest - 2 * bit1
+  let level4 = bit4 * $vsupply
+  let level3 = bit3 * $vsupply
+  let level2 = bit2 * $vsupply
+  let level1 = bit1 * $vsupply
+  let level0 = bit0 * $vsupply
+  set b4 = "$&level4"
+  set b3 = "$&level3"
+  set b2 = "$&level2"
+  set b1 = "$&level1"
+  set b0 = "$&level0"
+  alter vband4 dc = $b4
+  alter vband3 dc = $b3
+  alter vband2 dc = $b2
+  alter vband1 dc = $b1
+  alter vband0 dc = $b0
+
+  * PILOT, RING PERIOD AND PHASE WITH THE REFERENCE RUNNING
+  * The reference runs at N free-running periods. The crossings at the first edge's lead give the
+  * period with the sampler's kicks in it and the phase from which the placed runs start.
+  set tring = 0
+  if $fband > 0
+    let tref = $ratio / $fband
+    let width = tref / 2 - 150e-12
+    set tref = "$&tref"
+    set width = "$&width"
+    alter @vref[pulse] = [ 0 $vsupply 10n 150p 150p $width $tref ]
+    let tstop = 10e-9 + 4.6 * tref
+    set tstop = "$&tstop"
+    tran 20p $tstop 0 10p uic
+    let nt = length(time)
+    if nt > 100
+      let index = vector(nt)
+      let xd = v(ck0) - v(ck180)
+      let xup = xd gt 0
+      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2])
+      let up = v(ref) gt $vsupply / 2
+      let redge = up[1, nt - 1] * (1 - up[0, nt - 2])
+      let tcross = vector(5)
+      let tedge = vector(5)
+      let found = 0
+      let lead = 0
+      foreach edge 0 1 2 3 4
+        let tguess = 10e-9 + $edge * tref
+        let win = redge * (time[1, nt - 1] gt tguess) * (time[1, nt - 1] lt tguess + 1e-9)
+        let ir = vecmax(win * index[1, nt - 1]) + 1
+        if ir > 2
+          let tr = time[ir - 1] + ($vsupply / 2 - v(ref)[ir - 1]) * (time[ir] - time[ir - 1]) / (v(ref)[ir] - v(ref)[ir - 1])
+          let tc = tr - lead
+          let xwin = xedge * (time[1, nt - 1] gt tc - 0.5 / $fband) * (time[1, nt - 1] le tc + 0.5 / $fband)
+          let ix = vecmax(xwin * index[1, nt - 1]) + 1
+          if ix > 2
+            let tcross[$edge] = time[ix - 1] - xd[ix - 1] * (time[ix] - time[ix - 1]) / (xd[ix] - xd[ix - 1])
+            let tedge[$edge] = tr
+            let found = found + 1
+            if $edge = 0
+              let slope = (xd[ix] - xd[ix - 1]) / (time[ix] - time[ix - 1])
+              let lead = tr - tcross[0]
+            end
+          end
+        end
+      end
+      if found = 5
+        let period = (tcross[4] - tcross[0]) / (4 * $ratio)
+        let delay = tedge[0] - 10e-9
+        let first = tcross[0]
+        set tring = "$&period"
+        set tcross = "$&first"
+        set slope = "$&slope"
+        set delay = "$&delay"
+      end
+    end
+    destroy all
   end
-  if $k = 2
-    set toff = $toff2
+  if $tring = 0
+    set failed = 1
+    echo "failure: no ring period in band $code"
+    break
   end
-  if $k = 3
-    set toff = $toff3
-  end
-  let tstart = 2e-9 + $toff - $skew
-  set tstartv = "$&tstart"
-  alter @vrefa[pulse] = [ $vsupply 0 $tstartv 150p 150p 6.5167n 13.3333n ]
-  alter @vrefb[pulse] = [ 0 $vsupply $tstartv 150p 150p 6.5167n 13.3333n ]
-  tran 2p 72n 0 5p
-  let nt = length(time)
-  set held$k = 0
-  set droop$k = 0
-  if nt > 100
+
+  * PLACED RUNS
+  * Run 0 puts ref on the rising crossing of ck0 over ck180, run 1 on the falling one, and runs 2 and 3
+  * 10 ps either side of the zero that run 0 and the pilot's slope predict.
+  let tref = $ratio * $tring
+  let wring = 2 * 3.14159265 / $tring
+  set tref = "$&tref"
+  let width = tref / 2 - 150e-12
+  set width = "$&width"
+  set toff0 = 0
+  let half = $tring / 2
+  set toff1 = "$&half"
+  foreach run 0 1 2 3
+    if $run = 2
+      let tzero = -$held0 / $slope
+      let t2 = tzero - 10e-12
+      let t3 = tzero + 10e-12
+      set toff2 = "$&t2"
+      set toff3 = "$&t3"
+    end
+    set toff = $toff0
+    if $run = 1
+      set toff = $toff1
+    end
+    if $run = 2
+      set toff = $toff2
+    end
+    if $run = 3
+      set toff = $toff3
+    end
+
+    let tstart = $tcross + $toff - $delay
+    set tstart = "$&tstart"
+    alter @vref[pulse] = [ 0 $vsupply $tstart 150p 150p $width $tref ]
+    let tstop = tstart + 4.6 * tref
+    set tstop = "$&tstop"
+    tran 20p $tstop 0 10p uic
+    let nt = length(time)
+    set held$run = 0
+    if nt < 100
+      set failed = 1
+      break
+    end
     let index = vector(nt)
+    let xd = v(ck0) - v(ck180)
+    let xm = (v(vs_p) + v(vs_n)) / 2
+    let diff = v(vs_p) - v(vs_n)
+    let xup = xd gt 0
+    let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2])
     let up = v(ref) gt $vsupply / 2
-    let edge = up[1, nt - 1] * (1 - up[0, nt - 2]) * (time[1, nt - 1] gt 57e-9) * (time[1, nt - 1] lt 67e-9)
-    let ir = vecmax(edge * index[1, nt - 1]) + 1
-    if ir > 2 and time[nt - 1] > 71.9e-9
-      let tr = time[ir]
-      let diff = v(vs_p) - v(vs_n)
-      let early = (time ge tr + 0.42e-9) * (time lt tr + 2.0867e-9)
-      let late = (time ge tr + 4.6e-9) * (time lt tr + 6.2667e-9)
-      let searly = integ(diff * early)
-      let slate = integ(diff * late)
-      let tearly = integ(early)
-      let tlate = integ(late)
-      let hk = searly[nt - 1] / tearly[nt - 1]
-      let dk = slate[nt - 1] / tlate[nt - 1] - hk
-      set held$k = "$&hk"
-      set droop$k = "$&dk"
-      let okn = $ok + 1
-      set ok = "$&okn"
+    let redge = up[1, nt - 1] * (1 - up[0, nt - 2])
+    let pon = v(pul) gt $vsupply / 2
+    let early = v(ref) gt $vsupply / 6
+    let eedge = early[1, nt - 1] * (1 - early[0, nt - 2])
+    let inner = v(xdut.xs0.hold) - v(xdut.xs180.hold)
+    let before = vector(5)
+    let sampled = vector(5)
+    let hold = vector(5)
+    let phase = vector(5)
+    let common = vector(5)
+    let droop = vector(5)
+    let found = 0
+    foreach edge 0 1 2 3 4
+      let tguess = tstart + $edge * tref
+      let win = redge * (time[1, nt - 1] gt tguess) * (time[1, nt - 1] lt tguess + 1e-9)
+      let ir = vecmax(win * index[1, nt - 1]) + 1
+      if ir > 2
+        let tr = time[ir - 1] + ($vsupply / 2 - v(ref)[ir - 1]) * (time[ir] - time[ir - 1]) / (v(ref)[ir] - v(ref)[ir - 1])
+        let xwin = xedge * (time[1, nt - 1] gt tr - $tring / 2) * (time[1, nt - 1] le tr + $tring / 2)
+        if $run = 1
+          let xwin = (1 - xup[1, nt - 1]) * xup[0, nt - 2] * (time[1, nt - 1] gt tr - $tring / 2) * (time[1, nt - 1] le tr + $tring / 2)
+        end
+        let ix = vecmax(xwin * index[1, nt - 1]) + 1
+        let pwin = pon * (time ge tr) * (time lt tr + 3 * $tring)
+        let lwin = (time ge tr + tref / 2 - 1.1 * $tring) * (time lt tr + tref / 2 - 0.1 * $tring)
+        let spw = integ(pwin)
+        let slw = integ(lwin)
+        if ix > 2 and spw[nt - 1] > 0.5 * $tring
+          let tx = time[ix - 1] - xd[ix - 1] * (time[ix] - time[ix - 1]) / (xd[ix] - xd[ix - 1])
+          let sd = integ(diff * pwin)
+          let sm = integ(xm * pwin)
+          let sl = integ(diff * lwin)
+          let hold[$edge] = sd[nt - 1] / spw[nt - 1]
+          let common[$edge] = sm[nt - 1] / spw[nt - 1]
+          let droop[$edge] = sl[nt - 1] / slw[nt - 1] - hold[$edge]
+          let phase[$edge] = (tr - tx) * wring
+          let bwin = (time ge tr - 0.3e-9) * (time lt tr - 0.1e-9)
+          let sb = integ(diff * bwin)
+          let sbw = integ(bwin)
+          let before[$edge] = sb[nt - 1] / sbw[nt - 1]
+          let ewin = eedge * (time[1, nt - 1] gt tguess) * (time[1, nt - 1] lt tr)
+          let ie = vecmax(ewin * index[1, nt - 1]) + 1
+          let sampled[$edge] = inner[ie]
+          let found = found + 1
+        end
+      end
     end
-  end
-end
+    if found < 5
+      set failed = 1
+      echo "failure: run $run in band $code found $&found of 5 reference edges"
+      destroy all
+      break
+    end
 
-* FIGURES
-if $ok = 4 and $slope > 0
-  let wring = 2 * 3.14159265 / 1.6667e-9
-  let kpd_v_per_rad = ($held3 - $held2) / (20e-12 * wring)
-  let offset_mv = $held0 * 1e3
-  let droops = abs(vector(4))
-  let droops[0] = abs($droop0)
-  let droops[1] = abs($droop1)
-  let droops[2] = abs($droop2)
-  let droops[3] = abs($droop3)
-  let droop_mv = vecmax(droops) * 1e3
-  echo "kpd_v_per_rad = $&kpd_v_per_rad"
-  echo "offset_mv = $&offset_mv"
-  echo "droop_mv = $&droop_mv"
+    let h4 = hold[4]
+    let p4 = phase[4]
+    let c4 = common[4]
+    let d4 = abs(droop[4])
+    set held$run = "$&h4"
+    set phase$run = "$&p4"
+    set common$run = "$&c4"
+    set droop$run = "$&d4"
+    let share = 1 - (hold[4] - before[4]) / (sampled[4] - before[4])
+    let carried = share * before[4] / hold[3]
+    set carry$run = "$&carried"
+    destroy all
+  end
+  if $failed = 1
+    break
+  end
+
+  * FIGURES
+  let kpd = ($held3 - $held2) / ($phase3 - $phase2)
+  let rising = $held0 - kpd * $phase0
+  let falling = $held1 + kpd * $phase1
+  let offset = rising * 1e3
+  let offset_deg = -rising / kpd * 180 / 3.14159265
+  let mean = (rising + falling) / 2 * 1e3
+  let cm = ($common2 + $common3) / 2
+  let droops = vector(4)
+  let droops[0] = $droop0
+  let droops[1] = $droop1
+  let droops[2] = $droop2
+  let droops[3] = $droop3
+  let droopmax = vecmax(droops) * 1e3
+  * CARRY-OVER
+  * The transfer leaves a share of what vs held just before it, read against the sampled hold nodes. That
+  * share times what is left on vs of the previous hold is the carry-over, taken from runs 0 and 1, whose
+  * holds are far from zero.
+  let carries = vector(2)
+  let carries[0] = abs($carry0)
+  let carries[1] = abs($carry1)
+  let carry = vecmax(carries) * 100
+  let placement = vector(2)
+  let placement[0] = abs($phase0) * 180 / 3.14159265
+  let placement[1] = abs($phase1) * 180 / 3.14159265
+  let placed = vecmax(placement)
+  let fring = 1 / $tring / 1e6
+  echo "$names[1] = $code"
+  echo "$names[2] = $&fring"
+  echo "$names[3] = $&kpd"
+  echo "$names[4] = $&offset"
+  echo "$names[5] = $&offset_deg"
+  echo "$names[6] = $&mean"
+  echo "$names[7] = $&carry"
+  echo "$names[8] = $&cm"
+  echo "$names[9] = $&droopmax"
+  echo "$names[10] = $&placed"
+end
+if $failed = 1
+  quit 1
 end
 .endc
 
