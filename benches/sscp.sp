@@ -67,31 +67,31 @@ Cwpump pump vss 5f ; wire
 
 * TRANSFER COPY
 * A second transconductor takes a staircase around the common mode that the sampler gave, with pul held
-* high by a kit inverter. Each step lasts 3 ns and is read after 0.7 ns. The first input step and the
-* vctrl staircase each start after a longer wait, because the copy leaves a clipped state there.
+* high by a kit inverter. Each step lasts 3 ns and is read after 0.7 ns. The copy starts from zero
+* without an operating point, so the vctrl staircase at 0.1 V waits 20 ns, and it comes before the
+* input staircase, because the copy takes several nanoseconds to leave the clipped state at 0.4 V.
 Iibcopy vdd ibcopy 10u
 Vcm cm 0 0.2
 Rcmp lin_p cm 1k
 Rcmn cm lin_n 1k
-Vdiff lin_p lin_n PWL(0 -0.4 8.0n -0.4 8.2n -0.375 11.0n -0.375 11.2n -0.35 14.0n -0.35 14.2n -0.325
-+ 17.0n -0.325 17.2n -0.3 20.0n -0.3 20.2n -0.275 23.0n -0.275 23.2n -0.25 26.0n -0.25 26.2n -0.225
-+ 29.0n -0.225 29.2n -0.2 32.0n -0.2 32.2n -0.175 35.0n -0.175 35.2n -0.15 38.0n -0.15 38.2n -0.125
-+ 41.0n -0.125 41.2n -0.1 44.0n -0.1 44.2n -0.075 47.0n -0.075 47.2n -0.05 50.0n -0.05 50.2n -0.025
-+ 53.0n -0.025 53.2n 0.0 56.0n 0.0 56.2n 0.025 59.0n 0.025 59.2n 0.05 62.0n 0.05 62.2n 0.075
-+ 65.0n 0.075 65.2n 0.1 68.0n 0.1 68.2n 0.125 71.0n 0.125 71.2n 0.15 74.0n 0.15 74.2n 0.175
-+ 77.0n 0.175 77.2n 0.2 80.0n 0.2 80.2n 0.225 83.0n 0.225 83.2n 0.25 86.0n 0.25 86.2n 0.275
-+ 89.0n 0.275 89.2n 0.3 92.0n 0.3 92.2n 0.325 95.0n 0.325 95.2n 0.35 98.0n 0.35 98.2n 0.375
-+ 101.0n 0.375 101.2n 0.4 104.0n 0.4 104.2n 0.1)
+Vdiff lin_p lin_n PWL(0 0.1 55.0n 0.1 55.2n -0.4 61.0n -0.4 61.2n -0.375 64.0n -0.375 64.2n -0.35
++ 67.0n -0.35 67.2n -0.325 70.0n -0.325 70.2n -0.3 73.0n -0.3 73.2n -0.275 76.0n -0.275 76.2n -0.25
++ 79.0n -0.25 79.2n -0.225 82.0n -0.225 82.2n -0.2 85.0n -0.2 85.2n -0.175 88.0n -0.175 88.2n -0.15
++ 91.0n -0.15 91.2n -0.125 94.0n -0.125 94.2n -0.1 97.0n -0.1 97.2n -0.075 100.0n -0.075
++ 100.2n -0.05 103.0n -0.05 103.2n -0.025 106.0n -0.025 106.2n 0.0 109.0n 0.0 109.2n 0.025
++ 112.0n 0.025 112.2n 0.05 115.0n 0.05 115.2n 0.075 118.0n 0.075 118.2n 0.1 121.0n 0.1 121.2n 0.125
++ 124.0n 0.125 124.2n 0.15 127.0n 0.15 127.2n 0.175 130.0n 0.175 130.2n 0.2 133.0n 0.2 133.2n 0.225
++ 136.0n 0.225 136.2n 0.25 139.0n 0.25 139.2n 0.275 142.0n 0.275 142.2n 0.3 145.0n 0.3 145.2n 0.325
++ 148.0n 0.325 148.2n 0.35 151.0n 0.35 151.2n 0.375 154.0n 0.375 154.2n 0.4 157.0n 0.4)
 Cwlinp lin_p vss 5f ; wire
 Cwlinn lin_n vss 5f ; wire
 Vhigh pin 0 0
 Xpulinv pulcopy pin vdd vss sg13g2_inv_1
 Cwpulcopy pulcopy vss 5f ; wire
 Xcopy vdd vss lin_p lin_n pulcopy ibcopy en out sscp
-Vout out 0 PWL(0 0.55 107.0n 0.55 107.2n 0.3 110.0n 0.3 110.2n 0.35 113.0n 0.35 113.2n 0.4
-+ 116.0n 0.4 116.2n 0.45 119.0n 0.45 119.2n 0.5 122.0n 0.5 122.2n 0.55 125.0n 0.55 125.2n 0.6
-+ 128.0n 0.6 128.2n 0.65 131.0n 0.65 131.2n 0.7 134.0n 0.7 134.2n 0.75 137.0n 0.75 137.2n 0.8
-+ 140.0n 0.8)
+Vout out 0 PWL(0 0.55 17.0n 0.55 17.2n 0.3 23.0n 0.3 23.2n 0.35 26.0n 0.35 26.2n 0.4 29.0n 0.4
++ 29.2n 0.45 32.0n 0.45 32.2n 0.5 35.0n 0.5 35.2n 0.55 38.0n 0.55 38.2n 0.6 41.0n 0.6 41.2n 0.65
++ 44.0n 0.65 44.2n 0.7 47.0n 0.7 47.2n 0.75 50.0n 0.75 50.2n 0.8 53.0n 0.8 53.2n 0.55)
 Cwout out vss 5f ; wire
 
 * Every run starts from these levels without an operating point, because the ring has none to find.
@@ -262,7 +262,7 @@ foreach target 600e6 450e6
 
   * PLACED RUNS
   * Run 0 puts ref on the rising crossing of ck0 over ck180. Run 1 moves it by what the pilot's slope
-  * says gives a held difference near 0.1 V, inside the linear range, and gives the figures.
+  * says gives a held difference near 0.1 V, inside the linear range, and gives the common mode.
   let tref = $ratio * $tring
   let width = tref / 2 - 150e-12
   set tref = "$&tref"
@@ -299,11 +299,14 @@ foreach target 600e6 450e6
         if spw[nt - 1] > 0.5 * $tring
           let hk = sd[nt - 1] / spw[nt - 1]
           let common = sm[nt - 1] / spw[nt - 1]
-          let gmpulse = sq[nt - 1] / (hk * spw[nt - 1]) * 1e6
+          let pw = spw[nt - 1]
+          set width$run = "$&pw"
           let pulratio = spw[nt - 1] / $tring
+          let charge = sq[nt - 1]
+          set charge$run = "$&charge"
+          set held$run = "$&hk"
           set held = "$&hk"
           set cm = "$&common"
-          set gmpulse = "$&gmpulse"
           set pulratio = "$&pulratio"
         end
       end
@@ -318,12 +321,15 @@ foreach target 600e6 450e6
     echo "failure: no held common mode in band $code"
     break
   end
+  * The charge of run 0 is taken off, with the pul edges' own injection in it.
+  let gmpulse = ($charge1 - $charge0) / (($held1 - $held0) * $width1) * 1e6
+  set gmpulse = "$&gmpulse"
 
   * STAIRCASES ON THE COPY
   * The ring is stopped for this run because only the copy is read.
   alter vcm dc = $cm
   alter vsupply dc = 0
-  tran 20p 140n 0 20p uic
+  tran 20p 157n 0 20p uic
   alter vsupply dc = 1.2
   let nt = length(time)
   if nt < 100
@@ -333,7 +339,7 @@ foreach target 600e6 450e6
   let current = vector(33)
   let input = vector(33)
   foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-    let w = (time ge (5e-9 + $step * 3e-9 + 0.7e-9)) * (time lt (5e-9 + $step * 3e-9 + 2.9e-9))
+    let w = (time ge (58e-9 + $step * 3e-9 + 0.7e-9)) * (time lt (58e-9 + $step * 3e-9 + 2.9e-9))
     let sw = integ(w)
     let si = integ(i(vout) * w)
     let sv = integ((v(lin_p) - v(lin_n)) * w)
@@ -342,7 +348,7 @@ foreach target 600e6 450e6
   end
   let window = vector(11)
   foreach step 0 1 2 3 4 5 6 7 8 9 10
-    let w = (time ge (107e-9 + $step * 3e-9 + 0.7e-9)) * (time lt (107e-9 + $step * 3e-9 + 2.9e-9))
+    let w = (time ge (20e-9 + $step * 3e-9 + 0.7e-9)) * (time lt (20e-9 + $step * 3e-9 + 2.9e-9))
     let sw = integ(w)
     let si = integ(i(vout) * w)
     let window[$step] = si[nt - 1] / sw[nt - 1]

@@ -35,15 +35,21 @@ Vout4 out4 0 0.55
 
 .control
 set num_threads=1
-foreach level 0.15 0.2 0.4
-  if $level = 0.15
-    set names = ( gm_l120_cm015_us gm_l165_cm015_us gm_l220_cm015_us gm_l330_cm015_us )
+foreach level 0.1 0.2 0.4 0.5 0.6
+  if $level = 0.1
+    set names = ( gm_l120_cm010_us gm_l165_cm010_us gm_l220_cm010_us gm_l330_cm010_us )
   end
   if $level = 0.2
     set names = ( gm_l120_cm020_us gm_l165_cm020_us gm_l220_cm020_us gm_l330_cm020_us )
   end
   if $level = 0.4
     set names = ( gm_l120_cm040_us gm_l165_cm040_us gm_l220_cm040_us gm_l330_cm040_us )
+  end
+  if $level = 0.5
+    set names = ( gm_l120_cm050_us gm_l165_cm050_us gm_l220_cm050_us gm_l330_cm050_us )
+  end
+  if $level = 0.6
+    set names = ( gm_l120_cm060_us gm_l165_cm060_us gm_l220_cm060_us gm_l330_cm060_us )
   end
   alter vcm dc = $level
   dc vdiff -0.02 0.02 0.02

@@ -32,20 +32,20 @@ XMC1 u1 ncr d1 vss sg13_lv_nmos w=4u l=0.5u ng=2 ; cascode, carries 10 uA less t
 XMC2 u2 ncr d2 vss sg13_lv_nmos w=4u l=0.5u ng=2
 
 * PMOS LOADS
-XMP1 x1 u1 vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMP1 x1 u1 vdd vdd sg13_lv_pmos w=2u l=0.5u ; short, so the mirror settles within the quarter period before pul
 XMP1C u1 pbr x1 vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XMP2 x2 u2 vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+XMP2 x2 u2 vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMP2C u2 pbr x2 vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * OUTPUT MIRRORS
-XMP3 x3 u1 vdd vdd sg13_lv_pmos w=2u l=1u ; half of J1 sourced
+XMP3 x3 u1 vdd vdd sg13_lv_pmos w=1u l=0.5u ; half of J1 sourced
 XMP3C op pbr x3 vdd sg13_lv_pmos w=2u l=0.5u
-XMP4 x4 u2 vdd vdd sg13_lv_pmos w=2u l=1u ; half of J2 into the NMOS mirror
+XMP4 x4 u2 vdd vdd sg13_lv_pmos w=1u l=0.5u ; half of J2 into the NMOS mirror
 XMP4C n3 pbr x4 vdd sg13_lv_pmos w=2u l=0.5u
 XMN3C n3 ncr y3 vss sg13_lv_nmos w=2u l=0.5u
-XMN3 y3 n3 vss vss sg13_lv_nmos w=2u l=1u
+XMN3 y3 n3 vss vss sg13_lv_nmos w=1u l=0.5u
 XMN4C on ncr y4 vss sg13_lv_nmos w=2u l=0.5u
-XMN4 y4 n3 vss vss sg13_lv_nmos w=2u l=1u ; half of J2 sunk
+XMN4 y4 n3 vss vss sg13_lv_nmos w=1u l=0.5u ; half of J2 sunk
 
 * STEERING
 XAND pulon pul en vdd vss sg13g2_and2_1
