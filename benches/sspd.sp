@@ -29,13 +29,25 @@ Xbuf0 ck0 out0 aux0 vdd vss qbuf
 Xbuf90 ck90 out90 aux90 vdd vss qbuf
 Xbuf180 ck180 out180 aux180 vdd vss qbuf
 Xbuf270 ck270 out270 aux270 vdd vss qbuf
-Xprescale aux0 vdd vss qbuf_dummy
-Xdummy180 aux180 vdd vss qbuf_dummy
-Xdummy270 aux270 vdd vss qbuf_dummy
-Xs0 out0 vdd vss qbuf_dummy
-Xs90 out90 vdd vss qbuf_dummy
-Xs180 out180 vdd vss qbuf_dummy
-Xs270 out270 vdd vss qbuf_dummy
+* The contract aux load is one inverter of 1 um and 2 um, written out because qbuf_dummy is not a cell.
+XMa0n an0 aux0 vss vss sg13_lv_nmos w=1u l=0.13u
+XMa0p an0 aux0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMa180n an180 aux180 vss vss sg13_lv_nmos w=1u l=0.13u
+XMa180p an180 aux180 vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMa270n an270 aux270 vss vss sg13_lv_nmos w=1u l=0.13u
+XMa270p an270 aux270 vdd vdd sg13_lv_pmos w=2u l=0.13u
+Can0 an0 vss 5f ; wire
+Can180 an180 vss 5f ; wire
+Can270 an270 vss 5f ; wire
+* Each serializer input is the clock inverter of a kit flip-flop, as in the closed-loop deck.
+Xs0 sn0 out0 vdd vss sg13g2_inv_1
+Xs90 sn90 out90 vdd vss sg13g2_inv_1
+Xs180 sn180 out180 vdd vss sg13g2_inv_1
+Xs270 sn270 out270 vdd vss sg13g2_inv_1
+Csn0 sn0 vss 3f ; wire
+Csn90 sn90 vss 3f ; wire
+Csn180 sn180 vss 3f ; wire
+Csn270 sn270 vss 3f ; wire
 Cw0 ck0 vss 10f ; wire
 Cw90 ck90 vss 10f ; wire
 Cw180 ck180 vss 10f ; wire
