@@ -2,58 +2,68 @@
 
 ## Design
 
-The pump is an NMOS differential pair with split 5 uA tails and an 86 kohm rppd resistor between
-the sources. The degeneration sets the transconductance, so the pair runs in weak inversion and
-its own 1/gm adds only about 14 kohm. Each drain current feeds a low-voltage cascode PMOS load.
-Half of I1 is mirrored straight to the output, and half of I2 is mirrored through an NMOS cascode
-mirror and sunk from it, so the output is (I1 - I2) / 2 = gm (vs_p - vs_n).
+The pump is a PMOS differential pair with split 5 uA tails and an rppd resistor (XRS) between the
+sources, folded into two 10 uA NMOS sinks. The ring's crossing is low (the sampler holds at 0.15 to
+0.21 V on the ring-driven benches), where an NMOS pair cannot conduct, so the pair is PMOS. Each pair
+device sits in its own well tied to its source, which takes the body effect off its Vgs and raises the
+top of the input range.
 
-The output nodes of the PMOS and NMOS cascodes are steered by small switches to vctrl while pul is
-high and to a dump node otherwise. The dump is a pair of long diode-connected devices near
-mid-rail. The core stays on all the time, so nothing in it has to settle at the pulse edges.
-pul is gated with en by a kit and2 and nand2.
+Each fold carries J = 10 uA minus its pair current up through an NMOS cascode into a low-voltage
+cascode PMOS load. Half of J1 is mirrored straight to the output, and half of J2 is mirrored through
+an NMOS cascode mirror and sunk from it. The output is (J1 - J2) / 2 = (I2 - I1) / 2, which is
+gm (vs_p - vs_n) with gm = 1 / (R + 2 / gm_pair). The pair runs in weak inversion, where its own
+2 / gm_pair is about 14 kohm.
+
+The output nodes are steered by small switches to vctrl while pul is high and to a dump node
+otherwise. The core stays on, so nothing in it has to start at the pulse edges, but it does have to
+follow the held difference, which steps at every rising edge of ref because the sampler equalizes vs
+while ref is low. The mirrors are therefore short (0.5 um) and settle within the quarter ring period
+before pul.
 
 | Port | Use |
 |---|---|
 | vdd, vss | 1.2 V core supply |
-| vs_p, vs_n | held samples from sspd, common mode about vreg / 2 |
+| vs_p, vs_n | held samples from sspd, common mode 0.1 to 0.25 V on the ring today |
 | pul | output window, one ring period |
 | ib | 10 uA sunk into a diode-connected NMOS |
-| en | low turns off every mirror and the dump, and keeps the output on the dump |
+| en | low turns off every mirror, the tails and the dump, and keeps the output on the dump |
 | vctrl | output, sources +gm (vs_p - vs_n) |
+
+## The gm setting
+
+gm is set by one device, the length of the degeneration resistor XRS, which is the subcircuit
+parameter degeneration (w = 0.5 um, default 165 um, about 86 kohm). The top netlist can set it on
+the instance (for example `Xpump ... sscp degeneration=220u`). The table below is from
+`signoff sim signoff/bauquad.toml sscp_settings --corner <corner>` (schematic, DC, pul held high,
+vctrl 0.55 V). gm times Kvco must stay near its first-cut value, so a ring whose measured Kvco is k
+times the first cut's needs a gm of 10 uS / k.
+
+SETTINGS_TABLE
 
 ## Sizes
 
-- Pair 4 um / 0.5 um (two fingers) at 5 uA, in weak inversion so Vgs stays low enough for the tails
-  at the ff corner (source near 0.1 V at -0.25 V input).
-- Tails 8 um / 1 um, wide for a saturation voltage near 100 mV. The ib diode is twice a tail.
-- PMOS and NMOS mirrors 1 um long with 0.5 um cascodes. The cascode gates come from a diode of the
-  same current density plus 30 kohm at 5 uA, so each mirror device keeps about 150 mV across it.
-  This leaves vctrl room from 0.3 V up to 0.8 V at vdd = 1.14 V.
+- Pair 8 um / 0.5 um (four fingers) at 5 uA, deep in weak inversion for the lowest Vgs.
+- Tails 4 um / 0.5 um at the density of the bias diode XMPD.
+- Fold sinks 16 um / 1 um at 10 uA, twice the tail, so a fold never empties within the linear
+  range. The NMOS cascode gates are a diode of the cascodes' density plus 40 kohm at 5 uA, which
+  leaves each sink about 200 mV.
+- PMOS cascode gates are the bias diode less 30 kohm at 5 uA, so each PMOS mirror device keeps
+  about 150 mV.
+- Mirrors 0.5 um long, so their gate nodes settle within about 0.4 ns at a few microamps.
 - Steering switches 0.3 um / 0.13 um, the smallest that pass 2.5 uA, to keep injection into vctrl low.
-- Supply current is about 40 uA.
+- Supply current is about 50 uA.
 
 ## Results
 
-From `make bench BLOCK=sscp CORNER=<corner>`, schematic.
-
-| Figure | tt | ss | ff | Target |
-|---|---|---|---|---|
-| gm_us | 9.53 | 8.02 | 11.08 | 10 |
-| linear_v (V) | 0.4 | 0.4 | 0.4 | at least 0.25 |
-| spread_pct | 2.3 | 7.7 | 1.7 | at most 20 |
-| leak_na | 5.4e-5 | 0.016 | 1.3e-4 | |
-| charge_fc | 1.55 | 1.18 | 1.87 | about 1.67 at 10 uS |
-
-linear_v is limited by the sweep, which ends at 0.4 V. The linearity check removes the current at
-zero input first. The charge at ss is 12% under gm times the nominal pulse, partly from the lower gm
-and partly from the pulse edges of the kit inverter.
+RESULTS_TABLE
 
 ## Notes
 
-- The bench holds vctrl with a source to read the current. The filter's 41.5 pF would move only
-  40 uV per pulse.
-- gm spans -16% to +16% over the corners, mainly from the rppd corners and kT/q in the pair.
-- The dump sits near 0.48 to 0.56 V. When vctrl is far from it, the output nodes exchange charge
-  with vctrl at each pulse edge. This is a small, vctrl-dependent offset charge that the bench
-  measures only at 0.55 V.
+- gm_pulse_us is the charge delivered into a held vctrl during one pul, from the real sampler and
+  pulser on the ring, divided by the held difference and the width of pul. It is the gm that the
+  loop sees, and it matches the DC gm once the mirrors settle before pul.
+- The input range reached is given by the settings table. Below about 0.1 V common mode the pair's
+  drains leave too little Vsd, and above it the tails run out of headroom, first at low vdd and low
+  temperature.
+- A clipped input (0.4 V) leaves the fold nodes nearly empty, and the pump takes a few nanoseconds
+  to recover. This does not matter at lock, but it does during acquisition far from the lock point.

@@ -5,64 +5,108 @@
 Each of the four ring phases drives one sampler cell (sspd_sampler). The cell has three CMOS
 switches:
 
-- a track switch onto a 20 fF cap_cmim, on while ref is low and opened by the rising edge of ref,
-- a dummy switch onto its own 20 fF capacitor, on while ref is high, so the ring node sees the same
+- a track switch onto a 29 fF cap_cmim, on while ref is low and opened by the rising edge of ref,
+- a dummy switch onto its own 29 fF capacitor, on while ref is high, so the ring node sees the same
   load through the whole reference cycle,
 - a transfer switch that joins the hold capacitor to the output while ref is high.
 
 ck0 and ck180 drive vs_p and vs_n. ck90 and ck270 carry identical cells whose outputs are left
-open, so the four phases are loaded alike. The transfer switch is what the plan did not have. With
-a single stage, vs would follow the ring's full swing for half of every reference period, and the
-transconductor would have to recover from that within the quarter ring period before pul. With
-the transfer stage, vs only steps once per reference cycle, at the rising edge of ref.
+open, so the four phases are loaded alike. With the transfer stage, vs steps once per reference
+cycle, at the rising edge of ref, and the transconductor never sees the ring's full swing.
 
-Because the held charge is shared with the vs node, part of the previous sample remains after each
-transfer. The vs node holds about 8 fF of wire plus the transconductor's gates against 22 fF on
-the hold node, so we estimate that roughly a quarter to a third of the previous value carries over.
-This is a first-order discrete-time pole, and the loop model must include it. It was not measured
-directly.
+An equalizer (XMEQN, XMEQP) shorts vs_p to vs_n while ref is low. Every transfer then starts from a
+zero difference, so nothing of one hold carries over to the next, and the detector has no memory
+of its own. The transfer keeps about three quarters of the sampled difference, because vs carries
+about 10 fF of wire and the transconductor's gates against 31 fF on the hold node. That share is
+part of the measured Kpd.
 
 | Port | Use |
 |---|---|
 | vdd, vss | 1.2 V core supply, switch bulks |
 | ref, refb | sampling clocks. Track while ref is low, hold from its rising edge |
 | ck0, ck90, ck180, ck270 | ring phases, vss to vreg |
-| vs_p, vs_n | held ck0 and ck180, to sscp |
+| vs_p, vs_n | held ck0 and ck180, to sscp, equalized while ref is low |
 
 ## Sizes
 
-- Track and dummy switches are NMOS 2 um and PMOS 4 um at minimum length, about 2 kohm near
-  mid-rail, where both devices are only just on.
-- Hold and dummy capacitors are 3.6 um square (20 fF). kT/C is then about 0.45 mV on each side,
-  well inside the sampler share of the jitter budget.
-- Transfer switches are NMOS 0.5 um and PMOS 1 um, because only the small step between samples
-  passes through them.
+- Track and dummy switches are NMOS 2 um and PMOS 4 um at minimum length. At the ring's low
+  crossing only the NMOS conducts, at about 1 kohm.
+- Hold and dummy capacitors are 4.4 um square (29 fF), three times the vs node, so that the
+  equalized transfer keeps Kpd inside its limit. kT/C is about 0.4 mV on each side.
+- Transfer switches are NMOS 0.5 um and PMOS 1 um, and the equalizer is the same size.
 - Each ring phase is loaded by one hold capacitor through a switch and by two switch junctions,
-  about 30 fF in all. Each of ref and refb drives about 26 um of gate width across the four cells.
+  about 40 fF in all.
+
+## Bench
+
+benches/sspd.sp runs the detector on vco_ring itself, at vreg 1.2 V from a source through 2 ohm and
+300 pF, each phase loaded by its qbuf, its sampler cell and 10 fF of wire, the qbuf outputs by a
+kit clock inverter, and the transconductor on vs. The reference reaches the pulser through 50 ohm
+with 150 ps edges, and the pulser makes ref, refb and pul from it and from the ring's ck90 through
+its qbuf. For each band (600 MHz with N = 8 and 450 MHz with N = 6):
+
+- A binary search over the band bits at vctrl 0.55 V picks the highest band at or below the target.
+- A pilot run sets the reference period to N measured ring periods, with the sampler's kicks in the
+  ring, so that every reference edge meets the ring at the same phase.
+- Four placed runs of five reference edges follow. Run 0 puts ref (its 50% point at the sampler) on
+  the rising crossing of ck0 over ck180, run 1 on the falling crossing, and runs 2 and 3 10 ps
+  either side of the predicted zero of the held difference.
+
+| Figure | Meaning |
+|---|---|
+| kpd_v_per_rad | held difference against ring phase between runs 2 and 3, at the lock point |
+| offset_mv, offset_deg | held difference with ref on the rising crossing, and the ring phase by which the lock point lies after it |
+| dc_offset_mv | mean of the held differences at the rising and falling crossings, which is zero for a sampler without a true offset |
+| carry_pct | share of the previous hold left in the next one |
+| cm_v | common mode of vs during pul at the lock point |
+| droop_mv | largest change of the held difference from pul to the end of the hold |
+| placement_deg | largest distance of a placed edge from its crossing |
+
+Every figure is read at the fifth edge, after the ring's phase has settled under the sampler's
+kicks. The 450 MHz figures carry the suffix _450.
 
 ## Results
 
-From `make bench BLOCK=sspd CORNER=<corner>`, schematic, with trapezoidal ring-like phases
-through 3 kohm, the placeholder qbuf on each phase and sscp as the load.
+From `signoff sim signoff/bauquad.toml sspd --corner <corner>`, schematic with estimated wire loads,
+on the ring at vreg 1.2 V and vctrl 0.55 V.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| kpd_v_per_rad | 1.27 | 1.31 | 1.28 |
-| offset_mv | -301 | -371 | -238 |
-| droop_mv | 0.031 | 0.038 | 0.034 |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| band (600 MHz), frequency | 13, 592.9 MHz | 23, 592.6 MHz | 6, 573.4 MHz | |
+| kpd_v_per_rad | 1.369 | 1.100 | 1.075 | 0.9 to 1.5 |
+| offset_mv | -271 | -324 | -109 | |
+| offset_deg | 11.3 | 16.9 | 5.8 | |
+| dc_offset_mv | -1.3 | -5.1 | 2.3 | |
+| carry_pct | 0.0001 | 0.0001 | 0.0005 | at most 5 |
+| cm_v | 0.210 | 0.367 | 0.138 | |
+| droop_mv | 1.18 | 1.20 | 0.38 | at most 5 |
+| placement_deg | 0.3 | 1.8 | 0.9 | |
+| band (450 MHz), frequency | 6, 431.9 MHz | 13, 439.5 MHz | 2, 435.2 MHz | |
+| kpd_450_v_per_rad | 1.216 | 1.482 | 0.779 (missed) | 0.9 to 1.5 |
+| offset_450_mv | -182 | -280 | -105 | |
+| offset_450_deg | 8.6 | 10.8 | 7.7 | |
+| dc_offset_450_mv | 1.5 | -2.9 | 3.6 | |
+| carry_450_pct | 0.0000 | 0.0000 | 0.0001 | |
+| cm_450_v | 0.146 | 0.277 | 0.097 | |
+| droop_450_mv | 0.76 | 1.69 | 0.30 | at most 5 |
+| placement_450_deg | 3.9 | 2.3 | 5.6 | |
 
-kpd_v_per_rad is the slope at the lock point, where the held difference is zero. offset_mv is the
-held difference with the 50% point of ref on the ring's ck0 over ck180 crossing. droop_mv is the
-largest change of the held difference, averaged over one ring period, from the pul window to the
-end of the hold.
+The 450 MHz gain at ff is under its limit. The ring's lowest bands swing least, and the equalized
+transfer keeps only three quarters of the sample. It is listed in signoff/pending.
+
+## The offset at ff
+
+The lock bench's placement sweep at ff read held differences from -0.16 to +0.90 V. On this bench the
+sampler has no true offset at any corner: the mean of the held differences at the rising and falling
+crossings is within 5 mV of zero. The first-cut sampler did carry about 31% of each hold into the next
+at ff (see doc/attempts/sspd.md), which lags and compresses a held difference read during a phase
+sweep. The equalizer removes it (carry_pct above). What remains is the timing offset in offset_deg,
+which only moves the lock point.
 
 ## Notes
 
-- The offset is not a charge-injection error between the two sides. It is a timing offset common
-  to both. The switches open when ref has risen only about 0.2 V, and the hold node lags the ring
-  by Ron C1, about 40 ps. Together the sample is taken about 95 ps (20 degrees) before the 50% point
-  of ref at tt, about 120 ps at ss and 80 ps at ff (estimated from offset_mv and the slope there).
-  The loop locks with the ref edge that much after the crossing, so ck90 rises about 65 to 75
-  degrees after ref, which still suits the pulser.
-- The bench phases are trapezoids through resistors. The real ring's edges will set Kpd, so the
-  figure must be measured again once vco_ring is in.
+- The offset is a timing offset common to both sides, not a charge error. The switches open when ref
+  has risen only about 0.2 V, and the hold node lags the ring by Ron C1. The loop locks with the ref
+  edge that many degrees after the crossing, which the pulser's margin must allow.
+- The ring's phase at the reference edge moves by up to 8 degrees over the first edges of a run,
+  from the sampler's own kicks, and settles by the fifth edge.
