@@ -55,7 +55,27 @@ SETTINGS_TABLE
 
 ## Results
 
-RESULTS_TABLE
+From `signoff sim signoff/bauquad.toml sscp --corner <corner>`, schematic with estimated wire loads,
+on the ring at vreg 1.2 V. gm, linear_v and spread_pct are read on a copy of the pump driven at the
+common mode that the real sampler held in the same deck (cm_v), with pul held high. gm_pulse_us and
+pul_ratio come from the pump under the real sampler and pulser.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| gm_us | 9.22 | 7.87 | 10.73 | 7.5 to 12.5 |
+| linear_v (V) | 0.4 (end of sweep) | 0.4 (end of sweep) | 0.325 | at least 0.25 |
+| spread_pct | 3.4 | 6.1 | 1.8 | at most 20 |
+| cm_v (V) | 0.190 | 0.330 | 0.130 | |
+| gm_pulse_us | 9.13 | 7.22 | 11.34 | |
+| pul_ratio | 1.012 | 1.017 | 1.005 | |
+| gm_450_us | 9.18 | 7.81 | 10.68 | 7.5 to 12.5 |
+| linear_450_v (V) | 0.4 (end of sweep) | 0.4 (end of sweep) | 0.3 | at least 0.25 |
+| spread_450_pct | 3.4 | 6.1 | 1.8 | at most 20 |
+| cm_450_v (V) | 0.137 | 0.242 | 0.097 | |
+| gm_pulse_450_us | 9.68 | 7.87 | 11.34 | |
+| pul_450_ratio | 1.006 | 1.009 | 1.005 | |
+
+gm spans -15% to +16% over the corners, mainly from the rppd corners and kT/q in the pair.
 
 ## Notes
 
