@@ -10,7 +10,18 @@ The first-cut pump had an NMOS pair with split 5 uA tails and 86 kohm between th
 a 0.6 V common mode (gm 9.53, 8.02 and 11.08 uS at tt, ss and ff, linear to the end of its sweep).
 On the ring the sampler holds at 0.15 to 0.21 V, below the NMOS pair's threshold.
 
-ATTEMPT1
+Hand run of the first-cut pump on the ring-driven bench at tt, 600 MHz band (band 12), held common
+mode 0.187 V:
+
+| Figure | tt | Limit |
+|---|---|---|
+| gm_us | 2.81 | 7.5 to 12.5 |
+| linear_v | 0.025 | at least 0.25 |
+| spread_pct | 4.7 | at most 20 |
+| gm_pulse_us | 3.72 | |
+
+The pair is nearly off at the ring's crossing, so gm and the linear range missed (see the failure note
+on the common mode).
 
 ## Attempt 2: PMOS pair folded into NMOS sinks, mirrors 1 um long
 
@@ -42,5 +53,6 @@ area. Hand run at tt, 600 MHz band:
 | cm_v | 0.190 | |
 | gm_pulse_us | 9.10 | |
 
-The charge per pul now matches the DC gm. The corner figures of this circuit, from signoff, are in the
-block note.
+The charge per pul now matches the DC gm. From signoff at the three corners (600 MHz band), gm_us is
+9.22, 7.87 and 10.73, linear_v 0.4, 0.4 and 0.325, and spread_pct 3.4, 6.1 and 1.8 at tt, ss and ff.
+The 450 MHz figures are in the block note.

@@ -29,4 +29,6 @@ held differences stayed within 8 mV of zero.
 ## Attempt 2: equalizer across vs and 29 fF hold capacitors
 
 An equalizer shorts vs_p to vs_n while ref is low, and the hold and dummy capacitors grew to 29 fF to
-keep Kpd after the equalized transfer. The corner figures, from signoff, are in the block note.
+keep Kpd after the equalized transfer. From signoff, kpd_v_per_rad is 1.369, 1.100 and 1.075 and
+carry_pct under 0.001 at tt, ss and ff (600 MHz band). In the 450 MHz band kpd_450_v_per_rad is 1.216,
+1.482 and 0.779, so the 450 MHz gain misses its limit at ff. The full table is in the block note.

@@ -33,12 +33,30 @@ before pul.
 
 gm is set by one device, the length of the degeneration resistor XRS, which is the subcircuit
 parameter degeneration (w = 0.5 um, default 165 um, about 86 kohm). The top netlist can set it on
-the instance (for example `Xpump ... sscp degeneration=220u`). The table below is from
-`signoff sim signoff/bauquad.toml sscp_settings --corner <corner>` (schematic, DC, pul held high,
-vctrl 0.55 V). gm times Kvco must stay near its first-cut value, so a ring whose measured Kvco is k
+the instance (for example `Xpump ... sscp degeneration=220u`). The table below is from hand runs
+of benches/sscp_settings.sp with each corner's models outside signoff (schematic, DC, pul held high,
+vctrl 0.55 V, common mode 0.2 V). The deck is also the bench sscp_settings, which has no rows and
+was not yet run through signoff. gm times Kvco must stay near its first-cut value, so a ring whose measured Kvco is k
 times the first cut's needs a gm of 10 uS / k.
 
-SETTINGS_TABLE
+| degeneration | R (about) | gm tt (uS) | gm ss (uS) | gm ff (uS) |
+|---|---|---|---|---|
+| 120 um | 62 kohm | 11.74 | 9.84 | 13.80 |
+| 165 um (default) | 86 kohm | 9.24 | 7.80 | 10.81 |
+| 220 um | 114 kohm | 7.37 | 6.24 | 8.58 |
+| 330 um | 172 kohm | 5.29 | 4.50 | 6.13 |
+
+Note that the sscp_gm row (7.5 to 12.5 uS) is written for the default. A setting under about 200 um
+is needed to keep gm times Kvco where it is if Kvco grows by more than a quarter, and the row's
+limits would then have to follow the setting.
+
+## Input range
+
+The same runs at common modes from 0.1 to 0.6 V give the range that the pump reaches. gm stays within
+6% of its 0.2 V value from 0.1 to 0.5 V at tt, ss and ff for every setting. At 0.6 V the tails start
+to leave saturation and gm rises by 10% (tt), 31% (ss) and 5% (ff) at the default. The range reached is
+therefore 0.1 to 0.5 V, against about 0.15 to 0.6 V asked for. The crossings (ss at -40 C, vdd
+1.14 V) were not run, and there the top of the range will be lower.
 
 ## Sizes
 
@@ -82,8 +100,8 @@ gm spans -15% to +16% over the corners, mainly from the rppd corners and kT/q in
 - gm_pulse_us is the charge delivered into a held vctrl during one pul, from the real sampler and
   pulser on the ring, divided by the held difference and the width of pul. It is the gm that the
   loop sees, and it matches the DC gm once the mirrors settle before pul.
-- The input range reached is given by the settings table. Below about 0.1 V common mode the pair's
-  drains leave too little Vsd, and above it the tails run out of headroom, first at low vdd and low
-  temperature.
+- Negative control, run once by hand: the first-cut NMOS pump on the same bench (600 MHz band, tt,
+  held common mode 0.187 V) gave gm_us 2.81 and linear_v 0.025, so sscp_gm and sscp_linear fail on
+  a pump that cannot work at the ring's crossing.
 - A clipped input (0.4 V) leaves the fold nodes nearly empty, and the pump takes a few nanoseconds
   to recover. This does not matter at lock, but it does during acquisition far from the lock point.

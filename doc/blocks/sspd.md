@@ -108,5 +108,7 @@ which only moves the lock point.
 - The offset is a timing offset common to both sides, not a charge error. The switches open when ref
   has risen only about 0.2 V, and the hold node lags the ring by Ron C1. The loop locks with the ref
   edge that many degrees after the crossing, which the pulser's margin must allow.
+- Negative control, run once by hand: the first-cut sampler (no equalizer, 20 fF) on the same bench
+  (600 MHz band, tt) gave carry_pct 42.2, so sampler_carry fails without the equalizer.
 - The ring's phase at the reference edge moves by up to 8 degrees over the first edges of a run,
   from the sampler's own kicks, and settles by the fifth edge.
