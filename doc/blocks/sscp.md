@@ -23,7 +23,7 @@ before pul.
 | Port | Use |
 |---|---|
 | vdd, vss | 1.2 V core supply |
-| vs_p, vs_n | held samples from sspd, common mode 0.1 to 0.25 V on the ring today |
+| vs_p, vs_n | held samples from sspd, common mode 0.1 to 0.37 V on the ring today |
 | pul | output window, one ring period |
 | ib | 10 uA sunk into a diode-connected NMOS |
 | en | low turns off every mirror, the tails and the dump, and keeps the output on the dump |
@@ -67,9 +67,9 @@ therefore 0.1 to 0.5 V, against about 0.15 to 0.6 V asked for. The crossings (ss
   leaves each sink about 200 mV.
 - PMOS cascode gates are the bias diode less 30 kohm at 5 uA, so each PMOS mirror device keeps
   about 150 mV.
-- Mirrors 0.5 um long, so their gate nodes settle within about 0.4 ns at a few microamps.
+- Mirrors 0.5 um long, so their gate nodes settle before pul (gm_pulse_us below).
 - Steering switches 0.3 um / 0.13 um, the smallest that pass 2.5 uA, to keep injection into vctrl low.
-- Supply current is about 50 uA.
+- Supply current is about 55 uA, estimated from the branch currents.
 
 ## Results
 

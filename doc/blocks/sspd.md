@@ -30,7 +30,7 @@ part of the measured Kpd.
 ## Sizes
 
 - Track and dummy switches are NMOS 2 um and PMOS 4 um at minimum length. At the ring's low
-  crossing only the NMOS conducts, at about 1 kohm.
+  crossing the NMOS carries most of the conduction.
 - Hold and dummy capacitors are 4.4 um square (29 fF), three times the vs node, so that the
   equalized transfer keeps Kpd inside its limit. kT/C is about 0.4 mV on each side.
 - Transfer switches are NMOS 0.5 um and PMOS 1 um, and the equalizer is the same size.
