@@ -3,8 +3,8 @@
 ## Design
 
 The pump is a PMOS differential pair with split 5 uA tails and an rppd resistor (XRS) between the
-sources, folded into two 10 uA NMOS sinks. The ring's crossing is low (the sampler holds at 0.15 to
-0.21 V on the ring-driven benches), where an NMOS pair cannot conduct, so the pair is PMOS. Each pair
+sources, folded into two 10 uA NMOS sinks. The ring's crossing is low (the sampler holds at 0.1 to
+0.37 V on the ring-driven benches), where an NMOS pair cannot conduct, so the pair is PMOS. Each pair
 device sits in its own well tied to its source, which takes the body effect off its Vgs and raises the
 top of the input range.
 
