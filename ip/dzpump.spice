@@ -7,14 +7,14 @@ XMPB pbias pbias vdd vdd sg13_lv_pmos w=15u l=1u ; low overdrive for headroom at
 Cpbias pbias vss 5f ; wire
 
 * SINK
-XMNS nsink ib vss vss sg13_lv_nmos w=32u l=2u ng=4 ; 4x the diode, 40 uA
+XMNS nsink ib vss vss sg13_lv_nmos w=16u l=2u ng=2 ; 2x the diode, 20 uA for the ring's wide band windows
 XMNSO vctrl selup nsink vss sg13_lv_nmos w=2u l=0.13u ; output switch
 XMNSD ndump selupb nsink vss sg13_lv_nmos w=2u l=0.13u ; dump switch
 XMPDD ndump ndump vdd vdd sg13_lv_pmos w=8u l=0.5u ; holds the dump node near mid-window
 Cnsink nsink vss 3f ; wire
 
 * SOURCE
-XMPS psrc pbias vdd vdd sg13_lv_pmos w=56u l=1u ng=4 ; 3.7x the diode, trimmed to match the sink
+XMPS psrc pbias vdd vdd sg13_lv_pmos w=28u l=1u ng=2 ; 1.85x the diode, trimmed to match the sink
 XMPSO vctrl seldnb psrc vdd sg13_lv_pmos w=4u l=0.13u ; output switch, wide for 0.34 V headroom at ss
 XMPSD pdump seldn psrc vdd sg13_lv_pmos w=4u l=0.13u ; dump switch
 XMNDD pdump pdump vss vss sg13_lv_nmos w=2u l=0.5u ; holds the dump node near mid-window

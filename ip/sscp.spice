@@ -1,4 +1,4 @@
-.subckt sscp vdd vss vs_p vs_n pul ib en vctrl params: degeneration=165u
+.subckt sscp vdd vss vs_p vs_n pul ib en vctrl params: degeneration=580u
 
 * BIAS AND ENABLE
 XMIB ib ib vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 10 uA diode, the size of each fold sink
@@ -23,7 +23,7 @@ XMT1 s1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 5 uA tail, the density of the
 XMT2 s2 pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XM1 d1 vs_p s1 s1 sg13_lv_pmos w=8u l=0.5u ng=4 ; weak inversion keeps Vgs low for the tails
 XM2 d2 vs_n s2 s2 sg13_lv_pmos w=8u l=0.5u ng=4
-XRS s1 s2 vss rppd w=0.5u l={degeneration} ; the gm setting, 165 um is about 86 kohm and 10 uS
+XRS s1 s2 vss rppd w=0.5u l={degeneration} ; the gm setting, 580 um is about 300 kohm and 3.2 uS
 
 * FOLD
 XMS1 d1 nb vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 10 uA sink, twice the tail so the fold never empties
