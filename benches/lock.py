@@ -13,6 +13,7 @@ from bauquad import loop, measure, spice  # noqa: E402
 
 TARGET = 600e6
 RATIO = 8
+WARM = 400e-9  # ring on the live regulator before the trim, the sweep and the closed loop
 
 
 def main():
@@ -33,7 +34,8 @@ def main():
     # OPERATING POINT AND REFERENCE PLACEMENT
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
     point = loop.search_band(bench, TARGET, RATIO, state, behavioural, log=log)
-    state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
+    state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log,
+                        warm=WARM)
     placement = loop.place_reference(bench, point, RATIO, state, TARGET, behavioural, log=log)
 
     # CLOSED LOOP, AND THE HELPER ALONE EACH WAY WITH ITS DEAD ZONE OFF
@@ -50,7 +52,7 @@ def main():
     lag_mv = 1e3 * loop.helper_pull(lag_waves, lags)
     helper_right = lead_mv < 0 < lag_mv
 
-    result = loop.figures(bench, waves, TARGET, RATIO)
+    result = loop.figures(bench, waves, TARGET, main_run)
     with open(bench.workdir / "phase_error.csv", "w") as handle:
         handle.write("edge_s,phase_error_deg,held_v,vctrl_v\n")
         for edge, error in zip(result["edges"], result["error"]):
@@ -58,21 +60,38 @@ def main():
             vctrl = np.interp(edge, waves["time"], waves["v(vctrl)"])
             handle.write(f"{edge:.12e},{error:.4f},{held:.5f},{vctrl:.5f}\n")
 
+    # Transistor side of the model comparison
+    after = result["edges"][result["before_step"]:]
+    with open(bench.workdir / "step_response.csv", "w") as handle:
+        handle.write("edge,time_after_step_s,phase_error_deg\n")
+        for index, (edge, error) in enumerate(zip(after, result["response"])):
+            handle.write(f"{index},{edge - main_run.step_at:.12e},{error:.4f}\n")
+
     decision = result["decision"]
     locked = decision["locked"] and helper_right and not result["fired"]
-    settled = result["error"][-1]
+    settled = measure.circular_mean_deg(result["error"][-16:])
     print(f"band = {point['band']}")
     print(f"vctrl_v = {point['vctrl']:.4f}")
     print(f"kvco_mhz_per_v = {point['kvco'] / 1e6:.1f}")
     print(f"vctrl_start_v = {placement['vctrl']:.4f}")
     print(f"placement_skew_ps = {placement['skew'] * 1e12:.0f}")
     print(f"lock_point_deg = {placement['lock_deg']:.2f}")
-    print(f"phase_start_deg = {result['error'][0] - settled:.2f}")
+    fit = placement["fit"]
+    print(f"sampler_delay_ps = {fit['delay'] * 1e12:.1f}")
+    print(f"sampler_carry = {fit['carry']:.2f}")
+    print(f"sampler_offset_mv = {fit['offset'] * 1e3:.1f}")
+    print(f"sweep_span_deg = {fit['span_deg']:.0f}")
+    print(f"phase_start_deg = {float(measure.wrap_deg(result['error'][0] - settled)):.2f}")
+    print(f"cycle_slips = {loop.cycle_slips(result['error'])}")
+    print(f"step_residual_deg = {decision['step_residual_deg']:.3f}")
     print(f"move_deg = {decision['move_deg']:.3f}")
     print(f"freq_error_ppm = {decision['freq_error'] * 1e6:.1f}")
     print(f"helper_lead_mv = {lead_mv:.2f}")
     print(f"helper_lag_mv = {lag_mv:.2f}")
     print(f"fired = {int(result['fired'])}")
+    for name, duty in result["duty"].items():
+        print(f"# {name}")
+        print(f"out_duty_pct = {duty:.2f}")
     print(f"closed_loop_s = {seconds:.0f}")
     print(f"bench_s = {time.time() - started:.0f}")
     print(f"power_mw = {result['power']:.3f}")

@@ -139,54 +139,79 @@ def test_held_difference_rejects_time_outside_record(at):
         loop.held_difference(waves, at)
 
 
-# LOCK POINT FROM A PHASE SWEEP
+# SAMPLER FIT FROM A PHASE SWEEP
 
-def sweep_waves(lock_deg, sweep=80e-12, edges=21, ring=600e6, swing=0.8):
-    """Reference edges that sweep across a sine ring, and a held difference of
-    swing * sin(phase error - lock) from 1 ns after each edge."""
-    period = 1 / loop.REF_HZ + sweep
-    t = np.arange(0.0, 30e-9 + (edges + 1) * period, 5e-12)
-    ring_diff = np.sin(2 * np.pi * ring * t)
-    starts = 30e-9 + period * np.arange(edges)
-    ref = np.zeros_like(t)
+def sweep_waves(delay=150e-12, carry=0.45, gain=1.1, offset=-0.07, sweep=150e-12, every=2,
+                edges=24, ring=600e6, swing=0.9, initial=0.37):
+    """Reference edges that sweep across a sine ring, and a held difference that shares each new
+    sample with what it held before, from 0.2 ns after each edge."""
+    period = 1 / loop.REF_HZ
+    count = np.arange(edges)
+    starts = 30e-9 + period * count + sweep * (count // every)
+    t = np.arange(0.0, starts[-1] + period, 5e-12)
+    ring_diff = swing * np.sin(2 * np.pi * ring * t)
+    corners = np.concatenate([[start, start + 150e-12, start + period / 2, start + period / 2 + 150e-12]
+                              for start in starts])
+    ref = np.interp(t, corners, np.tile([0.0, VDD, VDD, 0.0], edges))
+    held = np.full_like(t, initial)
+    value = initial
     for start in starts:
-        ref[(t >= start) & (t < start + period / 2)] = VDD
-    held = np.zeros_like(t)
-    for start in starts:
-        # ref rises through VDD/2 at the sample boundary, the crossing a period before or at it
-        lead = (start - np.floor(start * ring) / ring) * ring * 360
-        error = (lead + 180) % 360 - 180
-        value = swing * np.sin(np.radians(error - lock_deg))
-        held[t >= start + 1e-9] = value
+        edge = start + 75e-12
+        sample = gain * swing * np.sin(2 * np.pi * ring * (edge + delay)) + offset
+        value = carry * value + (1 - carry) * sample
+        held[t >= edge + 0.2e-9] = value
     return {"time": t, "v(ref_in)": ref, "v(xbq.ck0)": ring_diff / 2, "v(xbq.ck180)": -ring_diff / 2,
             "v(xbq.vs_p)": held / 2, "v(xbq.vs_n)": -held / 2}
 
 
-@pytest.mark.parametrize("lock_deg", [-40.0, 25.0])
-def test_lock_phase_finds_zero(lock_deg):
-    waves = sweep_waves(lock_deg)
-    found, held, error = loop.lock_phase(waves, VDD, 600e6)
-    assert found == pytest.approx(lock_deg, abs=2.0)
+def expected_lock(delay, gain, offset, swing=0.9, ring=600e6):
+    lag = np.arcsin(-offset / gain / swing) / (2 * np.pi * ring)
+    return (360 * (lag - delay) * ring + 180) % 360 - 180
 
 
-def test_lock_phase_ignores_falling_zero():
-    # A falling zero crossing of the held difference is the unstable point, 180 degrees away
-    waves = sweep_waves(-40.0)
+@pytest.mark.parametrize("delay, carry, gain, offset", [
+    (150e-12, 0.45, 1.1, -0.07),
+    (-220e-12, 0.0, 0.8, 0.05),
+    (40e-12, 0.7, 1.0, 0.0),
+])
+def test_sampler_fit_recovers_the_sampler(delay, carry, gain, offset):
+    fit = loop.sampler_fit(sweep_waves(delay, carry, gain, offset), VDD, 600e6)
+    assert fit["delay"] == pytest.approx(delay, abs=2e-12)
+    assert fit["carry"] == pytest.approx(carry, abs=0.011)
+    assert fit["gain"] == pytest.approx(gain, rel=0.02)
+    assert fit["offset"] == pytest.approx(offset, abs=5e-3)
+    assert fit["lock_deg"] == pytest.approx(expected_lock(delay, gain, offset), abs=1.0)
+
+
+@pytest.mark.parametrize("sweep, ring", [(-150e-12, 600e6), (150e-12, 596e6), (60e-12, 600e6)])
+def test_sampler_fit_short_or_backward_sweep(sweep, ring):
+    # A ring 0.7% slow cancels most of the sweep and drifts between the repeated phases
+    fit = loop.sampler_fit(sweep_waves(sweep=sweep, ring=ring), VDD, 600e6)
+    assert fit["delay"] == pytest.approx(150e-12, abs=3e-12)
+    assert fit["carry"] == pytest.approx(0.45, abs=0.02)
+    assert fit["lock_deg"] == pytest.approx(expected_lock(150e-12, 1.1, -0.07), abs=1.5)
+
+
+def test_sampler_fit_inverted_detector_locks_half_a_period_away():
+    waves = sweep_waves()
     waves["v(xbq.vs_p)"], waves["v(xbq.vs_n)"] = waves["v(xbq.vs_n)"], waves["v(xbq.vs_p)"]
-    found, _, _ = loop.lock_phase(waves, VDD, 600e6)
-    assert found == pytest.approx(140.0, abs=2.0)
+    fit = loop.sampler_fit(waves, VDD, 600e6)
+    assert fit["lock_deg"] == pytest.approx(expected_lock(150e-12 + 0.5 / 600e6, 1.1, 0.07), abs=1.0)
+    assert abs(fit["lock_deg"] - expected_lock(150e-12, 1.1, -0.07)) > 150.0
 
 
-def test_lock_phase_without_crossing_fails():
-    waves = sweep_waves(-40.0)
-    waves["v(xbq.vs_p)"] = np.abs(waves["v(xbq.vs_p)"]) + 0.1
-    waves["v(xbq.vs_n)"] = -np.abs(waves["v(xbq.vs_n)"])
-    with pytest.raises(SimulationError):
-        loop.lock_phase(waves, VDD, 600e6)
-
-
-def test_lock_phase_sweeping_backwards():
-    # A ring slow enough to outrun the sweep moves the phase error the other way
-    waves = sweep_waves(-40.0, sweep=-80e-12)
-    found, _, _ = loop.lock_phase(waves, VDD, 600e6)
-    assert found == pytest.approx(-40.0, abs=2.0)
+@pytest.mark.parametrize("case", ["flat", "noise", "few edges"])
+def test_sampler_fit_rejects_a_sweep_without_sampler(case):
+    waves = sweep_waves()
+    if case == "flat":
+        waves["v(xbq.vs_p)"] = np.full_like(waves["time"], 0.3)
+        waves["v(xbq.vs_n)"] = np.full_like(waves["time"], 0.1)
+    elif case == "noise":
+        rng = np.random.default_rng(3)
+        steps = np.repeat(rng.uniform(-0.4, 0.4, 30), waves["time"].size // 30 + 1)
+        waves["v(xbq.vs_p)"] = steps[:waves["time"].size]
+    elif case == "few edges":
+        keep = waves["time"] < 30e-9 + 10.5 / loop.REF_HZ
+        waves = {name: values[keep] for name, values in waves.items()}
+    with pytest.raises(MeasureError):
+        loop.sampler_fit(waves, VDD, 600e6)

@@ -11,10 +11,13 @@ from bauquad.measure import (  # noqa: E402
     MeasureError,
     crossings,
     frequency,
+    duty_pct,
     lock_decision,
+    model_error_pct,
     phase_error_deg,
     power_mw,
     ref_spur_dbc,
+    step_response_deg,
 )
 
 F_REF = 75e6
@@ -238,34 +241,100 @@ def test_phase_error_rejects_garbled_wave():
 
 # LOCK DECISION
 
-SETTLED = [0.10, -0.20, 0.30, 0.00, 0.20, -0.10, 0.15, 0.05, -0.05, 0.25, 0.10, -0.15, 0.20, 0.00, 0.10, 0.05]
+BEFORE, AFTER = 90, 97  # reference edges before and after the 25 ps step
+STEP_DEG = 5.4
 
 
-def test_lock_when_settled():
-    result = lock_decision([25.0, 12.0, 4.0] + SETTLED, 600.3e6, F_OUT)
+def loop_errors(lock=12.0, start=-20.0, tau=12.0):
+    """A loop that pulls in from start and corrects the step."""
+    k = np.arange(BEFORE + AFTER)
+    error = lock + start * np.exp(-k / 6.0)
+    stepped = k >= BEFORE
+    error[stepped] += STEP_DEG * np.exp(-(k[stepped] - BEFORE) / tau)
+    return error
+
+
+def free_errors(ppm, start=8.0):
+    """A free ring off 600 MHz by ppm, which keeps the step."""
+    k = np.arange(BEFORE + AFTER)
+    drift = 360.0 * F_OUT * ppm * 1e-6 / F_REF
+    error = start + drift * k + STEP_DEG * (k >= BEFORE)
+    return np.mod(error + 180.0, 360.0) - 180.0
+
+
+def test_lock_when_step_corrected():
+    result = lock_decision(loop_errors(), 600.3e6, F_OUT, BEFORE)
     assert result["locked"] is True
-    assert result["move_deg"] == pytest.approx(0.5)
+    assert abs(result["step_residual_deg"]) < 0.01
+    assert result["move_deg"] < 0.01
     assert result["freq_error"] == pytest.approx(5e-4)
 
 
-@pytest.mark.parametrize("phase", [
-    np.linspace(-0.75, 0.75, 16),
-    np.linspace(0.75, -0.75, 16),
-    [1.2] + [0.0] * 15,
-    [0.0] * 15 + [-1.2],
-])
-def test_lock_refused_when_phase_moves(phase):
-    result = lock_decision(phase, F_OUT, F_OUT)
+def test_free_ring_keeps_the_step():
+    # Passes the former test (under 1 degree over 16 edges, 0.1%), fails on the step
+    error = free_errors(2.0)
+    assert np.ptp(error[-16:]) < 1.0
+    result = lock_decision(error, F_OUT * (1 + 2e-6), F_OUT, BEFORE)
     assert result["locked"] is False
-    assert result["move_deg"] == pytest.approx(np.ptp(phase))
+    assert result["move_deg"] < 0.25
+    assert result["step_residual_deg"] == pytest.approx(STEP_DEG + 97 * 0.00576, abs=0.01)
 
 
-def test_lock_window_boundary():
-    inside = [5.0] + [0.0] * 15
-    outside = [5.0] + [0.0] * 16
-    assert lock_decision(inside, F_OUT, F_OUT)["locked"] is False
-    assert lock_decision(outside, F_OUT, F_OUT)["locked"] is True
-    assert lock_decision([0.0, 3.0, 0.0, 0.0], F_OUT, F_OUT, window=3)["move_deg"] == pytest.approx(3.0)
+def test_free_ring_drifting_back_over_the_step():
+    # Slow enough by 19 ppm to undo the step by the end, so only the move catches it
+    ppm = -STEP_DEG / AFTER * F_REF / (360.0 * F_OUT) * 1e6
+    result = lock_decision(free_errors(ppm), F_OUT * (1 + ppm * 1e-6), F_OUT, BEFORE)
+    assert result["locked"] is False
+    assert abs(result["step_residual_deg"]) < 1.0
+    assert result["move_deg"] == pytest.approx(15 * STEP_DEG / AFTER, rel=1e-3)
+
+
+@pytest.mark.parametrize("ppm", [-300.0, -40.0, -3.0, 3.0, 40.0, 300.0])
+def test_free_ring_fails_at_any_error(ppm):
+    result = lock_decision(free_errors(ppm), F_OUT * (1 + ppm * 1e-6), F_OUT, BEFORE)
+    assert result["locked"] is False
+
+
+@pytest.mark.parametrize("residual, locked", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
+def test_lock_step_residual_bound(residual, locked):
+    error = loop_errors()
+    error[-16:] += residual
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    assert result["step_residual_deg"] == pytest.approx(residual, abs=0.01)
+    assert result["locked"] is locked
+
+
+@pytest.mark.parametrize("phase, locked", [
+    (np.linspace(-0.1, 0.1, 16), True),
+    (np.linspace(0.15, -0.15, 16), False),
+    ([0.3] + [0.0] * 15, False),
+    ([0.0] * 15 + [-0.3], False),
+])
+def test_lock_move_bound(phase, locked):
+    error = loop_errors(lock=0.0)
+    error[-16:] = phase
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    assert result["move_deg"] == pytest.approx(np.ptp(phase), abs=1e-3)
+    assert result["locked"] is locked
+
+
+def test_lock_point_near_half_period():
+    # Errors either side of -180/+180 are one settled phase, not a move
+    error = np.mod(loop_errors(lock=179.9) + 180.0, 360.0) - 180.0
+    error[-16:] = np.where(np.arange(16) % 2, 179.95, -179.95)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    assert result["locked"] is True
+    assert result["move_deg"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_lock_cycle_slip_then_still_moving():
+    # Slips a cycle early on, then keeps a slow tail of 0.88 degrees over the last 16 edges
+    error = loop_errors(lock=-52.0)
+    error[3:6] = [139.0, -80.0, -75.0]
+    error[-16:] += np.linspace(0.0, 0.88, 16)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    assert result["locked"] is False
+    assert result["move_deg"] == pytest.approx(0.88, abs=0.01)
 
 
 @pytest.mark.parametrize("freq, error, locked", [
@@ -276,32 +345,101 @@ def test_lock_window_boundary():
     ([598e6, 602e6], 0.0, True),
 ])
 def test_lock_frequency_tolerance(freq, error, locked):
-    result = lock_decision(SETTLED, freq, F_OUT)
+    result = lock_decision(loop_errors(), freq, F_OUT, BEFORE)
     assert result["freq_error"] == pytest.approx(error, abs=1e-6)
     assert result["locked"] is locked
 
 
 def test_lock_limits_are_parameters():
-    result = lock_decision(SETTLED, 603e6, F_OUT, max_move_deg=0.4, freq_tol=1e-2)
-    assert result["locked"] is False
-    result = lock_decision(SETTLED, 603e6, F_OUT, max_move_deg=0.6, freq_tol=1e-2)
-    assert result["locked"] is True
+    error = free_errors(2.0)
+    assert lock_decision(error, F_OUT, F_OUT, BEFORE, max_residual_deg=6.5)["locked"] is True
+    assert lock_decision(error, F_OUT, F_OUT, BEFORE, max_move_deg=0.05,
+                         max_residual_deg=6.5)["locked"] is False
 
 
-@pytest.mark.parametrize("phase, freq, target, window", [
-    (SETTLED[:15], F_OUT, F_OUT, 16),
-    ([], F_OUT, F_OUT, 16),
-    (SETTLED[:-1] + [np.nan], F_OUT, F_OUT, 16),
-    (SETTLED, np.nan, F_OUT, 16),
-    (SETTLED, [], F_OUT, 16),
-    (SETTLED, 0.0, F_OUT, 16),
-    (SETTLED, F_OUT, 0.0, 16),
-    (SETTLED, F_OUT, F_OUT, 1),
-    (SETTLED, F_OUT, F_OUT, 16.0),
+@pytest.mark.parametrize("case", [
+    "short", "empty", "nan", "nan freq", "no freq", "zero freq", "zero target", "window 1",
+    "float window", "before too early", "after too short", "float before",
 ])
-def test_lock_rejects_bad_input(phase, freq, target, window):
+def test_lock_rejects_bad_input(case):
+    phase, freq, target, before, window = loop_errors(), F_OUT, F_OUT, BEFORE, 16
+    if case == "short":
+        phase = phase[:BEFORE + 15]
+    elif case == "empty":
+        phase = []
+    elif case == "nan":
+        phase[-3] = np.nan
+    elif case == "nan freq":
+        freq = np.nan
+    elif case == "no freq":
+        freq = []
+    elif case == "zero freq":
+        freq = 0.0
+    elif case == "zero target":
+        target = 0.0
+    elif case == "window 1":
+        window = 1
+    elif case == "float window":
+        window = 16.0
+    elif case == "before too early":
+        before = 15
+    elif case == "after too short":
+        before = phase.size - 15
+    elif case == "float before":
+        before = float(BEFORE)
     with pytest.raises(MeasureError):
-        lock_decision(phase, freq, target, window=window)
+        lock_decision(phase, freq, target, before, window=window)
+
+
+# STEP RESPONSE AND MODEL AGREEMENT
+
+def test_step_response_known_decay():
+    response = step_response_deg(loop_errors(lock=30.0), BEFORE)
+    assert response.size == AFTER
+    assert response[0] == pytest.approx(STEP_DEG, abs=1e-3)
+    assert response[12] == pytest.approx(STEP_DEG / math.e, abs=1e-3)
+    assert response[-1] == pytest.approx(STEP_DEG * math.exp(-96 / 12.0), abs=1e-4)
+
+
+def test_step_response_across_half_period():
+    error = np.mod(loop_errors(lock=177.0) + 180.0, 360.0) - 180.0
+    response = step_response_deg(error, BEFORE)
+    assert response[0] == pytest.approx(STEP_DEG, abs=1e-3)
+
+
+@pytest.mark.parametrize("before", [15, BEFORE + AFTER])
+def test_step_response_rejects_short_record(before):
+    with pytest.raises(MeasureError):
+        step_response_deg(loop_errors(), before)
+
+
+@pytest.mark.parametrize("first, second, expected", [(1.08, -0.5, 20.0), (-0.5, 1.08, 20.0),
+                                                     (-1.62, 0.54, 30.0), (0.54, -1.62, 30.0)])
+def test_model_error_largest_gap(first, second, expected):
+    transistor = STEP_DEG * np.exp(-np.arange(40) / 8.0)
+    model = transistor.copy()
+    model[3] += first
+    model[20] += second
+    assert model_error_pct(transistor, model, STEP_DEG) == pytest.approx(expected)
+    assert model_error_pct(model, transistor, -STEP_DEG) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("case", ["lengths", "empty", "nan", "zero step", "nan step"])
+def test_model_error_rejects_bad_input(case):
+    transistor = STEP_DEG * np.exp(-np.arange(40) / 8.0)
+    model, step = transistor.copy(), STEP_DEG
+    if case == "lengths":
+        model = model[:-1]
+    elif case == "empty":
+        transistor, model = [], []
+    elif case == "nan":
+        model[5] = np.nan
+    elif case == "zero step":
+        step = 0.0
+    elif case == "nan step":
+        step = np.nan
+    with pytest.raises(MeasureError):
+        model_error_pct(transistor, model, step)
 
 
 # REFERENCE SPUR
@@ -454,3 +592,52 @@ def test_power_rejects_bad_input(case):
         t = t[::-1]
     with pytest.raises(MeasureError):
         power_mw(t, currents, volts, *window)
+
+
+# DUTY CYCLE
+
+def pulse_train(duty, t, delay=0.0):
+    phase = np.mod((t - delay) * F_OUT, 1.0)
+    return np.where(phase < duty, 1.2, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.234, 0.5, 0.7])
+def test_duty_of_pulse_train(duty):
+    t = uniform_grid(60e-9, 1e-12)
+    assert duty_pct(t, pulse_train(duty, t, 0.3e-9), 0.6, 5e-9, 55e-9) == pytest.approx(100 * duty, abs=0.1)
+
+
+def test_duty_of_complement():
+    # A swapped edge reads the complement
+    t = uniform_grid(60e-9, 1e-12)
+    v = 1.2 - pulse_train(0.3, t)
+    assert duty_pct(t, v, 0.6, 5e-9, 55e-9) == pytest.approx(70.0, abs=0.1)
+
+
+def test_duty_depends_on_level():
+    # A sine with an offset spends more time above a level below its middle
+    t = jittered_grid(60e-9, 5e-12)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * F_OUT * t)
+    expected = 50.0 + 100.0 * math.asin(0.25 / 0.5) / math.pi
+    assert duty_pct(t, v, 0.35, 5e-9, 55e-9) == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("case", ["flat", "one edge", "nan", "outside", "reversed", "short"])
+def test_duty_rejects_bad_input(case):
+    t = uniform_grid(60e-9, 1e-12)
+    v = pulse_train(0.5, t)
+    window = (5e-9, 55e-9)
+    if case == "flat":
+        v = np.zeros_like(t)
+    elif case == "one edge":
+        window = (5e-9, 6.5e-9)
+    elif case == "nan":
+        v[1000] = np.nan
+    elif case == "outside":
+        window = (5e-9, 70e-9)
+    elif case == "reversed":
+        t = t[::-1]
+    elif case == "short":
+        v = v[:-1]
+    with pytest.raises(MeasureError):
+        duty_pct(t, v, 0.6, *window)

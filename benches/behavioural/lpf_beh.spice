@@ -1,7 +1,7 @@
 .subckt lpf_beh vctrl vreg vss preset params: r=12k c1=40p c2=1.5p rpreset=8.5k
 
-R1 vctrl mid {r}
-C1 mid vreg {c1}
+R1 vctrl nzero {r}
+C1 nzero vreg {c1}
 C2 vctrl vreg {c2}
 
 * PRESET

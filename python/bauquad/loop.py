@@ -20,8 +20,11 @@ STEP = 40e-12
 UNLOADED = {"xbq.ib_ss", "xbq.ib_fll", "xbq.xauxload0.out", "xbq.vreg_ring"}
 RING_CURRENT = "i(v.xbq.vringsense)"
 SWALLOW = {6: 0, 7: 1, 8: 2}
-SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(xbq.div)", "v(vctrl)",
-           "v(vreg)", "v(out0)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)"]
+OUTPUTS = ("out0", "out90", "out180", "out270")
+INTEGRATOR = "xbq.xfilter.nzero"  # between R and C1 inside lpf, and inside lpf_beh
+SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(div)", "v(vctrl)",
+           "v(vreg)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)",
+           f"v({INTEGRATOR})", "v(xbq.pul)"] + [f"v({name})" for name in OUTPUTS]
 
 
 @dataclass
@@ -33,7 +36,8 @@ class Run:
     stop: float = 70e-9
     step_at: float = None            # ref_in edges from this time on come later by step
     step: float = 25e-12
-    sweep: float = 0.0               # each reference period longer by this, to sweep the sampling phase
+    sweep: float = 0.0               # reference edges later by this every sweep_every edges
+    sweep_every: int = 1
     ss_on: float = None              # enable times of the two pumps; None keeps a pump off
     helper_on: float = None
     dead_zone: bool = True
@@ -118,7 +122,7 @@ def top_netlist(workdir, behavioural=(), reduced=False, ring_current=None, hold=
 
 
 def reference_pwl(run, vdd):
-    period = 1 / REF_HZ + run.sweep
+    period = 1 / REF_HZ
     points = ["0 0"]
     edge = run.first_edge
     count = 0
@@ -129,7 +133,7 @@ def reference_pwl(run, vdd):
         points += [f"{rise:.9e} 0", f"{rise + REF_EDGE:.9e} {vdd}",
                    f"{fall:.9e} {vdd}", f"{fall + REF_EDGE:.9e} 0"]
         count += 1
-        edge = run.first_edge + count * period
+        edge = run.first_edge + count * period + (count // run.sweep_every) * run.sweep
     lines = ["Vrefsrc refsrc 0 PWL("]
     for start in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[start:start + 8]))
@@ -195,7 +199,9 @@ def deck_body(run, bench):
                   f"Cwout{phase} out{phase} 0 20f"]
     start = dict(run.state) or {"xbq.ck0": vreg, "xbq.ck180": 0.0, "xbq.ck90": vreg / 2,
                                 "xbq.ck270": vreg / 2}
+    # The integrating node starts at vctrl too, or the filter's zero leaves a slow tail in the run.
     start["vctrl"] = run.vctrl
+    start[INTEGRATOR] = run.vctrl
     items = [f"v({node})={value:.6f}" for node, value in start.items()]
     for index in range(0, len(items), 6):
         lines.append(".ic " + " ".join(items[index:index + 6]))
@@ -211,7 +217,7 @@ def simulate(bench, name, run, behavioural=(), step=STEP, signals=SIGNALS, reduc
                       snapshot=snapshot)
 
 
-def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
+def settle(bench, band, vctrl, ratio, behavioural=(), log=print, warm=0.0):
     """Node voltages that start a run with the ring swinging and the regulator settled. The
     regulator settles in microseconds, so its state comes from an operating point with the ring's
     mean current as its load. The ring, its loads and the sampler run 60 ns on a source at that
@@ -241,7 +247,24 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     state.update({node: value for node, value in supply.items()
                   if node.startswith(("xbq.xldo.", "xbq.xbias.")) or node == "xbq.ib_ldo"})
     state["vreg"] = supply["vreg"]
-    return state
+    if not warm:
+        return state
+
+    # The regulator's operating point misses its level under the ring's real current by a few mV,
+    # and it rings back over hundreds of ns. The ring and regulator therefore run together for
+    # warm seconds, and every run starts from the end of that.
+    warming = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=warm, state=state)
+    waves = simulate(bench, f"settle_b{band}_warm", warming, behavioural, reduced=True,
+                     signals=["v(vreg)"], snapshot=True)
+    drift = [measure.mean(waves["time"], waves["v(vreg)"], at - 10e-9, at)
+             for at in (warm / 2, warm)]
+    log(f"settle: vreg {drift[0]:.4f} V at {warm / 2 * 1e9:.0f} ns and {drift[1]:.4f} V at "
+        f"{warm * 1e9:.0f} ns of the ring on the live regulator")
+    warmed = {node: value for node, value in waves["state"].items()
+              if node.startswith("xbq.") and not node.startswith("xbq.xfilter.")
+              and node not in UNLOADED}
+    warmed["vreg"] = waves["state"]["vreg"]
+    return warmed
 
 
 def ring_difference(waves):
@@ -320,31 +343,67 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
-def lock_phase(waves, vdd, target):
-    """Phase error, as phase_error_deg reads it, at which the held difference crosses zero rising.
-    The reference edges of the run sweep the sampling phase; each held value is read 3 ns after
-    its edge and set against the phase error of that edge."""
+def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
+    """Sampling instant, carry-over, gain and offset of the held difference, fitted to a run whose
+    reference edges sweep across the ring. Each transfer shares the new sample with what vs still
+    holds, so vs[n] = carry * vs[n-1] + (1 - carry) * (gain * ring(edge[n] + delay) + offset),
+    with ring the difference ck0 - ck180. The lock point is the phase error at which the new
+    sample is zero on the rising ring difference."""
     time_axis = waves["time"]
+    period = 1 / target
     edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
-    edges = edges[edges < time_axis[-1] - 4e-9]
-    error = measure.phase_error_deg(edges, time_axis, ring_difference(waves), 1 / target)
-    held = np.array([held_difference(waves, edge + 3e-9) for edge in edges])
-    # The sweep may run either way, since the ring's own frequency error adds to it.
-    for index in range(len(edges) - 1):
-        first, second = held[index], held[index + 1]
-        step = (error[index + 1] - error[index] + 180) % 360 - 180
-        if first * second <= 0 and first != second and 0 < abs(step) < 40 \
-                and (second - first) * step > 0:
-            return float(error[index] + step * (-first) / (second - first)), held, error
-    raise SimulationError("the held difference never crosses zero rising in the sweep")
+    edges = edges[(edges > time_axis[0] + period) & (edges < time_axis[-1] - read)]
+    if edges.size < 12:
+        raise measure.MeasureError(f"{edges.size} reference edges in the sweep, at least 12 needed")
+    ring = ring_difference(waves)
+    held = np.array([held_difference(waves, edge + read) for edge in edges])
+    error = measure.phase_error_deg(edges, time_axis, ring, period)
+
+    # GRID OVER DELAY AND CARRY-OVER, LINEAR FIT OF GAIN AND OFFSET
+    delays = np.arange(-period / 2, period / 2, resolution)
+    samples = np.interp(edges[None, 1:] + delays[:, None], time_axis, ring)
+    centred = samples - samples.mean(axis=1, keepdims=True)
+    spread = np.sum(centred ** 2, axis=1)
+    best = None
+    for carry in np.arange(0.0, 0.95, 0.01):
+        target_values = held[1:] - carry * held[:-1]
+        deviation = target_values - target_values.mean()
+        slope = centred @ deviation / spread
+        residual = np.sum(deviation ** 2) - slope * (centred @ deviation)
+        residual = np.where(slope > 0, residual, np.inf)
+        index = int(np.argmin(residual))
+        if best is None or residual[index] < best[0]:
+            intercept = target_values.mean() - slope[index] * samples[index].mean()
+            best = (residual[index], delays[index], carry, slope[index] / (1 - carry),
+                    intercept / (1 - carry))
+    if best is None or not np.isfinite(best[0]):
+        raise measure.MeasureError("the held difference does not follow the ring in the sweep")
+    residual, delay, carry, gain, offset = best
+    rms = float(np.sqrt(residual / (edges.size - 1)))
+    swing = float(np.ptp(ring[time_axis > edges[0]]) / 2)
+    if rms > 0.1 * swing or carry > 0.9 or gain < 0.2:
+        raise measure.MeasureError(f"the sampler fit leaves {rms * 1e3:.0f} mV rms with carry-over "
+                                   f"{carry:.2f}; the sweep does not show the sampler")
+
+    # LOCK POINT
+    level = -offset / gain
+    zero = measure.crossings(time_axis, ring, 0.0)
+    shifted = measure.crossings(time_axis, ring, level)
+    if zero.size == 0 or shifted.size == 0:
+        raise measure.MeasureError(f"the ring difference never crosses {level:.3f} V")
+    lag = float(np.median([shift - zero[np.argmin(abs(zero - shift))] for shift in shifted]))
+    lock = float(measure.wrap_deg(360.0 * (lag - delay) / period))
+    return dict(lock_deg=lock, delay=float(delay), carry=float(carry), gain=float(gain),
+                offset=float(offset), rms=rms, held=held, error=error,
+                span_deg=float(np.ptp(np.degrees(np.unwrap(np.radians(error))))))
 
 
 def place_reference(bench, point, ratio, state, target, behavioural=(), offset_deg=-20.0, log=print):
     """Reference timing for the closed loop, with the pumps off. The search ran with the reference
     still and without the helper, so vctrl is trimmed on the whole deck by two runs and a secant.
-    A run whose reference sweeps its phase across the sampler then finds the phase error at which
-    the held difference is zero, the lock point. The first edge comes offset_deg away from it, on
-    the ring crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
+    A run whose reference sweeps its phase across the sampler gives the sampler's timing and
+    carry-over, and from them the lock point. The first edge comes offset_deg away from it, on the
+    ring crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
     half = bench.vdd / 2
     vctrl = point["vctrl"]
     period = 1 / target
@@ -363,17 +422,23 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
     vctrl = trimmed
 
     # PHASE SWEEP, AND THE CROSSINGS AND DIVIDER EDGES AT THE TRIMMED VCTRL
-    # 22 edges 110 ps apart cover more than a ring period, with room for the ring's own error.
-    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=330e-9,
-                sweep=110e-12, state=state)
+    # The phase steps by 150 ps every second edge, 12 steps in all. Each repeated phase shows the
+    # sampler's carry-over on its own, which a steady sweep of a near-sine ring cannot tell apart
+    # from a delay. The fit needs far less than a ring period, as vreg may drift during the sweep.
+    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9,
+                stop=30e-9 + 24.5 / REF_HZ, sweep=150e-12, sweep_every=2, state=state)
     run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9, state=state)
     swept, waves = parallel(lambda: simulate(bench, "placement_sweep", sweep, behavioural),
                             lambda: simulate(bench, "placement", run, behavioural))
-    lock, held, error = lock_phase(swept, bench.vdd, target)
+    fit = sampler_fit(swept, bench.vdd, target)
+    lock = fit["lock_deg"]
+    log(f"placement: sweep spans {fit['span_deg']:.0f} deg of phase error, sampling "
+        f"{fit['delay'] * 1e12:.0f} ps after ref_in, carry-over {fit['carry']:.2f}, gain "
+        f"{fit['gain']:.2f}, offset {fit['offset'] * 1e3:.0f} mV, {fit['rms'] * 1e3:.1f} mV rms left")
     trimmed = free_frequency(waves, 30e-9, 69e-9)
     time_axis = waves["time"]
     ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
-    divider = measure.crossings(time_axis, waves["v(xbq.div)"], half)
+    divider = measure.crossings(time_axis, waves["v(div)"], half)
     ref_in = measure.crossings(time_axis, waves["v(ref_in)"], half)
     ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], half)
     ref_delay = float(np.median([inner - ref_in[np.argmin(abs(ref_in - inner))]
@@ -391,7 +456,7 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
         f"({frequency / 1e6:.3f} to {trimmed / 1e6:.3f} MHz), first edge {best[0] * 1e9:.3f} ns, "
         f"PFD skew {best[1] * 1e12:.0f} ps")
     return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
-                ref_delay=ref_delay)
+                ref_delay=ref_delay, fit=fit)
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
@@ -424,7 +489,7 @@ def helper_pull(waves, run):
     return end - start
 
 
-def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
+def figures(bench, waves, target, run, window=16, spur_cycles=32):
     time_axis = waves["time"]
     stop = time_axis[-1]
     period_ref = 1 / REF_HZ
@@ -432,10 +497,13 @@ def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
     edges = measure.crossings(time_axis, waves["v(ref_in)"], bench.vdd / 2)
     edges = edges[(edges > time_axis[0] + 2 / target) & (edges < stop - 2 / target)]
     error = measure.phase_error_deg(edges, time_axis, ring, 1 / target)
-    frequency = measure.frequency(time_axis, ring, 0.0, stop - settle_edges * period_ref, stop)
-    decision = measure.lock_decision(error, frequency, target, window=settle_edges)
+    before_step = int(np.count_nonzero(edges < run.step_at))
+    frequency = measure.frequency(time_axis, ring, 0.0, stop - window * period_ref, stop)
+    decision = measure.lock_decision(error, frequency, target, before_step, window=window)
+    response = measure.step_response_deg(error, before_step, window=window)
     last = time_axis > stop - spur_cycles * period_ref
     fired = bool(np.max(waves["v(fire)"][last]) > bench.vdd / 2)
+
     # A loop off frequency has no carrier at the target, and then no spur figure at all.
     try:
         spur = measure.ref_spur_dbc(time_axis, waves["v(out0)"], REF_HZ, target, cycles=spur_cycles)
@@ -443,5 +511,14 @@ def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
         spur = None
     power = measure.power_mw(time_axis, [waves["i(vsupplya)"], waves["i(vsupply)"]],
                              [bench.vdda, bench.vdd], stop - spur_cycles * period_ref, stop)
-    return dict(error=error, edges=edges, frequency=frequency, decision=decision, fired=fired,
-                spur=spur, power=power)
+    duty = {name: measure.duty_pct(time_axis, waves[f"v({name})"], bench.vdd / 2,
+                                   stop - spur_cycles * period_ref, stop) for name in OUTPUTS}
+    return dict(error=error, edges=edges, before_step=before_step, frequency=frequency,
+                decision=decision, response=response, fired=fired, spur=spur, power=power,
+                duty=duty)
+
+
+def cycle_slips(error):
+    """Whole ring cycles gained or lost over the run, from the unwrapped phase error."""
+    unwrapped = np.degrees(np.unwrap(np.radians(np.asarray(error, dtype=float))))
+    return int(round((unwrapped[-1] - unwrapped[0]) / 360.0))

@@ -157,25 +157,90 @@ def phase_error_deg(ref_edges, t, v_diff, period):
     return np.mod(360.0 * lead / period + 180.0, 360.0) - 180.0
 
 
-def lock_decision(phase_err_deg, freq_hz, target_hz, window=16, max_move_deg=1.0, freq_tol=1e-3):
-    """Lock verdict from the last `window` phase errors and the mean frequency."""
+def wrap_deg(degrees):
+    """Angles folded into [-180, 180)."""
+    return np.mod(np.asarray(degrees) + 180.0, 360.0) - 180.0
+
+
+def circular_mean_deg(degrees):
+    radians = np.radians(degrees)
+    return float(np.degrees(np.arctan2(np.sin(radians).mean(), np.cos(radians).mean())))
+
+
+def lock_decision(phase_err_deg, freq_hz, target_hz, before_step, window=16, max_move_deg=0.25,
+                  max_residual_deg=1.0, freq_tol=1e-3):
+    """Lock verdict from the phase errors at every reference edge, of which the first before_step
+    come before the reference steps, and the mean frequency over the last window."""
     phase = _array("phase_err_deg", phase_err_deg)
     freq = _array("freq_hz", freq_hz, allow_scalar=True)
     if np.any(freq <= 0.0):
         raise MeasureError("freq_hz must be positive")
     target_hz = _scalar("target_hz", target_hz, positive=True)
     window = _integer("window", window, 2)
+    before_step = _integer("before_step", before_step, window)
     max_move_deg = _scalar("max_move_deg", max_move_deg, positive=True)
+    max_residual_deg = _scalar("max_residual_deg", max_residual_deg, positive=True)
     freq_tol = _scalar("freq_tol", freq_tol, positive=True)
-    if phase.size < window:
-        raise MeasureError(f"{phase.size} phase errors, at least {window} needed")
+    if phase.size - before_step < window:
+        raise MeasureError(f"{phase.size - before_step} phase errors after the step, "
+                           f"at least {window} needed")
 
-    # The errors are not unwrapped, so a loop sitting near 180 degrees reads as moving.
-    recent = phase[-window:]
+    # Errors are taken about the settled phase before the step, so a lock point near 180
+    # degrees does not read as moving.
+    settled = phase[before_step - window:before_step]
+    deviation = wrap_deg(phase - circular_mean_deg(settled))
+    recent = deviation[-window:]
     move_deg = float(recent.max() - recent.min())
+    residual_deg = float(recent.mean() - deviation[before_step - window:before_step].mean())
     freq_error = float((freq.mean() - target_hz) / target_hz)
-    locked = move_deg < max_move_deg and abs(freq_error) <= freq_tol
-    return {"locked": bool(locked), "move_deg": move_deg, "freq_error": freq_error}
+    locked = (move_deg < max_move_deg and abs(residual_deg) <= max_residual_deg
+              and abs(freq_error) <= freq_tol)
+    return {"locked": bool(locked), "move_deg": move_deg, "step_residual_deg": residual_deg,
+            "freq_error": freq_error}
+
+
+def step_response_deg(phase_err_deg, before_step, window=16):
+    """Phase error at each edge from the step on, less its mean over the window before it."""
+    phase = _array("phase_err_deg", phase_err_deg)
+    window = _integer("window", window, 1)
+    before_step = _integer("before_step", before_step, window)
+    if phase.size <= before_step:
+        raise MeasureError("no phase error after the step")
+    settled = phase[before_step - window:before_step]
+    reference = circular_mean_deg(settled)
+    offset = wrap_deg(settled - reference).mean()
+    return wrap_deg(phase[before_step:] - reference) - offset
+
+
+def model_error_pct(transistor, model, step_deg):
+    """Largest gap between two step responses sampled at the same edges, as a share of the step."""
+    transistor = _array("transistor", transistor)
+    model = _array("model", model)
+    if transistor.size != model.size:
+        raise MeasureError(f"transistor has {transistor.size} edges and model has {model.size}")
+    step_deg = _scalar("step_deg", step_deg)
+    if step_deg == 0.0:
+        raise MeasureError("step_deg must not be zero")
+    return float(100.0 * np.max(np.abs(transistor - model)) / abs(step_deg))
+
+
+# DUTY CYCLE
+
+def duty_pct(t, v, level, t_start, t_stop):
+    """Share of time that v spends above level, over the whole periods inside [t_start, t_stop]."""
+    t, v = _waveform(t, v)
+    level = _scalar("level", level)
+    t_start, t_stop = _window(t, t_start, t_stop)
+
+    rising = crossings(t, v, level, +1)
+    falling = crossings(t, v, level, -1)
+    rising = rising[(rising >= t_start) & (rising <= t_stop)]
+    if rising.size < 2:
+        raise MeasureError(f"{rising.size} rising crossings in the window, at least 2 needed")
+    # Crossings alternate, so exactly one falling edge lies in each period.
+    falling = falling[(falling > rising[0]) & (falling < rising[-1])]
+    high = np.sum(falling - rising[:-1])
+    return float(100.0 * high / (rising[-1] - rising[0]))
 
 
 # SPECTRUM
