@@ -359,27 +359,33 @@ def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
     held = np.array([held_difference(waves, edge + read) for edge in edges])
     error = measure.phase_error_deg(edges, time_axis, ring, period)
 
-    # GRID OVER DELAY AND CARRY-OVER, LINEAR FIT OF GAIN AND OFFSET
+    # GRID OVER DELAY AND CARRY-OVER, WEIGHTED LINEAR FIT OF GAIN AND OFFSET
+    # Samples on the flat tops of the ring carry little timing and the model fits them worst, so
+    # they count a twentieth. The lock point lies on the steep part.
     delays = np.arange(-period / 2, period / 2, resolution)
     samples = np.interp(edges[None, 1:] + delays[:, None], time_axis, ring)
-    centred = samples - samples.mean(axis=1, keepdims=True)
-    spread = np.sum(centred ** 2, axis=1)
+    steep = 0.6 * np.max(np.abs(held))
     best = None
     for carry in np.arange(0.0, 0.95, 0.01):
         target_values = held[1:] - carry * held[:-1]
-        deviation = target_values - target_values.mean()
-        slope = centred @ deviation / spread
-        residual = np.sum(deviation ** 2) - slope * (centred @ deviation)
+        weight = np.where(np.abs(target_values / (1 - carry)) < steep, 1.0, 0.05)
+        weight /= weight.sum()
+        sample_mean = samples @ weight
+        centred = samples - sample_mean[:, None]
+        deviation = target_values - target_values @ weight
+        covariance = (centred * weight) @ deviation
+        slope = covariance / np.sum(centred ** 2 * weight, axis=1)
+        residual = np.sum(deviation ** 2 * weight) - slope * covariance
         residual = np.where(slope > 0, residual, np.inf)
         index = int(np.argmin(residual))
         if best is None or residual[index] < best[0]:
-            intercept = target_values.mean() - slope[index] * samples[index].mean()
+            intercept = target_values @ weight - slope[index] * sample_mean[index]
             best = (residual[index], delays[index], carry, slope[index] / (1 - carry),
                     intercept / (1 - carry))
     if best is None or not np.isfinite(best[0]):
         raise measure.MeasureError("the held difference does not follow the ring in the sweep")
     residual, delay, carry, gain, offset = best
-    rms = float(np.sqrt(residual / (edges.size - 1)))
+    rms = float(np.sqrt(residual))
     swing = float(np.ptp(ring[time_axis > edges[0]]) / 2)
     if rms > 0.1 * swing or carry > 0.9 or gain < 0.2:
         raise measure.MeasureError(f"the sampler fit leaves {rms * 1e3:.0f} mV rms with carry-over "
@@ -443,10 +449,19 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
     ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], half)
     ref_delay = float(np.median([inner - ref_in[np.argmin(abs(ref_in - inner))]
                                  for inner in ref_inner if inner > ref_in[0]]))
+
+    # Phase errors are read at ref_in's crossing, which comes after the source's edge starts by
+    # half the edge and the pin's RC.
+    source_edges = run.first_edge + np.arange(ref_in.size) / REF_HZ
+    source_delay = float(np.median(ref_in - source_edges))
+
+    # Ring level at the ck0 over ck180 crossing, where the samplers hold at lock
+    crossing_v = float(np.median(np.interp(ring, time_axis, waves["v(xbq.ck0)"])))
+
     best = None
     for crossing in ring[(ring > 20e-9) & (ring < 45e-9)]:
-        edge = crossing + (lock + offset_deg) / 360 * period
-        sample = edge + ref_delay
+        edge = crossing + (lock + offset_deg) / 360 * period - source_delay
+        sample = edge + source_delay + ref_delay
         skew = divider[np.argmin(abs(divider - sample))] - sample
         if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
             best = (edge, skew)
@@ -454,16 +469,21 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
         raise SimulationError("no ring crossing to place the reference on")
     log(f"placement: lock at {lock:.1f} deg, vctrl trimmed to {vctrl:.4f} V "
         f"({frequency / 1e6:.3f} to {trimmed / 1e6:.3f} MHz), first edge {best[0] * 1e9:.3f} ns, "
-        f"PFD skew {best[1] * 1e12:.0f} ps")
+        f"PFD skew {best[1] * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
     return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
-                ref_delay=ref_delay, fit=fit)
+                ref_delay=ref_delay, source_delay=source_delay, crossing_v=crossing_v, fit=fit)
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
+    """The loop after handover. The samplers have followed the reference for microseconds by then,
+    so vs starts with no difference, at the level of the ring's crossing, rather than with what the
+    settling run left on it."""
     first = placement["first_edge"]
+    start = dict(state)
+    start["xbq.vs_p"] = start["xbq.vs_n"] = placement["crossing_v"]
     return Run(band=point["band"], vctrl=placement["vctrl"], ratio=ratio, first_edge=first,
                stop=first + settle + after, step_at=first + settle - 1e-9,
-               ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=state)
+               ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=start)
 
 
 def helper_run(point, placement, ratio, state, shift, cycles=10):
