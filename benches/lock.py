@@ -13,7 +13,7 @@ from bauquad import loop, measure, spice  # noqa: E402
 
 TARGET = 600e6
 RATIO = 8
-WARM = 400e-9  # ring on the live regulator before the trim, the sweep and the closed loop
+WARM = 400e-9  # whole deck at the trimmed vctrl before the sweep and the closed loop
 
 
 def main():
@@ -34,9 +34,12 @@ def main():
     # OPERATING POINT AND REFERENCE PLACEMENT
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
     point = loop.search_band(bench, TARGET, RATIO, state, behavioural, log=log)
-    state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log,
-                        warm=WARM)
-    placement = loop.place_reference(bench, point, RATIO, state, TARGET, behavioural, log=log)
+    state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
+    vctrl = loop.trim(bench, point, RATIO, state, TARGET, point["vctrl"], behavioural, log=log)
+    state = loop.warm(bench, point, vctrl, RATIO, state, WARM, behavioural, log=log)
+    vctrl = loop.trim(bench, point, RATIO, state, TARGET, vctrl, behavioural, log=log,
+                      name="trim_warm")
+    placement = loop.place_reference(bench, point, RATIO, state, TARGET, vctrl, behavioural, log=log)
 
     # CLOSED LOOP, AND THE HELPER ALONE EACH WAY WITH ITS DEAD ZONE OFF
     main_run = loop.closed_loop_run(point, placement, RATIO, state)

@@ -217,7 +217,7 @@ def simulate(bench, name, run, behavioural=(), step=STEP, signals=SIGNALS, reduc
                       snapshot=snapshot)
 
 
-def settle(bench, band, vctrl, ratio, behavioural=(), log=print, warm=0.0):
+def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     """Node voltages that start a run with the ring swinging and the regulator settled. The
     regulator settles in microseconds, so its state comes from an operating point with the ring's
     mean current as its load. The ring, its loads and the sampler run 60 ns on a source at that
@@ -247,22 +247,30 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print, warm=0.0):
     state.update({node: value for node, value in supply.items()
                   if node.startswith(("xbq.xldo.", "xbq.xbias.")) or node == "xbq.ib_ldo"})
     state["vreg"] = supply["vreg"]
-    if not warm:
-        return state
+    return state
 
-    # The regulator's operating point misses its level under the ring's real current by a few mV,
-    # and it rings back over hundreds of ns. The ring and regulator therefore run together for
-    # warm seconds, and every run starts from the end of that.
-    warming = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=warm, state=state)
-    waves = simulate(bench, f"settle_b{band}_warm", warming, behavioural, reduced=True,
-                     signals=["v(vreg)"], snapshot=True)
-    drift = [measure.mean(waves["time"], waves["v(vreg)"], at - 10e-9, at)
-             for at in (warm / 2, warm)]
-    log(f"settle: vreg {drift[0]:.4f} V at {warm / 2 * 1e9:.0f} ns and {drift[1]:.4f} V at "
-        f"{warm * 1e9:.0f} ns of the ring on the live regulator")
-    warmed = {node: value for node, value in waves["state"].items()
-              if node.startswith("xbq.") and not node.startswith("xbq.xfilter.")
-              and node not in UNLOADED}
+
+WARMED = ("xbq.xldo.", "xbq.xbias.", "xbq.ib_", "xbq.xring.", "xbq.ck", "xbq.xbuf", "xbq.aux",
+          "xbq.xdummy")
+
+
+def warm(bench, point, vctrl, ratio, state, duration, behavioural=(), log=print):
+    """The regulator, ring and buffers after duration on the whole deck at vctrl, with the reference
+    and both pumps off. The whole deck's ring runs slower than the search deck's, by up to 4% at ff,
+    so the trim moves vctrl and the ring's current, and the regulator's operating point no longer
+    holds. Left alone, vreg then sags by several mV over hundreds of ns during the sweep and the
+    closed loop. The divider, PFD, pulser and samplers keep their earlier state, because with no
+    reference edges the PFD would end holding one output high."""
+    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=duration,
+              state=state)
+    waves = simulate(bench, "warm", run, behavioural, signals=["v(vreg)"], snapshot=True)
+    level = [measure.mean(waves["time"], waves["v(vreg)"], at - 10e-9, at)
+             for at in (20e-9, duration / 2, duration)]
+    log(f"warm: vreg {level[0]:.4f}, {level[1]:.4f} and {level[2]:.4f} V at 20 ns, "
+        f"{duration / 2 * 1e9:.0f} ns and {duration * 1e9:.0f} ns on the whole deck at vctrl {vctrl:.4f} V")
+    warmed = dict(state)
+    warmed.update({node: value for node, value in waves["state"].items()
+                   if node.startswith(WARMED)})
     warmed["vreg"] = waves["state"]["vreg"]
     return warmed
 
@@ -404,28 +412,32 @@ def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
                 span_deg=float(np.ptp(np.degrees(np.unwrap(np.radians(error))))))
 
 
-def place_reference(bench, point, ratio, state, target, behavioural=(), offset_deg=-20.0, log=print):
-    """Reference timing for the closed loop, with the pumps off. The search ran with the reference
-    still and without the helper, so vctrl is trimmed on the whole deck by two runs and a secant.
-    A run whose reference sweeps its phase across the sampler gives the sampler's timing and
-    carry-over, and from them the lock point. The first edge comes offset_deg away from it, on the
-    ring crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
-    half = bench.vdd / 2
-    vctrl = point["vctrl"]
-    period = 1 / target
-
-    # TRIM ON THE WHOLE DECK
+def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, name="trim"):
+    """vctrl for the target on the whole deck, by two runs and a secant from vctrl. The search ran
+    with the reference still and without the divider, PFD and pumps."""
     def whole(vctrl, name):
         trial = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9,
                     state=state)
         return free_frequency(simulate(bench, name, trial, behavioural), 30e-9, 69e-9)
 
-    frequency = whole(vctrl, "placement_trim")
+    frequency = whole(vctrl, name)
     trimmed = vctrl + (target - frequency) / point["kvco"]
-    second = whole(trimmed, "placement_trim2")
+    second = whole(trimmed, f"{name}_next")
     if second != frequency:
         trimmed += (target - second) * (trimmed - vctrl) / (second - frequency)
-    vctrl = trimmed
+    log(f"trim: {frequency / 1e6:.3f} MHz at {vctrl:.4f} V and {second / 1e6:.3f} MHz at the next "
+        f"step, vctrl trimmed to {trimmed:.4f} V")
+    return trimmed
+
+
+def place_reference(bench, point, ratio, state, target, vctrl, behavioural=(), offset_deg=-20.0,
+                    log=print):
+    """Reference timing for the closed loop at the trimmed vctrl, with the pumps off. A run whose
+    reference sweeps its phase across the sampler gives the sampler's timing and carry-over, and
+    from them the lock point. The first edge comes offset_deg away from it, on the ring crossing
+    next to a divider edge, so the PFD skew starts inside the dead zone."""
+    half = bench.vdd / 2
+    period = 1 / target
 
     # PHASE SWEEP, AND THE CROSSINGS AND DIVIDER EDGES AT THE TRIMMED VCTRL
     # The phase steps by 150 ps every second edge, 12 steps in all. Each repeated phase shows the
@@ -441,7 +453,7 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
     log(f"placement: sweep spans {fit['span_deg']:.0f} deg of phase error, sampling "
         f"{fit['delay'] * 1e12:.0f} ps after ref_in, carry-over {fit['carry']:.2f}, gain "
         f"{fit['gain']:.2f}, offset {fit['offset'] * 1e3:.0f} mV, {fit['rms'] * 1e3:.1f} mV rms left")
-    trimmed = free_frequency(waves, 30e-9, 69e-9)
+    ring_frequency = free_frequency(waves, 30e-9, 69e-9)
     time_axis = waves["time"]
     ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
     divider = measure.crossings(time_axis, waves["v(div)"], half)
@@ -467,10 +479,10 @@ def place_reference(bench, point, ratio, state, target, behavioural=(), offset_d
             best = (edge, skew)
     if best is None:
         raise SimulationError("no ring crossing to place the reference on")
-    log(f"placement: lock at {lock:.1f} deg, vctrl trimmed to {vctrl:.4f} V "
-        f"({frequency / 1e6:.3f} to {trimmed / 1e6:.3f} MHz), first edge {best[0] * 1e9:.3f} ns, "
+    log(f"placement: lock at {lock:.1f} deg, ring at {ring_frequency / 1e6:.3f} MHz, first edge "
+        f"{best[0] * 1e9:.3f} ns, "
         f"PFD skew {best[1] * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
-    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
+    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=ring_frequency,
                 ref_delay=ref_delay, source_delay=source_delay, crossing_v=crossing_v, fit=fit)
 
 
