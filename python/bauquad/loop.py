@@ -22,6 +22,7 @@ RING_CURRENT = "i(v.xbq.vringsense)"
 SWALLOW = {6: 0, 7: 1, 8: 2}
 OUTPUTS = ("out0", "out90", "out180", "out270")
 INTEGRATOR = "xbq.xfilter.nzero"  # between R and C1 inside lpf, and inside lpf_beh
+TUNING = "xbq.xring.tune"
 SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(div)", "v(vctrl)",
            "v(vreg)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)",
            f"v({INTEGRATOR})", "v(xbq.pul)"] + [f"v({name})" for name in OUTPUTS]
@@ -199,6 +200,10 @@ def deck_body(run, bench):
                   f"Cwout{phase} out{phase} 0 20f"]
     start = dict(run.state) or {"xbq.ck0": vreg, "xbq.ck180": 0.0, "xbq.ck90": vreg / 2,
                                 "xbq.ck270": vreg / 2}
+    # The band switches tie the tuning nodes to vctrl, so they are left to the operating point:
+    # held at an earlier vctrl they fight the new one, and at ss the operating point then fails.
+    start = {node: value for node, value in start.items() if not node.startswith(TUNING)}
+
     # The integrating node starts at vctrl too, or the filter's zero leaves a slow tail in the run.
     start["vctrl"] = run.vctrl
     start[INTEGRATOR] = run.vctrl
