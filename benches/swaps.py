@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 ORDER = ["lpf", "bias", "ldo", "qbuf", "vco_ring", "prescaler", "counter", "pfd", "dzpump",
          "pulser", "sspd", "sscp"]
-FIGURES = ["locked", "band", "vctrl_v", "move_deg", "freq_error_ppm", "helper_lead_mv",
-           "helper_lag_mv", "ref_spur_dbc", "power_mw", "bench_s"]
+FIGURES = ["locked", "band", "vctrl_v", "step_residual_deg", "move_deg", "freq_error_ppm",
+           "helper_lead_mv", "helper_lag_mv", "ref_spur_dbc", "power_mw", "bench_s"]
 
 
 def step(index, corner, workdir):

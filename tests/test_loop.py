@@ -215,3 +215,15 @@ def test_sampler_fit_rejects_a_sweep_without_sampler(case):
         waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(MeasureError):
         loop.sampler_fit(waves, VDD, 600e6)
+
+
+# CYCLE SLIPS
+
+@pytest.mark.parametrize("error, slips", [
+    ([-20.0, -10.0, -5.0, -1.0, 0.0], 0),
+    ([-48.0, 27.0, 139.0, -80.0, -75.0, -52.0], 1),
+    ([52.0, -27.0, -139.0, 80.0, 75.0, 52.0], -1),
+    ([170.0, -175.0, -170.0, 175.0, 170.0], 0),
+])
+def test_cycle_slips(error, slips):
+    assert loop.cycle_slips(error) == slips

@@ -53,26 +53,9 @@ The full list of what is not met or not built, with reasons, is signoff/pending,
 
 ## The closed-loop run
 
-benches/lock.py is the lock bench. It runs the top netlist with every block on transistors, the reference
-through 50 ohm with 150 ps edges, and the serializer inputs as loads, in these steps:
-
-- The regulator's state is the operating point of regulator, bias and filter with the ring's mean current as
-  their load, and the ring, buffers and sampling path then run 60 ns on that level. Every later run starts from
-  these node voltages, because the regulator itself takes microseconds to settle.
-- A successive-approximation search over the five band bits at vctrl 0.55 V and a secant on vctrl find the band
-  and vctrl for 600 MHz with the pumps off. vctrl is then trimmed on the whole deck.
-- A run whose reference edges sweep across one ring period finds the phase at which the sampler's held
-  difference is zero. The first reference edge is placed 20 degrees from it, on the ring crossing next to a
-  divider edge, so that the PFD skew starts inside the dead zone.
-- The closed loop runs 1.2 us with both pumps on and the dead zone on, the reference steps 25 ps later, and it
-  runs 1.3 us more. lock.locked is 1 when the phase error moves less than 1 degree over the last 16 reference
-  cycles, the mean frequency is within 0.1% of 600 MHz, fire stays low over the last 32 cycles, and the helper
-  pulls the right way in two more runs with the dead zone off and the reference moved 3 ns each way.
-
-The phase error and vctrl of the tt run are in doc/plots/lock_tt.png (benches/plot_lock.py on the run's
-phase_error.csv, schematic). The sweep's estimate of the lock point is 15 to 30 degrees off, so the runs start
-5.5 degrees (tt) and 3.8 degrees (ss) from the phase they settle at rather than 20 (phase_start_deg), and the
-start is on the pending list. At ff the sweep finds no lock point and the bench stops before the closed loop.
+benches/lock.py is the lock bench. It runs the top netlist with every block on transistors, from a settled
+start 20 degrees from the lock point, and steps the reference by 25 ps after 1.2 us. Its steps, the lock
+verdict, the negative control and the runs at each corner are in doc/lock.md.
 
 ## Sign-off
 

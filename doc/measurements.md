@@ -1,13 +1,16 @@
 # Measurements
 
-The closed-loop figures (lock.locked, lock.ref_spur_dbc, lock.power_mw) and the oscillator's frequency are computed from ngspice waveforms by python/bauquad/measure.py. The library takes numpy arrays in seconds, volts, amperes and hertz. It either returns a figure or raises MeasureError, and a bench that catches MeasureError must print nothing for that figure.
+The closed-loop figures (lock.locked, lock.ref_spur_dbc, lock.power_mw, lock.out_duty_pct) and the oscillator's frequency are computed from ngspice waveforms by python/bauquad/measure.py. The library takes numpy arrays in seconds, volts, amperes and hertz. It either returns a figure or raises MeasureError, and a bench that catches MeasureError must print nothing for that figure.
 
 | Function | Returns |
 |---|---|
 | crossings(t, v, level, direction=+1) | times where v crosses level, rising (+1) or falling (-1) |
 | frequency(t, v, level, t_start, t_stop) | frequency in Hz |
 | phase_error_deg(ref_edges, t, v_diff, period) | ring phase error in degrees, one value per reference edge |
-| lock_decision(phase_err_deg, freq_hz, target_hz, window=16, max_move_deg=1.0, freq_tol=1e-3) | dict with locked, move_deg and freq_error |
+| lock_decision(phase_err_deg, freq_hz, target_hz, before_step, window=16, max_move_deg=0.25, max_residual_deg=1.0, freq_tol=1e-3) | dict with locked, move_deg, step_residual_deg and freq_error |
+| step_response_deg(phase_err_deg, before_step, window=16) | phase error from the step on, less its settled mean before the step |
+| model_error_pct(transistor, model, step_deg) | largest gap between two step responses in percent of the step |
+| duty_pct(t, v, level, t_start, t_stop) | share of time above level over whole periods, in percent |
 | ref_spur_dbc(t, v, f_ref, f_out, cycles=32, t_stop=None) | larger reference spur in dBc |
 | power_mw(t, currents, volts, t_start, t_stop) | mean power drawn from the supplies in mW |
 
@@ -29,12 +32,23 @@ An edge whose nearest crossing is more than one period away raises MeasureError,
 
 ## Lock
 
-The loop is declared locked when both of these hold:
+The closed loop runs with a reference that steps 25 ps (5.4 degrees at 600 MHz) later from edge before_step on. The loop is declared locked when all of these hold:
 
-- Over the last 16 phase errors (one per reference cycle), the maximum minus the minimum is less than 1 degree.
+- The step has been corrected. The mean phase error over the last 16 reference cycles lies within 1 degree of its mean over the 16 cycles before the step (step_residual_deg).
+- Over the last 16 phase errors the maximum minus the minimum is less than 0.25 degrees (move_deg).
 - The mean of the given frequencies is within 0.1% of the target (600 MHz), inclusive.
 
-The returned freq_error is signed, (mean - target) / target. Fewer phase errors than the window raise MeasureError. The phase errors are not unwrapped. A loop sitting near ±180 degrees sits at the unstable point and will read as moving, which errs toward "not locked".
+A free ring keeps the step, and one whose frequency error undoes the step by the end moves too far over the last 16 cycles. The move bound allows at most 1.6 degrees of drift between the two windows, about 97 cycles apart, so no free ring passes both tests.
+
+The phase errors are taken about the circular mean of the 16 errors before the step, so a lock point near ±180 degrees does not read as moving. The returned freq_error is signed, (mean - target) / target. Fewer than 16 phase errors on either side of the step raise MeasureError.
+
+## Step response and model agreement
+
+step_response_deg gives the phase error at each reference edge from the step on, less its mean over the 16 cycles before the step. It starts near +5.4 degrees and decays to zero in a loop that corrects the step. model_error_pct takes the transistor and model responses at the same edges and returns the largest absolute gap as a share of the step, in percent.
+
+## Duty cycle
+
+The duty cycle is measured between the first and last rising crossings of the level inside the window, so only whole periods count. It is the summed time from each rising crossing to the next falling one, divided by that span. The level is vdd / 2 for the buffer outputs. Fewer than two rising crossings raise MeasureError.
 
 ## Reference spur
 

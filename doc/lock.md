@@ -1,0 +1,168 @@
+# Lock bench
+
+The lock bench (benches/lock.py, bench lock in signoff/bauquad.toml) closes the whole loop on transistors at
+one corner and judges whether it reaches and holds lock. It runs the top netlist with every block as its
+schematic, the reference through 50 ohm with 150 ps edges, and each output loaded by a serializer clock input
+(sg13g2_inv_1 with 3 fF) and 20 fF of wire. Every figure below comes from ngspice runs of the schematic with
+estimated wire loads. None comes from the model or an extracted layout.
+
+## Steps
+
+The bench starts the loop in the state after handover, at N = 8 and 600 MHz.
+
+- Operating point. The regulator, bias and filter are solved with the ring's mean current as their load, and
+  the ring, buffers and samplers run 60 ns on that vreg. Every later run starts from these node voltages.
+- Band search. A successive approximation over the five band bits at vctrl 0.55 V, then a secant on vctrl,
+  on a deck without the divider, PFD and pumps.
+- Trim. vctrl is trimmed to 600 MHz by two runs and a secant on the whole deck.
+- Warm start. The whole deck runs 400 ns at the trimmed vctrl with the reference and both pumps off, and the
+  regulator, bias, ring and buffers take their state from its end. vctrl is then trimmed again from there.
+- Reference placement. A run whose reference phase steps by 150 ps every second edge (24 edges) is fitted
+  for the samplers' timing and carry-over, which give the lock point. The first reference edge is placed
+  20 degrees before it, on the ring crossing whose divider edge gives the smallest PFD skew.
+- Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs 1.2 us, the reference
+  steps 25 ps later (5.4 degrees), and it runs 1.3 us more.
+- Helper polarity. Two more runs hold the sub-sampling pump off, turn the dead zone off and move the
+  reference 3 ns early and 3 ns late. vctrl must fall when the reference leads and rise when it lags.
+
+Every run starts with the filter's integrating node (between R and C1 in lpf) at the same voltage as vctrl,
+so the filter holds no charge that the loop would have to work off. The closed loop also starts with no held
+difference on the samplers (vs_p and vs_n at the ring's crossing level). In the product the samplers have
+followed the reference for microseconds before handover, and a stale difference left by the settling run
+would act on the first pump pulses.
+
+## Verdict
+
+lock.locked is 1 when every test below holds.
+
+| Test | Figure | Bound |
+|---|---|---|
+| The step has been corrected: mean phase error over the last 16 reference cycles against its mean over the 16 cycles before the step | step_residual_deg | within 1 degree |
+| The phase error is still over the last 16 cycles (maximum minus minimum) | move_deg | less than 0.25 degrees |
+| Mean frequency over the last 16 cycles | freq_error_ppm | within 1000 ppm of 600 MHz |
+| fire stays low over the last 32 cycles | fired | 0 |
+| The helper pulls the right way with the reference early and late | helper_lead_mv, helper_lag_mv | lead below 0, lag above 0 |
+
+The phase error is read at each rising crossing of ref_in against the nearest rising crossing of
+ck0 - ck180, positive when the ring leads. A free ring either keeps the 5.4 degree step, or its frequency
+error undoes the step and it then moves more than 0.25 degrees over 16 cycles, so no free ring passes.
+
+The bench also prints the following figures, which no row judges.
+
+| Figure | Meaning |
+|---|---|
+| phase_start_deg | phase error at the first edge, less the mean over the last 16 cycles |
+| cycle_slips | whole ring cycles gained or lost over the run |
+| lock_point_deg | lock point from the sampler fit, as a phase error |
+| sampler_delay_ps, sampler_carry, sampler_offset_mv | sampling instant after ref_in's crossing, share of the previous held difference kept at each transfer, and the samplers' offset |
+| out_duty_pct | duty of out0, out90, out180 and out270 (in this order) over the last 32 reference cycles, judged by row qbuf_duty_loop |
+| closed_loop_s, bench_s | wall time of the closed-loop step and of the whole bench |
+
+The run folder also holds phase_error.csv (every reference edge) and step_response.csv. The latter lists each
+edge from the step on, with the phase error less its mean over the 16 cycles before the step. It is the
+transistor side of model_agreement, which measure.model_error_pct compares with the model's response at the
+same edges.
+
+## Sampler fit and reference placement
+
+Each transfer in sspd shares the new sample with what vs still holds, so the held difference obeys
+
+    vs[n] = carry * vs[n-1] + (1 - carry) * (gain * (ck0 - ck180)(t_edge[n] + delay) + offset)
+
+The fit takes the simulated ring difference at each candidate delay (1 ps grid over one ring period) and
+each carry-over (0 to 0.94), and fits gain and offset by least squares. Samples on the flat tops of the ring
+count a twentieth, because they carry little timing and fit worst. The lock point is the phase error at which
+the new sample is zero on the rising ring difference. The reference phase repeats on every second edge of
+the sweep, because a steady sweep of a near-sine ring cannot tell carry-over from a delay.
+
+The first cut placed the reference from the first rising zero of the held difference, read 3 ns after each
+edge of a steady 110 ps sweep. At ff that sweep ended before a rising zero, and at tt and ss the runs started
+5.5 and 3.8 degrees from the phase they settled at rather than 20. We found these causes in a diagnostic run
+at ff (`python3 benches/lock.py --corner ff --workdir build/diag`, the first-cut runner with the divider probe
+mended) and the first tt run of the new verdict.
+
+- The read time was not a cause. The held difference read 1, 2, 3 and 6 ns after each edge agreed within
+  1 mV.
+- At ff the sweep was too short in phase. The search deck ran 3.7% faster than the whole deck at the same
+  vctrl, so the trim moved vctrl from 0.497 to 0.376 V and the ring's current rose. The regulator, started
+  from its operating point at the old current, sagged from 1.2601 to 1.2519 V over 165 ns and rang back. The
+  ring ran 595.6 to 597.7 MHz instead of 600, which cancelled most of the sweep, and the phase moved 190
+  degrees in 22 edges instead of 520. The warm start and the second trim remove this.
+- The samplers' carry-over made the held difference lag the sweep and look offset. The fit gives 0.46 at ff
+  on that run (0.37 to 0.57 at tt over two runs), against the 0.25 to 0.33 estimated in the sspd note.
+- The offset of the detector itself is small. The fit gives -29 mV at ff on that sweep and -31 to +2 mV at tt.
+- The first edge was placed by the start of the source's ramp, while the phase errors are read at ref_in's
+  crossing 75 ps later. That put every start 16 degrees closer to the lock point than meant.
+- The first pump pulses acted on the held difference that the settling run had left (0.61 V at tt), which
+  pushed the phase 12 degrees away before the loop took over.
+
+## Results
+
+Each column is one run of `signoff sim signoff/bauquad.toml lock --corner <corner>` on the schematic. The
+ff and ss runs used copies of the configuration under build/cfg/ so that the three corners could run side by
+side in their own folders, sharing three ngspice slots. tt and ff ran at commit afec35e and ss at 08520ae,
+which differs only in leaving the ring's tuning nodes to the operating point.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl at the start (V) | 12, 0.4540 | SS_BAND | 4, 0.3681 |
+| sampler delay (ps), carry-over, offset (mV) | 196.7, 0.57, -30.8 | SS_FIT | 150.7, 0.38, 20.4 |
+| lock_point_deg | -41.26 | SS_LOCK | -33.41 |
+| phase_start_deg | -15.06 | SS_START | -19.83 |
+| cycle_slips | 0 | SS_SLIPS | 0 |
+| step_residual_deg | 0.294 | SS_RESIDUAL | -15.336 |
+| move_deg | 0.114 | SS_MOVE | 0.644 |
+| freq_error_ppm | -14.3 | SS_PPM | -22.1 |
+| helper_lead_mv, helper_lag_mv | -50.33, 61.64 | SS_HELPER | -39.87, 51.86 |
+| fired | 0 | SS_FIRED | 0 |
+| out_duty_pct (out0, out90, out180, out270) | 23.36, 23.38, 23.40, 23.38 | SS_DUTY | 16.68, 16.71, 16.71, 16.71 |
+| ref_spur_dbc | -44.61 | SS_SPUR | -43.75 |
+| power_mw | 4.082 | SS_POWER | 3.975 |
+| locked | 1 | SS_LOCKED | 0 |
+
+At tt the loop pulls in from 15 degrees, corrects the step within about 0.2 us and rings at about 7 MHz
+before it settles (doc/plots/lock_tt.png, benches/plot_lock.py on the run's phase_error.csv).
+
+At ff the loop does not settle inside the run. vreg was still recovering from the trim's change of ring
+current after the 400 ns warm start and rose 3.7 mV (1.2569 to 1.2606 V) over the first microsecond. The
+loop tracked the ring's rising frequency with the held difference at +0.2 to +0.36 V while C1 charged, so
+the phase error moved from -58 to -3 degrees and back to -25 degrees by the step. It ended near -38.5
+degrees with the held difference at -0.12 V and a ripple of 0.64 degrees over the last 16 cycles. This is the
+fast corner's loop gain of design review R9 and a regulator that settles over microseconds. The bench reads
+it as unlocked.
+
+The buffer duty misses qbuf_duty_loop at every corner run. It is the first-cut buffer, whose threshold
+sits above the ring's mid-swing (design review R10).
+
+## Negative control
+
+We ran the tt closed-loop deck once by hand with the sub-sampling pump held off (en_ss low from the start)
+and everything else unchanged, then judged it with the bench's own verdict:
+
+```
+mkdir -p build/negative
+sed 's/^Ven_ss .*/Ven_ss en_ss 0 0/' build/signoff/bauquad.sim.lock/spec/lock/tt/closed_loop/deck.sp > build/negative/deck.sp
+cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/negative/
+(cd build/negative && PDK=ihp-sg13g2 ngspice -b deck.sp > ngspice.log)
+python3 benches/lock_verdict.py build/negative --corner tt
+```
+
+| Figure | Pump on (signoff sim, tt) | Pump held off |
+|---|---|---|
+| locked (closed loop alone, without the helper runs) | 1 | 0 |
+| cycle_slips | 0 | -2 |
+| step_residual_deg | 0.294 | 113.983 |
+| move_deg | 0.114 | 3.118 |
+| freq_error_ppm | -14.3 | 61.8 |
+| fired | 0 | 1 |
+
+The helper alone keeps the frequency within 62 ppm, so the frequency test passes, but the phase wanders and
+the dead zone lets pulses through. The verdict reads the run as unlocked on three counts.
+
+## Run time
+
+A tt run alone at commit 6614730 took 1,621 s (closed loop 1,164 s) with the stock ngspice on the shared
+machine. The warm start on the whole deck, added after it, costs about 5 minutes more. The recorded runs
+above shared three ngspice slots between corners and the negative control, so their times (bench_s 2,651 s
+at tt and 3,115 s at ff) measure the queue rather than the bench. The bench keeps 90 minutes until a run on
+its own shows it under the plan's 25.
