@@ -23,6 +23,8 @@ SWALLOW = {6: 0, 7: 1, 8: 2}
 OUTPUTS = ("out0", "out90", "out180", "out270")
 INTEGRATOR = "xbq.xfilter.nzero"  # between R and C1 inside lpf, and inside lpf_beh
 TUNING = "xbq.xring.tune"
+WARMED = ("xbq.xldo.", "xbq.xbias.", "xbq.ib_", "xbq.xring.", "xbq.ck", "xbq.xbuf", "xbq.aux",
+          "xbq.xdummy")
 SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(div)", "v(vctrl)",
            "v(vreg)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)",
            f"v({INTEGRATOR})", "v(xbq.pul)"] + [f"v({name})" for name in OUTPUTS]
@@ -255,15 +257,11 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     return state
 
 
-WARMED = ("xbq.xldo.", "xbq.xbias.", "xbq.ib_", "xbq.xring.", "xbq.ck", "xbq.xbuf", "xbq.aux",
-          "xbq.xdummy")
-
-
 def warm(bench, point, vctrl, ratio, state, duration, behavioural=(), log=print):
     """The regulator, ring and buffers after duration on the whole deck at vctrl, with the reference
-    and both pumps off. The whole deck's ring runs slower than the search deck's, by up to 4% at ff,
-    so the trim moves vctrl and the ring's current, and the regulator's operating point no longer
-    holds. Left alone, vreg then sags by several mV over hundreds of ns during the sweep and the
+    and both pumps off. At one vctrl the whole deck's ring ran 3.7% slower than the search deck's
+    at ff and 1.9% faster at ss, so the trim moves vctrl and the ring's current, and the regulator's
+    operating point no longer holds. Left alone, vreg then sags by several mV over hundreds of ns during the sweep and the
     closed loop. The divider, PFD, pulser and samplers keep their earlier state, because with no
     reference edges the PFD would end holding one output high."""
     run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=duration,

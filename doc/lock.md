@@ -19,14 +19,15 @@ The bench starts the loop in the state after handover, at N = 8 and 600 MHz.
   regulator, bias, ring and buffers take their state from its end. vctrl is then trimmed again from there.
 - Reference placement. A run whose reference phase steps by 150 ps every second edge (24 edges) is fitted
   for the samplers' timing and carry-over, which give the lock point. The first reference edge is placed
-  20 degrees before it, on the ring crossing whose divider edge gives the smallest PFD skew.
+  20 degrees from it with the ring lagging, on the ring crossing whose divider edge gives the smallest PFD
+  skew.
 - Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs 1.2 us, the reference
   steps 25 ps later (5.4 degrees), and it runs 1.3 us more.
 - Helper polarity. Two more runs hold the sub-sampling pump off, turn the dead zone off and move the
   reference 3 ns early and 3 ns late. vctrl must fall when the reference leads and rise when it lags.
 
 Every run starts with the filter's integrating node (between R and C1 in lpf) at the same voltage as vctrl,
-so the filter holds no charge that the loop would have to work off. The closed loop also starts with no held
+so no current flows in R at the start and the filter's zero leaves no slow tail of its own. The closed loop also starts with no held
 difference on the samplers (vs_p and vs_n at the ring's crossing level). In the product the samplers have
 followed the reference for microseconds before handover, and a stale difference left by the settling run
 would act on the first pump pulses.
