@@ -106,20 +106,20 @@ which differs only in leaving the ring's tuning nodes to the operating point.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, vctrl at the start (V) | 12, 0.4540 | SS_BAND | 4, 0.3681 |
-| sampler delay (ps), carry-over, offset (mV) | 196.7, 0.57, -30.8 | SS_FIT | 150.7, 0.38, 20.4 |
-| lock_point_deg | -41.26 | SS_LOCK | -33.41 |
-| phase_start_deg | -15.06 | SS_START | -19.83 |
-| cycle_slips | 0 | SS_SLIPS | 0 |
-| step_residual_deg | 0.294 | SS_RESIDUAL | -15.336 |
-| move_deg | 0.114 | SS_MOVE | 0.644 |
-| freq_error_ppm | -14.3 | SS_PPM | -22.1 |
-| helper_lead_mv, helper_lag_mv | -50.33, 61.64 | SS_HELPER | -39.87, 51.86 |
-| fired | 0 | SS_FIRED | 0 |
-| out_duty_pct (out0, out90, out180, out270) | 23.36, 23.38, 23.40, 23.38 | SS_DUTY | 16.68, 16.71, 16.71, 16.71 |
-| ref_spur_dbc | -44.61 | SS_SPUR | -43.75 |
-| power_mw | 4.082 | SS_POWER | 3.975 |
-| locked | 1 | SS_LOCKED | 0 |
+| band, vctrl at the start (V) | 12, 0.4540 | 27, 0.6438 | 4, 0.3681 |
+| sampler delay (ps), carry-over, offset (mV) | 196.7, 0.57, -30.8 | 222.7, 0.32, -9.5 | 150.7, 0.38, 20.4 |
+| lock_point_deg | -41.26 | -47.63 | -33.41 |
+| phase_start_deg | -15.06 | -32.25 | -19.83 |
+| cycle_slips | 0 | -4 | 0 |
+| step_residual_deg | 0.294 | -107.3 | -15.336 |
+| move_deg | 0.114 | 13.448 | 0.644 |
+| freq_error_ppm | -14.3 | 295.3 | -22.1 |
+| helper_lead_mv, helper_lag_mv | -50.33, 61.64 | -86.71, 128.51 | -39.87, 51.86 |
+| fired | 0 | 1 | 0 |
+| out_duty_pct (out0, out90, out180, out270) | 23.36, 23.38, 23.40, 23.38 | 30.40, 30.40, 30.41, 30.39 | 16.68, 16.71, 16.71, 16.71 |
+| ref_spur_dbc | -44.61 | -47.01 | -43.75 |
+| power_mw | 4.082 | 4.205 | 3.975 |
+| locked | 1 | -47.63ED | 0 |
 
 At tt the loop pulls in from 15 degrees, corrects the step within about 0.2 us and rings at about 7 MHz
 before it settles (doc/plots/lock_tt.png, benches/plot_lock.py on the run's phase_error.csv).
@@ -131,6 +131,12 @@ the phase error moved from -58 to -3 degrees and back to -25 degrees by the step
 degrees with the held difference at -0.12 V and a ripple of 0.64 degrees over the last 16 cycles. This is the
 fast corner's loop gain of design review R9 and a regulator that settles over microseconds. The bench reads
 it as unlocked.
+
+At ss the sub-sampling loop does not hold the phase. The error runs through a whole cycle every 0.2 to
+0.4 us (four slips in all), fire is high from the operating point and again from 1.5 us, and vreg falls
+6 mV (1.1454 to 1.1389 V) by 2 us, which moves the ring by about 3 MHz at ss. The helper then pulls vctrl
+down 70 mV and the error is still settling near -33 degrees at the end of the run. phase_start_deg is
+measured against that end, so at ss it does not give the distance from a lock point.
 
 The buffer duty misses qbuf_duty_loop at every corner run. It is the first-cut buffer, whose threshold
 sits above the ring's mid-swing (design review R10).

@@ -33,11 +33,12 @@ difference, and the warm start moved to the whole deck at the trimmed vctrl with
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| phase_start_deg | -15.06 | SS_START | -19.83 |
-| step_residual_deg | 0.294 | SS_RESIDUAL | -15.336 |
-| move_deg | 0.114 | SS_MOVE | 0.644 |
-| locked | 1 | SS_LOCKED | 0 |
+| phase_start_deg | -15.06 | -32.25 | -19.83 |
+| step_residual_deg | 0.294 | -107.3 | -15.336 |
+| move_deg | 0.114 | 13.448 | 0.644 |
+| locked | 1 | -47.63ED | 0 |
 
-What it showed: tt locks. At ff vreg still rises 3.7 mV over the first microsecond after the warm start, the
+What it showed: tt locks. At ss the loop slips four cycles while vreg falls 6 mV over 2 us, and the
+helper fires. At ff vreg still rises 3.7 mV over the first microsecond after the warm start, the
 loop is still tracking it when the reference steps, and it ends with 0.64 degrees of ripple over 16 cycles.
 The start lies 15 to 20 degrees from the settled phase, because the fit's lock point is 2 to 5 degrees off.
