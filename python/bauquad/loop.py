@@ -20,8 +20,14 @@ STEP = 40e-12
 UNLOADED = {"xbq.ib_ss", "xbq.ib_fll", "xbq.xauxload0.out", "xbq.vreg_ring"}
 RING_CURRENT = "i(v.xbq.vringsense)"
 SWALLOW = {6: 0, 7: 1, 8: 2}
-SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(xbq.div)", "v(vctrl)",
-           "v(vreg)", "v(out0)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)"]
+OUTPUTS = ("out0", "out90", "out180", "out270")
+INTEGRATOR = "xbq.xfilter.nzero"  # between R and C1 inside lpf, and inside lpf_beh
+TUNING = "xbq.xring.tune"
+WARMED = ("xbq.xldo.", "xbq.xbias.", "xbq.ib_", "xbq.xring.", "xbq.ck", "xbq.xbuf", "xbq.aux",
+          "xbq.xdummy")
+SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(div)", "v(vctrl)",
+           "v(vreg)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)",
+           f"v({INTEGRATOR})", "v(xbq.pul)"] + [f"v({name})" for name in OUTPUTS]
 
 
 @dataclass
@@ -33,7 +39,8 @@ class Run:
     stop: float = 70e-9
     step_at: float = None            # ref_in edges from this time on come later by step
     step: float = 25e-12
-    sweep: float = 0.0               # each reference period longer by this, to sweep the sampling phase
+    sweep: float = 0.0               # reference edges later by this every sweep_every edges
+    sweep_every: int = 1
     ss_on: float = None              # enable times of the two pumps; None keeps a pump off
     helper_on: float = None
     dead_zone: bool = True
@@ -118,7 +125,7 @@ def top_netlist(workdir, behavioural=(), reduced=False, ring_current=None, hold=
 
 
 def reference_pwl(run, vdd):
-    period = 1 / REF_HZ + run.sweep
+    period = 1 / REF_HZ
     points = ["0 0"]
     edge = run.first_edge
     count = 0
@@ -129,7 +136,7 @@ def reference_pwl(run, vdd):
         points += [f"{rise:.9e} 0", f"{rise + REF_EDGE:.9e} {vdd}",
                    f"{fall:.9e} {vdd}", f"{fall + REF_EDGE:.9e} 0"]
         count += 1
-        edge = run.first_edge + count * period
+        edge = run.first_edge + count * period + (count // run.sweep_every) * run.sweep
     lines = ["Vrefsrc refsrc 0 PWL("]
     for start in range(0, len(points), 8):
         lines.append("+ " + " ".join(points[start:start + 8]))
@@ -195,7 +202,13 @@ def deck_body(run, bench):
                   f"Cwout{phase} out{phase} 0 20f"]
     start = dict(run.state) or {"xbq.ck0": vreg, "xbq.ck180": 0.0, "xbq.ck90": vreg / 2,
                                 "xbq.ck270": vreg / 2}
+    # The band switches tie the tuning nodes to vctrl, so they are left to the operating point:
+    # held at an earlier vctrl they fight the new one, and at ss the operating point then fails.
+    start = {node: value for node, value in start.items() if not node.startswith(TUNING)}
+
+    # The integrating node starts at vctrl too, or the filter's zero leaves a slow tail in the run.
     start["vctrl"] = run.vctrl
+    start[INTEGRATOR] = run.vctrl
     items = [f"v({node})={value:.6f}" for node, value in start.items()]
     for index in range(0, len(items), 6):
         lines.append(".ic " + " ".join(items[index:index + 6]))
@@ -242,6 +255,27 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
                   if node.startswith(("xbq.xldo.", "xbq.xbias.")) or node == "xbq.ib_ldo"})
     state["vreg"] = supply["vreg"]
     return state
+
+
+def warm(bench, point, vctrl, ratio, state, duration, behavioural=(), log=print):
+    """The regulator, ring and buffers after duration on the whole deck at vctrl, with the reference
+    and both pumps off. At one vctrl the whole deck's ring ran 3.7% slower than the search deck's
+    at ff and 1.9% faster at ss, so the trim moves vctrl and the ring's current, and the regulator's
+    operating point no longer holds. Left alone, vreg then sags by several mV over hundreds of ns during the sweep and the
+    closed loop. The divider, PFD, pulser and samplers keep their earlier state, because with no
+    reference edges the PFD would end holding one output high."""
+    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=duration,
+              state=state)
+    waves = simulate(bench, "warm", run, behavioural, signals=["v(vreg)"], snapshot=True)
+    level = [measure.mean(waves["time"], waves["v(vreg)"], at - 10e-9, at)
+             for at in (20e-9, duration / 2, duration)]
+    log(f"warm: vreg {level[0]:.4f}, {level[1]:.4f} and {level[2]:.4f} V at 20 ns, "
+        f"{duration / 2 * 1e9:.0f} ns and {duration * 1e9:.0f} ns on the whole deck at vctrl {vctrl:.4f} V")
+    warmed = dict(state)
+    warmed.update({node: value for node, value in waves["state"].items()
+                   if node.startswith(WARMED)})
+    warmed["vreg"] = waves["state"]["vreg"]
+    return warmed
 
 
 def ring_difference(waves):
@@ -320,85 +354,151 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
-def lock_phase(waves, vdd, target):
-    """Phase error, as phase_error_deg reads it, at which the held difference crosses zero rising.
-    The reference edges of the run sweep the sampling phase; each held value is read 3 ns after
-    its edge and set against the phase error of that edge."""
+def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
+    """Sampling instant, carry-over, gain and offset of the held difference, fitted to a run whose
+    reference edges sweep across the ring. Each transfer shares the new sample with what vs still
+    holds, so vs[n] = carry * vs[n-1] + (1 - carry) * (gain * ring(edge[n] + delay) + offset),
+    with ring the difference ck0 - ck180. The lock point is the phase error at which the new
+    sample is zero on the rising ring difference."""
     time_axis = waves["time"]
-    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
-    edges = edges[edges < time_axis[-1] - 4e-9]
-    error = measure.phase_error_deg(edges, time_axis, ring_difference(waves), 1 / target)
-    held = np.array([held_difference(waves, edge + 3e-9) for edge in edges])
-    # The sweep may run either way, since the ring's own frequency error adds to it.
-    for index in range(len(edges) - 1):
-        first, second = held[index], held[index + 1]
-        step = (error[index + 1] - error[index] + 180) % 360 - 180
-        if first * second <= 0 and first != second and 0 < abs(step) < 40 \
-                and (second - first) * step > 0:
-            return float(error[index] + step * (-first) / (second - first)), held, error
-    raise SimulationError("the held difference never crosses zero rising in the sweep")
-
-
-def place_reference(bench, point, ratio, state, target, behavioural=(), offset_deg=-20.0, log=print):
-    """Reference timing for the closed loop, with the pumps off. The search ran with the reference
-    still and without the helper, so vctrl is trimmed on the whole deck by two runs and a secant.
-    A run whose reference sweeps its phase across the sampler then finds the phase error at which
-    the held difference is zero, the lock point. The first edge comes offset_deg away from it, on
-    the ring crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
-    half = bench.vdd / 2
-    vctrl = point["vctrl"]
     period = 1 / target
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
+    edges = edges[(edges > time_axis[0] + period) & (edges < time_axis[-1] - read)]
+    if edges.size < 12:
+        raise measure.MeasureError(f"{edges.size} reference edges in the sweep, at least 12 needed")
+    ring = ring_difference(waves)
+    held = np.array([held_difference(waves, edge + read) for edge in edges])
+    error = measure.phase_error_deg(edges, time_axis, ring, period)
 
-    # TRIM ON THE WHOLE DECK
+    # GRID OVER DELAY AND CARRY-OVER, WEIGHTED LINEAR FIT OF GAIN AND OFFSET
+    # Samples on the flat tops of the ring carry little timing and the model fits them worst, so
+    # they count a twentieth. The lock point lies on the steep part.
+    delays = np.arange(-period / 2, period / 2, resolution)
+    samples = np.interp(edges[None, 1:] + delays[:, None], time_axis, ring)
+    steep = 0.6 * np.max(np.abs(held))
+    best = None
+    for carry in np.arange(0.0, 0.95, 0.01):
+        target_values = held[1:] - carry * held[:-1]
+        weight = np.where(np.abs(target_values / (1 - carry)) < steep, 1.0, 0.05)
+        weight /= weight.sum()
+        sample_mean = samples @ weight
+        centred = samples - sample_mean[:, None]
+        deviation = target_values - target_values @ weight
+        covariance = (centred * weight) @ deviation
+        slope = covariance / np.sum(centred ** 2 * weight, axis=1)
+        residual = np.sum(deviation ** 2 * weight) - slope * covariance
+        residual = np.where(slope > 0, residual, np.inf)
+        index = int(np.argmin(residual))
+        if best is None or residual[index] < best[0]:
+            intercept = target_values @ weight - slope[index] * sample_mean[index]
+            best = (residual[index], delays[index], carry, slope[index] / (1 - carry),
+                    intercept / (1 - carry))
+    if best is None or not np.isfinite(best[0]):
+        raise measure.MeasureError("the held difference does not follow the ring in the sweep")
+    residual, delay, carry, gain, offset = best
+    rms = float(np.sqrt(residual))
+    swing = float(np.ptp(ring[time_axis > edges[0]]) / 2)
+    if rms > 0.1 * swing or carry > 0.9 or gain < 0.2:
+        raise measure.MeasureError(f"the sampler fit leaves {rms * 1e3:.0f} mV rms with carry-over "
+                                   f"{carry:.2f}; the sweep does not show the sampler")
+
+    # LOCK POINT
+    level = -offset / gain
+    zero = measure.crossings(time_axis, ring, 0.0)
+    shifted = measure.crossings(time_axis, ring, level)
+    if zero.size == 0 or shifted.size == 0:
+        raise measure.MeasureError(f"the ring difference never crosses {level:.3f} V")
+    lag = float(np.median([shift - zero[np.argmin(abs(zero - shift))] for shift in shifted]))
+    lock = float(measure.wrap_deg(360.0 * (lag - delay) / period))
+    return dict(lock_deg=lock, delay=float(delay), carry=float(carry), gain=float(gain),
+                offset=float(offset), rms=rms, held=held, error=error,
+                span_deg=float(np.ptp(np.degrees(np.unwrap(np.radians(error))))))
+
+
+def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, name="trim"):
+    """vctrl for the target on the whole deck, by two runs and a secant from vctrl. The search ran
+    with the reference still and without the divider, PFD and pumps."""
     def whole(vctrl, name):
         trial = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9,
                     state=state)
         return free_frequency(simulate(bench, name, trial, behavioural), 30e-9, 69e-9)
 
-    frequency = whole(vctrl, "placement_trim")
+    frequency = whole(vctrl, name)
     trimmed = vctrl + (target - frequency) / point["kvco"]
-    second = whole(trimmed, "placement_trim2")
+    second = whole(trimmed, f"{name}_next")
     if second != frequency:
         trimmed += (target - second) * (trimmed - vctrl) / (second - frequency)
-    vctrl = trimmed
+    log(f"trim: {frequency / 1e6:.3f} MHz at {vctrl:.4f} V and {second / 1e6:.3f} MHz at the next "
+        f"step, vctrl trimmed to {trimmed:.4f} V")
+    return trimmed
+
+
+def place_reference(bench, point, ratio, state, target, vctrl, behavioural=(), offset_deg=-20.0,
+                    log=print):
+    """Reference timing for the closed loop at the trimmed vctrl, with the pumps off. A run whose
+    reference sweeps its phase across the sampler gives the sampler's timing and carry-over, and
+    from them the lock point. The first edge comes offset_deg away from it, on the ring crossing
+    next to a divider edge, so the PFD skew starts inside the dead zone."""
+    half = bench.vdd / 2
+    period = 1 / target
 
     # PHASE SWEEP, AND THE CROSSINGS AND DIVIDER EDGES AT THE TRIMMED VCTRL
-    # 22 edges 110 ps apart cover more than a ring period, with room for the ring's own error.
-    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=330e-9,
-                sweep=110e-12, state=state)
+    # The phase steps by 150 ps every second edge, 12 steps in all. Each repeated phase shows the
+    # sampler's carry-over on its own, which a steady sweep of a near-sine ring cannot tell apart
+    # from a delay. The fit needs far less than a ring period, as vreg may drift during the sweep.
+    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9,
+                stop=30e-9 + 24.5 / REF_HZ, sweep=150e-12, sweep_every=2, state=state)
     run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9, state=state)
     swept, waves = parallel(lambda: simulate(bench, "placement_sweep", sweep, behavioural),
                             lambda: simulate(bench, "placement", run, behavioural))
-    lock, held, error = lock_phase(swept, bench.vdd, target)
-    trimmed = free_frequency(waves, 30e-9, 69e-9)
+    fit = sampler_fit(swept, bench.vdd, target)
+    lock = fit["lock_deg"]
+    log(f"placement: sweep spans {fit['span_deg']:.0f} deg of phase error, sampling "
+        f"{fit['delay'] * 1e12:.0f} ps after ref_in, carry-over {fit['carry']:.2f}, gain "
+        f"{fit['gain']:.2f}, offset {fit['offset'] * 1e3:.0f} mV, {fit['rms'] * 1e3:.1f} mV rms left")
+    ring_frequency = free_frequency(waves, 30e-9, 69e-9)
     time_axis = waves["time"]
     ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
-    divider = measure.crossings(time_axis, waves["v(xbq.div)"], half)
+    divider = measure.crossings(time_axis, waves["v(div)"], half)
     ref_in = measure.crossings(time_axis, waves["v(ref_in)"], half)
     ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], half)
     ref_delay = float(np.median([inner - ref_in[np.argmin(abs(ref_in - inner))]
                                  for inner in ref_inner if inner > ref_in[0]]))
+
+    # Phase errors are read at ref_in's crossing, which comes after the source's edge starts by
+    # half the edge and the pin's RC.
+    source_edges = run.first_edge + np.arange(ref_in.size) / REF_HZ
+    source_delay = float(np.median(ref_in - source_edges))
+
+    # Ring level at the ck0 over ck180 crossing, where the samplers hold at lock
+    crossing_v = float(np.median(np.interp(ring, time_axis, waves["v(xbq.ck0)"])))
+
     best = None
     for crossing in ring[(ring > 20e-9) & (ring < 45e-9)]:
-        edge = crossing + (lock + offset_deg) / 360 * period
-        sample = edge + ref_delay
+        edge = crossing + (lock + offset_deg) / 360 * period - source_delay
+        sample = edge + source_delay + ref_delay
         skew = divider[np.argmin(abs(divider - sample))] - sample
         if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
             best = (edge, skew)
     if best is None:
         raise SimulationError("no ring crossing to place the reference on")
-    log(f"placement: lock at {lock:.1f} deg, vctrl trimmed to {vctrl:.4f} V "
-        f"({frequency / 1e6:.3f} to {trimmed / 1e6:.3f} MHz), first edge {best[0] * 1e9:.3f} ns, "
-        f"PFD skew {best[1] * 1e12:.0f} ps")
-    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=trimmed,
-                ref_delay=ref_delay)
+    log(f"placement: lock at {lock:.1f} deg, ring at {ring_frequency / 1e6:.3f} MHz, first edge "
+        f"{best[0] * 1e9:.3f} ns, "
+        f"PFD skew {best[1] * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
+    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=ring_frequency,
+                ref_delay=ref_delay, source_delay=source_delay, crossing_v=crossing_v, fit=fit)
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
+    """The loop after handover. The samplers have followed the reference for microseconds by then,
+    so vs starts with no difference, at the level of the ring's crossing, rather than with what the
+    settling run left on it."""
     first = placement["first_edge"]
+    start = dict(state)
+    start["xbq.vs_p"] = start["xbq.vs_n"] = placement["crossing_v"]
     return Run(band=point["band"], vctrl=placement["vctrl"], ratio=ratio, first_edge=first,
                stop=first + settle + after, step_at=first + settle - 1e-9,
-               ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=state)
+               ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=start)
 
 
 def helper_run(point, placement, ratio, state, shift, cycles=10):
@@ -424,7 +524,7 @@ def helper_pull(waves, run):
     return end - start
 
 
-def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
+def figures(bench, waves, target, run, window=16, spur_cycles=32):
     time_axis = waves["time"]
     stop = time_axis[-1]
     period_ref = 1 / REF_HZ
@@ -432,10 +532,13 @@ def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
     edges = measure.crossings(time_axis, waves["v(ref_in)"], bench.vdd / 2)
     edges = edges[(edges > time_axis[0] + 2 / target) & (edges < stop - 2 / target)]
     error = measure.phase_error_deg(edges, time_axis, ring, 1 / target)
-    frequency = measure.frequency(time_axis, ring, 0.0, stop - settle_edges * period_ref, stop)
-    decision = measure.lock_decision(error, frequency, target, window=settle_edges)
+    before_step = int(np.count_nonzero(edges < run.step_at))
+    frequency = measure.frequency(time_axis, ring, 0.0, stop - window * period_ref, stop)
+    decision = measure.lock_decision(error, frequency, target, before_step, window=window)
+    response = measure.step_response_deg(error, before_step, window=window)
     last = time_axis > stop - spur_cycles * period_ref
     fired = bool(np.max(waves["v(fire)"][last]) > bench.vdd / 2)
+
     # A loop off frequency has no carrier at the target, and then no spur figure at all.
     try:
         spur = measure.ref_spur_dbc(time_axis, waves["v(out0)"], REF_HZ, target, cycles=spur_cycles)
@@ -443,5 +546,14 @@ def figures(bench, waves, target, ratio, settle_edges=16, spur_cycles=32):
         spur = None
     power = measure.power_mw(time_axis, [waves["i(vsupplya)"], waves["i(vsupply)"]],
                              [bench.vdda, bench.vdd], stop - spur_cycles * period_ref, stop)
-    return dict(error=error, edges=edges, frequency=frequency, decision=decision, fired=fired,
-                spur=spur, power=power)
+    duty = {name: measure.duty_pct(time_axis, waves[f"v({name})"], bench.vdd / 2,
+                                   stop - spur_cycles * period_ref, stop) for name in OUTPUTS}
+    return dict(error=error, edges=edges, before_step=before_step, frequency=frequency,
+                decision=decision, response=response, fired=fired, spur=spur, power=power,
+                duty=duty)
+
+
+def cycle_slips(error):
+    """Whole ring cycles gained or lost over the run, from the unwrapped phase error."""
+    unwrapped = np.degrees(np.unwrap(np.radians(np.asarray(error, dtype=float))))
+    return int(round((unwrapped[-1] - unwrapped[0]) / 360.0))
