@@ -1,6 +1,7 @@
 """Closed loop on transistors at one corner; run by signoff as the lock bench, or by hand."""
 
 import argparse
+import concurrent.futures
 import sys
 import time
 from pathlib import Path
@@ -8,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bauquad import loop, measure, spice  # noqa: E402
+from bauquad import loop, loopmodel, measure, spice  # noqa: E402
+import model as model_bench  # noqa: E402
 
 TARGET = 600e6
 RATIO = 8
@@ -30,6 +33,12 @@ def main():
     behavioural = [name for name in options.behavioural.split(",") if name]
     log = lambda text: print(f"# {text}", flush=True)
     started = time.time()
+
+    # MODEL MEASUREMENTS, ON A THREAD OF THEIR OWN BESIDE THE TRANSISTOR RUNS
+    model_runner = spice.Bench(bench.header, bench.netlist, bench.workdir / "model", bench.corner,
+                               bench.vdd, bench.vdda, bench.temp)
+    pool = concurrent.futures.ThreadPoolExecutor(1)
+    model_job = pool.submit(model_bench.measure_blocks, model_runner, lambda text: log(f"model: {text}"))
 
     # OPERATING POINT AND REFERENCE PLACEMENT
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
@@ -100,7 +109,25 @@ def main():
     print(f"power_mw = {result['power']:.3f}")
     if result["spur"] is not None:
         print(f"ref_spur_dbc = {result['spur']:.2f}")
-    print(f"locked = {int(locked)}")
+    print(f"locked = {int(locked)}", flush=True)
+
+    # MODEL AGAINST TRANSISTORS ON THE STEP
+    # A model that can't be measured leaves model_error_pct unprinted, so model_agreement fails on its
+    # own row while the transistor figures above still stand.
+    try:
+        params, _ = model_job.result()
+        response = np.asarray(result["response"])
+        predicted = loopmodel.step_response(params, RATIO, point["kvco"], response.size, main_run.step)
+        step_deg = 360.0 * main_run.step * TARGET
+        with open(bench.workdir / "step_response_model.csv", "w") as handle:
+            handle.write("edge,transistor_deg,model_deg\n")
+            for index, (seen, expected) in enumerate(zip(response, predicted)):
+                handle.write(f"{index},{seen:.4f},{expected:.4f}\n")
+        print(f"model_kpd_v_per_rad = {params['kpd_v_per_rad']:.4f}")
+        print(f"model_gm_us = {params['gm_s'] * 1e6:.3f}")
+        print(f"model_error_pct = {measure.model_error_pct(response, predicted, step_deg):.1f}")
+    except Exception as error:  # noqa: BLE001
+        print(f"# model comparison failed: {type(error).__name__}: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

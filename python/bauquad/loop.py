@@ -233,7 +233,10 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
 
     def regulator(current):
         includes = top_netlist(bench.workdir, behavioural, ring_current=current)
-        return bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
+        # At ff the regulator's operating point converges only with a shunt on every node, as in
+        # the regulator's own operating-point benches.
+        body = deck_body(probe, bench) + "\n.option rshunt=1e10"
+        return bench.operating_point(f"settle_b{band}_supply", body, includes)
 
     waves = simulate(bench, f"settle_b{band}_probe", probe, behavioural, reduced=True,
                      signals=[RING_CURRENT])
