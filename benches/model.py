@@ -16,6 +16,13 @@ COLDSTART = ROOT / "model/coldstart.py"
 COLDSTART_SECONDS = 600
 TARGET = 600e6
 ENDS = {"low": 0.30, "high": 0.80}
+PLAN_GAIN = 1.2 * 10e-6 * 12e3 * 100e6
+
+
+def loop_gain_ratio(params, kvco):
+    """Kpd gm R |Kvco| over the budget's 1.2 V/rad, 10 uS, 12 kohm and 100 MHz/V."""
+    gain = params["kpd_v_per_rad"] * params["gm_s"] * params["filter"]["r_ohm"] * abs(kvco)
+    return gain / PLAN_GAIN
 
 
 def measure_blocks(bench, log):
@@ -47,7 +54,7 @@ def measure_blocks(bench, log):
 
     # DETECTOR, TRANSCONDUCTOR, FILTER AND HELPER
     sampler = blocks.sampler_sweep(bench, band, vctrl, vreg, log=log)
-    gm, linear = blocks.transconductor(bench, sampler["common_v"])
+    sscp = blocks.transconductor(bench)
     lpf, preset = blocks.loop_filter(bench)
     helper = blocks.helper_current(bench)
 
@@ -65,8 +72,8 @@ def measure_blocks(bench, log):
         "ring_temp_per_c": (hot - cold) / span / frequency,
         "ring_vreg_hz_per_v": (up - down) / (2 * step),
         "kpd_v_per_rad": sampler["kpd"],
-        "gm_s": gm,
-        "sscp_linear_v": linear,
+        "gm_s": sscp["gm_s"],
+        "sscp_linear_v": sscp["linear_v"],
         "filter": lpf,
         "preset_ratio": preset,
         "helper_a": helper,
@@ -76,7 +83,7 @@ def measure_blocks(bench, log):
         "loop_delay_s": 0.5 / loopmodel.REF_HZ,
     }
     extra = dict(kvco=kvco, ripple_deviation_hz=deviation, ripple_ring_hz=ripple_hz,
-                 lock_deg=sampler["lock_deg"], common_v=sampler["common_v"],
+                 lock_deg=sampler["lock_deg"], common_v=sampler["common_v"], sscp=sscp,
                  band=band, vctrl=vctrl, ring_ma=current * 1e3)
     return params, extra
 
@@ -106,6 +113,10 @@ def main():
     # LOOP CASES
     print(f"kpd_v_per_rad = {params['kpd_v_per_rad']:.4f}")
     print(f"gm_us = {params['gm_s'] * 1e6:.3f}")
+    print(f"gm_dc_us = {extra['sscp']['gm_dc_s'] * 1e6:.3f}")
+    print(f"gm_pulse_us = {extra['sscp']['gm_pulse_s'] * 1e6:.3f}")
+    print(f"pul_ratio = {extra['sscp']['pul_ratio']:.4f}")
+    print(f"sscp_common_v = {extra['sscp']['common_v']:.3f}")
     print(f"sscp_linear_v = {params['sscp_linear_v']:.3f}")
     print(f"r_kohm = {params['filter']['r_ohm'] / 1e3:.3f}")
     print(f"c1_pf = {params['filter']['c1_f'] * 1e12:.3f}")
@@ -126,6 +137,7 @@ def main():
         print(f"crossover_mhz_{name} = {model.crossover_hz() / 1e6:.3f}")
         print(f"bandwidth_mhz_{name} = {bandwidth:.3f}")
         print(f"phase_margin_deg_{name} = {margin:.2f}")
+        print(f"loop_gain_ratio_{name} = {loop_gain_ratio(params, point['kvco']):.3f}")
         print(f"bandwidth_mhz = {bandwidth:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
         if ratio == 8:

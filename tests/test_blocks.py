@@ -30,16 +30,29 @@ def test_printed_figures_missing_or_garbled(text):
 
 
 def test_deck_parts_set_a_parameter():
-    circuit, control = blocks.deck_parts(ROOT / "benches/sscp.sp", {"vcm": 0.19})
-    assert ".param vcm=0.19 vc=0.55" in circuit
+    circuit, control = blocks.deck_parts(ROOT / "benches/sscp.sp", {"vctrl0": 0.5})
+    assert ".param vctrl0=0.5" in circuit.splitlines()
     assert "sg13g2_stdcell" not in circuit
-    assert control[0].startswith("* TRANSFER SWEEP") or control[0] == ""
     assert "set num_threads=1" not in control
 
 
 def test_deck_parts_unknown_parameter():
     with pytest.raises(BlockError):
         blocks.deck_parts(ROOT / "benches/lpf.sp", {"vcm": 0.2})
+    with pytest.raises(BlockError):
+        blocks.deck_parts(ROOT / "benches/sscp.sp", {"vcm": 0.2})
+
+
+def test_deck_parts_replace_a_control_line():
+    _, control = blocks.deck_parts(ROOT / "benches/sscp.sp",
+                                   replace={"foreach target 600e6 450e6": "foreach target 600e6"})
+    assert "foreach target 600e6" in [line.strip() for line in control]
+    assert not any("450e6" in line and "foreach" in line for line in control)
+
+
+def test_deck_parts_replace_a_missing_line():
+    with pytest.raises(BlockError):
+        blocks.deck_parts(ROOT / "benches/sscp.sp", replace={"foreach target 525e6": "x"})
 
 
 # TUNING POINTS
@@ -135,6 +148,46 @@ def test_detector_gain_without_a_zero():
                              600e6, VDD)
 
 
+@pytest.mark.parametrize("below, above", [(1.6, 0.8), (0.8, 1.6)])
+def test_detector_gain_steep_on_one_side(below, above):
+    # Edges placed evenly about the zero give the mean of the two slopes
+    def held(error):
+        offset = (error - 12.5 + 180) % 360 - 180
+        return math.radians(offset) * (below if offset < 0 else above)
+    waves = sweep_waves(held, step_deg=3.0, start_deg=-10.0, edges=14)
+    result = blocks.detector_gain(waves, 600e6, VDD)
+    assert result["kpd"] == pytest.approx(1.2, rel=0.01)
+    # The zero is interpolated between the edges at 11 and 14 degrees, across the kink
+    assert result["lock_deg"] == pytest.approx(11.0 + 3.0 * below / (below + above), abs=0.05)
+    assert result["edges"] == 6
+
+
+@pytest.mark.parametrize("lock", [-10.0, 41.0])
+def test_coarse_lock_between_two_edges(lock):
+    waves = sweep_waves(linear(1.2, lock), step_deg=22.0, start_deg=-70.0, edges=18)
+    result = blocks.coarse_lock(waves, 600e6, VDD, skip=2)
+    assert result["lock_deg"] == pytest.approx(lock, abs=0.5)
+    assert result["step_deg"] == pytest.approx(22.0, abs=0.01)
+
+
+def test_coarse_lock_finds_the_rising_zero_not_the_falling():
+    waves = sweep_waves(lambda error: 0.5 * math.sin(math.radians(error + 30)), step_deg=22.0,
+                        start_deg=-170.0, edges=18)
+    assert blocks.coarse_lock(waves, 600e6, VDD)["lock_deg"] == pytest.approx(-30.0, abs=3.0)
+
+
+def test_coarse_lock_without_a_zero():
+    with pytest.raises(BlockError):
+        blocks.coarse_lock(sweep_waves(lambda error: 0.3), 600e6, VDD)
+
+
+def test_sweep_points_without_edges():
+    waves = sweep_waves(linear(1.2, 20.0))
+    waves["v(ref_in)"] = np.zeros_like(waves["time"])
+    with pytest.raises(BlockError):
+        blocks.sweep_points(waves, 600e6, VDD)
+
+
 def test_detector_gain_too_few_edges():
     with pytest.raises(BlockError):
         blocks.detector_gain(sweep_waves(linear(1.2, 20.0), step_deg=30.0), 600e6, VDD, span=25.0)
@@ -211,3 +264,42 @@ def test_header_without_temperature(tmp_path):
     text = blocks.at_temperature(bench).header.read_text()
     assert ".temp" not in text
     assert ".lib models.lib mos_tt" in text and ".param vdd=1.2" in text
+
+
+# TRANSCONDUCTOR AND LOOP GAIN
+
+SSCP_LOG = "gm_us = 3.5283\nlinear_v = 0.375\ncm_v = 0.41978\ngm_pulse_us = 7.0191\npul_ratio = 1.1311\n"
+
+
+def fake_deck(monkeypatch, text):
+    def run(bench, name, body, control, includes, timeout):
+        assert "foreach target 600e6" in [line.strip() for line in control]
+        rundir = bench.workdir / name
+        rundir.mkdir(parents=True, exist_ok=True)
+        (rundir / "ngspice.log").write_text(text)
+        return rundir
+    monkeypatch.setattr(blocks.Bench, "run", run)
+
+
+def fake_bench(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    return blocks.Bench(header, header, tmp_path, "tt", 1.2, 1.5, 27)
+
+
+def test_transconductor_gm_is_the_charge_per_ring_period(monkeypatch, tmp_path):
+    fake_deck(monkeypatch, SSCP_LOG)
+    result = blocks.transconductor(fake_bench(tmp_path))
+    assert result["gm_s"] == pytest.approx(7.0191e-6 * 1.1311)
+    assert result["gm_dc_s"] == pytest.approx(3.5283e-6)
+    assert result["common_v"] == pytest.approx(0.41978)
+
+
+@pytest.mark.parametrize("text", [SSCP_LOG.replace("pul_ratio = 1.1311\n", ""),
+                                  SSCP_LOG.replace("pul_ratio = 1.1311", "pul_ratio = 0.1"),
+                                  SSCP_LOG.replace("gm_pulse_us = 7.0191", "gm_pulse_us = -7.0")],
+                         ids=["no pul ratio", "pul ratio garbled", "negative charge"])
+def test_transconductor_bad_figures(monkeypatch, tmp_path, text):
+    fake_deck(monkeypatch, text)
+    with pytest.raises(BlockError):
+        blocks.transconductor(fake_bench(tmp_path))

@@ -17,14 +17,15 @@ SLOW_STOP = 60e-9
 KVCO_STEP = 0.05
 VREG_STEP = 0.02
 TEMPERATURES = (-40.0, 125.0)
-SWEEP_EDGES = 18
+SWEEP_EDGES = 20
 SWEEP_DEG = 22.0
 SWEEP_START_DEG = -70.0
-FINE_EDGES = 24
-FINE_DEG = 3.5
-FINE_START_DEG = -50.0         # the coarse sweep lags, so its zero reads late
+FINE_EDGES = 16
+FINE_DEG = 3.0
+FINE_START_DEG = -21.0
 LEAD_EDGES = 2                 # the first held values carry the sampler's start state
 KPD_SPAN_DEG = 9.0
+HELD_READ = 3e-9               # ref is high and the equalizer open 3 ns after ref_in
 RIPPLE_HZ = 5e6
 RIPPLE_PP = 20e-3
 RIPPLE_SETTLE = 150e-9
@@ -71,9 +72,10 @@ def printed_figures(text, names):
     return found
 
 
-def deck_parts(path, params=None):
+def deck_parts(path, params=None, replace=None):
     """A bench deck split into its circuit and its control lines, without the title, the
-    standard cells (which the runner includes) and num_threads."""
+    standard cells (which the runner includes) and num_threads. replace swaps whole control lines,
+    each of which must be there."""
     lines = Path(path).read_text().splitlines()[1:]
     start = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
     stop = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
@@ -84,11 +86,15 @@ def deck_parts(path, params=None):
         if not any(pattern.search(line) for line in circuit):
             raise BlockError(f"{path} sets no .param {name}")
         circuit = [pattern.sub(rf"\g<1>{value:.6g}", line) for line in circuit]
+    for old, new in (replace or {}).items():
+        if old not in (line.strip() for line in control):
+            raise BlockError(f"{path} has no control line '{old}'")
+        control = [new if line.strip() == old else line for line in control]
     return "\n".join(circuit), control
 
 
-def run_deck(bench, name, path, names, params=None):
-    body, control = deck_parts(path, params)
+def run_deck(bench, name, path, names, params=None, replace=None):
+    body, control = deck_parts(path, params, replace)
     rundir = bench.run(name, body, control, (), 600)
     return printed_figures((rundir / "ngspice.log").read_text(), names)
 
@@ -221,11 +227,36 @@ def after_edges(waves, vdd, skip):
     return {name: values[keep] for name, values in waves.items()}
 
 
+def sweep_points(waves, ring_hz, vdd):
+    """Phase error and held difference at every reference edge of a sweep, the held value read
+    HELD_READ after its edge."""
+    time_axis = waves["time"]
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
+    edges = edges[(edges > time_axis[0] + 1 / ring_hz) & (edges < time_axis[-1] - HELD_READ - 1e-9)]
+    if edges.size < 2:
+        raise BlockError(f"{edges.size} reference edges in the sweep, at least 2 needed")
+    error = measure.phase_error_deg(edges, time_axis, loop.ring_difference(waves), 1 / ring_hz)
+    held = np.array([loop.held_difference(waves, edge + HELD_READ) for edge in edges])
+    return edges, error, held
+
+
+def rising_zero(error, held):
+    """Phase error at the first rising zero of the held difference, interpolated between the two
+    edges around it."""
+    for index in range(len(held) - 1):
+        low, high = held[index], held[index + 1]
+        step = (error[index + 1] - error[index] + 180.0) % 360.0 - 180.0
+        if low < 0 <= high and 0 < step < 40:
+            return float(measure.wrap_deg(error[index] + step * (-low) / (high - low)))
+    raise BlockError("the held difference never crosses zero rising in the sweep")
+
+
 def detector_gain(waves, ring_hz, vdd, span=KPD_SPAN_DEG, skip=0):
     """Kpd (V/rad), lock phase and the common mode of the held samples at the rising zero of the
     held difference, by a straight-line fit over the edges within span degrees of it."""
     waves = after_edges(waves, vdd, skip)
-    lock, held, error = loop.lock_phase(waves, vdd, ring_hz)
+    edges, error, held = sweep_points(waves, ring_hz, vdd)
+    lock = rising_zero(error, held)
     offset = (error - lock + 180.0) % 360.0 - 180.0
     near = np.abs(offset) < span
     if np.count_nonzero(near) < 3:
@@ -233,14 +264,20 @@ def detector_gain(waves, ring_hz, vdd, span=KPD_SPAN_DEG, skip=0):
     slope = np.polyfit(np.radians(offset[near]), held[near], 1)[0]
     if slope <= 0:
         raise BlockError("the held difference falls through the lock point")
-    edges = measure.crossings(waves["time"], waves["v(ref_in)"], vdd / 2)
-    edges = edges[edges < waves["time"][-1] - 4e-9]
-    common = [0.5 * (np.interp(edge + 3e-9, waves["time"], waves["v(xbq.vs_p)"])
-                     + np.interp(edge + 3e-9, waves["time"], waves["v(xbq.vs_n)"]))
+    common = [0.5 * (np.interp(edge + HELD_READ, waves["time"], waves["v(xbq.vs_p)"])
+                     + np.interp(edge + HELD_READ, waves["time"], waves["v(xbq.vs_n)"]))
               for edge in edges[near]]
     step = np.median((np.diff(error) + 180.0) % 360.0 - 180.0)
-    return dict(kpd=float(slope), lock_deg=float(lock), common_v=float(np.mean(common)),
-                step_deg=float(step))
+    return dict(kpd=float(slope), lock_deg=lock, common_v=float(np.mean(common)),
+                step_deg=float(step), edges=int(np.count_nonzero(near)))
+
+
+def coarse_lock(waves, ring_hz, vdd, skip=0):
+    """Lock phase and the drift per edge of a coarse sweep, whose steps are too wide for a slope."""
+    waves = after_edges(waves, vdd, skip)
+    _, error, held = sweep_points(waves, ring_hz, vdd)
+    step = np.median((np.diff(error) + 180.0) % 360.0 - 180.0)
+    return dict(lock_deg=rising_zero(error, held), step_deg=float(step))
 
 
 def sweep_run(bench, name, band, vctrl, vreg, ratio, ring_hz, crossing, start_deg, step_deg, edges):
@@ -255,8 +292,8 @@ def sweep_run(bench, name, band, vctrl, vreg, ratio, ring_hz, crossing, start_de
 
 def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
     """A coarse sweep of the sampling phase across one ring period finds the rising zero of the
-    held difference, and a fine sweep around it gives Kpd. The held value carries part of the
-    previous sample, so a fast sweep lags and flattens the steep part of the curve."""
+    held difference, and a fine sweep around it gives Kpd. The equalizer clears vs while ref is
+    low, so no held value carries into the next and the sweeps do not lag."""
     pilot = loop.Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=40e-9, ss_on=1e-9)
     waves = sampler_run(bench, "sampler_pilot", pilot, vreg)
     ring_hz = loop.free_frequency(waves, 10e-9, 40e-9)
@@ -266,7 +303,7 @@ def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
     # COARSE
     waves = sweep_run(bench, "sampler_sweep", band, vctrl, vreg, ratio, ring_hz, crossing,
                       SWEEP_START_DEG, SWEEP_DEG, SWEEP_EDGES)
-    coarse = detector_gain(waves, ring_hz, bench.vdd, span=30.0, skip=LEAD_EDGES)
+    coarse = coarse_lock(waves, ring_hz, bench.vdd, skip=LEAD_EDGES)
 
     # FINE
     # The sampler's switching moves the ring a little, so the coarse sweep's own drift per edge
@@ -277,19 +314,32 @@ def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
                       FINE_DEG - drift, FINE_EDGES)
     result = detector_gain(waves, ring_hz, bench.vdd, skip=LEAD_EDGES)
     result["ring_hz"] = ring_hz
-    log(f"sampler: ring {ring_hz / 1e6:.2f} MHz, coarse lock {coarse['lock_deg']:.1f} deg "
-        f"(Kpd {coarse['kpd']:.3f} V/rad), fine lock {result['lock_deg']:.1f} deg at "
-        f"{result['step_deg']:.1f} deg an edge, Kpd {result['kpd']:.3f} V/rad, held common mode "
+    log(f"sampler: ring {ring_hz / 1e6:.2f} MHz, coarse lock {coarse['lock_deg']:.1f} deg, fine lock "
+        f"{result['lock_deg']:.1f} deg at {result['step_deg']:.1f} deg an edge, Kpd "
+        f"{result['kpd']:.3f} V/rad over {result['edges']} edges, held common mode "
         f"{result['common_v']:.3f} V")
     return result
 
 
 # TRANSCONDUCTOR, FILTER, HELPER
 
-def transconductor(bench, common_v):
-    figures = run_deck(bench, "sscp", ROOT / "benches/sscp.sp", ["gm_us", "linear_v"],
-                       params={"vcm": common_v})
-    return figures["gm_us"] * 1e-6, figures["linear_v"]
+def transconductor(bench):
+    """gm of the transconductor on the ring at 600 MHz, from the sscp bench's own deck.
+
+    The equalizer clears vs while ref is low, so every cycle steps the pair's input from zero to the
+    held value just before pul opens. The degeneration resistor's own capacitance and the sources'
+    capacitance bypass it during that step, so the charge per pul is about twice the DC gm's. The
+    loop sees that charge, and the model's gm is the charge per volt held over one ring period, the
+    pulse that the model assumes."""
+    names = ["gm_us", "linear_v", "cm_v", "gm_pulse_us", "pul_ratio"]
+    figures = run_deck(bench, "sscp", ROOT / "benches/sscp.sp", names,
+                       replace={"foreach target 600e6 450e6": "foreach target 600e6"})
+    if not figures["gm_pulse_us"] > 0 or not 0.5 < figures["pul_ratio"] < 2.0:
+        raise BlockError(f"the transconductor's pulse figures make no sense: {figures}")
+    return dict(gm_s=figures["gm_pulse_us"] * figures["pul_ratio"] * 1e-6,
+                gm_dc_s=figures["gm_us"] * 1e-6, gm_pulse_s=figures["gm_pulse_us"] * 1e-6,
+                pul_ratio=figures["pul_ratio"], common_v=figures["cm_v"],
+                linear_v=figures["linear_v"])
 
 
 def loop_filter(bench):
@@ -341,7 +391,8 @@ def regulator_state(bench, current, temp=None, vdda=None):
     """vreg at the operating point of bias, regulator and filter with the ring's current as load."""
     probe = loop.Run(band=16, vctrl=0.55, first_edge=1.0, stop=60e-9)
     includes = loop.top_netlist(bench.workdir, ring_current=current)
-    body = loop.deck_body(probe, bench)
+    # At ff the regulator's operating point converges only with a shunt on every node, as in loop.settle.
+    body = loop.deck_body(probe, bench) + "\n.option rshunt=1e10"
     runner = bench
     if vdda is not None:
         body = body.replace("Vsupplya vdda 0 {vdda}", f"Vsupplya vdda 0 {vdda:.6f}")
