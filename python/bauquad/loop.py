@@ -190,6 +190,9 @@ def deck_body(run, bench):
         # signoff's header asks for reltol=1e-4, which the block benches need. The loop's runs were
         # brought up at ngspice's default, which they keep, at a tenth of the cost.
         ".option reltol=1e-3",
+        # Runs at ss and ff stopped on "timestep too small" in their first operating point. A
+        # 10 Gohm shunt on every node (0.1 nA at 1 V) lets it converge.
+        ".option rshunt=1e10",
         "* THE IP",
         "Xbq vdda vdd 0 ref_in en_bias en_ldo fast band4 band3 band2 band1 band0 s1 s0",
         "+ preset en_ss en_fll dz out0 out90 out180 out270 fire div vreg vctrl bauquad",
@@ -233,10 +236,7 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
 
     def regulator(current):
         includes = top_netlist(bench.workdir, behavioural, ring_current=current)
-        # At ff the regulator's operating point converges only with a shunt on every node, as in
-        # the regulator's own operating-point benches.
-        body = deck_body(probe, bench) + "\n.option rshunt=1e10"
-        return bench.operating_point(f"settle_b{band}_supply", body, includes)
+        return bench.operating_point(f"settle_b{band}_supply", deck_body(probe, bench), includes)
 
     waves = simulate(bench, f"settle_b{band}_probe", probe, behavioural, reduced=True,
                      signals=[RING_CURRENT])
