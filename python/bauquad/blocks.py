@@ -277,7 +277,7 @@ def coarse_lock(waves, ring_hz, vdd, skip=0):
     waves = after_edges(waves, vdd, skip)
     _, error, held = sweep_points(waves, ring_hz, vdd)
     step = np.median((np.diff(error) + 180.0) % 360.0 - 180.0)
-    return dict(lock_deg=rising_zero(error, held), step_deg=float(step))
+    return dict(lock_deg=rising_zero(error, held), step_deg=float(step), first_deg=float(error[0]))
 
 
 def sweep_run(bench, name, band, vctrl, vreg, ratio, ring_hz, crossing, start_deg, step_deg, edges):
@@ -307,14 +307,19 @@ def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
 
     # FINE
     # The sampler's switching moves the ring a little, so the coarse sweep's own drift per edge
-    # is taken off the fine sweep's.
+    # is taken off the fine sweep's. The edges also land about 20 degrees later than asked (105 ps
+    # at tt, ref_in's load and the kicks before the first kept edge), so that offset, read on the
+    # coarse sweep's first kept edge, is taken off the fine sweep's start.
     drift = coarse["step_deg"] - SWEEP_DEG
+    asked = SWEEP_START_DEG + LEAD_EDGES * SWEEP_DEG
+    late = float(measure.wrap_deg(coarse["first_deg"] - asked)) - LEAD_EDGES * drift
     waves = sweep_run(bench, "sampler_fine", band, vctrl, vreg, ratio, ring_hz, crossing,
-                      coarse["lock_deg"] + FINE_START_DEG - LEAD_EDGES * FINE_DEG,
+                      coarse["lock_deg"] + FINE_START_DEG - LEAD_EDGES * FINE_DEG - late,
                       FINE_DEG - drift, FINE_EDGES)
     result = detector_gain(waves, ring_hz, bench.vdd, skip=LEAD_EDGES)
     result["ring_hz"] = ring_hz
-    log(f"sampler: ring {ring_hz / 1e6:.2f} MHz, coarse lock {coarse['lock_deg']:.1f} deg, fine lock "
+    log(f"sampler: ring {ring_hz / 1e6:.2f} MHz, edges {late:.1f} deg late and "
+        f"{drift:.1f} deg an edge of drift, coarse lock {coarse['lock_deg']:.1f} deg, fine lock "
         f"{result['lock_deg']:.1f} deg at {result['step_deg']:.1f} deg an edge, Kpd "
         f"{result['kpd']:.3f} V/rad over {result['edges']} edges, held common mode "
         f"{result['common_v']:.3f} V")
