@@ -1,4 +1,4 @@
-.subckt sscp vdd vss vs_p vs_n pul ib en vctrl params: degeneration=580u
+.subckt sscp vdd vss vs_p vs_n pul ib en vctrl params: degeneration=165u
 
 * BIAS AND ENABLE
 XMIB ib ib vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 10 uA diode, the size of each fold sink
@@ -23,7 +23,7 @@ XMT1 s1 pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 5 uA tail, the density of the
 XMT2 s2 pg vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XM1 d1 vs_p s1 s1 sg13_lv_pmos w=8u l=0.5u ng=4 ; weak inversion keeps Vgs low for the tails
 XM2 d2 vs_n s2 s2 sg13_lv_pmos w=8u l=0.5u ng=4
-XRS s1 s2 vss rppd w=0.5u l={degeneration} ; the gm setting, 580 um is about 300 kohm and 3.2 uS
+XRS s1 s2 vss rppd w=0.5u l={degeneration} ; 165 um is about 86 kohm
 
 * FOLD
 XMS1 d1 nb vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 10 uA sink, twice the tail so the fold never empties
@@ -38,14 +38,14 @@ XMP2 x2 u2 vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMP2C u2 pbr x2 vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * OUTPUT MIRRORS
-XMP3 x3 u1 vdd vdd sg13_lv_pmos w=1u l=0.5u ; half of J1 sourced
-XMP3C op pbr x3 vdd sg13_lv_pmos w=2u l=0.5u
-XMP4 x4 u2 vdd vdd sg13_lv_pmos w=1u l=0.5u ; half of J2 into the NMOS mirror
-XMP4C n3 pbr x4 vdd sg13_lv_pmos w=2u l=0.5u
-XMN3C n3 ncr y3 vss sg13_lv_nmos w=2u l=0.5u
-XMN3 y3 n3 vss vss sg13_lv_nmos w=1u l=0.5u
-XMN4C on ncr y4 vss sg13_lv_nmos w=2u l=0.5u
-XMN4 y4 n3 vss vss sg13_lv_nmos w=1u l=0.5u ; half of J2 sunk
+XMP3 x3 u1 vdd vdd sg13_lv_pmos w=0.25u l=0.5u ; an eighth of J1 sourced, the loop's gm setting
+XMP3C op pbr x3 vdd sg13_lv_pmos w=0.5u l=0.5u
+XMP4 x4 u2 vdd vdd sg13_lv_pmos w=0.25u l=0.5u ; an eighth of J2 into the NMOS mirror
+XMP4C n3 pbr x4 vdd sg13_lv_pmos w=0.5u l=0.5u
+XMN3C n3 ncr y3 vss sg13_lv_nmos w=0.5u l=0.5u
+XMN3 y3 n3 vss vss sg13_lv_nmos w=0.25u l=0.5u
+XMN4C on ncr y4 vss sg13_lv_nmos w=0.5u l=0.5u
+XMN4 y4 n3 vss vss sg13_lv_nmos w=0.25u l=0.5u ; an eighth of J2 sunk
 
 * STEERING
 XAND pulon pul en vdd vss sg13g2_and2_1
