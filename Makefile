@@ -4,16 +4,16 @@ CONFIG := signoff/bauquad.toml
 PYTHON ?= python3
 
 # Benches that belong to each block
-BENCHES_ldo := ldo_start ldo_psrr
+BENCHES_ldo := ldo_start ldo_psrr vreg_line vreg_peak ldo_band_step
 BENCHES_pfd := pfd_dz
 BENCHES_dzpump := pfd_dz
 BENCHES_prescaler := divider
 BENCHES_counter := divider
 BENCHES_vco_ring := vco
+BENCHES_sscp := sscp sscp_settings
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
 .PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint
-
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
