@@ -1,121 +1,182 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before the first circuits. Each finding below had a failing case worked by hand
-from the requirements and the plan. The table gives the fix and the test or run that covers it. Rows of the
-project's own configuration are named as they appear in signoff/bauquad.toml. A finding whose cover is not
-built yet names the part of the project that will carry it, and that part is on the pending list
-(signoff/pending).
+The plan was reviewed twice before the first circuits, and the first cut was reviewed once more. Each
+finding below had a failing case worked by hand from the requirements, the plan or the landed netlists. The
+table gives the fix, its status, and the test or run that covers it. Rows of the project's own configuration
+are named as they appear in signoff/bauquad.toml, and every row or part that is not met or not built is on
+the pending list (signoff/pending) with its figure.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 5 30 7 28 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - Fix and status
      - Covered by
    * - R1
      - A 20 kHz reference filter that starts with enable leaves vreg at 0.36 V after 3 us at ss, so every band
        counts zero. vreg ramping into a filtered preset leaves vpreset 0.16 to 0.22 V high.
      - high
-     - The regulator's reference divider is always powered and its filter is bypassed while fast is high
-       (1 us after enable). The preset divider inside lpf follows vreg without a filter.
-     - Row ldo_settle (bench ldo_start, every corner). Model cold start and the logic's start-up case:
-       pending (model, logic).
+     - The regulator's reference filter is bypassed while fast is high (1 us after enable), and the preset
+       divider inside lpf follows vreg without a filter. Fixed.
+     - Row ldo_settle (bench ldo_start, every corner). The model's cold start at every corner (lock_time,
+       bench model) and the logic bench's start-up cases (logic_bench).
    * - R2
      - With the dead zone on, the helper parks the loop at the window's edge, and the sub-sampling pump
        balances it 32 degrees off while the counts read exact.
      - high
-     - The helper locks with its dead zone off. The dead zone and the sub-sampling pump are enabled together.
-       The window is specified on the ref to div skew, PFD reset included, 1.3 to 3 ns each side, and passing
-       pulses are reported on fire.
-     - Rows helper_window_lead and helper_window_lag (bench pfd_dz, every corner). Handover from 1.2 ns of
-       skew in the model and the logic's fire case: pending (model, logic).
+     - The helper locks with its dead zone off, the dead zone and the sub-sampling pump are enabled together,
+       the window is specified on the ref to div skew, and passing pulses are reported on fire. Fixed.
+     - Rows helper_window_lead and helper_window_lag (bench pfd_dz, every corner). The logic bench's case
+       with fire pulses in the lock window (logic_bench). A model run handing over from 1.2 ns of skew is
+       not built (pending, model_handover).
    * - R3
      - Band search windows of 32 cycles resolve 18.75 MHz against bands 21.6 MHz apart, so a band that tops
        out 1.2% short is kept.
      - high
      - The last two search steps count over 128 cycles, the helper's lock is checked by an exact 128-cycle
-       count, and the band steps toward the error up to three times.
-     - Pending (logic bench case with a band 1.5% short, model cold start from 8 reference phases).
+       count, and the band steps toward the error up to three times. Fixed in pll_ctrl.
+     - The logic bench's case with the chosen band 1.5% short (logic_bench). The model's cold start from
+       8 reference phases for each divide ratio (lock_time).
    * - R4
      - With the reference gone, the PFD holds dn and the helper moves vctrl 0.2 V before detection.
      - medium
-     - Both pumps are disabled within four divider cycles of the last reference edge.
-     - Pending (logic bench case, vctrl moves less than 50 mV in the model).
+     - Both pumps are disabled within four divider cycles of the last reference edge, from the divider
+       clock's domain. Fixed in pll_ctrl.
+     - The logic bench's stopped-reference case (logic_bench): pumps off at the 4th divider edge, lost_ref
+       at the 16th, vctrl moves 26.4 mV in the model.
    * - R5
      - The design figure was the crossover, and the loop gain followed N, so the bandwidth left its range.
      - high
      - Bandwidth is the closed-loop -3 dB frequency. The pump pulse lasts one ring period (duty 1/N).
-     - Pending (model rows bandwidth_min, bandwidth_max and phase_margin at 450, 525 and 600 MHz).
+     - Rows bandwidth_min, bandwidth_max and phase_margin (bench model, N = 6, 7 and 8, both ends of the
+       window, every corner).
    * - R6
      - The lock bench could not finish inside signoff's run limit.
      - medium
-     - The closed loop runs a fixed 2.5 us from 20 degrees, the lock bench's minutes are set to 40.
-     - The time of each bench and of the whole CI run, recorded in the README. The lock bench takes 8
-       minutes on the development machine and about 45 on CI's stock ngspice, so its minutes are 90 and the
-       overrun is pending (lock_bench_time).
+     - The closed loop runs a fixed 2.5 us from 20 degrees. The lock bench's minutes stay 90 (pending,
+       lock_bench_time).
+     - The time of each bench and of the whole CI run, in the README.
    * - R7
      - The supply-jitter chain needs -29.7 dB of regulator rejection at 5 MHz, not -26.5 dB.
      - medium
-     - The regulator is designed for -33 dB at 5 MHz with at least 300 pF on vreg.
-     - Row ldo_rejection (bench ldo_psrr, every corner). Row supply_jitter: pending (model).
+     - The regulator is designed for -33 dB at 5 MHz with at least 300 pF on vreg. Fixed.
+     - Row ldo_rejection (bench ldo_psrr, every corner). Row supply_jitter (bench model, every corner).
    * - R8
      - A 50 ps step clipped the transconductor, so the model comparison saw a nonlinear response.
      - medium
-     - A degenerated transconductor linear within 10% up to 0.25 V, and a 25 ps step.
-     - Row sscp_linear (bench sscp, every corner). Row model_agreement: pending (model).
+     - A degenerated transconductor linear within 10% up to 0.25 V, and a 25 ps step. Fixed.
+     - Rows sscp_linear and sscp_linear_450 (bench sscp, on the ring). Row model_agreement (bench lock).
 
 Second review
 -------------
 
-A second reading of the plan brought four more cases. Each was checked with the shortest run that shows it,
-or is carried by the part that will show it.
-
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 26 26
+   :widths: 5 30 7 28 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - Fix and status
      - Covered by
    * - S1
-     - The band is fixed after start-up, but vreg follows vdda (0.8 vdda) and the ring gains about 725 MHz/V
-       from vreg. A slow drift of vdda from 1.425 to 1.575 V, or of temperature, can carry the ring out of
-       its band's tuning window while it is locked.
+     - The band is fixed after start-up, but vreg followed vdda and temperature moves the ring, so a slow
+       drift can carry it out of its band's window while it is locked.
      - high
-     - Open. At tt the 600 MHz band reaches +6.8% and -5.2% before vctrl leaves the window, which covers
-       vdda from 1.430 to 1.554 V and about -5 to 68 C (vco bench and hand runs). The whole range needs a
-       regulator reference that does not follow vdda, or a retune while locked; both change the plan.
-     - Pending (model runs that lock at one extreme and drift to the other).
+     - See R13. vreg no longer follows vdda, and each band's window covers the ring's drift over
+       temperature on the vco bench. The model's drift runs on the measured parameters are still open
+       (pending, review_rail_drift).
+     - Rows vreg_line, drift_cover_up and drift_cover_down. The model's drift runs (model/coldstart.py
+       --drift).
    * - S2
-     - With up and dn swapped at dzpump in the top netlist, every block bench passes and the closed loop
-       starts inside the dead zone, so the helper never acts in a transistor run.
+     - With up and dn swapped at dzpump in the top netlist, every block bench passes and the helper never
+       acts in a transistor run.
      - high
-     - The lock bench runs the top netlist twice more with the dead zone off and the reference moved 3 ns
-       each way. lock.locked needs vctrl to fall when ref leads and rise when it lags.
-     - Row lock_typical (bench lock, figures helper_lead_mv and helper_lag_mv).
+     - The lock bench runs the helper alone each way with the dead zone off, and lock.locked needs the
+       right sign in both. Fixed.
+     - Rows lock_typical and lock_corners (figures helper_lead_mv and helper_lag_mv).
    * - S3
-     - The drawn ring is never checked or simulated from its extracted netlist, so a missing band-switch
-       connection or unequal wiring on ck90 would pass every row.
+     - The drawn ring is never checked or simulated from its extracted netlist.
      - high
-     - A configuration of kind analog for the drawn ring and band switches, and the extracted ring in the
-       vco, quad, model and lock benches.
-     - Pending (the drawn ring).
+     - Open: the drawn ring is the next piece of work (pending, ring_layout).
+     - signoff/vco_ring.toml and the extracted ring in the loop benches, not built.
    * - S4
-     - At 450 MHz the nearest sub-sampling lock point can lie 1.11 ns from the helper's rest point, so a
-       silent window of 1.3 ns leaves 0.19 ns for drift of the ref to div delay after lock.
+     - At 450 MHz the nearest sub-sampling lock point can lie 1.11 ns from the helper's rest point, leaving
+       little of a 1.3 ns window for drift of the ref to div delay.
      - medium
-     - The window is at least 1.65 ns at every corner (pfd_dz bench). The ref path moves 233 to 313 ps and
-       the ck to div path 650 to 879 ps from tt to ss (pulser, qbuf and divider benches), so the worst
-       drift is under 0.2 ns even across process. The minimum window must stay above 1.11 ns plus the
-       helper's offset plus the measured drift.
-     - Rows helper_window_lead and helper_window_lag. The drift of temperature and supply after a
-       worst-phase lock at 450 MHz: pending (model).
+     - The window is at least 1.65 ns at every corner. The model's 450 MHz run at the worst phase holds with
+       the delay drifting 0.15 ns, an estimate not yet measured over temperature (pending,
+       review_dead_zone_450).
+     - Rows helper_window_lead and helper_window_lag. The model's 450 MHz drift run
+       (model/coldstart.py --drift).
+
+Review of the first cut
+-----------------------
+
+A reading of the landed netlists, benches and lock records against the plan, with its cases checked against
+the benches' own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - R9
+     - The loop gain was 1.1 to 2.1 times the plan's, and Kvco's slope changed 2.5 times across the window,
+       so the bandwidth reached about 8 MHz at ff.
+     - high
+     - The ring tunes through a voltage-to-current converter (slope within 1.28 to 1.38 times across the
+       window). Its wide windows raise Kvco to -0.9 to -1.8 GHz/V, so the loop was rescaled from the measured
+       gains: filter 3 kohm, 160 pF and 6 pF, helper pump 20 uA, transconductor 2.65 uS (output mirrors at
+       an eighth). STATUS_R9
+     - Row tuning_linear (bench vco). Rows bandwidth_min, bandwidth_max and phase_margin (bench model).
+       The closed loop at every corner (lock_corners).
+   * - R10
+     - The ring swings from 0.03 to 0.9 V with opposite phases crossing at 0.19 V, while the buffers,
+       samplers and transconductor were benched on ideal squares and at 0.6 V. out0's duty was 23.4% in the
+       closed loop.
+     - high
+     - qbuf has an AC-coupled, self-biased input. The sampler has an equalizer and the transconductor a PMOS
+       input pair for 0.1 to 0.5 V of common mode. qbuf, sspd and sscp are benched on the ring in the 450 and
+       600 MHz bands. STATUS_R10
+     - Rows qbuf_duty (bench qbuf, on the ring), qbuf_duty_loop (bench lock), ring_high, ring_low and
+       ring_cross (bench vco), sampler_gain, sampler_carry, sscp_gm and sscp_linear with their 450 MHz rows.
+   * - R11
+     - The lock verdict passed a free ring within 23 ppm of 600 MHz, and read a run that slipped a cycle and
+       kept moving as locked.
+     - high
+     - lock.locked needs the 25 ps step corrected within 1 degree and less than 0.25 degrees of move over
+       the last 16 cycles. Runs start from the settled state with the filter's integrating node at vctrl.
+       Fixed. With the sub-sampling pump held off, the tt deck reads locked = 0 (doc/lock.md).
+     - Rows lock_typical and lock_corners (bench lock).
+   * - R12
+     - A band change moves the ring's current by up to 40%, and the search counts while vreg recovers.
+     - medium
+     - STATUS_R12
+     - Row ldo_band_step (bench ldo_band_step). The model's regulator-recovery assertion in the cold start.
+   * - R13
+     - Temperature moves the ring by 27% against +6.8 and -5.2% of tuning in a band, and vreg followed vdda.
+     - high
+     - vref comes from a bandgap in the bias block (vreg within 0.62% over vdda 1.425 to 1.575 V, +0.17 mV/C),
+       and each band's window covers the ring's drift over temperature from any lock point the search can
+       choose (at least 29.6% up and 44.5% down at ff). The band never changes while locked (pll_ctrl).
+       STATUS_R13
+     - Rows vreg_line, drift_cover_up and drift_cover_down. The model's drift runs.
+   * - R14
+     - At 0.3 mA the regulator overshoots to 1.46 V during fast start, and en and fast drive thick-oxide gates
+       from vdd.
+     - medium
+     - Level shifters take en and fast into the vdda domain, and the fast start's kick is limited.
+       STATUS_R14
+     - Row vreg_peak (bench vreg_peak, light and full load).
