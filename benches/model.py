@@ -28,13 +28,20 @@ def loop_gain_ratio(params, kvco):
 def measure_blocks(bench, log):
     # REGULATOR LEVEL AND RING GRID
     state = loop.settle(bench, 16, 0.55, 8, log=log)
-    table = blocks.ring_grid(bench, state["vreg"], state, log=log)
 
-    # OSCILLATOR GAIN AT EACH RATIO AND WINDOW END
-    kvco = {}
-    for ratio, target in blocks.TARGETS.items():
-        for end, vctrl in ENDS.items():
-            kvco[ratio, end] = blocks.kvco_at(bench, table, state["vreg"], target, vctrl, state, log=log)
+    def ring():
+        table = blocks.ring_grid(bench, state["vreg"], state, log=log)
+
+        # OSCILLATOR GAIN AT EACH RATIO AND WINDOW END
+        kvco = {}
+        for ratio, target in blocks.TARGETS.items():
+            for end, vctrl in ENDS.items():
+                kvco[ratio, end] = blocks.kvco_at(bench, table, state["vreg"], target, vctrl, state,
+                                                  log=log)
+        return table, kvco
+
+    # The transconductor's deck runs its own ring and takes minutes, so it runs beside the ring's.
+    (table, kvco), sscp = loop.parallel(ring, lambda: blocks.transconductor(bench))
 
     # 600 MHZ POINT: SETTLED REGULATOR, TEMPERATURE AND SUPPLY GAIN
     band, vctrl = blocks.tuning_point(table, TARGET, 0.55)
@@ -54,7 +61,6 @@ def measure_blocks(bench, log):
 
     # DETECTOR, TRANSCONDUCTOR, FILTER AND HELPER
     sampler = blocks.sampler_sweep(bench, band, vctrl, vreg, log=log)
-    sscp = blocks.transconductor(bench)
     lpf, preset = blocks.loop_filter(bench)
     helper = blocks.helper_current(bench)
 
