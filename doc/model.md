@@ -64,24 +64,85 @@ loop.settle finds, because the operating point alone does not converge at -40 C 
 | ring_temp_per_c | frequency at -40 and 125 C at the 600 MHz point, vreg held, by `.options temp=` in the deck (the header's .temp is left out, and the log is checked for the temperature) | |
 | ring_vreg_hz_per_v | vreg moved by 20 mV each way with vctrl moved with it, as the filter holds it | the vco bench's kvreg |
 | kpd_v_per_rad | sampler on the ring at the 600 MHz point, see below | the sspd bench, which drives the sampler with trapezoids |
-| gm_s, sscp_linear_v | the sscp bench's own deck with its input common mode set to the held common mode found with Kpd | the sscp bench at 0.6 V |
+| gm_s, sscp_linear_v | the sscp bench's own deck, 600 MHz band only, charge per pul, see below | the sscp bench's gm_us, which is the DC gain |
 | filter, preset_ratio | the lpf bench's own deck (C1 is its total capacitance less C2) | |
 | helper_a | mean of the helper's sink and source current at vctrl 0.55 V with the dead zone off, two operating points of dzpump fed as in the pfd_dz bench | the pfd_dz bench's ipump_ua |
 | ldo.vreg_v | vreg at the operating point of bias, regulator and filter with the ring's current at the 600 MHz point | |
 | ldo.vreg_temp_v_per_c, ldo.vreg_vdda_v_per_v | the same operating point at -40 and 125 C, and at vdda 5% low and high | |
 
-Kpd is read from the held difference against the phase error of each reference edge, on a free ring. The
-reference period is set from the ring's measured frequency so that each edge moves the sampling phase by a
-known step. A coarse sweep of about 25 degrees an edge across a whole ring period finds the rising zero, and
-a fine sweep of about 4 degrees an edge through it gives Kpd as the slope of a straight line over the edges
-within 9 degrees of the zero. The first two edges of each sweep are dropped, because their held values carry
-the sampler's start state. The fine sweep is needed because each held value keeps about a third of the one
-before, so a coarse sweep lags and flattens the steep part of the curve (0.84 V/rad coarse against 2.03 V/rad
-fine at tt).
+Kpd is read from the held difference against the phase error of each reference edge, on a free ring.
+The held value is read 3 ns after its edge, while ref is high and the equalizer is open. The reference
+period is set from the ring's measured frequency so that each edge moves the sampling phase by a known step.
+A coarse sweep of 20 edges about 22 degrees apart crosses a whole ring period and finds the rising zero by
+interpolation between the two edges around it. A fine sweep of about 3 degrees an edge then starts some 20
+degrees before that zero, and Kpd is the slope of a straight line over the edges within 9 degrees of it. The
+first two edges of each sweep are dropped, because their held values carry the sampler's start state. The
+equalizer shorts vs_p to vs_n while ref is low, so no held value carries into the next one and the sweeps do
+not lag.
 
-The held difference is far from a sine. At tt it rises by about 2 V/rad for some 15 degrees around the zero
-and by about 0.5 V/rad beyond it, so Kpd depends on where exactly the loop locks, and a 5.4 degree step
-already leaves the steep part.
+Two corrections are read on the coarse sweep and taken off the fine sweep:
+
+- The sampler's kicks pull the ring, so each edge moves 5 to 8 degrees more than asked (5.6 at tt, 8.0 at
+  ss, 5.0 at ff).
+- The edges land 10 to 25 degrees later than asked, which differs from run to run by up to 14 degrees at
+  the same corner.
+
+Without the second correction the fine sweep started past the zero at tt and ff and never crossed it. The
+pull also changes along the fine sweep, so its steps come out between 2.3 and 4.2 degrees and the fit holds
+4 to 8 edges (4 at ff, the fewest the fit allows is 3).
+
+The held difference is far from a sine. At tt it rises by about 1.4 V/rad just below the zero and by about
+0.6 V/rad from 5 degrees above it, and it saturates near plus and minus 0.66 V. Kpd therefore depends on
+where exactly the loop locks.
+
+### Transconductor gain seen by the loop
+
+The model takes gm as the charge that the transconductor delivers in one reference period for one volt held,
+divided by one ring period, because the model's pump pulse lasts one ring period. The sscp bench prints both
+gains that matter: gm_us, the DC slope of the copy's staircase, and gm_pulse_us, the charge per pul over the
+held difference and pul's width. blocks.transconductor runs that deck for the 600 MHz band and sets
+gm_s = gm_pulse_us x pul_ratio. With degeneration 580u the two gains differ by a factor of two:
+
+| Figure (schematic, sscp deck inside the model bench) | tt | ss | ff |
+|---|---|---|---|
+| gm_us, DC (uS) | 3.528 | failed | 3.926 |
+| gm_pulse_us, charge per pul (uS) | 7.019 | failed | 7.610 |
+| pul_ratio, pul width over the ring period | 1.131 | failed | 1.044 |
+| gm_s used by the model (uS) | 7.939 | failed | 7.942 |
+| held common mode in the sscp deck (V) | 0.420 | failed | 0.331 |
+
+The cause is the equalizer together with the degeneration resistor's capacitance. Every reference period
+the pair's input steps from zero to the held value when ref rises, and pul opens a quarter ring period later.
+Each source follows its gate within a few hundred picoseconds (about Cs / gm of the input device), so the
+capacitance Cs from each source to ground takes a charge of about Cs times half the step, and that charge
+leaves through the fold and the output mirrors while pul is open. The current through the degeneration
+resistor itself is only dV / R. The reverse step when ref falls comes after pul has closed and goes to the
+dump. The capacitance comes mostly from the rppd's own model, which puts half of its area and perimeter
+capacitance on each end (about 13 fF of area and 15 fF of perimeter per end for 580 um by 0.5 um, reckoned
+from the kit model's cax and cpx), together with the pair's and the tails' device capacitance. The extra
+charge scales with Cs, while the DC charge scales with 1 / R, so their ratio grows as roughly R Cs, and both
+R and the rppd's capacitance grow with the degeneration's length.
+
+We checked the cause by hand with a deck of two transconductors alone, one at 580u and one at 165u, on the
+tt models, both driven from one differential source between two 1 kOhm legs at 0.42 V common mode, with
+pul from a kit inverter about 0.4 ns after the input edge and 1.88 ns wide, and vctrl on a 0.55 V source. The
+charge per 13.33 ns cycle less that of a zero input, over 0.1 V and pul's width, gives:
+
+| Input | 580u (uS) | 165u (uS) |
+|---|---|---|
+| steady 0.1 V | 4.29 | 11.36 |
+| 0.1 V for half of each cycle, stepping 0.4 ns before pul (as the equalizer does) | 6.90 | 6.06 |
+
+At 580u the step gives 1.6 times the steady gain, as the bypass predicts. At 165u the step gives about half
+of the steady gain instead. We take this to be the larger current not yet settled through the fold and the output
+mirrors when pul closes, which was not checked further. The gain that the loop sees is therefore far less sensitive to the degeneration
+than the DC gain (6.9 against 6.1 uS in this deck for a 3.5 times longer resistor). The deck is not part of
+the repository, and its input edge is the source's 200 ps rather than the sampler's transfer.
+
+The sscp deck finds its own lock phase and band, and its held common mode (0.420 V at tt, 0.331 V at ff) is
+some 45 mV above the one the model bench's Kpd sweep holds (0.375 and 0.289 V). The loop therefore sees
+about 7.9 uS at tt and ff, not 3.5 to 3.9 uS. The degeneration is not a clean gain
+setting, and a new setting must be judged by gm_pulse_us and pul_ratio, not by gm_us.
 
 These keys are not simulated by the model bench:
 
@@ -98,12 +159,26 @@ The model bench fails at a corner other than tt, ss and ff, because it has no pf
 
 Each ratio (N = 6, 7, 8 for 450, 525 and 600 MHz) is judged at both ends of the tuning window. For each end we
 take the band whose lock point for the target lies nearest that end, read from the grid with the bands in
-between interpolated linearly in the band code. Because the bands are 2 to 10% apart and the window tunes
-about +9% and -4% around 0.55 V, the lock points lie between about 0.33 and 0.76 V, not at 0.30 and 0.80 V.
-Where only one band holds the target inside the window (450 and 525 MHz at ff), both cases are the same
-lock point, with the chord taken on each side of it. Each case is printed under its own name
-(bandwidth_mhz_n6_low and so on) and once more as bandwidth_mhz and phase_margin_deg, so that signoff
-judges all six against the specification's rows.
+between interpolated linearly in the band code. The ring tunes steeply and falls with vctrl, so band 31 at
+0.80 V runs near 200 MHz and no band reaches 450 MHz there. The high cases therefore lock in band 31 well
+inside the window (0.57 to 0.71 V), and the low cases lock between 0.30 and 0.35 V. Each case is printed under
+its own name (bandwidth_mhz_n6_low and so on) and once more as bandwidth_mhz and phase_margin_deg, so that
+signoff judges all six against the specification's rows. loop_gain_ratio of each case is Kpd gm R |Kvco| over
+the plan's 1.2 V/rad x 10 uS x 12 kOhm x 100 MHz/V.
+
+The grid's rows at each corner (MHz at vctrl 0.30, 0.55 and 0.80 V):
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 318.8, 217.5, 116.3 | 248.7, 172.4, 97.8 | 409.4, 281.9, 148.1 |
+| 8 | 551.1, 343.5, 134.6 | 432.7, 275.1, 122.4 | 699.2, 441.4, 167.5 |
+| 16 | 746.8, 453.8, 155.4 | 588.0, 366.4, 145.5 | 940.7, 578.3, 189.3 |
+| 24 | 914.5, 554.7, 176.8 | 717.5, 450.0, 176.0 | 1147.9, 703.3, 211.1 |
+| 31 | 1040.0, 637.8, 202.8 | 810.4, 518.3, 203.6 | 1306.0, 804.9, 239.9 |
+
+At 0.30 V the bands span more than 450 to 600 MHz at every corner, so every target has a lock point inside
+the window. At 0.80 V no band reaches any target. The slowest points run below 150 MHz, and ring_grid reruns
+a point over 60 ns where 30 ns holds too few cycles (band 8 at 0.80 V at tt).
 
 ## Supply-induced jitter
 
@@ -117,68 +192,85 @@ then multiplied by the largest |E| at 5 MHz of the two N = 8 cases. With |E| = 1
 
 ## Results
 
-Model figures on the schematic's block measurements, from `signoff sim signoff/bauquad.toml model --corner
-tt` (and `--corner ss`, `--corner ff`), with the bench as it stands in this branch. Each case gives Kvco, the
-closed-loop -3 dB bandwidth and the phase margin.
+Model figures from schematic block measurements, made with `signoff sim signoff/bauquad.toml model
+--corner tt --out build/mf_tt` (and ss, ff) on the integration branch with the repaired blocks
+(degeneration 580u, filter 3 kOhm, 160 pF and 6 pF, helper 20 uA). Each case gives Kvco, the closed-loop
+-3 dB bandwidth, the phase margin and the loop gain over the plan's.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kpd (V/rad) | 2.0335 | 1.6527 | 1.4589 |
-| lock point (deg) | -41.0 | -48.3 | -32.6 |
-| held common mode (V) | 0.243 | 0.326 | 0.159 |
-| gm (uS) | 10.771 | 11.709 | 1.148 |
-| transconductor linear to (V) | 0.160 | 0.180 | 0.040 |
-| R (kOhm) | 11.991 | 13.445 | 10.700 |
-| C1 (pF) | 40.363 | 44.388 | 36.335 |
-| C2 (pF) | 1.454 | 1.599 | 1.310 |
-| helper (uA) | 43.73 | 42.08 | 46.20 |
-| ring, %/C at fixed vreg | -0.1973 | -0.2308 | -0.1707 |
-| ring from vreg (MHz/V) | 759.9 | 763.3 | 685.6 |
-| vreg (V) | 1.2009 | 1.1409 | 1.2608 |
+| Kpd (V/rad) | 1.3434 | 1.0321 (a) | 1.4700 |
+| lock point (deg) | -35.9 | -39.1 (a) | -31.2 |
+| held common mode at Kpd (V) | 0.375 | 0.547 (a) | 0.289 |
+| gm_s (uS) | 7.939 | failed | 7.942 |
+| transconductor linear to (V) | 0.375 | failed | 0.375 |
+| R (kOhm) | 3.050 | 3.409 (a) | 2.731 |
+| C1 (pF) | 161.332 | 177.429 (a) | 145.221 |
+| C2 (pF) | 5.983 | 6.582 (a) | 5.385 |
+| helper (uA) | 22.06 | not run | 23.26 |
+| ring, %/C at fixed vreg | -0.1166 | not run | -0.1164 |
+| ring from vreg (MHz/V) | -317.6 | not run | -247.0 |
+| vreg (V) | 1.1966 | 1.2064 (a) | 1.1933 |
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| N = 6, low in the window | -138 MHz/V, 9.51 MHz, 45.5 deg | -158 MHz/V, 9.73 MHz, 38.9 deg | -141 MHz/V, 0.78 MHz, 47.9 deg |
-| N = 6, high in the window | -50 MHz/V, 3.37 MHz, 63.6 deg | -82 MHz/V, 5.74 MHz, 55.0 deg | -155 MHz/V, 0.83 MHz, 49.5 deg |
-| N = 7, low in the window | -200 MHz/V, 11.14 MHz, 39.5 deg | -181 MHz/V, 9.60 MHz, 39.5 deg | -160 MHz/V, 0.76 MHz, 47.4 deg |
-| N = 7, high in the window | -88 MHz/V, 5.45 MHz, 58.6 deg | -34 MHz/V, 1.81 MHz, 65.7 deg | -167 MHz/V, 0.78 MHz, 48.2 deg |
-| N = 8, low in the window | -229 MHz/V, 11.15 MHz, 39.5 deg | -211 MHz/V, 9.72 MHz, 38.9 deg | -230 MHz/V, 0.90 MHz, 51.4 deg |
-| N = 8, high in the window | -147 MHz/V, 7.91 MHz, 51.1 deg | -97 MHz/V, 5.09 MHz, 57.3 deg | -195 MHz/V, 0.80 MHz, 48.5 deg |
+| N = 6, low in the window | -659 MHz/V, 5.88 MHz, 56.7 deg, 1.49 | -638 MHz/V, 4.76 MHz, 57.8 deg, 1.24 (b) | -644 MHz/V, 5.68 MHz, 59.3 deg, 1.43 |
+| N = 6, high in the window | -1731 MHz/V, 12.68 MHz, 32.1 deg, 3.91 | -1270 MHz/V, 8.63 MHz, 42.3 deg, 2.46 (b) | -2099 MHz/V, 15.33 MHz, 29.4 deg, 4.65 |
+| N = 7, low in the window | -819 MHz/V, 6.26 MHz, 55.5 deg, 1.85 | -762 MHz/V, 4.89 MHz, 57.4 deg, 1.48 (b) | -769 MHz/V, 5.82 MHz, 58.9 deg, 1.70 |
+| N = 7, high in the window | -1727 MHz/V, 11.47 MHz, 36.8 deg, 3.90 | -1216 MHz/V, 7.44 MHz, 47.4 deg, 2.36 (b) | -2123 MHz/V, 14.04 MHz, 34.1 deg, 4.70 |
+| N = 8, low in the window | -864 MHz/V, 5.78 MHz, 57.0 deg, 1.95 | -856 MHz/V, 4.80 MHz, 57.7 deg, 1.66 (b) | -890 MHz/V, 5.91 MHz, 58.7 deg, 1.97 |
+| N = 8, high in the window | -1692 MHz/V, 10.32 MHz, 41.2 deg, 3.82 | -1153 MHz/V, 6.37 MHz, 51.8 deg, 2.24 (b) | -2151 MHz/V, 12.97 MHz, 37.9 deg, 4.76 |
 
-| Supply jitter | tt | ss | ff |
+| Supply jitter and cold start | tt | ss | ff |
 |---|---|---|---|
-| peak deviation at 5 MHz (kHz) | 63.21 | 119.40 | 69.96 |
-| largest abs(E) at 5 MHz, N = 8 | 1.358 | 1.415 | 1.059 |
-| supply_jitter_pp_ps | 9.08 | 17.99 | 7.74 |
-| measurement time (s) | 418 | 388 | 524 |
-| bench time with the cold start (s) | 444 | 416 | 551 |
+| peak deviation at 5 MHz (kHz) | 33.68 | not run | 29.00 |
+| largest abs(E) at 5 MHz, N = 8 | 1.389 | not run | 1.316 |
+| supply_jitter_pp_ps | 4.97 | not run | 4.04 |
+| lock_time_us (cold start model) | 15.145 | not run | 15.145 |
+| measurement time (s) | 598 | not run | 644 |
+| bench time with the cold start (s) | 626 | failed after 3 min | 670 |
+
+The model bench fails at ss. The sscp deck inside it stops with "failure: no ring period in band 27",
+because at ss its ring runs at 596 MHz in the 12 ns band search and at 504 MHz in the 70 ns pilot that
+follows (read from the pilot's waveform in a copy of the deck), so the pilot's crossings do not match the
+reference period it set. The ss column therefore holds:
+
+- (a) figures from a hand run of loop.settle, blocks.sampler_sweep and blocks.loop_filter at the
+  600 MHz point (band 31 at 0.480 V, 609.2 MHz), on the grid and Kvco that the failed bench run printed
+  first.
+- (b) estimates from loopmodel.Loop with those figures and gm_s taken as 7.94 uS, the tt and ff value, since
+  the ss transconductor was not measured.
+
+The held common mode at ss (0.547 V) lies above the transconductor's 0.1 to 0.5 V input range, so the gm
+at ss may well differ from 7.94 uS.
 
 The specification's rows judged on these runs:
 
-| Row | Limit | tt | ss | ff | Worst case |
-|---|---|---|---|---|---|
-| bandwidth_min | at least 1.5 MHz | 3.37 | 1.81 | 0.76 | ff, N = 7 low in the window |
-| bandwidth_max | at most 5 MHz | 11.15 | 9.73 | 0.90 | tt, N = 8 low in the window |
-| phase_margin | at least 50 deg | 39.5 | 38.9 | 47.4 | ss, N = 6 low in the window |
-| supply_jitter | at most 25 ps | 9.08 | 17.99 | 7.74 | ss (stretch row of 12 ps missed there) |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth_min | at least 1.5 MHz | 5.78 | 4.76 (b) | 5.68 |
+| bandwidth_max | at most 5 MHz | 12.68 | 8.63 (b) | 15.33 |
+| phase_margin | at least 50 deg | 32.1 | 42.3 (b) | 29.4 |
+| supply_jitter | at most 25 ps | 4.97 | not run | 4.04 |
+| lock_time | at most 20 us | 15.1 | not run | 15.1 |
 
-Only supply_jitter is met at every corner. The loop gain is too high at tt and ss whenever the loop locks
-low in the window, where Kvco is steepest and Kpd is about twice the plan's, and far too low at ff, where the
-transconductor has almost no gain at the held samples' common mode (doc/failures/loop-gain-spread.md).
+At tt and ff the loop gain is 1.4 to 2.0 times the plan's low in the window and 3.8 to 4.8 times high in
+the window, where Kvco is steepest. The ss estimates are 1.2 to 1.7 and 2.2 to 2.5 times. Kpd is 0.86 to
+1.23 times the plan's 1.2 V/rad, gm_s is 0.79 of the plan's 10 uS and R is a quarter of the plan's, so the
+excess comes from |Kvco|, which is 6.4 to 21.5 times the plan's 100 MHz/V. Every case at tt and ff runs
+above the specification's 5 MHz, and the high cases lose their phase margin. Bringing the highest case of
+each corner to the plan's gain needs a quarter of the present Kpd gm R at tt and ff and 0.4 of it at ss,
+which then leaves the low cases at 0.3 to 0.7 of the plan's. The ratio of |Kvco| between the window's ends
+is 1.96 to 2.63 at tt, 1.35 to 1.99 at ss and 2.42 to 3.26 at ff, against the 2.8 that the plan's spread
+of 0.6 to 1.7 allows, so at ff at N = 6 no single gain setting puts both ends inside that spread.
 
-The supply-induced jitter is largest at ss because the regulator passes more ripple there (0.34 mV
-peak-to-peak on vreg against 0.21 mV at tt) and |E| peaks at 1.42 in the case locked low in the window.
-It uses |E| of the measured loop, so it will move when the loop gain is repaired, towards 1.1 to 1.36 for
-a gain within the plan's spread.
-
-The model bench runs its cold start through model/coldstart.py, which is built in another part of the
-project. Without it the bench prints its own figures and exits non-zero, and signoff then takes no figure
-from it at all. The runs above were made with that script present, so that every row could be judged.
+The cold start model reports 135 failed assertions of the kind regulator_not_recovered at tt and ff
+(model/coldstart.py, not part of this bench's measurements), which signoff does not judge as a row here.
 
 ## Negative controls
 
-Two hand runs at tt, `python3 benches/model.py --corner tt --cells DIR` on a copy of ip/ with a planted
-break, schematic:
+The controls below were run on the first-cut blocks, with `python3 benches/model.py --corner tt --cells DIR`
+on a copy of ip/ with a planted break. They have not been repeated on the repaired blocks.
 
 | Break in the copy | Figure | Intact (signoff run) | Broken | Row |
 |---|---|---|---|---|
@@ -197,22 +289,18 @@ and ring, and gm moves from 8.7 to 10.8 uS between runs whose held common mode d
 
 ## Run time
 
-The bench runs one ngspice process at a time: 32 short ring runs, two calls of loop.settle (two runs and
-two operating points each), the sampler's pilot and two sweeps (about 0.55 us of reduced top netlist),
-the ripple run (0.55 us of regulator and ring), the transconductor, filter and helper decks, and four
-operating points of the regulator for its drift. With the stock ngspice it
-took 418 s at tt, 388 s at ss and 524 s at ff before the cold start (444, 416 and 551 s with it), against
-10 minutes a corner. ff is slowest because its ring runs fastest. If the machine is busier than it was
-for these runs, ff can come close to the limit. The grid runs (30 ns) and the fine sweep (24 edges) are
-then the places to cut.
+The transconductor's deck runs its own ring for minutes, so the bench runs it beside the ring grid and the
+Kvco chords (two ngspice processes for about three minutes, one otherwise). The runs in the tables above
+were made before that change, with one process at a time, and took 626 s at tt, failed after 3 min_NOTE and 670 s at
+ff with the cold start, so ff ran past the 10 minutes a corner. RUNTIME_NOTE
 
 ## What the model leaves out
 
-- The sampler keeps about a third of the previous held value on its output. This is a discrete pole at
-  each reference edge that neither G(s) nor the step response includes yet, and it adds phase lag, so the
-  margins above are optimistic.
 - Kpd is the small-signal slope at the lock point. The held difference is strongly nonlinear (see Block
   measurements), so the response to a 5.4 degree step will differ from the linear model's.
+- gm_s is the charge per pul at one held difference (about 0.1 V) at the sscp deck's own lock phase. The
+  extra charge of the input step depends on the step's size and edge, so gm_s is a small-signal figure.
 - The bands between the grid's five bands are interpolated linearly in the band code, so a case's lock
-  point is off by up to 1.6% in frequency (609 MHz for 600 MHz at ff). Kvco is scaled back to the target.
+  point is off by a few percent in frequency (607.7 MHz for 600 MHz at ff). Kvco is scaled back to the
+  target.
 - The helper loop is not part of this linear model. The cold start models it.
