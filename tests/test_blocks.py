@@ -303,3 +303,26 @@ def test_transconductor_bad_figures(monkeypatch, tmp_path, text):
     fake_deck(monkeypatch, text)
     with pytest.raises(BlockError):
         blocks.transconductor(fake_bench(tmp_path))
+
+
+# SAMPLER SWEEPS
+
+@pytest.mark.parametrize("late, drift", [(15.0, 5.0), (-10.0, 8.0)])
+def test_fine_sweep_lands_on_the_zero(monkeypatch, late, drift):
+    # Every edge lands late and moves drift more than asked, as the sampler's kicks make it
+    asked = []
+
+    def sweep_run(bench, name, band, vctrl, vreg, ratio, ring_hz, crossing, start_deg, step_deg, edges):
+        asked.append(start_deg)
+        return sweep_waves(linear(1.2, 20.0), step_deg=step_deg + drift, start_deg=start_deg + late,
+                           edges=edges)
+
+    monkeypatch.setattr(blocks, "sampler_run", lambda *args: sweep_waves(linear(1.2, 20.0), edges=2))
+    monkeypatch.setattr(blocks, "sweep_run", sweep_run)
+    bench = type("FakeBench", (), {"vdd": VDD})()
+    result = blocks.sampler_sweep(bench, 31, 0.5, 1.2, log=lambda text: None)
+    first = asked[1] + late + blocks.LEAD_EDGES * blocks.FINE_DEG
+    assert first == pytest.approx(20.0 + blocks.FINE_START_DEG, abs=0.5)
+    assert result["kpd"] == pytest.approx(1.2, rel=0.01)
+    assert result["lock_deg"] == pytest.approx(20.0, abs=0.2)
+    assert result["step_deg"] == pytest.approx(blocks.FINE_DEG, abs=0.01)
