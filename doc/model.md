@@ -290,9 +290,11 @@ and ring, and gm moves from 8.7 to 10.8 uS between runs whose held common mode d
 ## Run time
 
 The transconductor's deck runs its own ring for minutes, so the bench runs it beside the ring grid and the
-Kvco chords (two ngspice processes for about three minutes, one otherwise). The runs in the tables above
-were made before that change, with one process at a time, and took 626 s at tt, failed after 3 min_NOTE and 670 s at
-ff with the cold start, so ff ran past the 10 minutes a corner. RUNTIME_NOTE
+Kvco chords (two ngspice processes for about three minutes, one otherwise). The tt and ff runs in the tables
+above were made before that change, with one process at a time, and took 626 s at tt and 670 s at ff with
+the cold start, so ff ran past the 10 minutes a corner. With the change ff took 493 s
+(`signoff sim signoff/bauquad.toml model --corner ff --out build/mf_ff2`, 466 s before the cold start), with
+every figure the same as in the earlier ff run. tt was not run again with the change.
 
 ## What the model leaves out
 
