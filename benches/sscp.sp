@@ -159,17 +159,19 @@ foreach target 600e6 450e6
     alter vband1 dc = $b1
     alter vband0 dc = $b0
     alter @vref[pulse] = [ 0 $vsupply 20n 150p 150p 6.5167n 13.3333n ]
-    tran 20p 12n 0 20p uic
+    * The ring's tuning converter settles over the first tens of ns from uic, so the count starts at
+    * 25 ns; a 12 ns run read 596 MHz at ss where the settled ring runs at 504 MHz.
+    tran 20p 40n 0 20p uic
     let nt = length(time)
     let freq = 0
     if nt > 100
       let index = vector(nt)
       let xd = v(ck0) - v(ck180)
       let xup = xd gt 0
-      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt 2e-9)
+      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt 25e-9)
       let count = (mean(xedge) * length(xedge))
       let ilast = vecmax(xedge * index[1, nt - 1]) + 1
-      let xfirst = xedge * (time[1, nt - 1] lt 4e-9)
+      let xfirst = xedge * (time[1, nt - 1] lt 27e-9)
       let ifirst = vecmax(xfirst * index[1, nt - 1]) + 1
       let nfirst = (mean(xedge * (time[1, nt - 1] le time[ifirst])) * (nt - 1))
       if count > 2 and ilast > ifirst

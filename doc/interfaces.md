@@ -5,10 +5,13 @@ expanded most significant bit first (band4 ... band0, s1 s0). The top netlist ip
 
 ## Levels and polarities
 
-- Supplies: vdda is the 1.5 V analog rail and feeds the regulator only. vreg (0.8 vdda, 1.2 V at tt) feeds the
-  ring. Every other block runs from vdd, the 1.2 V core supply. vss is ground for all.
+- Supplies: vdda is the 1.5 V analog rail and feeds the regulator only. vreg (1.2 V within 3%, set by the bias
+  block's vref) feeds the ring. Every other block runs from vdd, the 1.2 V core supply. vss is ground for all.
 - Control inputs (en, fast, dz, preset, band, s) are CMOS levels of vdd and active high.
-- Ring outputs ck0, ck90, ck180 and ck270 swing between vss and vreg. ck90 lags ck0 by a quarter period.
+- Ring outputs ck0, ck90, ck180 and ck270 swing from near vss to 0.76 to 0.93 of vreg, and opposite phases cross
+  low, at 0.12 to 0.38 V (vco bench rows ring_high, ring_low and ring_cross). ck90 lags ck0 by a quarter
+  period. The qbuf input is AC-coupled and self-biased, and the transconductor's PMOS pair works from 0.1 to
+  0.5 V of common mode, so both take the ring's swing as it is.
 - Bias currents are 10 uA each. bias sources them from vdd through PMOS mirrors, and each consumer sinks its
   own into a diode-connected NMOS at its ib port (thick-oxide in the regulator).
 - The oscillator gain is negative: frequency falls as vctrl rises. A higher band code gives a higher frequency.
@@ -48,15 +51,19 @@ those that the kit's MOS subcircuits compute from the drawn width when none are 
 
 | Block | Ports |
 |---|---|
-| ldo | vdda vss ib en fast vreg |
-| bias | vdd vss en ib_ss ib_fll ib_ldo |
+| ldo | vdda vss ib vref en fast vreg |
+| bias | vdd vss en ib_ss ib_fll ib_ldo vref |
 | vco_ring | vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 |
 | qbuf | in out aux vdd vss |
 | pulser | vdd vss ref_in ck90 en ref refb pul |
 | sspd | vdd vss ref refb ck0 ck90 ck180 ck270 vs_p vs_n |
-| sscp | vdd vss vs_p vs_n pul ib en vctrl |
+| sscp | vdd vss vs_p vs_n pul ib en vctrl (parameter degeneration sets gm) |
 | pfd | vdd vss ref div up dn |
 | dzpump | vdd vss up dn en dz ib vctrl fire |
 | prescaler | vdd vss ck mc out |
 | counter | vdd vss ck s1 s0 mc div |
 | lpf | vctrl vreg vss preset |
+
+The top netlist bauquad has the ports vdda vdd vss ref_in en_bias en_ldo fast band4 band3 band2 band1 band0
+s1 s0 preset en_ss en_fll dz out0 out90 out180 out270 fire div vreg vctrl. pll_ctrl drives every control
+input among them and reads div and fire (doc/registers.md).
