@@ -1,0 +1,57 @@
+# Loop gain attempts
+
+The loop's gain is Kpd gm R |Kvco| / N (the pump's duty is 1/N), and the plan's figure is 1.2 V/rad x 10 uS x
+12 kohm x 100 MHz/V. The rows bandwidth_min, bandwidth_max and phase_margin judge it in the model bench at
+N = 6, 7 and 8, with Kvco at both ends of the window. Every figure below is from the model bench
+(`signoff sim signoff/bauquad.toml model --corner <corner>`) on schematic measurements, unless a lock run is
+named.
+
+## Attempt 1: the first cut
+
+Ring with Kvco -115 to -199 MHz/V, filter 12 kohm, 40 pF and 1.5 pF, helper 40 uA, NMOS transconductor at
+10 uS. The transconductor gave 10.8 uS at tt but 1.15 uS at ff, at the held samples' 0.16 V common mode.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| bandwidth (MHz) | 3.37 to 11.15 | 1.81 to 9.73 | 0.76 to 0.90 |
+| phase margin (degrees) | from 39.5 | from 38.9 | from 47.4 |
+
+The spread came from Kvco changing 2 to 5 times across the window and from the transconductor's common mode
+(doc/failures/loop-gain-spread.md).
+
+## Attempt 2: wide windows, filter and helper rescaled, degeneration 580 um
+
+The ring was made linear and its windows wide enough for drift after lock, which raised Kvco to -0.86 to
+-2.15 GHz/V (doc/attempts/vco_ring.md). The filter went to 3 kohm, 160 pF and 6 pF (the zero stays near
+330 kHz), the helper pump to 20 uA, and the PMOS transconductor's degeneration from 165 to 580 um for a DC gm
+of 3.5 uS.
+
+| | tt | ff |
+|---|---|---|
+| gm the loop sees (uS) | 7.94 | 7.94 |
+| loop gain over the plan's, low and high end | 1.5 to 3.9 | 1.4 to 4.8 |
+| bandwidth (MHz) | 5.78 to 12.68 | 5.68 to 15.33 |
+| phase margin (degrees) | 32.1 to 57.0 | 29.4 to 59.3 |
+
+The gm that the loop sees did not follow the degeneration. The equalizer steps the pair's input every cycle
+just before pul, and the capacitance at the pair's sources passes charge around a long resistor
+(doc/model.md). The lock bench at tt read locked = 0 with this setting: the step was corrected to 1.23
+degrees and the error still moved 0.33 degrees over the last 16 cycles (doc/failures/loop-overgain.md).
+
+## Attempt 3: the output mirrors set gm
+
+The degeneration went back to 165 um, and the output mirrors copy an eighth of the fold currents instead of a
+half. The sscp bench then reads a DC gm of 2.66 uS and 2.19 uS per pulse at tt, and 2.28 and 2.10 uS at ss.
+
+| | tt |
+|---|---|
+| gm the loop sees (uS) | 2.48 |
+| loop gain over the plan's, low and high end | 0.55 to 1.17 |
+| bandwidth (MHz) | 1.54 to 3.78 |
+| phase margin (degrees) | 62.4 to 64.2 |
+
+The lock bench at tt (`signoff sim signoff/bauquad.toml lock --corner tt`) locked with the step corrected to
+0.07 degrees and 0.02 degrees of move over the last 16 cycles. The low end of the window sits at the row's
+1.5 MHz at tt, so the corners where Kvco spreads more across the window (ff, 3.3 times at N = 6) fall under it.
+One transconductor setting cannot hold both ends there. The next step is the plan's fallback: count Kvco at
+two preset levels after the band search and set the transconductor's current from it.
