@@ -97,7 +97,45 @@ mended) and the first tt run of the new verdict.
 - The first pump pulses acted on the held difference that the settling run had left (0.61 V at tt), which
   pushed the phase 12 degrees away before the loop took over.
 
-## Results
+## Results on the repaired blocks
+
+One run of `signoff sim signoff/bauquad.toml lock --corner tt` on the schematic of the repaired blocks (the
+ring with wide band windows, the regulator on a bandgap, the self-biased buffers, the equalized sampler, the
+PMOS transconductor with its output mirrors at an eighth, the filter at 3 kohm, 160 pF and 6 pF, and the
+helper at 20 uA), at commit 326b542 with another lock run beside it. The loop pulls in from 21 degrees,
+corrects the step within about 0.3 us and settles without ringing (doc/plots/lock_tt.png, from this run's
+phase_error.csv by benches/plot_lock.py).
+
+| Figure | tt |
+|---|---|
+| band, vctrl at the start (V) | 27, 0.5448 |
+| kvco_mhz_per_v at the lock point | -1671.1 |
+| sampler delay (ps), carry-over, offset (mV) | 173.7, 0.00, 1.0 |
+| lock_point_deg | -37.58 |
+| phase_start_deg | -21.40 |
+| cycle_slips | 0 |
+| step_residual_deg | 0.069 |
+| move_deg | 0.024 |
+| freq_error_ppm | -11.3 |
+| helper_lead_mv, helper_lag_mv | -5.61, 8.19 |
+| fired | 0 |
+| out_duty_pct | 51.39 to 51.42 |
+| ref_spur_dbc | -41.15 |
+| power_mw | 3.661 |
+| model_error_pct | 27.8 |
+| locked | 1 |
+| bench_s | 1,562 |
+
+With the transconductor's degeneration at 580 um instead (pulsed gm 7.9 uS, three to four times the loop's
+design gain) the same bench read locked = 0 at tt: the step was corrected to 1.23 degrees and the error moved
+0.33 degrees over the last 16 cycles (doc/attempts/loop.md, attempt 2).
+
+The model's response to the step (the sampled loop in python/bauquad/loopmodel.py with Kpd 1.287 V/rad and
+gm 2.48 uS from the bench's own block measurements and the lock point's Kvco) falls faster over the first
+ten edges and then keeps a tail of about -0.6 degrees from the filter's zero, where the transistors' error
+settles near zero. The largest gap is 1.5 degrees at the fourth and fifth edges, 27.8% of the 5.4 degree step.
+
+## Results on the first cut
 
 Each column is one run of `signoff sim signoff/bauquad.toml lock --corner <corner>` on the schematic. The
 ff and ss runs used copies of the configuration under build/cfg/ so that the three corners could run side by
@@ -119,7 +157,7 @@ which differs only in leaving the ring's tuning nodes to the operating point.
 | out_duty_pct (out0, out90, out180, out270) | 23.36, 23.38, 23.40, 23.38 | 30.40, 30.40, 30.41, 30.39 | 16.68, 16.71, 16.71, 16.71 |
 | ref_spur_dbc | -44.61 | -47.01 | -43.75 |
 | power_mw | 4.082 | 4.205 | 3.975 |
-| locked | 1 | -47.63ED | 0 |
+| locked | 1 | 0 | 0 |
 
 At tt the loop pulls in from 15 degrees, corrects the step within about 0.2 us and rings at about 7 MHz
 before it settles (doc/plots/lock_tt.png, benches/plot_lock.py on the run's phase_error.csv).

@@ -9,9 +9,9 @@ device sits in its own well tied to its source, which takes the body effect off 
 top of the input range.
 
 Each fold carries J = 10 uA minus its pair current up through an NMOS cascode into a low-voltage
-cascode PMOS load. Half of J1 is mirrored straight to the output, and half of J2 is mirrored through
-an NMOS cascode mirror and sunk from it. The output is (J1 - J2) / 2 = (I2 - I1) / 2, which is
-gm (vs_p - vs_n) with gm = 1 / (R + 2 / gm_pair). The pair runs in weak inversion, where its own
+cascode PMOS load. An eighth of J1 is mirrored straight to the output, and an eighth of J2 is mirrored
+through an NMOS cascode mirror and sunk from it. The output is (J1 - J2) / 8 = (I2 - I1) / 8, which is
+gm (vs_p - vs_n) with gm = 1 / (4 (R + 2 / gm_pair)). The pair runs in weak inversion, where its own
 2 / gm_pair is about 14 kohm.
 
 The output nodes are steered by small switches to vctrl while pul is high and to a dump node
@@ -31,13 +31,28 @@ before pul.
 
 ## The gm setting
 
-gm is set by one device, the length of the degeneration resistor XRS, which is the subcircuit
-parameter degeneration (w = 0.5 um, default 165 um, about 86 kohm). The top netlist can set it on
-the instance (for example `Xpump ... sscp degeneration=220u`). The table below is from hand runs
-of benches/sscp_settings.sp with each corner's models outside signoff (schematic, DC, pul held high,
-vctrl 0.55 V, common mode 0.2 V). The deck is also the bench sscp_settings, which has no rows and
-was not yet run through signoff. gm times Kvco must stay near its first-cut value, so a ring whose measured Kvco is k
-times the first cut's needs a gm of 10 uS / k.
+The loop's gain sets gm. With the ring's wide band windows (Kvco about -1.7 GHz/V at the 600 MHz lock point
+at tt) the loop is designed for about 2.5 uS as the loop sees it, and that is set by the ratio of the output
+mirrors, an eighth of the fold currents (0.25 um against 2 um, both 0.5 um long). The degeneration stays at
+165 um. A longer degeneration does not serve: the sampler's equalizer steps the pair's input every cycle just
+before pul, and the capacitance at the pair's sources passes that step around the resistor, so at 580 um the
+DC gm fell to 3.5 uS while the gm per pulse stayed at 7 to 8 uS (doc/attempts/loop.md). A new setting is
+judged by gm_pulse_us.
+
+With the eighth mirrors, `signoff sim signoff/bauquad.toml sscp --corner <corner>` reads (schematic, on the
+ring):
+
+| Figure | tt | ss |
+|---|---|---|
+| gm_us (DC, at the held common mode) | 2.66 | 2.28 |
+| gm_pulse_us (charge per pul) | 2.19 | 2.10 |
+| linear_v | 0.4 | 0.4 |
+| spread_pct | 2.4 | 4.6 |
+| cm_v | 0.42 | 0.51 |
+
+The rows sscp_gm and sscp_gm_450 hold gm within 25% of 2.65 uS. The table below is the half-ratio mirror's,
+from hand runs of benches/sscp_settings.sp (schematic, DC, pul held high, vctrl 0.55 V, common mode 0.2 V),
+and is kept for the degeneration's effect on the DC gm.
 
 | degeneration | R (about) | gm tt (uS) | gm ss (uS) | gm ff (uS) |
 |---|---|---|---|---|
