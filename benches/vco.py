@@ -80,8 +80,10 @@ def deck(bench, band, vctrl, level, reference=None):
 
 def regulator_point(bench, name, current):
     """vreg at the operating point of regulator and bias with the ring's mean current as load."""
+    # At ff the regulator's operating point converges only with a 10 Gohm shunt on every node, as in
+    # the regulator's own operating-point benches.
     body = "\n".join(["Vsupply vdd 0 {vdd}", "Vground vss 0 0", supply(),
-                      f"Iring vreg vss DC {current:.6e}"])
+                      f"Iring vreg vss DC {current:.6e}", ".option rshunt=1e10"])
     try:
         state = bench.operating_point(name, body)
     except spice.SimulationError as error:

@@ -139,7 +139,7 @@ the benches' own figures.
      - The ring tunes through a voltage-to-current converter (slope within 1.28 to 1.38 times across the
        window). Its wide windows raise Kvco to -0.9 to -1.8 GHz/V, so the loop was rescaled from the measured
        gains: filter 3 kohm, 160 pF and 6 pF, helper pump 20 uA, transconductor 2.65 uS (output mirrors at
-       an eighth). STATUS_R9
+       an eighth). Open: the model's bandwidth and margin rows are on the pending list with their figures, because Kvco still spreads 2 to 3.3 times across the window between the bands that give one frequency. The plan's Kvco calibration is the next step.
      - Row tuning_linear (bench vco). Rows bandwidth_min, bandwidth_max and phase_margin (bench model).
        The closed loop at every corner (lock_corners).
    * - R10
@@ -149,7 +149,7 @@ the benches' own figures.
      - high
      - qbuf has an AC-coupled, self-biased input. The sampler has an equalizer and the transconductor a PMOS
        input pair for 0.1 to 0.5 V of common mode. qbuf, sspd and sscp are benched on the ring in the 450 and
-       600 MHz bands. STATUS_R10
+       600 MHz bands. Fixed at tt and ff: the closed loop's outputs read 51.4% (tt) and 48.4% (ff). At ss they read 55.3%, just over, and qbuf_duty reads 56.4% at the ss_cold crossing (pending).
      - Rows qbuf_duty (bench qbuf, on the ring), qbuf_duty_loop (bench lock), ring_high, ring_low and
        ring_cross (bench vco), sampler_gain, sampler_carry, sscp_gm and sscp_linear with their 450 MHz rows.
    * - R11
@@ -158,12 +158,13 @@ the benches' own figures.
      - high
      - lock.locked needs the 25 ps step corrected within 1 degree and less than 0.25 degrees of move over
        the last 16 cycles. Runs start from the settled state with the filter's integrating node at vctrl.
-       Fixed. With the sub-sampling pump held off, the tt deck reads locked = 0 (doc/lock.md).
+       Fixed. With the sub-sampling pump held off, the first cut's tt deck reads locked = 0 (doc/lock.md). The
+       repaired blocks lock at tt and ff; at ss the step is corrected only to 2.64 degrees (pending).
      - Rows lock_typical and lock_corners (bench lock).
    * - R12
      - A band change moves the ring's current by up to 40%, and the search counts while vreg recovers.
      - medium
-     - STATUS_R12
+     - Open. vreg droops 42 mV after an 8-code step and is back within 1 mV after 1.34 us at tt, against 200 ns. pll_ctrl waits 200 ns (one constant, SETTLE_CYCLES), and the model's cold start counts the misses as assertions (pending).
      - Row ldo_band_step (bench ldo_band_step). The model's regulator-recovery assertion in the cold start.
    * - R13
      - Temperature moves the ring by 27% against +6.8 and -5.2% of tuning in a band, and vreg followed vdda.
@@ -171,12 +172,12 @@ the benches' own figures.
      - vref comes from a bandgap in the bias block (vreg within 0.62% over vdda 1.425 to 1.575 V, +0.17 mV/C),
        and each band's window covers the ring's drift over temperature from any lock point the search can
        choose (at least 29.6% up and 44.5% down at ff). The band never changes while locked (pll_ctrl).
-       STATUS_R13
+       The drift runs of the model on the repaired blocks' measured parameters are open (pending, review_rail_drift).
      - Rows vreg_line, drift_cover_up and drift_cover_down. The model's drift runs.
    * - R14
      - At 0.3 mA the regulator overshoots to 1.46 V during fast start, and en and fast drive thick-oxide gates
        from vdd.
      - medium
      - Level shifters take en and fast into the vdda domain, and the fast start's kick is limited.
-       STATUS_R14
+       Met at tt and at the ff_hot crossing (1.305 and 1.302 V); ss and ff are on the pending list with their figures.
      - Row vreg_peak (bench vreg_peak, light and full load).

@@ -21,41 +21,50 @@ frequency-locked helper with a divider sets the harmonic.
 ```
 
 Every analog block is a hand-written ngspice subcircuit on the kit's devices in ip/, one block a file, and
-ip/bauquad.spice joins them. The ports, levels and polarities are in doc/interfaces.md, and each block has a
-note in doc/blocks/. The start-up logic (pll_ctrl), the loop model, the quadrature bench and the drawn ring are
-not built yet.
+ip/bauquad.spice joins them. The start-up logic is synthesisable SystemVerilog in rtl/ (pll_ctrl: reset and
+fast start, the band search by counting, the helper's lock, handover, lock and loss-of-lock detection, the
+loss-of-reference watch in the divider clock's domain, and a register block in doc/registers.md). Each block
+has a real-number model in model/, joined around the real pll_ctrl for the cold start, and
+python/bauquad/loopmodel.py holds the linear loop. The ports, levels and polarities are in doc/interfaces.md,
+each block has a note in doc/blocks/, and doc/design_review.rst is the table of the design review's findings.
+The drawn ring, the quadrature bench, the jitter budget and the logic's flow are not built yet.
 
 ## Results
 
-Schematic figures at the typical corner (tt, 27 C, vdd 1.2 V, vdda 1.5 V) unless a corner is named, from
-`signoff run signoff/bauquad.toml` on a clean clone (SIGNOFF OPEN). Each run is named by the command that makes
-the same figure by hand. Every figure here comes from a transistor simulation of the
-schematic with estimated wire loads; none comes from a model or an extracted layout yet.
+Figures at each corner (tt 27 C, vdd 1.2 V, vdda 1.5 V; ss 125 C, 1.14 V, 1.425 V; ff -40 C, 1.26 V,
+1.575 V), each from the run named beside it on the schematic with estimated wire loads. None comes from an
+extracted layout yet. Model figures come from the model bench, which measures the blocks on transistors at
+the corner and then runs the loop's equations and the real-number cold start.
 
-| Figure | Limit | Value | Status | Run |
-|---|---|---|---|---|
-| Lock on transistors, tt (lock.locked) | 1 | 1 (0.03 deg moved over the last 16 cycles, -14 ppm) | met | `make lock CORNER=tt` |
-| Lock on transistors, ss | 1 | 1 (0.88 deg moved over the last 16 cycles, 18 ppm) | met | `make lock CORNER=ss` |
-| Lock on transistors, ff | 1 | no figure: the reference placement finds no lock point | pending | `make lock CORNER=ff` |
-| Reference spur | at most -35 dBc | -44.5 dBc (tt), -47.0 dBc (ss), none at ff | pending at ff | `make lock CORNER=<corner>` |
-| Power, both rails, 600 MHz, tt | at most 20 mW | 4.08 mW | met | `make lock CORNER=tt` |
-| Oscillator low end, lowest band at vctrl 0.8 V | at most 450 MHz | 298.8 / 208.3 / 425.2 MHz (tt/ss/ff) | met | `make bench BLOCK=vco CORNER=<corner>` |
-| Oscillator high end, highest band at vctrl 0.3 V | at least 600 MHz | 1128 / 774.5 / 1602 MHz | met | `make bench BLOCK=vco CORNER=<corner>` |
-| Adjacent band overlap | at least 15% | 26.6 / 22.8 / 30.9% | met | `make bench BLOCK=vco CORNER=<corner>` |
-| Regulator settling after enable (R1) | at most 2 us | 1.00 / 1.55 / 0.71 us | met | `make bench BLOCK=ldo CORNER=<corner>` |
-| Regulator rejection at 5 MHz (R7) | at most -33 dB | -39.0 / -41.2 / -34.5 dB | met | `make bench BLOCK=ldo CORNER=<corner>` |
-| Helper silent window, ref leads / div leads (R2) | 1.3 to 3 ns | 2.10 / 2.65 / 1.65 ns, 2.20 / 2.75 / 1.70 ns | met | `make bench BLOCK=pfd CORNER=<corner>` |
-| Transconductor linear within 10% (R8) | at least 0.25 V | 0.4 V (end of sweep), every corner | met | `make bench BLOCK=sscp CORNER=<corner>` |
-| Integrated jitter, bandwidth, phase margin, lock time, supply jitter, model agreement | specification | not built | pending | the model |
-| Quadrature error | at most 2.5 deg | not built | pending | the quad bench |
+| Figure | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| Lock on transistors (lock.locked) | 1 | 1 | RESULT_LOCK_SS | RESULT_LOCK_FF | schematic | `make lock CORNER=<corner>` |
+| Step corrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.07, 0.02 | | | schematic | `make lock CORNER=tt` |
+| Reference spur (dBc) | at most -35 | -41.2 | | | schematic | `make lock CORNER=<corner>` |
+| Power, both rails, 600 MHz (mW) | at most 20 | 3.66 | | | schematic | `make lock CORNER=tt` |
+| Model against transistors on the 25 ps step (%) | at most 20 | 27.8 | | | model and schematic | `make lock CORNER=tt` |
+| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 51.4 | | | schematic | `make lock CORNER=tt` |
+| Bandwidth, closed-loop -3 dB (MHz) | 1.5 to 5 | 1.54 to 3.78 | | | model | `make model CORNER=<corner>` |
+| Phase margin (deg) | at least 50 | 62.4 to 64.2 | | | model | `make model CORNER=<corner>` |
+| Lock time from reset (us) | at most 20 | 15.1 | | | model | `make model CORNER=<corner>` |
+| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.0 | | | model | `make model CORNER=<corner>` |
+| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 154 | 130 | | schematic | `make bench BLOCK=vco CORNER=<corner>` |
+| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 1257 | 992 | | schematic | `make bench BLOCK=vco CORNER=<corner>` |
+| Adjacent band overlap (%) | at least 15 | 98.8 | 97.9 | | schematic | `make bench BLOCK=vco CORNER=<corner>` |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model | `make logic` |
 
-The full list of what is not met or not built, with reasons, is signoff/pending, which CI prints.
+The bandwidth and margin ranges cover N = 6, 7 and 8 with Kvco at both ends of the tuning window. The model
+bench at tt above is a run on a copy with the fault_circuit_model patch, which changes only the regulator's
+gate capacitor and so leaves every loop figure but the supply jitter as they are; the supply jitter is the
+run of the product. The full list of what is not met or not built, with reasons, is signoff/pending, which CI
+prints.
 
 ## The closed-loop run
 
 benches/lock.py is the lock bench. It runs the top netlist with every block on transistors, from a settled
-start 20 degrees from the lock point, and steps the reference by 25 ps after 1.2 us. Its steps, the lock
-verdict, the negative control and the runs at each corner are in doc/lock.md.
+start 20 degrees from the lock point, and steps the reference by 25 ps after 1.2 us. It also runs the model's
+block measurements beside the transistor runs and compares the model's step response with the transistors'.
+Its steps, the lock verdict, the negative control and the runs at each corner are in doc/lock.md.
 
 ## Sign-off
 
