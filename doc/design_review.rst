@@ -179,5 +179,5 @@ the benches' own figures.
        from vdd.
      - medium
      - Level shifters take en and fast into the vdda domain, and the fast start's kick is limited.
-       Met at tt and at the ff_hot crossing (1.305 and 1.302 V); ss and ff are on the pending list with their figures.
+       Open. In the whole signoff run vreg peaks at 1.341, 1.382 and 1.367 V (tt, ss, ff) with the ring's lightest band as the load, over 1.32 V (pending).
      - Row vreg_peak (bench vreg_peak, light and full load).

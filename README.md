@@ -32,32 +32,38 @@ The drawn ring, the quadrature bench, the jitter budget and the logic's flow are
 ## Results
 
 Figures at each corner (tt 27 C, vdd 1.2 V, vdda 1.5 V; ss 125 C, 1.14 V, 1.425 V; ff -40 C, 1.26 V,
-1.575 V), each from the run named beside it on the schematic with estimated wire loads. None comes from an
-extracted layout yet. Model figures come from the model bench, which measures the blocks on transistors at
-the corner and then runs the loop's equations and the real-number cold start.
+1.575 V). Unless a row names another run, they come from one whole `signoff run signoff/bauquad.toml` inside
+`bash .ci/run` on a clean clone at commit a3a1b10, on the schematic with estimated wire loads. None comes from
+an extracted layout yet. `make lock CORNER=<corner>` or `make bench BLOCK=<block> CORNER=<corner>` gives the
+same figure by hand.
 
-| Figure | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| Lock on transistors (lock.locked) | 1 | 1 | RESULT_LOCK_SS | RESULT_LOCK_FF | schematic | `make lock CORNER=<corner>` |
-| Step corrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.07, 0.02 | | | schematic | `make lock CORNER=tt` |
-| Reference spur (dBc) | at most -35 | -41.2 | | | schematic | `make lock CORNER=<corner>` |
-| Power, both rails, 600 MHz (mW) | at most 20 | 3.66 | | | schematic | `make lock CORNER=tt` |
-| Model against transistors on the 25 ps step (%) | at most 20 | 27.8 | | | model and schematic | `make lock CORNER=tt` |
-| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 51.4 | | | schematic | `make lock CORNER=tt` |
-| Bandwidth, closed-loop -3 dB (MHz) | 1.5 to 5 | 1.54 to 3.78 | | | model | `make model CORNER=<corner>` |
-| Phase margin (deg) | at least 50 | 62.4 to 64.2 | | | model | `make model CORNER=<corner>` |
-| Lock time from reset (us) | at most 20 | 15.1 | | | model | `make model CORNER=<corner>` |
-| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.0 | | | model | `make model CORNER=<corner>` |
-| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 154 | 130 | | schematic | `make bench BLOCK=vco CORNER=<corner>` |
-| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 1257 | 992 | | schematic | `make bench BLOCK=vco CORNER=<corner>` |
-| Adjacent band overlap (%) | at least 15 | 98.8 | 97.9 | | schematic | `make bench BLOCK=vco CORNER=<corner>` |
-| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model | `make logic` |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lock on transistors (lock.locked) | 1 | 1 | 0 | 1 | schematic |
+| Step left uncorrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.07, 0.02 | 2.64, 0.11 | 0.54, 0.12 | schematic |
+| Reference spur (dBc) | at most -35 | -41.2 | -41.4 | -39.7 | schematic |
+| Power, both rails, 600 MHz (mW) | at most 20 | 3.66 | | | schematic |
+| Model against transistors on the 25 ps step (%) | at most 20 | 27.1 | 54.0 | 13.5 | model and schematic |
+| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 51.4 | 55.3 | 48.4 | schematic |
+| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 154 | 130 | see below | schematic |
+| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 1257 | 992 | see below | schematic |
+| Adjacent band overlap (%) | at least 15 | 98.8 | 97.9 | see below | schematic |
+| Tuning slope, steepest over flattest | at most 1.5 | 1.28 | 1.33 | see below | schematic |
+| Regulator settling after enable (us) | at most 2 | 1.66 | 2.03 | 1.58 | schematic |
+| Regulator rejection at 5 MHz (dB) | at most -33 | -41.8 | -41.1 | -38.1 | schematic |
+| vreg over vdda 1.425 to 1.575 V (% from 1.2 V) | at most 3 | 0.26 | 0.62 | 0.56 | schematic |
+| qbuf duty on the ring, 600 and 450 MHz bands (%) | 45 to 55 | 48.4 to 50.9 | 51.2 to 53.3 | 46.3 to 48.2 | schematic |
+| Sampler gain, 600 MHz band (V/rad) | 0.9 to 1.5 | 1.40 | 0.80 | 1.64 | schematic |
+| Transconductor gm (uS) | 2.0 to 3.3 | 2.63 | 2.28 | 3.33 | schematic |
+| Helper silent window, ref leads and div leads (ns) | 1.3 to 3 | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 | schematic |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
+| Bandwidth, phase margin, lock time, supply-induced jitter | | MODEL_TT | MODEL_SS | MODEL_FF | model |
 
-The bandwidth and margin ranges cover N = 6, 7 and 8 with Kvco at both ends of the tuning window. The model
-bench at tt above is a run on a copy with the fault_circuit_model patch, which changes only the regulator's
-gate capacitor and so leaves every loop figure but the supply jitter as they are; the supply jitter is the
-run of the product. The full list of what is not met or not built, with reasons, is signoff/pending, which CI
-prints.
+VCO_FF_NOTE
+
+The model bench ran past its 15 minutes in the whole run, where it shared the cores with three lock benches,
+so its rows were not judged there; its minutes are now 45. MODEL_NOTE The full list of what is not met or
+not built, with reasons, is signoff/pending, which CI prints.
 
 ## The closed-loop run
 
@@ -72,8 +78,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 figure above against the specification's limits at the typical, slow and fast corners. Only its last line
 `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-It also needs ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT, both present on the project's machines, and
-python3 with numpy, pytest and matplotlib.
+It also needs ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Verilator and Yosys (with
+read_slang), all present on the project's machines, and python3 with numpy, pytest and matplotlib.
 
 ## Set-up and test
 
@@ -92,22 +98,24 @@ list. It is what CI runs.
 | Command | What it does |
 |---|---|
 | `make bench BLOCK=ldo CORNER=ss` | one block's benches at one corner (blocks: ldo, bias, vco, lpf, qbuf, pulser, sspd, sscp, pfd, dzpump, prescaler, counter) |
-| `make lock CORNER=tt` | the whole loop on transistors, as signoff runs it |
-| `make loop-behavioural CORNER=tt` | the same loop on the blocks' bench models |
+| `make crossings BLOCK=ldo` | the same benches at the crossings ss_cold and ff_hot (benches/crossings.toml) |
+| `make lock CORNER=tt` | the whole loop on transistors, with the model's comparison, as signoff runs it |
+| `make model CORNER=tt` | the block measurements, the linear loop and the cold start of the real-number model |
+| `make logic` | pll_ctrl's self-checking bench on Icarus around the real-number model |
+| `make lint` | Verilator's lint and a Yosys synthesis of pll_ctrl that must hold no latch |
+| `make loop-behavioural CORNER=tt` | the loop on the blocks' bench models (not refitted to the repaired blocks) |
 | `make swaps CORNER=tt` | the loop moved from bench models to transistors one block at a time, tabulated in doc/swaps.md |
-| `make test` | the tests of the project's measurements |
+| `make test` | the tests of the project's measurements and runners |
 | `make signoff` | `signoff run signoff/bauquad.toml` |
 
 ## Run times
 
-The times below are wall-clock on the 8-core development machine, whose ngspice is a faster build than
-the stock ngspice 45 that CI runs. The stock build took 4.2 to 5 times as long on the same closed-loop deck.
+Wall-clock times with the stock ngspice 45 on the 8-core machine.
 
-| Run | Time here | Notes |
+| Run | Time | Notes |
 |---|---|---|
-| `make lock CORNER=tt` | 8 min (closed loop 6 min) | stock ngspice: about 35 min estimated from the ratio; the plan's 25 minutes is met here only |
-| `make bench BLOCK=vco` | 5 to 9 min a corner | |
-| `make bench BLOCK=ldo` | 4 to 5 min a corner for each of its two benches | |
-| `make bench BLOCK=sspd` | 1.5 min a corner | |
-| other block benches | under 1 min a corner | |
-| `signoff run signoff/bauquad.toml` | 8 min | every bench at three corners side by side; about 45 min estimated on the stock ngspice |
+| `bash .ci/run` on a clean clone | CI_TIME | every bench at three corners side by side, then the faults and the tests |
+| `make lock CORNER=<corner>` | 2,391 to 2,626 s in the whole run, 1,562 s at tt with one other lock run beside it | over the plan's 25 minutes; its minutes are 90 |
+| `make model CORNER=<corner>` | 8 to 11 min alone, over 15 min in the whole run | its minutes are 45 |
+| `make bench BLOCK=vco` | about 8 min a corner | |
+| `make logic` | about 25 s | |
