@@ -45,10 +45,10 @@ same figure by hand.
 | Power, both rails, 600 MHz (mW) | at most 20 | 3.66 | | | schematic |
 | Model against transistors on the 25 ps step (%) | at most 20 | 27.1 | 54.0 | 13.5 | model and schematic |
 | Closed-loop duty at the serializer inputs (%) | 45 to 55 | 51.4 | 55.3 | 48.4 | schematic |
-| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 154 | 130 | see below | schematic |
-| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 1257 | 992 | see below | schematic |
-| Adjacent band overlap (%) | at least 15 | 98.8 | 97.9 | see below | schematic |
-| Tuning slope, steepest over flattest | at most 1.5 | 1.28 | 1.33 | see below | schematic |
+| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 154 | 130 | 197 | schematic |
+| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 1257 | 992 | 1558 | schematic |
+| Adjacent band overlap (%) | at least 15 | 98.8 | 97.9 | 99.1 | schematic |
+| Tuning slope, steepest over flattest | at most 1.5 | 1.28 | 1.33 | 1.31 | schematic |
 | Regulator settling after enable (us) | at most 2 | 1.66 | 2.03 | 1.58 | schematic |
 | Regulator rejection at 5 MHz (dB) | at most -33 | -41.8 | -41.1 | -38.1 | schematic |
 | vreg over vdda 1.425 to 1.575 V (% from 1.2 V) | at most 3 | 0.26 | 0.62 | 0.56 | schematic |
@@ -57,12 +57,18 @@ same figure by hand.
 | Transconductor gm (uS) | 2.0 to 3.3 | 2.63 | 2.28 | 3.33 | schematic |
 | Helper silent window, ref leads and div leads (ns) | 1.3 to 3 | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
-| Bandwidth, phase margin, lock time, supply-induced jitter | | MODEL_TT | MODEL_SS | MODEL_FF | model |
+| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.52 to 4.45 | 1.13 to 2.27 | 1.91 to 7.08 | model |
+| Phase margin (deg) | at least 50 | 60.7 to 64.1 | 63.4 to 65.5 | 55.9 to 63.3 | model |
+| Lock time from reset (us) | at most 20 | 15.1 | 15.1 | 15.1 | model |
+| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 4.49 | 6.24 | 4.02 | model |
 
-VCO_FF_NOTE
+In the whole run the vco bench stopped at ff, because the regulator's operating point there did not
+converge without a shunt. With the shunt added, `signoff sim signoff/bauquad.toml vco --corner ff` gave the ff
+column of the oscillator rows (every vco row met there but ring_cross_450, 0.123 V).
 
 The model bench ran past its 15 minutes in the whole run, where it shared the cores with three lock benches,
-so its rows were not judged there; its minutes are now 45. MODEL_NOTE The full list of what is not met or
+so its rows were not judged there; its minutes are now 45. The model rows above are from `make model CORNER=<corner>` (signoff sim of the model bench) on commit
+b0ba4c8's tree, run after the whole run. The full list of what is not met or
 not built, with reasons, is signoff/pending, which CI prints.
 
 ## The closed-loop run
