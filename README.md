@@ -67,8 +67,8 @@ converge without a shunt. With the shunt added, `signoff sim signoff/bauquad.tom
 column of the oscillator rows (every vco row met there but ring_cross_450, 0.123 V).
 
 The model bench ran past its 15 minutes in the whole run, where it shared the cores with three lock benches,
-so its rows were not judged there; its minutes are now 45. The model rows above are from `make model CORNER=<corner>` (signoff sim of the model bench) on commit
-b0ba4c8's tree, run after the whole run. The full list of what is not met or
+so its rows were not judged there; its minutes are now 45. The model rows above are from `signoff sim signoff/bauquad.toml model --corner <corner>` on commit a3a1b10 with
+the bench's minutes raised to 45, run beside the end of the whole run (28 to 30 minutes each there). The full list of what is not met or
 not built, with reasons, is signoff/pending, which CI prints.
 
 ## The closed-loop run

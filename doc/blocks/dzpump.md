@@ -71,3 +71,19 @@ ref to div delay after lock, on each side and at every corner. The smallest wind
 (ff), and the drift of the two paths from tt to ss is about 0.15 ns (pulser, qbuf and divider benches). The
 check by drifting temperature and supply after a worst-phase lock at 450 MHz belongs to the model and is on the
 pending list.
+
+## Rescaled for the ring's wide band windows
+
+The pump's mirrors copy twice the 10 uA diode instead of four times (XMNS 16 um, XMPS 28 um), because the
+ring's Kvco rose by about ten times with its wide band windows and the filter's R fell to 3 kohm. Figures from
+the whole signoff run (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| window_lead_ns, window_lag_ns | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 |
+| reset_ps | 527.5 | 746.5 | 381.0 |
+| ipump_ua | 22.0 | 21.2 | 23.1 |
+| spread_pct | 10.4 | 8.2 | 12.3 |
+| up_charge_fc, dn_charge_fc | -87.9, 88.0 | -87.7, 82.2 | -88.2, 96.4 |
+
+The tables above are the first cut's at 40 uA.

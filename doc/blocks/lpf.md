@@ -58,3 +58,22 @@ ones, so the passives run against the transistors.
 preset_level holds at both. The preset switch leaks 39 nA at ff_hot with preset low, which the sub-sampling
 pump must supply at lock. With gm 10 uS, a duty of 1/8 and Kpd 1.2 V/rad that needs a held difference of
 31 mV, a static phase offset of about 1.5 degrees.
+
+## Rescaled for the ring's wide band windows
+
+The ring's Kvco rose to -0.9 to -2.2 GHz/V with its wide band windows, so the filter went to R = 3 kohm,
+C1 = 160 pF (four 40 pF plates) and C2 = 6 pF. The zero stays near 330 kHz and the ripple pole where it was,
+and the helper's loop keeps its crossover near 1.5 MHz at 20 uA. The preset divider's resistors are a quarter
+of their first values (4 kohm and 3.45 kohm, about 2 kohm Thevenin with the switches) so that the preset
+still settles the larger C1 within the reset. Figures from the whole signoff run (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset_ratio | 0.4597 | 0.4588 | 0.4608 |
+| preset_ua | 153.5 | 129.5 | 181.2 |
+| off_na | 0.12 | 5.70 | 0.16 |
+| c_total_pf | 167.3 | 184.0 | 150.6 |
+| c2_pf | 5.98 | 6.58 | 5.39 |
+| r_kohm | 3.05 | 3.41 | 2.73 |
+
+The crossings table above is the first cut's.
