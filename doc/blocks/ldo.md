@@ -94,3 +94,9 @@ Regulator and bias together draw 0.464 mW besides the ring at tt (overhead_mw of
 - vreg_peak is met at tt and at ff_hot. ss and ff were not run on the ring, and scratch runs at ss with a light resistive load still overshoot to 1.37 V.
 - The loop's phase margin was not rerun after the pass device was doubled to w=6000u. Only the transient benches above were run with it, and an AC check at 0.3 and 3 mA is still to be done.
 - ldo_start and ldo_psrr were not run at the crossings.
+
+## ldo_start at the crossings
+
+`signoff sim benches/crossings.toml ldo_start --corner ss_cold` and `--corner ff_hot` on the repaired regulator
+(schematic) gave settle_us 1.576 and 1.747 and vreg 1.188 and 1.206 V. ldo_psrr has not been run at the
+crossings on it.
