@@ -326,3 +326,32 @@ def test_fine_sweep_lands_on_the_zero(monkeypatch, late, drift):
     assert result["kpd"] == pytest.approx(1.2, rel=0.01)
     assert result["lock_deg"] == pytest.approx(20.0, abs=0.2)
     assert result["step_deg"] == pytest.approx(blocks.FINE_DEG, abs=0.01)
+
+
+# RING GRID
+
+def test_ring_grid_reruns_a_slow_point_over_the_long_window(monkeypatch):
+    calls = []
+
+    def fake(bench, name, band, vctrl, vreg, temp=None, stop=blocks.RING_STOP, state=None):
+        calls.append((name, stop))
+        if band == 0 and vctrl == 0.80 and stop == blocks.RING_STOP:
+            raise measure.MeasureError("2 rising crossings in the window, at least 3 needed")
+        return 1e6 * (100 + 10 * band) * (1.5 - vctrl)
+
+    monkeypatch.setattr(blocks, "ring_frequency", fake)
+    table = blocks.ring_grid(None, 1.2, log=lambda text: None)
+    assert table[0, 2] == pytest.approx(1e6 * 100 * 0.7)
+    assert ("grid_b0_v0.80_slow", blocks.SLOW_STOP) in calls
+    assert sum(1 for _, stop in calls if stop == blocks.SLOW_STOP) == 1
+
+
+def test_ring_grid_fails_when_the_long_window_fails_too(monkeypatch):
+    def fake(bench, name, band, vctrl, vreg, temp=None, stop=blocks.RING_STOP, state=None):
+        if band == 0 and vctrl == 0.80:
+            raise measure.MeasureError("0 rising crossings in the window, at least 3 needed")
+        return 500e6
+
+    monkeypatch.setattr(blocks, "ring_frequency", fake)
+    with pytest.raises(measure.MeasureError):
+        blocks.ring_grid(None, 1.2, log=lambda text: None)
