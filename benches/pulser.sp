@@ -77,12 +77,14 @@ if ( t_ref > 0 & t_ring > 0 )
     let t_pin = -1
     let t_pul_rise = -1
     let t_pul_fall = -1
+    * pul pairs with the first pulse after ref's edge, since the buffer in front of the pulser settles
+    * over the first reference cycles and may drop a pulse there.
     meas tran t_rise when v(ref)=$&half rise=$&k > /dev/null
     meas tran t_fall when v(ref)=$&half fall=$&k > /dev/null
     meas tran t_refb when v(refb)=$&half fall=$&k > /dev/null
     meas tran t_pin when v(ref_in)=$&half rise=$&k > /dev/null
-    meas tran t_pul_rise when v(pul)=$&half rise=$&k > /dev/null
-    meas tran t_pul_fall when v(pul)=$&half fall=$&k > /dev/null
+    meas tran t_pul_rise when v(pul)=$&half rise=1 td=$&t_rise > /dev/null
+    meas tran t_pul_fall when v(pul)=$&half fall=1 td=$&t_pul_rise > /dev/null
     let pul_late = t_pul_rise - t_rise
     if ( t_rise > 0 & t_fall > 0 & t_refb > 0 & t_pin > 0 & pul_late > 0 & pul_late < 2*1.66667e-9 & t_pul_fall > t_pul_rise )
       let ratio = (t_pul_fall - t_pul_rise)/1.66667e-9

@@ -8,5 +8,5 @@ pairs the k-th rising edge of ref with the k-th edge of pul by count over an 84 
 coupling settles over the first cycles, pul's edges no longer pair with ref's by count at ss, and the sixth
 falling edge of pul lies past the end of the run.
 
-Not fixed in this round. The bench should pair pul with ref by time (the first pul edge after each ref edge)
-and start counting after the buffer has settled. pulser_width and pulser_margin are on the pending list at ss.
+Fixed. The bench now pairs each ref edge with the first pul edge after it, by time. With that change
+`signoff sim signoff/bauquad.toml pulser --corner ss` gave pul_ratio 1.018 and margin_ps 704 (schematic).
