@@ -13,7 +13,7 @@ BENCHES_vco_ring := vco
 BENCHES_sscp := sscp sscp_settings
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint
+.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
@@ -51,3 +51,6 @@ logic:
 lint:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top pll_ctrl; select -assert-none t:\$$_DLATCH* t:\$$_SR_*"
+
+layout:
+	$${PYTHON_EXE:-python3} layout/vco_ring.py build/gds/vco_ring.gds

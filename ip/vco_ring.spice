@@ -20,13 +20,6 @@ Xstage0 ck0 ck90 ck180 vreg vss vtune tune4 tune3 tune2 tune1 tune0 vco_ring_sta
 Xstage270 ck270 ck0 ck90 vreg vss vtune tune4 tune3 tune2 tune1 tune0 vco_ring_stage
 Xstage180 ck180 ck270 ck0 vreg vss vtune tune4 tune3 tune2 tune1 tune0 vco_ring_stage
 Xstage90 ck90 ck180 ck270 vreg vss vtune tune4 tune3 tune2 tune1 tune0 vco_ring_stage
-
-* RING WIRING
-Cwire0 ck0 vss 15f ; wire
-Cwire90 ck90 vss 15f ; wire
-Cwire180 ck180 vss 15f ; wire
-Cwire270 ck270 vss 15f ; wire
-Cwiretune vtune vss 20f ; wire to the five switches and four base pull-ups
 .ends vco_ring
 
 .subckt vco_ring_tuning vreg vss vctrl vtune
@@ -34,33 +27,33 @@ Cwiretune vtune vss 20f ; wire to the five switches and four base pull-ups
 * FALLING BRANCH
 * The PMOS branch fades as vctrl nears vreg minus its threshold, and the NMOS branch takes over
 * there with the same slope, so the diode current is linear in vctrl over the whole window.
-XMp pdrain vctrl psource vreg sg13_lv_pmos w=16u l=0.5u ; wide, so the 5 kohm sets its slope
+XMp pdrain vctrl psource vreg sg13_lv_pmos w=16u ng=10 l=0.5u ; wide, so the 5 kohm sets its slope
 XRp vreg psource vss rppd w=1u l=19u ; 5 kohm
-XMpdiode pdrain pdrain vss vss sg13_lv_nmos w=8u l=0.5u
-XMpmirror vtune pdrain vss vss sg13_lv_nmos w=8u l=0.5u ; 1:1, adds to the diode current
+XMpdiode pdrain pdrain vss vss sg13_lv_nmos w=8u ng=4 l=0.5u
+XMpmirror vtune pdrain vss vss sg13_lv_nmos w=8u ng=4 l=0.5u ; 1:1, adds to the diode current
 
 * RISING BRANCH
-XMn ndrain vctrl nsource vss sg13_lv_nmos w=8u l=0.5u ; wide, so the 5 kohm sets its slope
+XMn ndrain vctrl nsource vss sg13_lv_nmos w=8u ng=4 l=0.5u ; wide, so the 5 kohm sets its slope
 XRn nsource vss vss rppd w=1u l=19u ; 5 kohm, equal to XRp
-XMndiode ndrain ndrain vreg vreg sg13_lv_pmos w=16u l=0.5u
-XMnmirror vtune ndrain vreg vreg sg13_lv_pmos w=16u l=0.5u ; 1:1, takes from the diode current
+XMndiode ndrain ndrain vreg vreg sg13_lv_pmos w=16u ng=10 l=0.5u
+XMnmirror vtune ndrain vreg vreg sg13_lv_pmos w=16u ng=10 l=0.5u ; 1:1, takes from the diode current
 
 * DIODE
 XRbase vtune vss vss rppd w=1u l=45u ; 11.8 kohm, keeps the diode on at vctrl 0.8 V at every corner
-XMdiode vtune vtune vreg vreg sg13_lv_pmos w=4u l=0.5u ; the fingers' length, so they mirror it
+XMdiode vtune vtune vreg vreg sg13_lv_pmos w=4u ng=4 l=0.5u ; the fingers' length, so they mirror it
 .ends vco_ring_tuning
 
 .subckt vco_ring_stage out main opposite vreg vss vtune tune4 tune3 tune2 tune1 tune0
 
 * INPUTS
-XMmain out main vss vss sg13_lv_nmos w=8u l=0.5u ; pulls down against band 31 at vctrl 0.3 V, and no more, to keep the crossing up
-XMff out opposite vss vss sg13_lv_nmos w=6u l=0.5u ; feed-forward, with XMcross an inverter from the opposite node
+XMmain out main vss vss sg13_lv_nmos w=8u ng=4 l=0.5u ; pulls down against band 31 at vctrl 0.3 V, and no more, to keep the crossing up
+XMff out opposite vss vss sg13_lv_nmos w=6u ng=4 l=0.5u ; feed-forward, with XMcross an inverter from the opposite node
 
 * NEGATIVE-RESISTANCE LOAD
 XMcross out opposite vreg vreg sg13_lv_pmos w=0.8u l=0.5u ; small, it sets the untuned floor of every band
 
 * BASE PULL-UP
-XMtune out vtune vreg vreg sg13_lv_pmos w=8u l=0.5u ; six units, so band 0 has a wide window and a small step to band 1
+XMtune out vtune vreg vreg sg13_lv_pmos w=8u ng=5 l=0.5u ; six units, so band 0 has a wide window and a small step to band 1
 
 * BAND FINGERS
 * Every finger is tuned, with no fixed share, so each band's window is as wide as the floor allows.
@@ -74,9 +67,7 @@ XMtune0 out tune0 vreg vreg sg13_lv_pmos w=1.3u l=0.5u ; 1 unit, a band step of 
 .subckt vco_ring_switch band tune vreg vss vtune
 XMinvn bandb band vss vss sg13_lv_nmos w=1u l=0.13u
 XMinvp bandb band vreg vreg sg13_lv_pmos w=2u l=0.13u
-XMpassn tune band vtune vss sg13_lv_nmos w=4u l=0.13u ; with XMpassp, under 1 mV drop at the diode current
-XMpassp tune bandb vtune vreg sg13_lv_pmos w=8u l=0.13u
+XMpassn tune band vtune vss sg13_lv_nmos w=4u ng=2 l=0.13u ; with XMpassp, under 1 mV drop at the diode current
+XMpassp tune bandb vtune vreg sg13_lv_pmos w=8u ng=4 l=0.13u
 XMoff tune band vreg vreg sg13_lv_pmos w=1u l=0.13u ; holds an unused band's fingers off
-Cwire bandb vss 5f ; wire
-Cwiretune tune vss 5f ; wire
 .ends vco_ring_switch
