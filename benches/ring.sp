@@ -8,7 +8,7 @@ Vground vss 0 0
 * CONTROL
 * The filter's series path stands in for the lpf cell: 10 kohm, then 1 pF of MIM to vss.
 Vtune tune 0 0.30
-XRtune tune vctrl rppd w=1u l=38.5u ; about 10 kohm
+XRtune tune vctrl vss rppd w=1u l=38.5u ; about 10 kohm
 XCtune vctrl vss cap_cmim w=25.8u l=25.8u ; about 1 pF
 Vband4 band4 0 {vdd}
 Vband3 band3 0 {vdd}
@@ -56,18 +56,42 @@ Cwire270 ck270 vss 10f
 .control
 set num_threads=1
 
-* The step is 1/50 of a 1.5 GHz cycle, faster than the ring at every corner.
-tran 13p 30n uic
+* FIRST RUN
+* The step is 1/50 of a 2 GHz cycle, and 30 ns hold 10 cycles down to 417 MHz.
+tran 10p 30n uic
 let d0 = v(ck0) - v(ck180)
 let ring_start = -1
 let ring_stop = -1
 meas tran ring_start when d0=0 rise=1 td=6n
 meas tran ring_stop when d0=0 rise=11 td=6n
 
+* SLOW RING
+* A ring too slow for the first run is run again, long enough for 10 of the cycles it showed.
+if ring_stop < 0
+  let ring_next = -1
+  meas tran ring_next when d0=0 rise=2 td=6n
+  if ring_start > 0
+    if ring_next > ring_start
+      let period = ring_next - ring_start
+      let step = period / 50
+      let stop = 6e-9 + 12 * period
+      set step = "$&step"
+      set stop = "$&stop"
+      tran $step $stop uic
+      let d0 = v(ck0) - v(ck180)
+      let ring_start = -1
+      let ring_stop = -1
+      meas tran ring_start when d0=0 rise=1 td=6n
+      meas tran ring_stop when d0=0 rise=11 td=6n
+    end
+  end
+end
+
+* FIGURE
 * A measure that failed leaves its start value, and then no figure is printed.
 if ring_start > 0
   if ring_stop > ring_start
-    let fmax_mhz = 10e-6/(ring_stop - ring_start)
+    let fmax_mhz = 10e-6 / (ring_stop - ring_start)
     echo "fmax_mhz = $&fmax_mhz"
   else
     echo "ring: fewer than 11 rising crossings of ck0 after 6 ns, no figure"
