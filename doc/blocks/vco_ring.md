@@ -43,8 +43,13 @@ matching. The switches use l = 0.13u.
 | converter base resistor | rppd 11.8 kohm | keeps the diode on at vctrl 0.8 V at every corner |
 | converter diode | 4u | the fingers' length, so every finger mirrors it |
 
-Each ring node carries 15 fF of estimated wire and vtune 20 fF. The bench adds the next stage on each
-phase (the qbuf input inverter, a sampler switch held open and 10 fF of wire).
+The ring is drawn (see the vco_ring layout note), so the schematic no longer holds estimated wire
+loads. The 15 fF on each ring node, 20 fF on vtune and 5 fF on each switch's two inner nets were
+deleted, because ideal capacitors fail LVS, and the benches of signoff/bauquad.toml simulate the
+extracted ring. The wide devices are folded as drawn, which the schematic states with ng (for
+example the main NMOS as 4 fingers of 2u and the base pull-up as 5 of 1.6u), so its junction
+estimate follows the drawing. The bench adds the next stage on each phase (the qbuf input inverter,
+a sampler switch held open and 10 fF of wire).
 
 ## Bench
 
@@ -73,7 +78,8 @@ be run by hand with `python3 benches/vco.py --corner tt --point BAND:VCTRL` (and
 
 ## Results
 
-All figures are schematic. tt is `signoff sim signoff/bauquad.toml vco --corner tt`, ss and ff are
+All figures in this section are schematic, from the ring with its estimated wire loads, before it was
+drawn (the extracted ring's figures are in the layout note). tt is `signoff sim signoff/bauquad.toml vco --corner tt`, ss and ff are
 `python3 benches/vco.py --corner ss` (and ff) by hand, which runs the same deck outside signoff. Every run
 used the first-cut regulator, which gives 0.8 vdda, so vreg sits 1.8% below the 1.164 to 1.236 V range at
 ss and 2% above it at ff. fmax_vreg_low and fmin_vreg_high show the range at the ends of that range.
