@@ -107,3 +107,25 @@ The whole bench on this ring (the same commands as for attempt 3):
 Every row is met at tt, ss and ff except ring_cross_450 at ff. The windows are much wider than the
 drift needs at tt and ss, because ff sets them, and Kvco at 600 MHz is 11 to 16 times the plan's
 -100 MHz/V. At fixed vreg the ring now drifts 1.22 times from -40 to 125 C (bands 8 and 17 at tt).
+
+## Attempt 5: the drawn ring (vco_fmax after extraction)
+
+The ring was drawn (layout/vco_ring.py, see the vco_ring layout note), its estimated wire loads were
+deleted from the schematic, and its wide devices were folded as drawn (ng in the schematic). No device
+was resized. signoff/bauquad.toml gives vco_ring its layout, so the vco bench simulates the extracted
+ring, capacitance only (`signoff sim signoff/bauquad.toml vco --corner C -j 2`), on the regulator as it
+now is on this branch:
+
+| Figure (extracted) | tt | ss | ff |
+|---|---|---|---|
+| vreg (V) | 1.1970 | 1.2074 | 1.1933 |
+| fmin_mhz | 154.6 | 130.5 | 197.2 |
+| fmax_mhz | 1238 | 983.9 | 1524 |
+| overlap_pct | 98.4 | 97.5 | 98.7 |
+| drift_up_pct, drift_down_pct | 48.2, 58.3 | 49.3, 57.2 | 40.0, 53.2 |
+| kvco_600_mhz_per_v | -1477 | -1371 | -1354 |
+| ring_cross_v_450 | 0.199 | 0.309 | 0.137 |
+
+The ring alone (benches/ring.sp) runs at 0.885 to 0.897 of the same schematic without wire loads, so
+fmax at ss keeps 64% over 600 MHz and the wiring needed no shrinking. ring_cross_450 at ff (0.137 V)
+still misses its 0.15 V floor, as it did on the schematic.

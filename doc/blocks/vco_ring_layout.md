@@ -1,0 +1,128 @@
+# vco_ring layout
+
+The ring, its five band switches and its tuning converter are drawn by layout/vco_ring.py, a klayout.db
+script that places the kit's PCells (SG13_dev) and wires them with plain rectangles. `make layout`
+writes build/gds/vco_ring.gds. The sizes are named constants at the top of the script and equal those
+of ip/vco_ring.spice, which LVS holds. The picture is doc/plots/vco_ring_layout.png, drawn by
+layout/plot_layout.py from the GDS.
+
+## Floorplan
+
+- The four stages are stacked, 6.8 um apart, in the order stage0, stage270, stage180, stage90 from the
+  bottom. Every second stage is flipped, so stage0 and stage270 share a vreg rail and its NWell,
+  stage270 and stage180 a vss rail, and so on.
+- Each stage is two rows. The NMOS row (main, 4 fingers of 2u, and feed-forward, 4 of 1.5u) sits on the
+  vss rail, and the PMOS row (cross-coupled 0.8u, base 5 fingers of 1.6u, band fingers of 1.3u with 16,
+  8, 4, 2 and 1 fingers) hangs from the vreg rail. The gate bars of both rows face the gap between them.
+- Six Metal3 tracks at a 0.5 um pitch run the height of the stack (27.2 um) on the left: vss, ck0, ck90,
+  ck180, ck270, vss. Each stage reaches them with five Metal2 stubs (NMOS drains, feed-forward gate,
+  main gate, cross-coupled gate, PMOS drains), and every stub starts at the ck0 track whatever track it
+  lands on. Each phase net therefore holds one track, two output stubs, one main stub and two opposite
+  stubs, all of the same length.
+- Six Metal3 tracks (vtune, tune4 to tune0) run over the PMOS they drive and land on the gate bar of
+  that device in every stage. A channel of six Metal2 lines under the stack takes them to the switches.
+- The five band switches sit in one row under the channel, 6.6 um apart, with their PMOS (inverter,
+  hold-off and pass) next to the channel. The converter is a row of the same pattern below them, and its
+  three rppd resistors (19u, 19u and 45u) lie straight in three rows at the bottom.
+- Every rail is Metal1 on a ptap1 or ntap1 strip. A vss spine on the left and a vreg spine on the right
+  join the rails, and an NWell spine at the right edge joins the stage, switch and converter wells into
+  one NWell.
+- The ports are labelled in the top cell with their net names: ck0 to ck270 on their tracks, band0 to
+  band4 on each switch's band jumper (Metal3), vctrl on the converter's input line (Metal2), vreg and
+  vss on their spines (Metal1).
+
+The block is 47.4 by 54.6 um, vco_ring.area_um2 = 2590. Before the GDS is written the script checks
+every pair of its own nets for spacing on poly and the three metals, and prints any near miss as a
+warning. LVS is the check that counts.
+
+## Wiring
+
+From build/extracted/vco_ring.spice (`signoff extract signoff/vco_ring.toml vco_ring`), capacitance
+only, each net's total of the extracted wiring capacitors:
+
+| Net | Wiring (fF) | Largest parts |
+|---|---|---|
+| ck0 | 26.13 | vss 8.24, ck90 5.76, vreg 4.87, ck180 2.23, ck270 2.21 |
+| ck90 | 26.17 | ck180 6.18, ck0 5.76, vreg 4.83, vss 4.65, ck270 2.23 |
+| ck180 | 26.19 | ck90 6.18, ck270 5.90, vreg 4.86, vss 4.47, ck0 2.23 |
+| ck270 | 26.15 | vss 8.45, ck180 5.90, vreg 4.86, ck90 2.23, ck0 2.21 |
+| vtune | 39.56 | |
+| vctrl | 5.43 | |
+| tune4 to tune0 | 25.24, 15.07, 12.19, 12.94, 13.75 | |
+
+The four phases are within 0.06 fF of each other. The edge tracks (ck0, ck270) see a vss shield where
+the inner ones see a second phase, so their coupling to other phases is 10.2 and 10.3 fF against 14.2
+and 14.3 fF for ck90 and ck180. Every phase couples 2.23 fF to its opposite phase. The whole block holds 218.3 fF of wiring (vco_ring.wiring_fF). The schematic's
+estimate was 15 fF on each phase and 20 fF on vtune.
+
+## Checks
+
+`signoff run signoff/vco_ring.toml -j 1 -v` ended in SIGNOFF PASS (lock, drc, lvs, pex, spec and faults
+passed, lef, rebuilt and goals not applicable):
+
+- drc: no violation in the kit's KLayout deck.
+- lvs: 71 devices and 12 ports match.
+- spec, ring_fmax on the extracted ring (benches/ring.sp): 1361.4 MHz at tt, 1005.6 at ss and 1767.3
+  at ff, against at least 600.
+- faults: fault_layout was caught by spec:ring_fmax (below).
+
+The ring bench runs the ring alone on vreg at the corner's vdd, in band 31 with vctrl held at 0.30 V
+through 10 kohm of rppd and 1 pF of cap_cmim, with every phase loaded as benches/vco.py loads it. It
+prints the mean frequency of ck0 over 10 cycles after 6 ns, and runs a slower ring again for long
+enough to see 10 cycles. A failed measure prints no figure.
+
+## Extracted against schematic
+
+The ring bench on both netlists, `signoff sim signoff/vco_ring.toml ring --corner C` and the same
+with `--schematic`. The schematic here has no wire loads, so the ratio is what extraction costs:
+
+| ring.fmax_mhz | tt | ss | ff |
+|---|---|---|---|
+| schematic | 1531.5 | 1136.8 | 1970.4 |
+| extracted | 1361.4 | 1005.6 | 1767.3 |
+| ratio | 0.889 | 0.885 | 0.897 |
+
+The vco bench, with the regulator and bias as they are now on this branch, on the extracted ring
+(`signoff sim signoff/bauquad.toml vco --corner C -j 2`, ff with -j 1) and on the schematic without
+wire loads (the same with `--schematic`). The note columns are the vco_ring note's Results, from the
+schematic with its estimated wire loads on the first-cut regulator, so their vreg differs.
+
+| Figure | tt extracted | tt schematic | tt note | ss extracted | ss schematic | ss note | ff extracted | ff schematic | ff note |
+|---|---|---|---|---|---|---|---|---|---|
+| vreg (V) | 1.1970 | 1.1970 | 1.2017 | 1.2074 | 1.2074 | 1.1429 | 1.1933 | 1.1933 | 1.2608 |
+| fmin_mhz | 154.58 | 191.09 | 156.2 | 130.52 | 161.32 | 107.4 | 197.16 | 241.86 | 242.4 |
+| fmax_mhz | 1238.16 | 1396.62 | 1263 | 983.93 | 1114.98 | 919.1 | 1524.21 | 1706.15 | 1670 |
+| overlap_pct | 98.4 | 98.4 | 98.8 | 97.5 | 97.5 | 98.9 | 98.7 | 98.7 | 97.7 |
+| tuning_slope_ratio | 1.294 | 1.337 | 1.279 | 1.364 | 1.402 | 1.291 | 1.315 | 1.423 | 1.377 |
+| drift_up_pct | 48.2 | 41.2 | 50.4 | 49.3 | 43.8 | 53.2 | 40.0 | 31.2 | 29.6 |
+| drift_down_pct | 58.3 | 53.0 | 59.7 | 57.2 | 53.2 | 67.6 | 53.2 | 46.3 | 44.5 |
+| kvco_600_mhz_per_v | -1477.1 | -1363.6 | -1502 | -1370.6 | -1289.7 | -1606 | -1353.8 | -1240.4 | -1094 |
+| kvco_450_mhz_per_v | -994.8 | -884.7 | -1038 | -995.2 | -914.5 | -1285 | -864.8 | -730.0 | -707 |
+| ring_ma | 1.333 | 1.080 | 1.325 | 1.477 | 1.213 | 1.433 | 1.239 | 0.994 | 1.240 |
+| kvreg_mhz_per_v | -216.3 | -146.4 | -224 | -239.3 | -186.1 | -275 | -120.3 | -27.3 | -35.6 |
+| ring_cross_v_450 | 0.199 | 0.158 | 0.181 | 0.309 | 0.256 | 0.293 | 0.137 | 0.106 | 0.124 |
+| ring_cross_v_600 | 0.280 | 0.230 | 0.251 | 0.424 | 0.357 | 0.375 | 0.193 | 0.157 | 0.169 |
+| bands for 450, 525, 600 MHz | 8, 13, 18 | 4, 8, 12 | 8, 13, 17 | 14, 20, 26 | 9, 14, 19 | 20, 28, 31 | 3, 7, 10 | 0, 3, 6 | 1, 3, 6 |
+
+Extraction costs 11 to 12% of fmax (0.886 at tt, 0.882 at ss, 0.893 at ff), close to the ring bench's
+ratio, and the extracted ring lands within 2% of the note's estimate at tt. At ss fmax is 983.9 MHz,
+64% over 600 MHz, so the wiring was not shrunk and no device was resized. Because the extracted ring
+is slower, each target falls three to seven bands higher than on the bare schematic, which takes the
+ring current at the 600 MHz lock point up by 22 to 25% (1.333 mA at tt) and raises the crossings.
+
+Every row of the vco bench is met on the extracted ring at tt, ss and ff except ring_cross_450 at ff,
+0.137 V against its 0.15 V floor, which was pending before (0.124 V in the note, 0.106 V on the bare
+schematic now).
+
+## Fault
+
+tests/faults/fault_layout.patch adds a via stack from every band switch's tune jumper down to the
+switch row's vreg rail. A selected band then holds its fingers off and, through its pass gate, pulls
+vtune up to vreg. The [[fault]] entry of signoff/vco_ring.toml (build = "make layout", fails =
+"spec:ring_fmax") plants it in a copy.
+
+Negative control, by hand: the patch applied with `patch -p1` to a scratch copy of the worktree,
+`make layout` there (which printed the tune-to-vreg contacts as warnings), then
+`signoff sim signoff/vco_ring.toml ring --corner ss` in that copy, read 90.0 MHz, and the row
+ring_fmax was missed. In the signoff run above the faults check caught it at every corner, with
+90.0 to 190.4 MHz.
