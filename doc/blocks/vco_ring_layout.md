@@ -18,7 +18,7 @@ layout/plot_layout.py from the GDS.
   ck180, ck270, vss. Each stage reaches them with five Metal2 stubs (NMOS drains, feed-forward gate,
   main gate, cross-coupled gate, PMOS drains), and every stub starts at the ck0 track whatever track it
   lands on. Each phase net therefore holds one track, two output stubs, one main stub and two opposite
-  stubs, all of the same length.
+  stubs, each as long as its counterpart on the other phases.
 - Six Metal3 tracks (vtune, tune4 to tune0) run over the PMOS they drive and land on the gate bar of
   that device in every stage. A channel of six Metal2 lines under the stack takes them to the switches.
 - The five band switches sit in one row under the channel, 6.6 um apart, with their PMOS (inverter,
@@ -52,8 +52,9 @@ only, each net's total of the extracted wiring capacitors:
 
 The four phases are within 0.06 fF of each other. The edge tracks (ck0, ck270) see a vss shield where
 the inner ones see a second phase, so their coupling to other phases is 10.2 and 10.3 fF against 14.2
-and 14.3 fF for ck90 and ck180. Every phase couples 2.23 fF to its opposite phase. The whole block holds 218.3 fF of wiring (vco_ring.wiring_fF). The schematic's
-estimate was 15 fF on each phase and 20 fF on vtune.
+and 14.3 fF for ck90 and ck180. Every phase couples 2.23 fF to its opposite phase. The whole block
+holds 218.3 fF of wiring (vco_ring.wiring_fF). The schematic's estimate was 15 fF on each phase and
+20 fF on vtune.
 
 ## Checks
 
