@@ -63,7 +63,7 @@ top = layout.create_cell("vco_ring")
 LAYERS = {name: layout.layer(*number) for name, number in {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
     "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "metal1_label": (8, 25), "metal2_label": (10, 25),
-    "metal3_label": (30, 25), "psd": (14, 0), "metal1_pin": (8, 2), "metal2_pin": (10, 2), "metal3_pin": (30, 2)}.items()}
+    "metal3_label": (30, 25), "psd": (14, 0)}.items()}
 SPACING = {"metal1": 0.18, "metal2": 0.21, "metal3": 0.21, "poly": 0.18}
 nets = {}
 
@@ -254,10 +254,9 @@ def stage(index, names):
 
     # shields to vss
     for side in ("shield_left", "shield_right"):
-        for y in (0.0,):
-            via1(frame, "vss", PHASE_TRACKS[side], y)
-            via2(frame, "vss", PHASE_TRACKS[side], y)
-            line(frame, "vss", y, PHASE_TRACKS[side], PHASE_TRACKS[side])
+        via1(frame, "vss", PHASE_TRACKS[side], 0.0)
+        via2(frame, "vss", PHASE_TRACKS[side], 0.0)
+        line(frame, "vss", 0.0, PHASE_TRACKS[side], PHASE_TRACKS[side])
     return frame, pmos
 
 
