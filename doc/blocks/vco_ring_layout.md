@@ -127,3 +127,14 @@ Negative control, by hand: the patch applied with `patch -p1` to a scratch copy 
 `signoff sim signoff/vco_ring.toml ring --corner ss` in that copy, read 90.0 MHz, and the row
 ring_fmax was missed. In the signoff run above the faults check caught it at every corner, with
 90.0 to 190.4 MHz.
+
+## Other benches on the extracted ring
+
+The model bench ran once on the extracted ring, `signoff sim signoff/bauquad.toml model --corner tt
+-j 3`, in 1064 s (bench_s), against 8 to 11 minutes on the schematic. Its rows held at tt except
+bandwidth_min, 1.402 MHz against at least 1.5 (N = 6 at the low end of the window, Kvco -604.7
+MHz/V there), and jitter_rms, which the bench does not print yet. The vco bench also took about three
+times as long as on the schematic (ss 22 minutes with -j 2). The extracted netlist holds every finger
+as its own device (271 transistors against 71 in the schematic), which is most of that time. The
+quad and lock benches have not been run on the extracted ring, and neither bench has been run at ss
+or ff with it.
