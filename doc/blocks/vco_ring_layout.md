@@ -136,5 +136,5 @@ bandwidth_min, 1.402 MHz against at least 1.5 (N = 6 at the low end of the windo
 MHz/V there), and jitter_rms, which the bench does not print yet. The vco bench also took about three
 times as long as on the schematic (ss 22 minutes with -j 2). The extracted netlist holds every finger
 as its own device (271 transistors against 71 in the schematic), which is most of that time. The
-quad and lock benches have not been run on the extracted ring, and neither bench has been run at ss
-or ff with it.
+model bench was not run at ss or ff on the extracted ring, and the quad and lock benches were not run
+on it at all.
