@@ -138,3 +138,19 @@ times as long as on the schematic (ss 22 minutes with -j 2). The extracted netli
 as its own device (271 transistors against 71 in the schematic), which is most of that time. The
 model bench was not run at ss or ff on the extracted ring, and the quad and lock benches were not run
 on it at all.
+
+The model bench at ss on the extracted ring (`signoff sim signoff/bauquad.toml model --corner ss -j 2`,
+at commit 58fa575) gave bandwidth 1.197 to 2.388 MHz, against 1.125 to 2.267 on the schematic with
+estimated wire loads, phase margin at least 63.9 degrees, lock time 15.1 us and supply-induced jitter
+5.52 ps. Kvco at 600 MHz runs from -831.5 (band 18, low end of the window) to -1094.7 MHz/V (band 31).
+
+## Fingers in the extracted netlist
+
+We tried joining the fingers of each drawn transistor in Magic's netlist into one device with ng
+fingers and the summed widths, areas and perimeters, and simulating that with the config's
+`extracted` key. The ring bench then ran three times faster (5 s against 16 s at tt), but its fmax
+rose from 1361.4 to 1459.2 MHz. The kit's model does not treat sixteen one-finger devices like one
+sixteen-finger device with the same total areas: in an AC test at 0.6 V on the drain, a 1.3 um PMOS
+finger with Magic's areas holds 0.678 fF of drain capacitance, and one finger's share of the joined
+device 0.554 fF. The joined netlist would therefore be the faster of the two, so the loop benches keep
+Magic's netlist as signoff extracts it, and its run time.
