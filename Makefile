@@ -13,7 +13,7 @@ BENCHES_vco_ring := vco
 BENCHES_sscp := sscp sscp_settings
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout
+.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout layout-plot
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
@@ -38,7 +38,8 @@ swaps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/vco_ring.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -54,3 +55,6 @@ lint:
 
 layout:
 	$${PYTHON_EXE:-python3} layout/vco_ring.py build/gds/vco_ring.gds
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/vco_ring.gds doc/plots/vco_ring_layout.png
