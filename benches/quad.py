@@ -1,0 +1,306 @@
+"""Quadrature spacing at the serializer inputs: the regulated ring with its four buffers, their aux
+loads and the sampler, in the bands the search picks for 600 and 450 MHz; run by signoff as the
+quad bench, or by hand."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from bauquad import measure, quadrature, spice  # noqa: E402
+
+TARGETS = (600e6, 450e6)
+MIDDLE = 0.55
+TOLERANCE = 0.005
+REFERENCE = 75e6
+REGULATOR_CURRENT = {600e6: 1.3e-3, 450e6: 1.0e-3}  # A, first guess of the ring's load
+REGULATOR_MOVE = 3e-3
+KVCO_GUESS = -2e9  # Hz/V, only the first vctrl step
+# The ring's period settles within 15 ns of the kick, and every sampler edge moves it by up to
+# 3%, so a trial reads the frequency over two whole reference periods after 20 ns.
+TRIAL_SETTLE = 20e-9
+TRIAL_SPAN = 2 / REFERENCE
+# The buffers' self-bias settles within 40 ns. The spacing is read over two reference periods,
+# so that every sampler edge is seen twice.
+SETTLE = 60e-9
+REFERENCE_PERIODS = 2
+TRIM_STEPS = 4
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+# signoff's netlist carries qbuf but not the dummy load beside it in the same file. The second
+# qbuf that this include brings is ignored by ngspice, so the netlist's own is simulated.
+DUMMY = (Path(__file__).resolve().parents[1] / "ip/qbuf.spice",)
+
+
+class Failure(Exception):
+    pass
+
+
+def supply():
+    """Regulator and bias from vdda, as benches/vco.py has them, for the operating point."""
+    return "\n".join([
+        "Vsupplya vdda 0 {vdda}",
+        "Ven en 0 {vdd}",
+        "Vfast fast 0 0",
+        "Xbias vdd vss en ib_ss ib_fll ib_ldo vref bias",
+        "Xldo vdda vss ib_ldo vref en fast vreg ldo",
+        "XDss ib_ss ib_ss vss vss sg13_lv_nmos w=2u l=1u",
+        "XDfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=1u",
+    ])
+
+
+def regulator_point(bench, name, current):
+    """vreg at the operating point of bias and ldo with the ring's mean current as load."""
+    body = "\n".join(["Vsupply vdd 0 {vdd}", "Vground vss 0 0", supply(),
+                      f"Iring vreg vss DC {current:.6e}", ".option rshunt=1e10"])
+    try:
+        state = bench.operating_point(name, body)
+    except spice.SimulationError as error:
+        raise Failure(f"{name}: {error}") from None
+    if "vreg" not in state or state["vreg"] < 1.0:
+        raise Failure(f"{name}: the regulator is off")
+    return state["vreg"]
+
+
+def deck(band, vctrl, level, vdd):
+    """The blocks around the ring as the top netlist wires them. Every run of one sample writes
+    the same devices in the same order, so each draws the same mismatch from the seed."""
+    bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
+    half_period = 0.5 / REFERENCE
+    lines = ["* SUPPLIES",
+             "Vsupply vdd 0 {vdd}",
+             "Vground vss 0 0",
+             "Vserializer vser 0 {vdd}",
+             f"Vregulated vreg 0 {level:.5f}",
+             "Vring vreg vring 0"]
+
+    lines += ["* CONTROL",
+              f"Vtune vtune 0 {vctrl:.5f}",
+              "Rtune vtune vctrl 10k",
+              "Vpreset preset 0 0",
+              "Xfilter vctrl vreg vss preset lpf"]
+    for name, bit in zip(("band4", "band3", "band2", "band1", "band0"), bits):
+        lines.append(f"V{name} {name} 0 {vdd if bit else 0}")
+
+    lines += ["* REFERENCE THROUGH 50 OHM",
+              f"Vreference refsource 0 PULSE(0 {vdd} 3n 150p 150p "
+              f"{half_period - 150e-12:.6e} {2 * half_period:.6e})",
+              "Rreference refsource ref_in 50"]
+
+    lines += ["* RING AND BUFFERS",
+              "Xring vring vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
+              "Xbuf0 ck0 out0 aux0 vdd vss qbuf",
+              "Xbuf90 ck90 out90 aux90 vdd vss qbuf",
+              "Xbuf180 ck180 out180 aux180 vdd vss qbuf",
+              "Xbuf270 ck270 out270 aux270 vdd vss qbuf",
+              "Xdummy180 aux180 vdd vss qbuf_dummy",
+              "Xdummy270 aux270 vdd vss qbuf_dummy"]
+
+    lines += ["* SAMPLER AND AUX LOADS",
+              "Xpulser vdd vss ref_in aux90 vdd ref refb pul pulser",
+              "Xsampler vdd vss ref refb ck0 ck90 ck180 ck270 vs_p vs_n sspd",
+              "Vmodulus mc 0 {vdd}",
+              "Xprescaler vdd vss aux0 mc prescaled prescaler",
+              "Cpul pul vss 20f ; transconductor switch gates",
+              "Cvs_p vs_p vss 10f ; transconductor input and wire",
+              "Cvs_n vs_n vss 10f ; transconductor input and wire"]
+
+    lines.append("* SERIALIZER INPUTS")
+    for phase in ("0", "90", "180", "270"):
+        lines += [f"Xser{phase} sclk{phase} out{phase} vser vss sg13g2_inv_1",
+                  f"Csclk{phase} sclk{phase} vss 3f ; wire",
+                  f"Cwout{phase} out{phase} vss 20f ; wire"]
+
+    lines.append("* WIRE ESTIMATES OF THE TOP NETLIST")
+    for phase in PHASES:
+        lines.append(f"Cw{phase} {phase} vss 10f")
+    for node in ("aux0", "aux90", "aux180", "aux270", "ref", "refb", "pul", "prescaled"):
+        lines.append(f"Cw{node} {node} vss 5f")
+
+    # Every run starts with uic from the ring's kick, and the filter at vctrl, as benches/qbuf.sp.
+    # vreg must be given too, or uic charges the filter to vctrl minus vreg and vctrl jumps by vreg.
+    lines += [f".ic v(ck0)={level:.4f} v(ck90)={level:.4f} v(ck180)=0 v(ck270)=0",
+              f".ic v(vreg)={level:.5f} v(vring)={level:.5f}",
+              f".ic v(vctrl)={vctrl:.5f} v(xfilter.nzero)={vctrl:.5f}",
+              f".ic v(xfilter.xc1a.1)={vctrl:.5f} v(xfilter.xc1b.1)={vctrl:.5f} "
+              f"v(xfilter.xc1c.1)={vctrl:.5f} v(xfilter.xc1d.1)={vctrl:.5f}",
+              f".ic v(xfilter.xc2.1)={vctrl:.5f}"]
+    return "\n".join(lines)
+
+
+class Sample:
+    """One corner or mismatch sample, and the runs made on it."""
+
+    def __init__(self, bench, log):
+        self.bench = bench
+        self.log = log
+        self.runs = 0
+
+    def simulate(self, name, band, vctrl, level, stop, step, signals):
+        control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                   f"tran {step:.4g} {stop:.6g} uic",
+                   "wrdata waves.txt " + " ".join(signals)]
+        body = deck(band, vctrl, level, self.bench.vdd) + f"\n.option method=trap tmax={step:.4g}"
+        self.runs += 1
+        try:
+            rundir = self.bench.run(name, body, control, DUMMY, 3600)
+        except spice.SimulationError as error:
+            raise Failure(str(error)) from None
+        return rundir / "waves.txt"
+
+    def trial(self, band, vctrl, level, target):
+        """Free-running frequency from a short run, for the band search and the trim."""
+        stop = TRIAL_SETTLE + TRIAL_SPAN
+        path = self.simulate(f"trial_b{band}_v{vctrl:.4f}", band, vctrl, level, stop,
+                             1 / (60 * target), ["v(ck0)", "v(ck180)"])
+        try:
+            time, waves = quadrature.read_record(path, ("ck0", "ck180"))
+            frequency = measure.frequency(time, waves["ck0"] - waves["ck180"], 0.0, TRIAL_SETTLE,
+                                          time[-1])
+        except (quadrature.QuadratureError, measure.MeasureError) as error:
+            raise Failure(f"trial band {band} vctrl {vctrl:.4f}: {error}") from None
+        self.log(f"trial: band {band} vctrl {vctrl:.4f} V {frequency / 1e6:.2f} MHz")
+        return frequency
+
+    def search(self, target, level):
+        """The highest band at or below the target at vctrl 0.55 V, by successive approximation
+        from the top bit as the sequencer searches."""
+        band = 0
+        frequency = None
+        for bit in (16, 8, 4, 2, 1):
+            trial = self.trial(band | bit, MIDDLE, level, target)
+            if trial <= target:
+                band |= bit
+                frequency = trial
+        if frequency is None:
+            frequency = self.trial(0, MIDDLE, level, target)
+            if frequency > target:
+                raise Failure(f"band 0 runs over {target / 1e6:.0f} MHz at {MIDDLE} V")
+        return band, frequency
+
+    def trim(self, band, vctrl, frequency, target, level):
+        """vctrl within TOLERANCE of the target on short runs, by secant from a first point."""
+        points = [(vctrl, frequency)]
+        vctrl = vctrl + (target - frequency) / KVCO_GUESS
+        for _ in range(TRIM_STEPS):
+            if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
+                return points[-1][0]
+            vctrl = float(np.clip(vctrl, 0.2, 0.9))
+            points.append((vctrl, self.trial(band, vctrl, level, target)))
+            (v1, f1), (v2, f2) = points[-2], points[-1]
+            if f2 == f1:
+                raise Failure(f"the ring does not tune in band {band}")
+            vctrl = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+        if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
+            return points[-1][0]
+        raise Failure(f"band {band} does not trim to {target / 1e6:.0f} MHz")
+
+    def spacing(self, target):
+        """Band, vctrl, vreg and the outputs' spacing with the ring at the target."""
+        mhz = round(target / 1e6)
+        level = regulator_point(self.bench, f"regulator_{mhz}", REGULATOR_CURRENT[target])
+        band, frequency = self.search(target, level)
+        vctrl = self.trim(band, MIDDLE, frequency, target, level)
+
+        # MAIN RUN
+        # A second main run follows only where the settled ring or its current moved the point.
+        for attempt in range(2):
+            cycles = round(REFERENCE_PERIODS * target / REFERENCE)
+            stop = SETTLE + (cycles + 3) / target
+            signals = [f"v({name})" for name in quadrature.ORDER] + ["v(ck0)", "v(ck180)",
+                                                                      "i(vring)"]
+            path = self.simulate(f"main_{mhz}_{attempt}", band, vctrl, level, stop,
+                                 1 / (80 * target), signals)
+            try:
+                time, waves = quadrature.read_record(
+                    path, quadrature.ORDER + ("ck0", "ck180", "i(vring)"))
+                frequency = measure.frequency(time, waves["ck0"] - waves["ck180"], 0.0,
+                                              TRIAL_SETTLE, time[-1])
+                current = measure.mean(time, waves["i(vring)"], SETTLE, time[-1])
+                result = quadrature.spacing(time, waves, self.bench.vdd / 2, SETTLE, cycles)
+            except (quadrature.QuadratureError, measure.MeasureError) as error:
+                raise Failure(f"main run at {mhz} MHz: {error}") from None
+            settled = regulator_point(self.bench, f"regulator_{mhz}_check", current)
+            self.log(f"main {mhz}: band {band} vctrl {vctrl:.4f} V vreg {level:.4f} V "
+                     f"{frequency / 1e6:.2f} MHz, ring {current * 1e3:.3f} mA, vreg at that "
+                     f"load {settled:.4f} V")
+            off = abs(frequency / target - 1) >= TOLERANCE
+            moved = abs(settled - level) > REGULATOR_MOVE
+            if not off and not moved:
+                return band, vctrl, level, frequency, result
+            if attempt:
+                break
+            if off:
+                vctrl = self.trim(band, vctrl, self.trial(band, vctrl, settled, target), target,
+                                  settled)
+            level = settled
+        raise Failure(f"main run at {mhz} MHz: {frequency / 1e6:.2f} MHz and vreg "
+                      f"{level:.4f} V, at the target within {100 * TOLERANCE}% and the "
+                      f"regulator's point within {REGULATOR_MOVE * 1e3:.0f} mV not reached")
+
+
+def mismatch_header(bench, seed):
+    """For hand runs: the corner's header on the kit's mismatch sections with a fixed seed."""
+    lines = []
+    for line in bench.header.read_text().splitlines():
+        if line.startswith(".lib") and not line.split()[-1].startswith("dio_"):
+            line += "_mismatch"
+        lines.append(line)
+    lines.append(f".option seed={seed}")
+    bench.header.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
+    parser.add_argument("--seed", type=int, help="with --corner, a mismatch sample of this seed")
+    parser.add_argument("--workdir", default="build/quad")
+    parser.add_argument("--cells", help="with --corner, the cells of this folder instead of ip/")
+    parser.add_argument("--only", type=float, help="only this target, in MHz")
+    options = parser.parse_args()
+    try:
+        if options.corner:
+            name = options.corner + (f"_seed{options.seed}" if options.seed else "")
+            bench = spice.Bench.hand(options.corner, Path(options.workdir) / name, options.cells)
+            if options.seed:
+                mismatch_header(bench, options.seed)
+        else:
+            bench = spice.Bench.from_env()
+    except spice.SimulationError as error:
+        print(f"# failed: {error}", file=sys.stderr)
+        return 1
+
+    sample = Sample(bench, lambda text: print(f"# {text}", flush=True))
+    targets = [target for target in TARGETS
+               if options.only is None or round(target / 1e6) == round(options.only)]
+    figures = []
+    for target in targets:
+        mhz = round(target / 1e6)
+        suffix = "" if target == TARGETS[0] else f"_{mhz}"
+        try:
+            band, vctrl, level, frequency, result = sample.spacing(target)
+        except Failure as error:
+            print(f"# failed: {error}", file=sys.stderr)
+            return 1
+        cycles = len(result.errors[result.worst_pair])
+        print(f"# {mhz} MHz: band {band}, vctrl {vctrl:.4f} V, vreg {level:.4f} V, "
+              f"{frequency / 1e6:.2f} MHz; worst pair {result.worst_pair[0]} to "
+              f"{result.worst_pair[1]}, rising crossings at vdd/2 over {cycles} cycles "
+              f"from {SETTLE * 1e9:.0f} ns")
+        figures.append((f"phase_error{suffix}_deg", result.worst_deg, "{:.3f}"))
+        figures.append((f"phase_error_mean{suffix}_deg",
+                        max(abs(result.mean_deg(pair)) for pair in quadrature.PAIRS), "{:.3f}"))
+        figures.append((f"period{suffix}_ps", result.period * 1e12, "{:.2f}"))
+        for leading, lagging in quadrature.PAIRS:
+            figures.append((f"pair_{leading[3:]}_{lagging[3:]}{suffix}_deg",
+                            result.mean_deg((leading, lagging)), "{:.3f}"))
+    print(f"# {sample.runs} transient runs")
+    for name, value, form in figures:
+        print(f"{name} = {form.format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
