@@ -16,6 +16,9 @@ TARGETS = (600e6, 450e6)
 MIDDLE = 0.55
 TOLERANCE = 0.005
 REFERENCE = 75e6
+FIRST_EDGE = 3e-9
+PLACEMENTS = 4
+PLACED = 10 / 360  # of a ring period, the reference edge's distance from the lock crossing
 REGULATOR_CURRENT = {600e6: 1.3e-3, 450e6: 1.0e-3}  # A, first guess of the ring's load
 REGULATOR_MOVE = 3e-3
 KVCO_GUESS = -2e9  # Hz/V, only the first vctrl step
@@ -64,11 +67,11 @@ def regulator_point(bench, name, current):
     return state["vreg"]
 
 
-def deck(band, vctrl, level, vdd):
+def deck(band, vctrl, level, vdd, reference):
     """The blocks around the ring as the top netlist wires them. Every run of one sample writes
     the same devices in the same order, so each draws the same mismatch from the seed."""
     bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
-    half_period = 0.5 / REFERENCE
+    first, period = reference
     lines = ["* SUPPLIES",
              "Vsupply vdd 0 {vdd}",
              "Vground vss 0 0",
@@ -85,8 +88,8 @@ def deck(band, vctrl, level, vdd):
         lines.append(f"V{name} {name} 0 {vdd if bit else 0}")
 
     lines += ["* REFERENCE THROUGH 50 OHM",
-              f"Vreference refsource 0 PULSE(0 {vdd} 3n 150p 150p "
-              f"{half_period - 150e-12:.6e} {2 * half_period:.6e})",
+              f"Vreference refsource 0 PULSE(0 {vdd} {first:.6e} 150p 150p "
+              f"{period / 2 - 150e-12:.6e} {period:.6e})",
               "Rreference refsource ref_in 50"]
 
     lines += ["* RING AND BUFFERS",
@@ -137,12 +140,13 @@ class Sample:
         self.bench = bench
         self.log = log
         self.runs = 0
+        self.reference = (FIRST_EDGE, 1 / REFERENCE)
 
     def simulate(self, name, band, vctrl, level, stop, step, signals):
         control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                    f"tran {step:.4g} {stop:.6g} uic",
                    "wrdata waves.txt " + " ".join(signals)]
-        body = deck(band, vctrl, level, self.bench.vdd) + f"\n.option method=trap tmax={step:.4g}"
+        body = deck(band, vctrl, level, self.bench.vdd, self.reference) + f"\n.option method=trap tmax={step:.4g}"
         self.runs += 1
         try:
             rundir = self.bench.run(name, body, control, DUMMY, 3600)
@@ -186,7 +190,7 @@ class Sample:
         vctrl = vctrl + (target - frequency) / KVCO_GUESS
         for _ in range(TRIM_STEPS):
             if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
-                return points[-1][0]
+                return points[-1]
             vctrl = float(np.clip(vctrl, 0.2, 0.9))
             points.append((vctrl, self.trial(band, vctrl, level, target)))
             (v1, f1), (v2, f2) = points[-2], points[-1]
@@ -194,7 +198,7 @@ class Sample:
                 raise Failure(f"the ring does not tune in band {band}")
             vctrl = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
         if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
-            return points[-1][0]
+            return points[-1]
         raise Failure(f"band {band} does not trim to {target / 1e6:.0f} MHz")
 
     def spacing(self, target):
@@ -202,43 +206,62 @@ class Sample:
         mhz = round(target / 1e6)
         level = regulator_point(self.bench, f"regulator_{mhz}", REGULATOR_CURRENT[target])
         band, frequency = self.search(target, level)
-        vctrl = self.trim(band, MIDDLE, frequency, target, level)
+        vctrl, frequency = self.trim(band, MIDDLE, frequency, target, level)
 
-        # MAIN RUN
-        # A second main run follows only where the settled ring or its current moved the point.
-        for attempt in range(2):
-            cycles = round(REFERENCE_PERIODS * target / REFERENCE)
-            stop = SETTLE + (cycles + 3) / target
-            signals = [f"v({name})" for name in quadrature.ORDER] + ["v(ck0)", "v(ck180)",
-                                                                      "i(vring)"]
+        # MAIN RUNS
+        # The reference runs at exactly N trimmed ring periods, and moves until its rising edge
+        # after the pulser meets the rising crossing of ck0 over ck180, where the loop holds it at
+        # lock. The sampler's kicks then land on the outputs where they land at lock.
+        ratio = round(target / REFERENCE)
+        reference = ratio / frequency
+        cycles = REFERENCE_PERIODS * ratio
+        stop = SETTLE + (cycles + 3) / target
+        self.reference = (FIRST_EDGE, reference)
+        names = quadrature.ORDER + ("ck0", "ck180", "ref", "i(vring)")
+        signals = [name if "(" in name else f"v({name})" for name in names]
+        for attempt in range(PLACEMENTS):
             path = self.simulate(f"main_{mhz}_{attempt}", band, vctrl, level, stop,
                                  1 / (80 * target), signals)
             try:
-                time, waves = quadrature.read_record(
-                    path, quadrature.ORDER + ("ck0", "ck180", "i(vring)"))
-                frequency = measure.frequency(time, waves["ck0"] - waves["ck180"], 0.0,
-                                              TRIAL_SETTLE, time[-1])
-                current = measure.mean(time, waves["i(vring)"], SETTLE, time[-1])
-                result = quadrature.spacing(time, waves, self.bench.vdd / 2, SETTLE, cycles)
+                time, waves = quadrature.read_record(path, names)
+                difference = waves["ck0"] - waves["ck180"]
+                frequency = measure.frequency(time, difference, 0.0, TRIAL_SETTLE, time[-1])
+                crossings = measure.crossings(time, difference, 0.0, +1)
+                edges = quadrature.rising_edges(time, waves["ref"], self.bench.vdd / 2,
+                                                SETTLE - reference, time[-1])
             except (quadrature.QuadratureError, measure.MeasureError) as error:
                 raise Failure(f"main run at {mhz} MHz: {error}") from None
-            settled = regulator_point(self.bench, f"regulator_{mhz}_check", current)
-            self.log(f"main {mhz}: band {band} vctrl {vctrl:.4f} V vreg {level:.4f} V "
-                     f"{frequency / 1e6:.2f} MHz, ring {current * 1e3:.3f} mA, vreg at that "
-                     f"load {settled:.4f} V")
-            off = abs(frequency / target - 1) >= TOLERANCE
-            moved = abs(settled - level) > REGULATOR_MOVE
-            if not off and not moved:
-                return band, vctrl, level, frequency, result
-            if attempt:
+            if edges.size == 0 or crossings.size == 0:
+                raise Failure(f"main run at {mhz} MHz: no reference edge or ring crossing")
+            ring = 1 / frequency
+            nearest = crossings[np.abs(crossings[None, :] - edges[:, None]).argmin(axis=1)]
+            offset = float(np.mean((nearest - edges + ring / 2) % ring - ring / 2))
+            self.log(f"main {mhz}: ref edge {360 * offset / ring:+.1f} degrees before the "
+                     f"ring's crossing, first edge at {self.reference[0] * 1e9:.3f} ns")
+            if abs(offset) <= PLACED * ring:
                 break
-            if off:
-                vctrl = self.trim(band, vctrl, self.trial(band, vctrl, settled, target), target,
-                                  settled)
-            level = settled
-        raise Failure(f"main run at {mhz} MHz: {frequency / 1e6:.2f} MHz and vreg "
-                      f"{level:.4f} V, at the target within {100 * TOLERANCE}% and the "
-                      f"regulator's point within {REGULATOR_MOVE * 1e3:.0f} mV not reached")
+            self.reference = (FIRST_EDGE + (self.reference[0] - FIRST_EDGE + offset) % reference,
+                              reference)
+        else:
+            raise Failure(f"main run at {mhz} MHz: the reference edge stays "
+                          f"{360 * offset / ring:.1f} degrees from the ring's crossing")
+
+        try:
+            current = measure.mean(time, waves["i(vring)"], SETTLE, time[-1])
+            result = quadrature.spacing(time, waves, self.bench.vdd / 2, SETTLE, cycles)
+        except (quadrature.QuadratureError, measure.MeasureError) as error:
+            raise Failure(f"main run at {mhz} MHz: {error}") from None
+        settled = regulator_point(self.bench, f"regulator_{mhz}_check", current)
+        self.log(f"main {mhz}: band {band} vctrl {vctrl:.4f} V vreg {level:.4f} V "
+                 f"{frequency / 1e6:.2f} MHz, ring {current * 1e3:.3f} mA, vreg at that load "
+                 f"{settled:.4f} V")
+        if abs(frequency / target - 1) >= TOLERANCE:
+            raise Failure(f"main run at {mhz} MHz: the ring runs at {frequency / 1e6:.2f} MHz")
+        if abs(settled - level) > REGULATOR_MOVE:
+            raise Failure(f"main run at {mhz} MHz: the regulator's point moves from "
+                          f"{level:.4f} to {settled:.4f} V at the ring's current")
+        self.reference = (FIRST_EDGE, 1 / REFERENCE)
+        return band, vctrl, level, frequency, 360 * offset / ring, result
 
 
 def mismatch_header(bench, seed):
@@ -280,7 +303,7 @@ def main():
         mhz = round(target / 1e6)
         suffix = "" if target == TARGETS[0] else f"_{mhz}"
         try:
-            band, vctrl, level, frequency, result = sample.spacing(target)
+            band, vctrl, level, frequency, placed, result = sample.spacing(target)
         except Failure as error:
             print(f"# failed: {error}", file=sys.stderr)
             return 1
@@ -293,6 +316,7 @@ def main():
         figures.append((f"phase_error_mean{suffix}_deg",
                         max(abs(result.mean_deg(pair)) for pair in quadrature.PAIRS), "{:.3f}"))
         figures.append((f"period{suffix}_ps", result.period * 1e12, "{:.2f}"))
+        figures.append((f"ref_offset{suffix}_deg", placed, "{:.1f}"))
         for leading, lagging in quadrature.PAIRS:
             figures.append((f"pair_{leading[3:]}_{lagging[3:]}{suffix}_deg",
                             result.mean_deg((leading, lagging)), "{:.3f}"))
