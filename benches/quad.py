@@ -3,6 +3,7 @@ loads and the sampler, in the bands the search picks for 600 and 450 MHz; run by
 quad bench, or by hand."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -23,9 +24,9 @@ REGULATOR_CURRENT = {600e6: 1.3e-3, 450e6: 1.0e-3}  # A, first guess of the ring
 REGULATOR_MOVE = 3e-3
 KVCO_GUESS = -2e9  # Hz/V, only the first vctrl step
 # The ring's period settles within 15 ns of the kick, and every sampler edge moves it by up to
-# 3%, so a trial reads the frequency over two whole reference periods after 20 ns.
-TRIAL_SETTLE = 20e-9
-TRIAL_SPAN = 2 / REFERENCE
+# 3%, so a trial reads the frequency over one whole reference period from 16 ns.
+TRIAL_SETTLE = 16e-9
+TRIAL_SPAN = 1 / REFERENCE
 # The buffers' self-bias settles within 40 ns. The spacing is read over two reference periods,
 # so that every sampler edge is seen twice.
 SETTLE = 60e-9
@@ -133,6 +134,18 @@ def deck(band, vctrl, level, vdd, reference):
     return "\n".join(lines)
 
 
+def alignment(time, difference, reference, level, frequency, start):
+    """Time of the last rising reference edge after start, and the ring's rising crossing of ck0
+    over ck180 nearest to each edge after start, less that edge, averaged, in s."""
+    crossings = measure.crossings(time, difference, 0.0, +1)
+    edges = quadrature.rising_edges(time, reference, level, start, time[-1])
+    if edges.size == 0 or crossings.size == 0:
+        raise measure.MeasureError("no reference edge or ring crossing")
+    ring = 1 / frequency
+    nearest = crossings[np.abs(crossings[None, :] - edges[:, None]).argmin(axis=1)]
+    return edges[-1], float(np.mean((nearest - edges + ring / 2) % ring - ring / 2))
+
+
 class Sample:
     """One corner or mismatch sample, and the runs made on it."""
 
@@ -141,6 +154,7 @@ class Sample:
         self.log = log
         self.runs = 0
         self.reference = (FIRST_EDGE, 1 / REFERENCE)
+        self.alignment = None
 
     def simulate(self, name, band, vctrl, level, stop, step, signals):
         control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -158,11 +172,13 @@ class Sample:
         """Free-running frequency from a short run, for the band search and the trim."""
         stop = TRIAL_SETTLE + TRIAL_SPAN
         path = self.simulate(f"trial_b{band}_v{vctrl:.4f}", band, vctrl, level, stop,
-                             1 / (60 * target), ["v(ck0)", "v(ck180)"])
+                             1 / (60 * target), ["v(ck0)", "v(ck180)", "v(ref)"])
         try:
-            time, waves = quadrature.read_record(path, ("ck0", "ck180"))
-            frequency = measure.frequency(time, waves["ck0"] - waves["ck180"], 0.0, TRIAL_SETTLE,
-                                          time[-1])
+            time, waves = quadrature.read_record(path, ("ck0", "ck180", "ref"))
+            difference = waves["ck0"] - waves["ck180"]
+            frequency = measure.frequency(time, difference, 0.0, TRIAL_SETTLE, time[-1])
+            self.alignment = alignment(time, difference, waves["ref"], self.bench.vdd / 2,
+                                       frequency, TRIAL_SETTLE)
         except (quadrature.QuadratureError, measure.MeasureError) as error:
             raise Failure(f"trial band {band} vctrl {vctrl:.4f}: {error}") from None
         self.log(f"trial: band {band} vctrl {vctrl:.4f} V {frequency / 1e6:.2f} MHz")
@@ -216,8 +232,11 @@ class Sample:
         reference = ratio / frequency
         cycles = REFERENCE_PERIODS * ratio
         stop = SETTLE + (cycles + 3) / target
-        self.reference = (FIRST_EDGE, reference)
-        names = quadrature.ORDER + ("ck0", "ck180", "ref", "i(vring)")
+        # The first placement comes from the last trial, whose reference ran at 75 MHz.
+        edge, offset = self.alignment
+        delay = (edge - FIRST_EDGE) % (1 / REFERENCE)
+        self.reference = (FIRST_EDGE + (edge + offset - delay - FIRST_EDGE) % reference, reference)
+        names = quadrature.ORDER + PHASES + ("ref", "i(vring)")
         signals = [name if "(" in name else f"v({name})" for name in names]
         for attempt in range(PLACEMENTS):
             path = self.simulate(f"main_{mhz}_{attempt}", band, vctrl, level, stop,
@@ -226,16 +245,11 @@ class Sample:
                 time, waves = quadrature.read_record(path, names)
                 difference = waves["ck0"] - waves["ck180"]
                 frequency = measure.frequency(time, difference, 0.0, TRIAL_SETTLE, time[-1])
-                crossings = measure.crossings(time, difference, 0.0, +1)
-                edges = quadrature.rising_edges(time, waves["ref"], self.bench.vdd / 2,
-                                                SETTLE - reference, time[-1])
+                _, offset = alignment(time, difference, waves["ref"], self.bench.vdd / 2,
+                                      frequency, SETTLE - reference)
             except (quadrature.QuadratureError, measure.MeasureError) as error:
                 raise Failure(f"main run at {mhz} MHz: {error}") from None
-            if edges.size == 0 or crossings.size == 0:
-                raise Failure(f"main run at {mhz} MHz: no reference edge or ring crossing")
             ring = 1 / frequency
-            nearest = crossings[np.abs(crossings[None, :] - edges[:, None]).argmin(axis=1)]
-            offset = float(np.mean((nearest - edges + ring / 2) % ring - ring / 2))
             self.log(f"main {mhz}: ref edge {360 * offset / ring:+.1f} degrees before the "
                      f"ring's crossing, first edge at {self.reference[0] * 1e9:.3f} ns")
             if abs(offset) <= PLACED * ring:
@@ -249,6 +263,7 @@ class Sample:
         try:
             current = measure.mean(time, waves["i(vring)"], SETTLE, time[-1])
             result = quadrature.spacing(time, waves, self.bench.vdd / 2, SETTLE, cycles)
+            self.diagnose(mhz, time, waves, cycles)
         except (quadrature.QuadratureError, measure.MeasureError) as error:
             raise Failure(f"main run at {mhz} MHz: {error}") from None
         settled = regulator_point(self.bench, f"regulator_{mhz}_check", current)
@@ -262,6 +277,27 @@ class Sample:
                           f"{level:.4f} to {settled:.4f} V at the ring's current")
         self.reference = (FIRST_EDGE, 1 / REFERENCE)
         return band, vctrl, level, frequency, 360 * offset / ring, result
+
+
+    def diagnose(self, mhz, time, waves, cycles):
+        """The ring's own spacing at the crossings of opposite phases, and each buffer's delay
+        from its phase's crossing to its rising output, to tell the ring's share from the
+        buffers'."""
+        first, second = waves["ck0"] - waves["ck180"], waves["ck90"] - waves["ck270"]
+        ring = {"out0": first, "out90": second, "out180": -first, "out270": -second}
+        spacing = quadrature.spacing(time, ring, 0.0, SETTLE, cycles)
+        delays = []
+        for name, phase in zip(quadrature.ORDER, ring.values()):
+            crossings = quadrature.rising_edges(time, phase, 0.0, SETTLE, time[-1])[:cycles]
+            outputs = quadrature.rising_edges(time, waves[name], self.bench.vdd / 2,
+                                              crossings[0], time[-1])[:cycles]
+            if outputs.size != crossings.size or crossings.size < cycles:
+                raise quadrature.QuadratureError(f"{name}: {outputs.size} edges against "
+                                                 f"{crossings.size} ring crossings")
+            delays.append(np.mean(outputs - crossings))
+        self.log(f"ring {mhz}: pair means " + " ".join(
+            f"{spacing.mean_deg(pair):+.3f}" for pair in quadrature.PAIRS) + " deg; buffer "
+            "delays " + " ".join(f"{delay * 1e12:.2f}" for delay in delays) + " ps")
 
 
 def mismatch_header(bench, seed):
@@ -296,8 +332,12 @@ def main():
         return 1
 
     sample = Sample(bench, lambda text: print(f"# {text}", flush=True))
+    # A mismatch sample measures the 600 MHz spacing that its row judges, and the 450 MHz band
+    # is read at the corners, which halves the twenty samples' time.
+    sampled = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0") or options.seed
     targets = [target for target in TARGETS
-               if options.only is None or round(target / 1e6) == round(options.only)]
+               if (options.only is None or round(target / 1e6) == round(options.only))
+               and not (sampled and target != TARGETS[0])]
     figures = []
     for target in targets:
         mhz = round(target / 1e6)
