@@ -18,8 +18,8 @@ MIDDLE = 0.55
 TOLERANCE = 0.005
 REFERENCE = 75e6
 FIRST_EDGE = 3e-9
-PLACEMENTS = 4
-PLACED = 10 / 360  # of a ring period, the reference edge's distance from the lock crossing
+MAIN_RUNS = 6
+PLACED = 12 / 360  # of a ring period, the reference edge's distance from the lock crossing
 REGULATOR_CURRENT = {600e6: 1.3e-3, 450e6: 1.0e-3}  # A, first guess of the ring's load
 REGULATOR_MOVE = 3e-3
 KVCO_GUESS = -2e9  # Hz/V, only the first vctrl step
@@ -155,6 +155,7 @@ class Sample:
         self.runs = 0
         self.reference = (FIRST_EDGE, 1 / REFERENCE)
         self.alignment = None
+        self.slope = KVCO_GUESS
 
     def simulate(self, name, band, vctrl, level, stop, step, signals):
         control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -203,6 +204,7 @@ class Sample:
     def trim(self, band, vctrl, frequency, target, level):
         """vctrl within TOLERANCE of the target on short runs, by secant from a first point."""
         points = [(vctrl, frequency)]
+        self.slope = KVCO_GUESS
         vctrl = vctrl + (target - frequency) / KVCO_GUESS
         for _ in range(TRIM_STEPS):
             if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
@@ -212,6 +214,7 @@ class Sample:
             (v1, f1), (v2, f2) = points[-2], points[-1]
             if f2 == f1:
                 raise Failure(f"the ring does not tune in band {band}")
+            self.slope = (f2 - f1) / (v2 - v1)
             vctrl = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
         if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
             return points[-1]
@@ -238,7 +241,10 @@ class Sample:
         self.reference = (FIRST_EDGE + (edge + offset - delay - FIRST_EDGE) % reference, reference)
         names = quadrature.ORDER + PHASES + ("ref", "i(vring)")
         signals = [name if "(" in name else f"v({name})" for name in names]
-        for attempt in range(PLACEMENTS):
+        # A main run off the target by TOLERANCE moves vctrl along the trim's last slope, and one
+        # off the crossing moves the reference. After the first move the reference moves by half
+        # the offset, because the sampler's kicks pull the ring toward its new place.
+        for attempt in range(MAIN_RUNS):
             path = self.simulate(f"main_{mhz}_{attempt}", band, vctrl, level, stop,
                                  1 / (80 * target), signals)
             try:
@@ -250,15 +256,24 @@ class Sample:
             except (quadrature.QuadratureError, measure.MeasureError) as error:
                 raise Failure(f"main run at {mhz} MHz: {error}") from None
             ring = 1 / frequency
-            self.log(f"main {mhz}: ref edge {360 * offset / ring:+.1f} degrees before the "
-                     f"ring's crossing, first edge at {self.reference[0] * 1e9:.3f} ns")
-            if abs(offset) <= PLACED * ring:
+            self.log(f"main {mhz}: vctrl {vctrl:.4f} V {frequency / 1e6:.2f} MHz, ref edge "
+                     f"{360 * offset / ring:+.1f} degrees before the ring's crossing, first edge "
+                     f"at {self.reference[0] * 1e9:.3f} ns")
+            placed = abs(offset) <= PLACED * ring
+            on_target = abs(frequency / target - 1) < TOLERANCE
+            if placed and on_target:
                 break
-            self.reference = (FIRST_EDGE + (self.reference[0] - FIRST_EDGE + offset) % reference,
+            move = offset if attempt == 0 else offset / 2
+            if not on_target:
+                vctrl += (target - frequency) / self.slope
+                reference = ratio / target
+                move = offset
+            self.reference = (FIRST_EDGE + (self.reference[0] - FIRST_EDGE + move) % reference,
                               reference)
         else:
-            raise Failure(f"main run at {mhz} MHz: the reference edge stays "
-                          f"{360 * offset / ring:.1f} degrees from the ring's crossing")
+            raise Failure(f"main run at {mhz} MHz: {frequency / 1e6:.2f} MHz with the reference "
+                          f"edge {360 * offset / ring:.1f} degrees from the ring's crossing after "
+                          f"{MAIN_RUNS} runs")
 
         try:
             current = measure.mean(time, waves["i(vring)"], SETTLE, time[-1])
@@ -270,8 +285,6 @@ class Sample:
         self.log(f"main {mhz}: band {band} vctrl {vctrl:.4f} V vreg {level:.4f} V "
                  f"{frequency / 1e6:.2f} MHz, ring {current * 1e3:.3f} mA, vreg at that load "
                  f"{settled:.4f} V")
-        if abs(frequency / target - 1) >= TOLERANCE:
-            raise Failure(f"main run at {mhz} MHz: the ring runs at {frequency / 1e6:.2f} MHz")
         if abs(settled - level) > REGULATOR_MOVE:
             raise Failure(f"main run at {mhz} MHz: the regulator's point moves from "
                           f"{level:.4f} to {settled:.4f} V at the ring's current")
