@@ -1,0 +1,92 @@
+# Quadrature bench
+
+The quad bench measures how evenly the four serializer clocks are spaced. It runs the regulated ring with
+everything that loads its phases in the top netlist, finds the band and vctrl for 600 MHz and for 450 MHz as
+the band search would, and reads the rising crossings of out0, out90, out180 and out270 at vdd/2. It is a
+command bench, benches/quad.py, that writes plain ngspice decks from signoff's header and netlist, so it will
+run unchanged on the extracted ring once the drawing lands.
+
+## What the deck holds
+
+| Part | As in the deck |
+|---|---|
+| ring | vco_ring on vreg, with the wire estimates of the top netlist (10 fF on every phase) |
+| vreg | a source at the operating point of bias and ldo with the ring's mean current as load (see below) |
+| vctrl | a source through 10 kohm into the lpf cell, as in the vco bench |
+| buffers | four qbuf on vdd, each out into an inverter of sg13g2_inv_1's size with 3 fF, plus 20 fF of wire |
+| aux loads | the prescaler itself on aux0 (modulus high), the pulser on aux90, qbuf_dummy on aux180 and aux270, 5 fF of wire each |
+| sampler | sspd on all four phases, clocked by the pulser's ref and refb (5 fF of wire each) |
+| reference | a pulse source through 50 ohm into the pulser's ref_in, with 150 ps edges |
+| pul, vs_p, vs_n | 20 fF of transconductor switch gates and 5 fF of wire on pul, 10 fF on each held node |
+
+No ideal source, switch or delay stands between the blocks. vreg comes from a source, as in the vco bench,
+because the regulator settles in microseconds. The bench finds the regulator's operating point with 1.3 mA
+(600 MHz) or 1.0 mA (450 MHz) of load, runs the ring there, and finds the operating point again at the
+current that the ring drew in the main run. The two differ by under 1 mV at every corner (the bench fails
+above 3 mV). A mismatch sample draws its own regulator, so vreg moves from sample to sample.
+
+## Band, vctrl and reference
+
+Every run starts from the ring's kick with uic. For each target the bench keeps, by successive approximation
+from the top bit, the highest band whose frequency at vctrl 0.55 V is at most the target, and then trims
+vctrl by secant steps until the ring is within 0.25% of the target. These trials read the frequency over one
+reference period from 16 ns. They run on the sample's own devices, because every deck of one sample holds the
+same devices in the same order and so draws the same mismatch from signoff's seed.
+
+At lock the reference samples ck0 and ck180 at their rising crossing, and the sampler's switches then kick
+the phases at fixed places in the cycle. The main run therefore runs the reference at exactly N trimmed ring
+periods (N = 8 at 600 MHz, 6 at 450 MHz) and moves its first edge until the reference edge at the pulser's
+output lands within 12 degrees of that crossing after 60 ns. The first placement comes from the last trial,
+and one or two more main runs usually follow. The bench fails if the main run's ring is more than 0.5% from
+the target.
+
+## How the figure is read
+
+The ring runs ck0, ck270, ck180, ck90 along its main path, every stage inverting, so ck90 lags ck0 by a
+quarter period, and the adjacent pairs are out0 to out90, out90 to out180, out180 to out270 and out270 to the
+next out0. The buffers settle within 40 ns, so the window opens at the first rising edge of out0 after 60 ns
+and lasts two reference periods (16 cycles at 600 MHz, 12 at 450 MHz), so that every sampler edge is seen
+twice. For every cycle and pair, the lag from the leading output's rising crossing at vdd/2 to the next rising
+crossing of the lagging output is taken as a share of the mean period of the four outputs, in degrees, less 90.
+
+| Figure | Meaning |
+|---|---|
+| phase_error_deg | largest deviation of any pair in any cycle, 600 MHz, judged by quad_error_mismatch and quad_error_corners (at most 2.5 degrees) |
+| phase_error_mean_deg | largest of the four pairs' mean deviations, 600 MHz |
+| pair_0_90_deg, pair_90_180_deg, pair_180_270_deg, pair_270_0_deg | each pair's mean deviation, signed, 600 MHz |
+| period_ps | mean output period |
+| ref_offset_deg | distance of the placed reference edge from the ring's crossing |
+| the same with _450 | in the 450 MHz band |
+
+python/bauquad/quadrature.py holds the measurement, with tests in tests/test_quadrature.py. It fails when an
+output lacks an edge, when the outputs do not run at one frequency or when the record is garbled. A mismatch
+sample measures 600 MHz only, the band that its row judges, to halve the twenty samples' time. The 450 MHz
+figures come from the corners. The log also carries, for every main run, the ring's own spacing (from the
+crossings of opposite phases) and each buffer's delay from its phase's crossing to its rising output.
+
+## Results
+
+RESULTS
+
+## Negative control
+
+A scratch copy of ip/ with 30 fF more wire on ck90 inside the ring (Cwire90 45 fF instead of 15 fF) was run
+by hand with `python3 benches/quad.py --corner tt --only 600 --cells build/scratch_ip`. The bench then reads
+phase_error_deg = 4.236 (out0 to out90 +4.07 degrees on average, out90 to out180 -2.94), against about 2 degrees
+for the unchanged ring, so the figure fails quad_error_corners on that slip. Hand runs use ngspice's default
+reltol rather than signoff's 1e-4.
+
+## Notes
+
+- Every figure here comes from the schematic ring with its estimated wire loads. When the drawn ring lands,
+  signoff gives the bench the extracted ring through $SIGNOFF_NETLIST and the bench runs unchanged. Its band
+  search and trim then find the extracted ring's own band and vctrl.
+- The ring's own mismatch leaves under 1.1 degrees of steady error in every sample. The buffers' mismatch
+  sets the figure (doc/attempts/quad.md). In scratch runs on the worst seed, the qbuf drivers at four times
+  their area and the input stage at nine times brought that seed from 7.0 to 2.2 degrees. That change has
+  not been run on the qbuf bench or on the other samples.
+- The worst cycle without mismatch is the one after a sampler edge. The reference is placed where the loop
+  holds it, but the bench does not close the loop, so the sampler's hold and the pump are not those of a
+  locked run.
+- The ring is benched at the regulator's operating point only. The regulated range of 1.164 to 1.236 V and
+  temperature have not been run (the crossings are not set up for this bench).
