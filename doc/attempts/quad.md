@@ -91,4 +91,25 @@ partly follows. Only the last row meets 2.5 degrees on this seed, with 0.3 degre
 about 40 ps of delay and four times the drivers' gate load on mid. It has not been run on the qbuf bench
 (duty and power) or on the other samples, so it is not in ip/qbuf.spice.
 
-ATTEMPT5
+## Attempt 5: main runs that retrim and place again
+
+The main runs now correct the ring's frequency and the reference's place (doc/failures/quad-main-off-target.md).
+`signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 20 -j 3` gave all twenty tt samples, and was
+stopped by hand once it went on to draw samples at ss as well, so signoff printed no verdict for the run.
+The figures below are read from each sample's command.log. The samples that attempt 3 had measured read the
+same to the third decimal, and the four it had lost read 1.816 (3), 1.421 (4), 1.537 (13) and 2.003 (16).
+
+| Twenty samples, tt, 600 MHz | phase_error_deg |
+|---|---|
+| worst | 7.006 (sample 14, signoff's seed 14) |
+| mean | 2.852 |
+| sigma | 1.428 |
+| samples over 2.5 | 10 of 20 |
+
+quad_error_mismatch is missed. The ring's own spacing stays within 1.08 degrees in every sample and the
+buffers' delay spread is 3.1 to 24.9 ps, as in attempt 3. vreg at the regulator's operating point ranges
+from 1.1575 to 1.2381 V over the samples, and the search picks bands 23 to 31.
+
+The circuit fix that attempt 4 points to (both qbuf drivers at four times their area and the input stage at
+nine times) was not put into ip/qbuf.spice, because its qbuf bench runs at tt, ss and ff and a new twenty-sample
+run could not be finished in the time left. The row stays pending with the figure above.

@@ -66,7 +66,31 @@ crossings of opposite phases) and each buffer's delay from its phase's crossing 
 
 ## Results
 
-RESULTS
+Schematic figures, with the ring's estimated wire loads. The corners come from
+`signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 3`.
+
+CORNERS
+
+The twenty mismatch samples at tt come from `signoff sim signoff/bauquad.toml quad --corner tt,ss,ff
+--samples 20 -j 3`, read from each sample's log (the run was stopped once it went on to samples at ss, so
+signoff printed no verdict for it). They measure 600 MHz only.
+
+| Twenty samples, tt | phase_error_deg | worst pair's mean |
+|---|---|---|
+| worst | 7.006 (seed 14) | 5.280 (seed 14) |
+| mean | 2.852 | 2.237 |
+| sigma | 1.428 | 1.250 |
+| samples over 2.5 degrees | 10 of 20 | |
+
+quad_error_mismatch is missed and stays pending. The buffers set it: their delays from their phase's
+crossing to their rising output spread by 3.1 to 24.9 ps from sample to sample, while the ring's own spacing
+stays within 1.08 degrees. Removing the buffers' mismatch from seed 1 took it from 4.03 to 1.89 degrees
+(doc/attempts/quad.md, attempt 3).
+
+Over the samples, the regulator's own mismatch puts vreg between 1.1575 and 1.2381 V, and the search picks
+bands 23 to 31 for 600 MHz. With the real phase loads the ring runs much slower than in the vco bench, whose
+loads are lighter. For 600 MHz this bench's search picks bands 27, 31 and 17 at tt, ss and ff (at ss with
+vctrl trimmed to 0.49 V), where the vco bench's table gives bands 17, 31 and 6.
 
 ## Negative control
 
