@@ -113,3 +113,13 @@ from 1.1575 to 1.2381 V over the samples, and the search picks bands 23 to 31.
 The circuit fix that attempt 4 points to (both qbuf drivers at four times their area and the input stage at
 nine times) was not put into ip/qbuf.spice, because its qbuf bench runs at tt, ss and ff and a new twenty-sample
 run could not be finished in the time left. The row stays pending with the figure above.
+
+The nominal corners of the same bench, `signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 3`:
+
+| phase_error (deg) | tt | ss | ff |
+|---|---|---|---|
+| 600 MHz (worst pair's mean) | 2.066 (0.137) | 1.513 (0.200) | 1.846 (0.113) |
+| 450 MHz | 2.052 (0.163) | 2.165 (0.229) | 0.546 (0.032) |
+
+quad_error_corners is met at every corner, with 0.43 degrees to spare at tt.
+

@@ -36,9 +36,10 @@ same devices in the same order and so draws the same mismatch from signoff's see
 At lock the reference samples ck0 and ck180 at their rising crossing, and the sampler's switches then kick
 the phases at fixed places in the cycle. The main run therefore runs the reference at exactly N trimmed ring
 periods (N = 8 at 600 MHz, 6 at 450 MHz) and moves its first edge until the reference edge at the pulser's
-output lands within 12 degrees of that crossing after 60 ns. The first placement comes from the last trial,
-and one or two more main runs usually follow. The bench fails if the main run's ring is more than 0.5% from
-the target.
+output lands within 12 degrees of that crossing after 60 ns. The first placement comes from the last trial.
+A main run more than 0.5% from the target moves vctrl along the trim's slope, and one off the crossing moves
+the reference. Of the twenty samples, 16 needed one or two main runs and one needed all six that the bench
+allows, after which it fails.
 
 ## How the figure is read
 
@@ -69,7 +70,22 @@ crossings of opposite phases) and each buffer's delay from its phase's crossing 
 Schematic figures, with the ring's estimated wire loads. The corners come from
 `signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 3`.
 
-CORNERS
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| 600 MHz band, vctrl (V), vreg (V) | 27, 0.5473, 1.1969 | 31, 0.4905, 1.2072 | 17, 0.5488, 1.1935 | |
+| phase_error_deg | 2.066 | 1.513 | 1.846 | at most 2.5 (quad_error_corners) |
+| phase_error_mean_deg | 0.137 | 0.200 | 0.113 | |
+| pair_0_90, 90_180, 180_270, 270_0 (deg) | 0.091, 0.002, 0.045, -0.137 | 0.137, 0.019, 0.044, -0.200 | 0.074, 0.030, 0.007, -0.113 | |
+| period_ps | 1673.1 | 1669.9 | 1668.1 | |
+| ref_offset_deg | 5.5 | -11.8 | 8.8 | |
+| phase_error_450_deg | 2.052 | 2.165 | 0.546 | |
+| phase_error_mean_450_deg | 0.163 | 0.229 | 0.032 | |
+| period_450_ps | 2221.3 | 2234.4 | 2226.3 | |
+
+quad_error_corners is met at every corner. Without mismatch the four pairs' means stay within 0.23 degrees,
+and the worst cycle is the one after a sampler edge, where single cycles move by up to about 2 degrees. At
+ss the 450 MHz outputs' period over the window is 0.54% long, though the ring's frequency over the whole main
+run is within the bench's 0.5%.
 
 The twenty mismatch samples at tt come from `signoff sim signoff/bauquad.toml quad --corner tt,ss,ff
 --samples 20 -j 3`, read from each sample's log (the run was stopped once it went on to samples at ss, so
@@ -96,8 +112,8 @@ vctrl trimmed to 0.49 V), where the vco bench's table gives bands 17, 31 and 6.
 
 A scratch copy of ip/ with 30 fF more wire on ck90 inside the ring (Cwire90 45 fF instead of 15 fF) was run
 by hand with `python3 benches/quad.py --corner tt --only 600 --cells build/scratch_ip`. The bench then reads
-phase_error_deg = 4.236 (out0 to out90 +4.07 degrees on average, out90 to out180 -2.94), against about 2 degrees
-for the unchanged ring, so the figure fails quad_error_corners on that slip. Hand runs use ngspice's default
+phase_error_deg = 4.236 (out0 to out90 +4.07 degrees on average, out90 to out180 -2.94), against 2.066 degrees
+for the unchanged ring in signoff's tt run, so the figure fails quad_error_corners on that slip. Hand runs use ngspice's default
 reltol rather than signoff's 1e-4.
 
 ## Notes
