@@ -53,8 +53,12 @@ lint:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top pll_ctrl; select -assert-none t:\$$_DLATCH* t:\$$_SR_*"
 
+# The loop benches simulate Magic's extraction with each drawn transistor's fingers joined into one
+# device, as the kit models a multi-finger transistor (doc/blocks/vco_ring_layout.md).
 layout:
 	$${PYTHON_EXE:-python3} layout/vco_ring.py build/gds/vco_ring.gds
+	signoff extract signoff/vco_ring.toml vco_ring
+	$${PYTHON_EXE:-python3} layout/join_fingers.py build/extracted/vco_ring.spice build/extracted/vco_ring_joined.spice
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/gds/vco_ring.gds doc/plots/vco_ring_layout.png

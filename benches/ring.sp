@@ -1,5 +1,8 @@
 vco_ring alone at its highest band and the bottom of its tuning window
 
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/ip/qbuf.spice
+
 * SUPPLIES
 * vreg comes straight from the corner's vdd, which spans the regulated level.
 Vsupply vreg 0 {vdd}
@@ -21,35 +24,37 @@ Vring vreg vring 0
 Xring vring vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring
 
 * LOADS
-* Every phase carries the qbuf input inverter, a sampler switch held open and 10 fF of wire.
-XLn0 lo0 ck0 vss vss sg13_lv_nmos w=1u l=0.13u
-XLp0 lo0 ck0 vreg vreg sg13_lv_pmos w=2u l=0.13u
-Clo0 lo0 vss 3f
-XSn0 ck0 vss hold0 vss sg13_lv_nmos w=1u l=0.13u
-XSp0 ck0 vreg hold0 vreg sg13_lv_pmos w=2u l=0.13u
-Chold0 hold0 vss 10f
-Cwire0 ck0 vss 10f
-XLn90 lo90 ck90 vss vss sg13_lv_nmos w=1u l=0.13u
-XLp90 lo90 ck90 vreg vreg sg13_lv_pmos w=2u l=0.13u
-Clo90 lo90 vss 3f
-XSn90 ck90 vss hold90 vss sg13_lv_nmos w=1u l=0.13u
-XSp90 ck90 vreg hold90 vreg sg13_lv_pmos w=2u l=0.13u
-Chold90 hold90 vss 10f
-Cwire90 ck90 vss 10f
-XLn180 lo180 ck180 vss vss sg13_lv_nmos w=1u l=0.13u
-XLp180 lo180 ck180 vreg vreg sg13_lv_pmos w=2u l=0.13u
-Clo180 lo180 vss 3f
-XSn180 ck180 vss hold180 vss sg13_lv_nmos w=1u l=0.13u
-XSp180 ck180 vreg hold180 vreg sg13_lv_pmos w=2u l=0.13u
-Chold180 hold180 vss 10f
-Cwire180 ck180 vss 10f
-XLn270 lo270 ck270 vss vss sg13_lv_nmos w=1u l=0.13u
-XLp270 lo270 ck270 vreg vreg sg13_lv_pmos w=2u l=0.13u
-Clo270 lo270 vss 3f
-XSn270 ck270 vss hold270 vss sg13_lv_nmos w=1u l=0.13u
-XSp270 ck270 vreg hold270 vreg sg13_lv_pmos w=2u l=0.13u
-Chold270 hold270 vss 10f
-Cwire270 ck270 vss 10f
+* Every phase drives its qbuf, whose out carries a serializer input and whose aux the dummy load,
+* with the top netlist's wire estimates.
+Vbuffers vdd 0 {vdd}
+Xbuf0 ck0 out0 aux0 vdd vss qbuf
+Xaux0 aux0 vdd vss qbuf_dummy
+Xser0 sclk0 out0 vdd vss sg13g2_inv_1
+Csclk0 sclk0 vss 3f ; wire
+Cwout0 out0 vss 20f ; wire
+Cwaux0 aux0 vss 5f ; wire
+Cwire0 ck0 vss 10f ; wire
+Xbuf90 ck90 out90 aux90 vdd vss qbuf
+Xaux90 aux90 vdd vss qbuf_dummy
+Xser90 sclk90 out90 vdd vss sg13g2_inv_1
+Csclk90 sclk90 vss 3f ; wire
+Cwout90 out90 vss 20f ; wire
+Cwaux90 aux90 vss 5f ; wire
+Cwire90 ck90 vss 10f ; wire
+Xbuf180 ck180 out180 aux180 vdd vss qbuf
+Xaux180 aux180 vdd vss qbuf_dummy
+Xser180 sclk180 out180 vdd vss sg13g2_inv_1
+Csclk180 sclk180 vss 3f ; wire
+Cwout180 out180 vss 20f ; wire
+Cwaux180 aux180 vss 5f ; wire
+Cwire180 ck180 vss 10f ; wire
+Xbuf270 ck270 out270 aux270 vdd vss qbuf
+Xaux270 aux270 vdd vss qbuf_dummy
+Xser270 sclk270 out270 vdd vss sg13g2_inv_1
+Csclk270 sclk270 vss 3f ; wire
+Cwout270 out270 vss 20f ; wire
+Cwaux270 aux270 vss 5f ; wire
+Cwire270 ck270 vss 10f ; wire
 
 .ic v(ck0)={vdd} v(ck180)=0 v(ck90)={vdd/2} v(ck270)={vdd/2} v(vctrl)=0.30
 

@@ -24,14 +24,33 @@ SETTLE = 6e-9
 CYCLES = 12
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
-# The qbuf input inverter, a sampler switch held open, and 10 fF of wire on every phase.
-PHASE_LOAD = """XLn{phase} lo{phase} {phase} vss vss sg13_lv_nmos w=1u l=0.13u
-XLp{phase} lo{phase} {phase} vdd vdd sg13_lv_pmos w=2u l=0.13u
-Clo{phase} lo{phase} vss 3f
-XSn{phase} {phase} vss hold{phase} vss sg13_lv_nmos w=1u l=0.13u
-XSp{phase} {phase} vdd hold{phase} vdd sg13_lv_pmos w=2u l=0.13u
-Chold{phase} hold{phase} vss 10f
-Cwire{phase} {phase} vss 10f"""
+# The ring's next stages as the top netlist wires them: the four qbufs with a serializer input on
+# each out, the sampler on all four phases with its reference held low, and the top's wire
+# estimates. qbuf_dummy stands in for the prescaler on aux0 and the pulser on aux90, which sit
+# behind the buffers' second stage.
+LOADS = """* LOADS
+Xbuf0 ck0 out0 aux0 vdd vss qbuf
+Xbuf90 ck90 out90 aux90 vdd vss qbuf
+Xbuf180 ck180 out180 aux180 vdd vss qbuf
+Xbuf270 ck270 out270 aux270 vdd vss qbuf
+Xaux0 aux0 vdd vss qbuf_dummy
+Xaux90 aux90 vdd vss qbuf_dummy
+Xaux180 aux180 vdd vss qbuf_dummy
+Xaux270 aux270 vdd vss qbuf_dummy
+Vref ref 0 0
+Vrefb refb 0 {vdd}
+Xsampler vdd vss ref refb ck0 ck90 ck180 ck270 vs_p vs_n sspd
+Cvs_p vs_p vss 10f ; transconductor input and wire
+Cvs_n vs_n vss 10f ; transconductor input and wire"""
+SERIALIZER = """Xser{phase} sclk{phase} out{phase} vdd vss sg13g2_inv_1
+Csclk{phase} sclk{phase} vss 3f ; wire
+Cwout{phase} out{phase} vss 20f ; wire
+Cw{phase} ck{phase} vss 10f ; wire
+Cwaux{phase} aux{phase} vss 5f ; wire"""
+
+# ip/qbuf.spice brings qbuf_dummy. The qbuf in it is a redefinition that ngspice ignores, so the
+# netlist's own qbuf is simulated.
+DUMMY = (Path(__file__).resolve().parents[1] / "ip/qbuf.spice",)
 
 
 class Failure(Exception):
@@ -72,8 +91,8 @@ def deck(bench, band, vctrl, level, reference=None):
     lines += ["* RING",
               "Vring vreg vring 0",
               "Xring vring vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
-              "* LOADS"]
-    lines += [PHASE_LOAD.format(phase=phase) for phase in PHASES]
+              LOADS]
+    lines += [SERIALIZER.format(phase=phase[2:]) for phase in PHASES]
     lines.append(f".ic v(ck0)={level:.4f} v(ck180)=0 v(ck90)={level / 2:.4f} v(ck270)={level / 2:.4f}")
     return "\n".join(lines)
 
@@ -115,7 +134,7 @@ def run(bench, name, band, vctrl, expected, level, reference=None):
     step = 1.0 / (50 * 1.5 * expected)
     try:
         waves = bench.tran(name, deck(bench, band, vctrl, level, reference), step, stop,
-                           ["v(ck0)", "v(ck180)", "i(vring)"])
+                           ["v(ck0)", "v(ck180)", "i(vring)"], includes=DUMMY)
         time = waves["time"]
         first, second = waves["v(ck0)"], waves["v(ck180)"]
         frequency = measure.frequency(time, first - second, 0.0, SETTLE, time[-1])

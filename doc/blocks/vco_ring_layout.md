@@ -146,11 +146,20 @@ estimated wire loads, phase margin at least 63.9 degrees, lock time 15.1 us and 
 
 ## Fingers in the extracted netlist
 
-We tried joining the fingers of each drawn transistor in Magic's netlist into one device with ng
-fingers and the summed widths, areas and perimeters, and simulating that with the config's
-`extracted` key. The ring bench then ran three times faster (5 s against 16 s at tt), but its fmax
-rose from 1361.4 to 1459.2 MHz. The kit's model does not treat sixteen one-finger devices like one
-sixteen-finger device with the same total areas: in an AC test at 0.6 V on the drain, a 1.3 um PMOS
-finger with Magic's areas holds 0.678 fF of drain capacitance, and one finger's share of the joined
-device 0.554 fF. The joined netlist would therefore be the faster of the two, so the loop benches keep
-Magic's netlist as signoff extracts it, and its run time.
+Magic lists every finger of a drawn transistor as a device of its own, so its netlist of the ring holds
+271 transistors where the schematic has 68, and every bench that runs the ring took about three times
+as long on it. `make layout` therefore also runs `signoff extract` and layout/join_fingers.py, which
+joins the fingers that share all four nets, model and length into one device with ng fingers and the
+summed width, junction areas and perimeters, and keeps every wiring capacitor. signoff/bauquad.toml
+points vco_ring's `extracted` key at that file, so the vco, quad, model and lock benches simulate it.
+signoff/vco_ring.toml keeps Magic's own netlist, so ring_fmax, DRC and LVS are judged on it as signoff
+extracts it.
+
+The two netlists are not the same to the kit's model. The ring bench at tt gives 1459.2 MHz on the
+joined netlist and 1361.4 MHz on Magic's (5 s against 16 s of run time). In an AC test at 0.6 V on the
+drain, with the junction areas set to zero, a PMOS finger of 1.3 um holds 0.490 fF of drain capacitance
+as a one-finger device and 0.367 fF as one finger of a sixteen-finger device, so the model's ng itself
+takes about 0.12 fF a finger off. The joined netlist is how the kit models a multi-finger transistor
+(the schematic's ng devices get the same), and Magic's split is the more pessimistic of the two by
+about 7% in frequency. The loop benches' figures on the extracted ring are therefore from the joined
+netlist, and each note that quotes them says so.
