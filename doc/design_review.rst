@@ -105,8 +105,13 @@ Second review
    * - S3
      - The drawn ring is never checked or simulated from its extracted netlist.
      - high
-     - Open: the drawn ring is the next piece of work (pending, ring_layout).
-     - signoff/vco_ring.toml and the extracted ring in the loop benches, not built.
+     - The ring and its band switches are drawn by layout/vco_ring.py (make layout) and pass DRC and LVS
+       (71 devices and 12 ports) in signoff/vco_ring.toml, whose ring bench runs Magic's extraction.
+       signoff/bauquad.toml gives vco_ring its layout and simulates the extracted ring, with each drawn
+       transistor's fingers joined, in the vco, quad, model and lock benches. Fixed. The negative
+       control, a via from every band switch's tune jumper to vreg, reads 90.0 MHz at ss (fault_layout).
+     - signoff/vco_ring.toml (drc, lvs, pex, row ring_fmax, fault fault_layout). The vco, quad, model
+       and lock benches of signoff/bauquad.toml on the extracted ring.
    * - S4
      - At 450 MHz the nearest sub-sampling lock point can lie 1.11 ns from the helper's rest point, leaving
        little of a 1.3 ns window for drift of the ref to div delay.

@@ -48,8 +48,10 @@ loads. The 15 fF on each ring node, 20 fF on vtune and 5 fF on each switch's two
 deleted, because ideal capacitors fail LVS, and the benches of signoff/bauquad.toml simulate the
 extracted ring. The wide devices are folded as drawn, which the schematic states with ng (for
 example the main NMOS as 4 fingers of 2u and the base pull-up as 5 of 1.6u), so its junction
-estimate follows the drawing. The bench adds the next stage on each phase (the qbuf input inverter,
-a sampler switch held open and 10 fF of wire).
+estimate follows the drawing. The bench loads the ring with its next stages as the top netlist wires
+them: the four qbufs with their serializer and aux loads, the sampler on all four phases with ref held
+low, and the top's wire estimates (doc/failures/vco_ring-bench-light-load.md). The results below that
+predate that change were run with a lighter load, the first cut's qbuf input and an open sampler switch.
 
 ## Bench
 
