@@ -27,7 +27,8 @@ loss-of-reference watch in the divider clock's domain, and a register block in d
 has a real-number model in model/, joined around the real pll_ctrl for the cold start, and
 python/bauquad/loopmodel.py holds the linear loop. The ports, levels and polarities are in doc/interfaces.md,
 each block has a note in doc/blocks/, and doc/design_review.rst is the table of the design review's findings.
-The drawn ring, the quadrature bench, the jitter budget and the logic's flow are not built yet.
+The ring and its band switches are drawn (layout/vco_ring.py), and every loop bench simulates the extracted
+ring. The jitter budget and the logic's flow are not built yet.
 
 ## Results
 
@@ -78,14 +79,29 @@ start 20 degrees from the lock point, and steps the reference by 25 ps after 1.2
 block measurements beside the transistor runs and compares the model's step response with the transistors'.
 Its steps, the lock verdict, the negative control and the runs at each corner are in doc/lock.md.
 
+## The drawn ring
+
+![vco_ring layout](doc/plots/vco_ring_layout.png)
+
+layout/vco_ring.py draws vco_ring with the kit's PCells: four identical stages stacked and alternately
+flipped, the four phases on Metal3 tracks of equal length between vss shields, the five band switches and
+the tuning converter below them, 47.4 by 54.6 um. `make layout` writes build/gds/vco_ring.gds, extracts it
+with `signoff extract` and joins each transistor's fingers for the loop benches (doc/blocks/vco_ring_layout.md
+explains why). signoff/vco_ring.toml judges the drawing on its own: DRC, LVS, the capacitance-only
+extraction, and ring_fmax on Magic's extracted netlist. doc/plots/vco_ring_layout.png is made by
+`make layout-plot`.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It judges every
-figure above against the specification's limits at the typical, slow and fast corners. Only its last line
-`SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+figure above against the specification's limits at the typical, slow and fast corners, in two
+configurations: signoff/bauquad.toml (every block, kind models) and signoff/vco_ring.toml (the drawn ring,
+kind analog). Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
 It also needs ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Verilator and Yosys (with
-read_slang), all present on the project's machines, and python3 with numpy, pytest and matplotlib.
+read_slang), Magic and Netgen (which signoff runs for the drawn ring), a Python with the klayout module in
+$PYTHON_EXE, all present on the project's machines, and python3 with numpy, pytest and matplotlib.
 
 ## Set-up and test
 
@@ -96,8 +112,8 @@ python3 -m venv build/venv && build/venv/bin/pip install numpy pytest matplotlib
 PATH=$PWD/build/venv/bin:$PATH make test
 ```
 
-`bash .ci/run` does both, then runs `signoff run` on every configuration in signoff/ and prints the pending
-list. It is what CI runs.
+`bash .ci/run` draws the ring (`make layout`), does both, then runs `signoff run` on every configuration in
+signoff/ (the drawn ring's beside the product's) and prints the pending list. It is what CI runs.
 
 ## Commands
 
@@ -112,7 +128,9 @@ list. It is what CI runs.
 | `make loop-behavioural CORNER=tt` | the loop on the blocks' bench models (not refitted to the repaired blocks) |
 | `make swaps CORNER=tt` | the loop moved from bench models to transistors one block at a time, tabulated in doc/swaps.md |
 | `make test` | the tests of the project's measurements and runners |
-| `make signoff` | `signoff run signoff/bauquad.toml` |
+| `make layout` | draws the ring into build/gds/vco_ring.gds and extracts it |
+| `make layout-plot` | redraws doc/plots/vco_ring_layout.png from the GDS |
+| `make signoff` | `signoff run` on signoff/vco_ring.toml, then on signoff/bauquad.toml |
 
 ## Run times
 
