@@ -13,7 +13,7 @@ BENCHES_vco_ring := vco
 BENCHES_sscp := sscp sscp_settings
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout layout-plot
+.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout extract layout-plot
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
@@ -38,7 +38,7 @@ swaps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	signoff run signoff/vco_ring.toml
 	signoff run $(CONFIG)
 
@@ -53,10 +53,13 @@ lint:
 	verilator --lint-only -Wall --top-module pll_ctrl rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv; synth -top pll_ctrl; select -assert-none t:\$$_DLATCH* t:\$$_SR_*"
 
-# The loop benches simulate Magic's extraction with each drawn transistor's fingers joined into one
-# device, as the kit models a multi-finger transistor (doc/blocks/vco_ring_layout.md).
 layout:
 	$${PYTHON_EXE:-python3} layout/vco_ring.py build/gds/vco_ring.gds
+
+# The loop benches simulate Magic's extraction with each drawn transistor's fingers joined into one
+# device, as the kit models a multi-finger transistor (doc/blocks/vco_ring_layout.md). The layout
+# fault rebuilds the drawing alone, so this is a target of its own.
+extract: layout
 	signoff extract signoff/vco_ring.toml vco_ring
 	$${PYTHON_EXE:-python3} layout/join_fingers.py build/extracted/vco_ring.spice build/extracted/vco_ring_joined.spice
 

@@ -85,8 +85,8 @@ Its steps, the lock verdict, the negative control and the runs at each corner ar
 
 layout/vco_ring.py draws vco_ring with the kit's PCells: four identical stages stacked and alternately
 flipped, the four phases on Metal3 tracks of equal length between vss shields, the five band switches and
-the tuning converter below them, 47.4 by 54.6 um. `make layout` writes build/gds/vco_ring.gds, extracts it
-with `signoff extract` and joins each transistor's fingers for the loop benches (doc/blocks/vco_ring_layout.md
+the tuning converter below them, 47.4 by 54.6 um. `make layout` writes build/gds/vco_ring.gds, and `make extract`
+extracts it with `signoff extract` and joins each transistor's fingers for the loop benches (doc/blocks/vco_ring_layout.md
 explains why). signoff/vco_ring.toml judges the drawing on its own: DRC, LVS, the capacitance-only
 extraction, and ring_fmax on Magic's extracted netlist. doc/plots/vco_ring_layout.png is made by
 `make layout-plot`.
@@ -112,7 +112,7 @@ python3 -m venv build/venv && build/venv/bin/pip install numpy pytest matplotlib
 PATH=$PWD/build/venv/bin:$PATH make test
 ```
 
-`bash .ci/run` draws the ring (`make layout`), does both, then runs `signoff run` on every configuration in
+`bash .ci/run` draws and extracts the ring (`make extract`), does both, then runs `signoff run` on every configuration in
 signoff/ (the drawn ring's beside the product's) and prints the pending list. It is what CI runs.
 
 ## Commands
@@ -128,7 +128,8 @@ signoff/ (the drawn ring's beside the product's) and prints the pending list. It
 | `make loop-behavioural CORNER=tt` | the loop on the blocks' bench models (not refitted to the repaired blocks) |
 | `make swaps CORNER=tt` | the loop moved from bench models to transistors one block at a time, tabulated in doc/swaps.md |
 | `make test` | the tests of the project's measurements and runners |
-| `make layout` | draws the ring into build/gds/vco_ring.gds and extracts it |
+| `make layout` | draws the ring into build/gds/vco_ring.gds |
+| `make extract` | the drawing, Magic's extraction of it, and the netlist with its fingers joined that the loop benches simulate |
 | `make layout-plot` | redraws doc/plots/vco_ring_layout.png from the GDS |
 | `make signoff` | `signoff run` on signoff/vco_ring.toml, then on signoff/bauquad.toml |
 

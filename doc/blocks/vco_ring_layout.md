@@ -148,7 +148,7 @@ estimated wire loads, phase margin at least 63.9 degrees, lock time 15.1 us and 
 
 Magic lists every finger of a drawn transistor as a device of its own, so its netlist of the ring holds
 271 transistors where the schematic has 68, and every bench that runs the ring took about three times
-as long on it. `make layout` therefore also runs `signoff extract` and layout/join_fingers.py, which
+as long on it. `make extract` therefore runs `signoff extract` and layout/join_fingers.py after the drawing, which
 joins the fingers that share all four nets, model and length into one device with ng fingers and the
 summed width, junction areas and perimeters, and keeps every wiring capacitor. signoff/bauquad.toml
 points vco_ring's `extracted` key at that file, so the vco, quad, model and lock benches simulate it.
