@@ -58,19 +58,24 @@ holds 218.3 fF of wiring (vco_ring.wiring_fF). The schematic's estimate was 15 f
 
 ## Checks
 
-`signoff run signoff/vco_ring.toml -j 1 -v` ended in SIGNOFF PASS (lock, drc, lvs, pex, spec and faults
-passed, lef, rebuilt and goals not applicable):
+`signoff run signoff/vco_ring.toml -j 1` at commit 21af1b9 ended in SIGNOFF PASS (lock, drc, lvs, pex,
+spec and faults passed, lef, rebuilt and goals not applicable):
 
 - drc: no violation in the kit's KLayout deck.
 - lvs: 71 devices and 12 ports match.
-- spec, ring_fmax on the extracted ring (benches/ring.sp): 1361.4 MHz at tt, 1005.6 at ss and 1767.3
-  at ff, against at least 600.
-- faults: fault_layout was caught by spec:ring_fmax (below).
+- spec, ring_fmax on Magic's extracted ring (benches/ring.sp): 1373.7 MHz at tt, 1013.1 at ss and
+  1785.1 at ff, against at least 600.
+- faults: fault_layout was caught by spec:ring_fmax, 93.5 to 195.0 MHz (below).
 
 The ring bench runs the ring alone on vreg at the corner's vdd, in band 31 with vctrl held at 0.30 V
-through 10 kohm of rppd and 1 pF of cap_cmim, with every phase loaded as benches/vco.py loads it. It
+through 10 kohm of rppd and 1 pF of cap_cmim. Every phase drives its qbuf, with a serializer input on
+out, qbuf_dummy on aux and the top netlist's wire estimates, as the row names the buffer loads. It
 prints the mean frequency of ck0 over 10 cycles after 6 ns, and runs a slower ring again for long
 enough to see 10 cycles. A failed measure prints no figure.
+
+The tables below were run before the ring bench and the vco bench took the real next stages
+(doc/failures/vco_ring-bench-light-load.md), with each phase loaded by the first cut's qbuf input and an
+open sampler switch. On that load ring_fmax read 1361.4, 1005.6 and 1767.3 MHz.
 
 ## Extracted against schematic
 
