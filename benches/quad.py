@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from bauquad import measure, quadrature, spice  # noqa: E402
+from bauquad import measure, quadrature, regulator, spice  # noqa: E402
 
 TARGETS = (600e6, 450e6)
 MIDDLE = 0.55
@@ -42,30 +42,11 @@ class Failure(Exception):
     pass
 
 
-def supply():
-    """Regulator and bias from vdda, as benches/vco.py has them, for the operating point."""
-    return "\n".join([
-        "Vsupplya vdda 0 {vdda}",
-        "Ven en 0 {vdd}",
-        "Vfast fast 0 0",
-        "Xbias vdd vss en ib_ss ib_fll ib_ldo vref bias",
-        "Xldo vdda vss ib_ldo vref en fast vreg ldo",
-        "XDss ib_ss ib_ss vss vss sg13_lv_nmos w=2u l=1u",
-        "XDfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=1u",
-    ])
-
-
 def regulator_point(bench, name, current):
-    """vreg at the operating point of bias and ldo with the ring's mean current as load."""
-    body = "\n".join(["Vsupply vdd 0 {vdd}", "Vground vss 0 0", supply(),
-                      f"Iring vreg vss DC {current:.6e}", ".option rshunt=1e10"])
     try:
-        state = bench.operating_point(name, body)
-    except spice.SimulationError as error:
-        raise Failure(f"{name}: {error}") from None
-    if "vreg" not in state or state["vreg"] < 1.0:
-        raise Failure(f"{name}: the regulator is off")
-    return state["vreg"]
+        return regulator.operating_level(bench, name, current)
+    except regulator.RegulatorError as error:
+        raise Failure(str(error)) from None
 
 
 def deck(band, vctrl, level, vdd, reference):

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from bauquad import measure, spice, tuning  # noqa: E402
+from bauquad import measure, regulator, spice, tuning  # noqa: E402
 
 BANDS = 32
 WINDOW = (0.30, 0.425, 0.55, 0.675, 0.80)
@@ -57,20 +57,6 @@ class Failure(Exception):
     pass
 
 
-def supply():
-    """Regulator and bias from vdda, as in the top netlist, enabled and past the fast start."""
-    enable, fast = "{vdd}", "0"
-    return "\n".join([
-        "Vsupplya vdda 0 {vdda}",
-        f"Ven en 0 {enable}",
-        f"Vfast fast 0 {fast}",
-        "Xbias vdd vss en ib_ss ib_fll ib_ldo vref bias",
-        "Xldo vdda vss ib_ldo vref en fast vreg ldo",
-        "XDss ib_ss ib_ss vss vss sg13_lv_nmos w=2u l=1u",
-        "XDfll ib_fll ib_fll vss vss sg13_lv_nmos w=2u l=1u",
-    ])
-
-
 def deck(bench, band, vctrl, level, reference=None):
     """The ring on a source at level; vctrl follows vreg when reference is set."""
     bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
@@ -98,18 +84,10 @@ def deck(bench, band, vctrl, level, reference=None):
 
 
 def regulator_point(bench, name, current):
-    """vreg at the operating point of regulator and bias with the ring's mean current as load."""
-    # At ff the regulator's operating point converges only with a 10 Gohm shunt on every node, as in
-    # the regulator's own operating-point benches.
-    body = "\n".join(["Vsupply vdd 0 {vdd}", "Vground vss 0 0", supply(),
-                      f"Iring vreg vss DC {current:.6e}", ".option rshunt=1e10"])
     try:
-        state = bench.operating_point(name, body)
-    except spice.SimulationError as error:
-        raise Failure(f"{name}: {error}") from None
-    if "vreg" not in state:
-        raise Failure(f"{name}: no vreg in the operating point")
-    return state["vreg"]
+        return regulator.operating_level(bench, name, current)
+    except regulator.RegulatorError as error:
+        raise Failure(str(error)) from None
 
 
 def regulated_level(bench):
