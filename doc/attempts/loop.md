@@ -55,3 +55,29 @@ The lock bench at tt (`signoff sim signoff/bauquad.toml lock --corner tt`) locke
 1.5 MHz at tt, so the corners where Kvco spreads more across the window (ff, 3.3 times at N = 6) fall under it.
 One transconductor setting cannot hold both ends there. The next step is the plan's fallback: count Kvco at
 two preset levels after the band search and set the transconductor's current from it.
+
+## Attempt 4: the loop on the extracted ring
+
+The ring is now drawn, and the vco, model and lock benches simulate its extraction (fingers joined, as
+doc/blocks/vco_ring_layout.md describes). Extraction costs the ring 11 to 12% of its range, and with the
+real next stages on every phase the band for each target moves up. The model bench measured Kvco again there,
+in the whole `bash .ci/run` on a clean clone of commit 87c92a4 (model figures, from block runs on the
+extracted ring and the schematic of every other block). No value of the loop was changed: the ring's
+gain at the lock points stayed within 10% of the schematic's, which moves the loop less than the spread
+that the next step must remove.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Kpd (V/rad), gm (uS) | 1.260, 2.498 | 0.970, 2.477 | 1.463, 2.626 |
+| Kvco at 600 MHz, low and high end of the window (MHz/V) | -883, -1731 | -840, -1187 | -806, -2173 |
+| Kvco at 450 MHz, low and high end (MHz/V) | -596, -1722 | -607, -1296 | -576, -2051 |
+| bandwidth over N = 6, 7, 8 and both ends (MHz) | 1.410 to 4.427 | 1.207 to 2.677 | 1.525 to 5.984 |
+| phase margin (degrees) | 60.8 to 63.8 | 64.0 to 65.5 | 58.6 to 61.6 |
+
+The lock bench in the same run locked at tt (step corrected to 0.118 degrees, 0.109 degrees of move) and at
+ff (0.588, 0.186), and not at ss, where the run started 38 degrees from the point it settled at and the
+transconductor stayed saturated (held difference -0.34 to -0.39 V) for most of the 1.2 us before the step,
+leaving 14.9 degrees of the settling in the verdict's windows. bandwidth_min now misses at tt as well
+(N = 6 at the low end) and bandwidth_max at ff (N = 6 at the high end). Kvco still changes 1.4 to 3.8 times
+across the window between the bands that give one frequency, so the plan's Kvco calibration after the band
+search remains the next step, and the start phase of the closed-loop run needs the same care at ss.
