@@ -78,6 +78,6 @@ The lock bench in the same run locked at tt (step corrected to 0.118 degrees, 0.
 ff (0.588, 0.186), and not at ss, where the run started 38 degrees from the point it settled at and the
 transconductor stayed saturated (held difference -0.34 to -0.39 V) for most of the 1.2 us before the step,
 leaving 14.9 degrees of the settling in the verdict's windows. bandwidth_min now misses at tt as well
-(N = 6 at the low end) and bandwidth_max at ff (N = 6 at the high end). Kvco still changes 1.4 to 3.8 times
+(N = 6 at the low end) and bandwidth_max at ff (N = 6 at the high end). Kvco still changes 1.4 to 3.6 times
 across the window between the bands that give one frequency, so the plan's Kvco calibration after the band
 search remains the next step, and the start phase of the closed-loop run needs the same care at ss.
