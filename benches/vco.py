@@ -60,7 +60,9 @@ class Failure(Exception):
 def deck(bench, band, vctrl, level, reference=None):
     """The ring on a source at level; vctrl follows vreg when reference is set."""
     bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
-    lines = ["* SUPPLIES", "Vsupply vdd 0 {vdd}", "Vground vss 0 0",
+    # The sampler's open transfer nodes and the buffers' coupled inputs have no DC path, and at tt the
+    # operating point took 40 minutes of stepping without a 10 Gohm shunt on every node.
+    lines = [".option rshunt=1e10", "* SUPPLIES", "Vsupply vdd 0 {vdd}", "Vground vss 0 0",
              f"Vregulated vreg 0 {level:.5f}"]
 
     lines.append("* CONTROL")

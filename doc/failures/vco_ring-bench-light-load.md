@@ -24,3 +24,9 @@ signoff/vco_ring.toml loads each phase with its qbuf and the same serializer and
 names buffer loads only. With the real loads, `signoff sim signoff/bauquad.toml vco --corner ss` on the
 extracted ring read fmax 857.4 MHz (983.9 with the light loads), drift_up_pct 42.9 and drift_down_pct
 60.5, with every vco row met at ss.
+
+In the whole CI run on commit 87c92a4 the loaded vco bench stopped at tt: its first transient spent 41
+minutes in the operating point (gmin and source stepping failed, then the transient operating point), and
+the bench ran past its 60 minutes. The sampler's open transfer nodes and the buffers' AC-coupled inputs
+have no DC path. The bench now puts `.option rshunt=1e10` in every deck, as the loop runs do, and the same
+deck then found its operating point at once (4 s for the whole run, by hand).
