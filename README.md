@@ -139,7 +139,7 @@ Wall-clock times with the stock ngspice 45 on the 8-core machine.
 
 | Run | Time | Notes |
 |---|---|---|
-| `bash .ci/run` on a clean clone | 3,663 s (61 min) at commit a3a1b10 | the signoff run 3,649 s (spec 3,060 s, faults 589 s), then the tests; with the model bench now allowed to finish, expect several minutes more |
+| `bash .ci/run` on a clean clone | 4,844 s (81 min) at commit 87c92a4 | over the 60 minutes asked (pending, ci_time); the vco bench stopped at tt and ff there, fixed since (its operating point) |
 | `make lock CORNER=<corner>` | 2,391 to 2,626 s in the whole run, 1,562 s at tt with one other lock run beside it | over the plan's 25 minutes; its minutes are 90 |
 | `make model CORNER=<corner>` | 8 to 11 min alone, over 15 min in the whole run | its minutes are 45 |
 | `make bench BLOCK=vco` | about 8 min a corner | |
