@@ -86,3 +86,55 @@ The figures of attempt 3 on the benches, with the ring as load, are in the block
 | Attempt | tt | ss | ff | What it showed |
 |---|---|---|---|---|
 | 1, this circuit | 1337 ns (42 mV droop) | not run | not run | the recovery follows the pole-zero pair of the gate network (about 0.5 us), so it is far from 200 ns |
+
+## Attempt 4: overshoot catcher on the pass gate (R14)
+
+We first looked at where the peak comes from. In a scratch start-up run at ss (bias, regulator and 3.1 kohm, about the 0.38 mA of the ring's lightest band at ss) the bandgap reaches 0.87 V only at 0.9 us, and the kick brings cz to the pass device's threshold only after about 0.6 us. vreg then charges at about 3.5 V/us and crosses 1.2 V just as fast falls. During the ramp the OTA holds pg about 0.1 V below cz, and after fast the 100 uA tail needs some 0.2 us to lift pg above cz, so the pass device delivers several milliamperes for that long. The peak is set by how quickly the gate closes after vreg passes its level, not by the kick's aim alone.
+
+The scratch runs below use the decks of attempt 3 with signoff's corner headers, 3.5 us long (tt 1.9 kohm, ss 3.1 kohm, ff 1.7 kohm for the lightest band). Settling is counted from en crossing vdd/2 to the last exit from a 2% band around the mean of the last 100 ns, as on the bench. These decks are not in the tree.
+
+| Change tried | Peak, light load | Settling | What it showed |
+|---|---|---|---|
+| attempt 3 as it stands | 1.383 V (ss), 1.323 V (tt), 1.353 V (ff) | 2.05 us (ss, 1.2 kohm), 1.46 us (tt, 500 ohm) | the scratch deck reads the bench's 1.381 V at ss within 2 mV |
+| kick sink servoed by an NMOS pair (fb against ref, w=1000u each, about 100 ohm tail) on the replica | 1.388 V (tt, 2.5 kohm) | | the pair's Vgs near 0.7 V leaves the tail little headroom under a 0.9 V ref, so the kick current follows the slow bandgap at ss and vreg arrives as fast falls |
+| the same with XRZ shorted while fast is high | 1.398 V (tt), 1.406 V (ss) | | pg and cz together are still too slow to stop the ramp |
+| catcher: comparator with XMC4 at twice XMC3, pull-up w=10u | 1.347 V (ss), 1.306 V (tt) | | the idea works, the pull-up is too weak |
+| catcher, twice XMC3, pull-up w=40u, 80u, 160u | 1.320, 1.321, 1.329 V (ss) | | a threshold near 40 mV above 1.2 V is too late whatever the pull-up |
+| catcher, 1.5 times XMC3, 20 uA tail, pull-up w=160u | 1.301 V (ss) | vreg falls to 1.06 V | the gate is held at vdda and cz is overcharged (doc/failures/ldo-catcher-undershoot.md) |
+| catcher, 1.5 times XMC3, pull-up w=20u, 30u, 40u | 1.314, 1.305, 1.302 V (ss) | 1.92, 1.96, 2.06 us (ss, 1.2 kohm) | w=30u is the compromise between peak and undershoot |
+| catcher, 1.2 times XMC3, pull-up w=20u | 1.301 V (ss) | 2.13 us (ss, 1.2 kohm) | a lower threshold lengthens the settling |
+| kept: 1.5 times XMC3, 10 uA tail, pull-up w=30u | 1.305 V (ss), 1.292 V (tt), 1.309 V (ff) | 1.96 us (ss, 1.2 kohm), 1.93 us (tt, 1.9 kohm), 1.62 us (tt, 500 ohm), 1.67 us (ff, 1.7 kohm) | the peak falls at every corner. The settling at heavy load at tt is 0.16 us longer, and vreg dips to 1.11 V (tt) and 1.08 V (ff) at light load before it settles |
+
+The catcher is a five-transistor comparator on fb and ref with its own 10 uA tail, a copy of XM0. Its PMOS mirror is 1.5 to 1, so its output cd stays at vdda until the fb side carries 1.5 times the ref side, which in weak inversion is about nVt ln 1.5 on fb, or 15 to 25 mV on vreg over the corners (a hand estimate). cd then pulls down the gate of XMCU, a PMOS from vdda to pg, which closes the pass device within tens of nanoseconds. In regulation cd sits at vdda, so XMCU carries no current and follows the rail. The kick, the slew boost and the rest of the loop are those of attempt 3.
+
+The figures below are transistor simulations of the schematic regulator with the bias block, and the extracted ring (build/extracted/vco_ring_joined.spice from `make layout extract`) as load. Each is `signoff sim signoff/bauquad.toml <bench> --corner <corner>`, run on the netlist of the commit that adds this attempt, on top of commit ca77c13 (the ss vreg_peak and tt ldo_band_step runs came before some size comments were added, with the same devices). Wall times are with other jobs sharing the 8 cores, two runs side by side.
+
+| Row (figure) | tt | ss | ff | Limit | Attempt 3 in the whole run on commit 87c92a4 |
+|---|---|---|---|---|---|
+| vreg_peak (peak_v) | 1.3011 V | 1.3034 V | 1.3157 V | at most 1.32 V | 1.340 to 1.381 V |
+| peak_light_v, peak_full_v | 1.3011, 1.2919 V | 1.3034, 1.2889 V | 1.3157, 1.3067 V | | |
+| ldo_settle (settle_us) | 1.615 | 1.813 | 1.680 | at most 2 us | 2.009 us at ss |
+| ldo_rejection (psrr_db) | -41.83 | -41.26 | -38.23 | at most -33 dB | met |
+| vreg_line (line_err_pct) | 0.28 | 0.60 | 0.57 | at most 3% | met |
+| ldo_band_step (recovery_ns) | 1271 | 1327 | 1200 | at most 200 ns | 1200 to 1327 ns |
+| droop_mv | 22.5 | 24.2 | 23.2 | | 42 mV at tt (attempt 3, schematic ring) |
+
+What it showed:
+- vreg_peak is met at tt, ss and ff. ff has the least margin (4 mV), where the catcher's offset is smallest at -40 C but the gate is quickest, so the light-load peak during fast is what remains.
+- ldo_settle improved at ss (1.81 against 2.01 us), because the catcher ends the overshoot sooner than the gate network's slow tail did. At tt and ff it is longer than attempt 3's figures in the block note (1.35 and 1.09 us) and than the whole run's 1.66 and 1.58 us, because vreg now dips after the catcher lets go and recovers on the slow node.
+- ldo_rejection and vreg_line stay met with margin. The catcher's output sits at vdda in regulation, so it adds nothing at 5 MHz. overhead_mw reads 0.478, 0.462 and 0.522 mW (tt, ss, ff), about 15 uW more than before for the catcher's tail.
+- At the crossings, `signoff sim benches/crossings.toml vreg_peak --corner ff_hot` read 1.2795 V (lightest band) and 1.2684 V (band 24), and `--corner ss_cold` read 1.2904 and 1.2816 V (452 and 505 s of wall time for ss_cold and ff_hot).
+- ldo_band_step is unchanged. The catcher only acts above the level, and the recovery after a step up in load is the slow pole-zero pair of the gate network. After the step the gate must move by about nVt ln 1.28, some 10 mV. Until cz has followed, that difference drives about 7 uA through XRZ, which the OTA's 1.1 mS (a hand estimate, referred to vreg) can only supply with some 6 mV of error, and that error decays with the 0.5 us time constant of XRZ and XCZ. Being within 1 mV at 200 ns needs a loop without that slow node, or an OTA several times faster, and both change the stability worked out in attempt 2. Neither was tried.
+
+The same bench on the netlist without the catcher (commit ca77c13, `signoff sim signoff/bauquad.toml vreg_peak --corner ss`) read 1.381 V (peak_light_v, 0.38 mA) and 1.345 V (peak_full_v, 0.68 mA), as in the whole run, so the row fails without the catcher.
+
+Wall times of the bench runs, two side by side on the shared machine:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ldo_start | 400 s | 338 s | 462 s |
+| ldo_psrr | 517 s | 490 s | 855 s |
+| vreg_line | 4 s | 4 s | 4 s |
+| vreg_peak | 347 s | 331 s | 375 s |
+| ldo_band_step | 318 s | 307 s | 481 s |
+
