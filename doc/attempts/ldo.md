@@ -124,6 +124,7 @@ What it showed:
 - ldo_settle improved at ss (1.81 against 2.01 us), because the catcher ends the overshoot sooner than the gate network's slow tail did. At tt and ff it is longer than attempt 3's figures in the block note (1.35 and 1.09 us) and than the whole run's 1.66 and 1.58 us, because vreg now dips after the catcher lets go and recovers on the slow node.
 - ldo_rejection and vreg_line stay met with margin. The catcher's output sits at vdda in regulation, so it adds nothing at 5 MHz. overhead_mw reads 0.478, 0.462 and 0.522 mW (tt, ss, ff), about 15 uW more than before for the catcher's tail.
 - At the crossings, `signoff sim benches/crossings.toml vreg_peak --corner ff_hot` read 1.2795 V (lightest band) and 1.2684 V (band 24), and `--corner ss_cold` read 1.2904 and 1.2816 V (452 and 505 s of wall time for ss_cold and ff_hot).
+- ldo_start at the crossings (`signoff sim benches/crossings.toml ldo_start --corner ss_cold`, and ff_hot with its own --out folder so the two could run side by side) read 1.408 and 1.690 us.
 - ldo_band_step is unchanged. The catcher only acts above the level, and the recovery after a step up in load is the slow pole-zero pair of the gate network. After the step the gate must move by about nVt ln 1.28, some 10 mV. Until cz has followed, that difference drives about 7 uA through XRZ, which the OTA's 1.1 mS (a hand estimate, referred to vreg) can only supply with some 6 mV of error, and that error decays with the 0.5 us time constant of XRZ and XCZ. Being within 1 mV at 200 ns needs a loop without that slow node, or an OTA several times faster, and both change the stability worked out in attempt 2. Neither was tried.
 
 The same bench on the netlist without the catcher (commit ca77c13, `signoff sim signoff/bauquad.toml vreg_peak --corner ss`) read 1.381 V (peak_light_v, 0.38 mA) and 1.345 V (peak_full_v, 0.68 mA), as in the whole run, so the row fails without the catcher.

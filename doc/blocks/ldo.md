@@ -116,10 +116,12 @@ Regulator and bias together draw 0.464 mW besides the ring at tt (overhead_mw of
 - vreg_peak is met at tt, ss and ff with the catcher, with 4 mV of margin at ff. After the catcher lets go vreg dips below its level at light load (to about 1.08 V at ff in a scratch run) before it settles, and a gentler release of the catcher is the next step.
 - The catcher's offset is a hand estimate and its mismatch was not simulated. An offset below zero would make it pull on the gate in regulation.
 - The loop's phase margin was not rerun after the pass device was doubled to w=6000u. Only the transient benches above were run with it, and an AC check at 0.3 and 3 mA is still to be done.
-- ldo_start was run at the crossings only before the catcher (below), and ldo_psrr not at all.
+- ldo_psrr was not run at the crossings.
 
 ## ldo_start at the crossings
 
 `signoff sim benches/crossings.toml ldo_start --corner ss_cold` and `--corner ff_hot` on the repaired regulator
 (schematic) gave settle_us 1.576 and 1.747 and vreg 1.188 and 1.206 V. ldo_psrr has not been run at the
 crossings on it.
+
+With the catcher and the extracted ring (attempt 4), the same commands gave settle_us 1.408 (ss_cold) and 1.690 us (ff_hot), with vreg 1.187 and 1.204 V. The runs took 479 and 463 s.
