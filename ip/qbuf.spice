@@ -9,19 +9,19 @@ XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=4u ; a few hundred kohm, settles wi
 XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=4u ; keeps the resistance flat as mid swings
 
 * INPUT STAGE
-XM1 mid gate vss vss sg13_lv_nmos w=1.1u l=0.13u ; 2.2 to 1 puts the threshold below vdd/2, centring the duty over corners
-XM2 mid gate vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak, the ring's slow top is not used
+XM1 mid gate vss vss sg13_lv_nmos w=6.6u l=0.26u ; 2.2 to 1 centres the duty, three times the first cut's current drives the drivers' gates
+XM2 mid gate vdd vdd sg13_lv_pmos w=3u l=0.26u ; weak, the ring's slow top is not used
 Cmid mid vss 3f ; wire
 
 * OUT DRIVER
 * The drivers switch above the input stage's threshold, so at DC, where the input stage sits at its
 * own threshold, out and aux rest high instead of at mid-rail.
-XM3 out mid vss vss sg13_lv_nmos w=2u l=0.13u ; fanout of about 4 into the serializer load
-XM4 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u ; balanced edges for duty
+XM3 out mid vss vss sg13_lv_nmos w=4u l=0.26u ; fanout of about 4, twice the length to halve the length spread
+XM4 out mid vdd vdd sg13_lv_pmos w=8u l=0.26u ; balanced edges for duty
 
 * AUX DRIVER
-XM5 aux mid vss vss sg13_lv_nmos w=1u l=0.13u ; own inverter, so aux loading does not move out
-XM6 aux mid vdd vdd sg13_lv_pmos w=2u l=0.13u ; balanced edges
+XM5 aux mid vss vss sg13_lv_nmos w=2u l=0.26u ; own inverter, so aux loading does not move out, sized as out's half
+XM6 aux mid vdd vdd sg13_lv_pmos w=4u l=0.26u ; balanced edges
 .ends qbuf
 
 .subckt qbuf_dummy in vdd vss
