@@ -3,7 +3,7 @@
 Each attempt lists the circuit, its duty figures on the ring and what it showed. Bench figures are schematic
 runs of `signoff sim signoff/bauquad.toml qbuf --corner <corner>`. Figures marked scratch come from copies of
 the bench deck at a fixed band (the band the bench's search picked at that corner), run by hand for 60 ns.
-Every attempt keeps the coupling capacitor (cap_cmim 6u x 6u) and the ports, and all but attempt 3 keep the
+Every attempt keeps the coupling capacitor (cap_cmim 6u x 6u) and the ports, and attempts 1, 2 and 4 keep the
 out and aux drivers of the first cut.
 
 ## Attempt 1
@@ -66,3 +66,19 @@ the bench gives:
 
 qbuf_duty is met at every corner in both bands, with 0.65% of margin at ss (600 MHz) and 1.0% at ff
 (450 MHz).
+
+## Attempt 5
+
+Longer devices against the buffers' mismatch, searched in the quad attempts (attempt 6), with the bench on the
+extracted ring. The input stage is NMOS 6.6u and PMOS 3u at 0.26u, the out driver 4u and 8u and the aux driver
+2u and 4u, both at 0.26u. Attempt 4's sizes with only the devices made longer read up to 69.09% at ss, because
+the drivers' gates slowed mid's rise (failure note "qbuf duty with the larger drivers"). With three times the
+input stage's current at the same ratio, `signoff sim signoff/bauquad.toml qbuf --corner tt,ss,ff -j 3` gives:
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 600 MHz | 51.06 | 53.42 | 49.04 |
+| 450 MHz | 49.02 | 51.76 | 47.54 |
+
+qbuf_duty is met at every corner in both bands, with 1.58% of margin at ss (600 MHz) and 2.46% at ff
+(450 MHz). The first cut on the same extracted ring read 54.26% and 46.21% there.

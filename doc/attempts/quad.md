@@ -123,3 +123,141 @@ The nominal corners of the same bench, `signoff sim signoff/bauquad.toml quad --
 
 quad_error_corners is met at every corner, with 0.43 degrees to spare at tt.
 
+
+## Attempt 6: longer buffer devices on the extracted ring
+
+The benches now simulate the extracted ring (capacitance only, fingers joined, from `make layout extract`),
+and every figure of this attempt is a schematic run of qbuf on that ring. Hand runs were
+`python3 benches/quad.py --corner tt --seed N --cells DIR`, with DIR a scratch copy of ip/ in which
+vco_ring.spice is the extracted netlist and qbuf.spice holds the variant. They use ngspice's default reltol
+(seed 14 with the first cut reads 6.757 degrees by hand, 7.275 in the whole CI run on commit 87c92a4).
+
+Attempt 4's last row was put into ip/qbuf.spice first. It failed qbuf_duty on the qbuf bench
+(`signoff sim signoff/bauquad.toml qbuf --corner tt,ss,ff -j 3`): 57.50% to 63.52% at tt, 63.53% to 69.09% at
+ss and 54.25% to 58.11% at ff, against 46.21% to 54.26% for the first cut on the same bench. The drivers'
+gates load mid four times as heavily while mid still rises through the weak input PMOS (failure note "qbuf
+duty with the larger drivers"). The variants below look for sizes that keep both the duty and the mismatch
+gain. The duty column is the ss 600 MHz figure, the highest of the bench, from the bench (b) or from a hand
+run of signoff's ss deck with the variant's qbuf (s).
+
+| Variant | input stage (NMOS, PMOS, l) | out driver, aux driver (l) | seed 14 phase_error_deg | worst pair's mean | buffer delays (ps) | ss 600 duty (%) |
+|---|---|---|---|---|---|---|
+| first cut | 1.1u, 0.5u, 0.13u | 2u/4u, 1u/2u (0.13u) | 6.757 | 5.117 | 295.9 to 321.1 | 54.26 (b) |
+| attempt 4 | 3.3u, 1.5u, 0.39u | 4u/8u, 2u/4u (0.26u) | 2.707 | 0.636 | 349.2 to 354.0 | 69.09 (b) |
+| stronger out NMOS | 3.3u, 1.5u, 0.39u | 8u/8u, 2u/4u (0.26u) | 2.618 | 0.526 | 368.4 to 373.4 | 65.09 (b) |
+| wider input PMOS, first-cut aux | 3.3u, 3u, 0.39u | 4u/8u (0.26u), 1u/2u (0.13u) | 4.043 | 2.115 | 340.2 to 350.1 | 51.86 (b) |
+| wider input PMOS | 3.3u, 3u, 0.39u | 4u/8u, 2u/4u (0.26u) | 3.786 | 1.898 | 368.4 to 377.3 | not run |
+| first-cut aux | 3.3u, 1.5u, 0.39u | 4u/8u (0.26u), 1u/2u (0.13u) | 3.235 | 1.251 | 338.6 to 344.4 | not run |
+| first-cut input stage | 1.1u, 0.5u, 0.13u | 4u/8u, 2u/4u (0.26u) | 2.359 | 2.047 | 406.9 to 417.3 | 67.19 (s) |
+| first-cut driver widths | 3.3u, 1.5u, 0.39u | 2u/4u, 1u/2u (0.26u) | 3.846 | 1.784 | 328.7 to 337.1 | 59.10 (s) |
+| input current 4 times | 4.4u, 2u, 0.13u | 4u/8u, 2u/4u (0.26u) | 5.099 | 3.134 | 280.6 to 295.0 | 49.40 (s) |
+| input current 2 times | 4.4u, 2u, 0.26u | 4u/8u, 2u/4u (0.26u) | 4.071 | 2.001 | 306.4 to 315.7 | not run |
+| input current 3 times (kept) | 6.6u, 3u, 0.26u | 4u/8u, 2u/4u (0.26u) | 3.405 | 1.877 | 272.8 to 281.5 | 53.42 (b) |
+| the same with 8u x 8u coupling and 2u feedback gate | 6.6u, 3u, 0.26u | 4u/8u, 2u/4u (0.26u) | 3.217 | 1.607 | 244.3 to 251.8 | not run |
+
+Of the new variants, only the kept row, the wider input PMOS with the first-cut aux driver and the input stage
+at four times the current meet the duty at ss. The kit draws each device's length and width with an absolute
+spread (2 nm and 4 nm, mm_ok on) besides the threshold's area term, so a device at 0.13u carries about 1.5% of
+current spread from its length alone. This is the likely reason why a longer channel helped more than area
+did. The input stage at 0.13u with four times the current was the worst of the variants that met the duty. One
+seed ranks the variants only roughly, so attempt 4, the first-cut input stage with the larger drivers and the
+kept sizes were run on the next four worst samples of attempt 5.
+
+| Hand runs, phase_error_deg (worst pair's mean) | seed 14 | seed 7 | seed 10 | seed 12 | seed 1 |
+|---|---|---|---|---|---|
+| first cut, signoff's samples (attempt 5) | 7.006 | 4.610 | 4.605 | 4.333 | 4.040 |
+| attempt 4 | 2.707 (0.636) | 1.849 (1.009) | 3.687 (1.322) | 3.166 (0.627) | 2.136 (0.617) |
+| first-cut input stage, drivers of attempt 4 | 2.359 (2.047) | 3.102 (2.734) | 5.128 (3.120) | 2.786 (1.407) | 1.157 (0.779) |
+| input current 3 times (kept) | 3.405 (1.877) | 2.736 (1.431) | 1.661 (0.653) | 3.295 (1.267) | 1.330 (1.227) |
+
+The kept sizes (input stage NMOS 6.6u and PMOS 3u at 0.26u, out driver 4u and 8u, aux driver 2u and 4u, both
+at 0.26u) do slightly better than attempt 4 on the worst of these five seeds (3.405 against 3.687 degrees) and
+meet the duty, so they went into ip/qbuf.spice (commit 6442e00). Where a sample's worst cycle stays far above
+its worst pair's mean (seed 12, 3.295 against 1.267), the rest is the sampler's kick in the cycle after a
+reference edge, as at the corners.
+
+On the bench, with the netlist of commit 6442e00:
+
+| Run | tt | ss | ff | Row |
+|---|---|---|---|---|
+| qbuf bench, duty_pct over both bands and four phases | 48.93 to 51.06 | 51.66 to 53.42 | 47.46 to 49.04 | qbuf_duty (45 to 55), met |
+| qbuf bench, power_mw 600 MHz (450 MHz) | 0.515 (0.416) | 0.397 (0.341) | 0.670 (0.558) | |
+| quad, phase_error_deg 600 MHz (worst pair's mean) | 1.948 (0.196) | 1.506 (0.291) | 1.338 (0.284) | quad_error_corners (2.5), met |
+| quad, phase_error_450_deg (worst pair's mean) | 1.604 (0.251) | 1.655 (0.205) | 0.843 (0.357) | |
+| quad, 600 MHz band and vctrl (V) | 28, 0.5483 | 31, 0.4890 | 18, 0.5436 | |
+
+The commands were `signoff sim signoff/bauquad.toml qbuf --corner tt,ss,ff -j 3` (3 min 19 s of wall time) and
+`signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 3` (4 min 59 s). The corners now read
+1.338 to 1.948 degrees, where the whole CI run on commit 87c92a4 had 1.562 to 2.618 with the first cut on the
+extracted ring, so quad_error_corners is met at ss as well. The heavier input stages slow the ring, and at ss
+the 600 MHz trim needs vctrl at 0.489 V in the top band.
+
+`signoff sim signoff/bauquad.toml quad --corner tt --samples 20 -j 4` (19 min 17 s of wall time, with the
+netlist of commit 6442e00) gave:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_error_deg | 1.350 | 1.549 | 1.518 | 1.433 | 1.903 | 1.528 | 2.441 | 1.848 | 1.454 | 2.110 | 1.160 | 3.472 | 1.497 | 3.581 | 1.616 | 1.734 | 1.623 | 1.357 | 1.597 | 1.447 |
+| worst pair's mean | 1.232 | 0.358 | 0.484 | 1.021 | 0.285 | 0.446 | 1.426 | 0.234 | 0.618 | 0.651 | 0.802 | 1.279 | 0.424 | 1.896 | 0.989 | 0.263 | 0.530 | 0.883 | 1.040 | 0.868 |
+| buffer delay spread (ps) | 8.5 | 3.5 | 5.7 | 4.7 | 2.9 | 3.5 | 6.1 | 4.4 | 3.8 | 4.7 | 5.9 | 6.2 | 3.3 | 8.8 | 5.2 | 2.1 | 6.1 | 1.1 | 3.7 | 5.4 |
+
+| Twenty samples, tt, 600 MHz | phase_error_deg | worst pair's mean |
+|---|---|---|
+| worst | 3.581 (sample 14) | 1.896 (sample 14) |
+| mean | 1.811 | 0.786 |
+| sigma | 0.653 | 0.443 |
+| samples over 2.5 | 2 of 20 (12 and 14) | |
+
+signoff printed `row quad_error_mismatch, missed on the schematic: 3.581 deg (at most 2.5) at tt sample 14; 20
+values from 1.16 to 3.581, 2 outside`, and met quad_error_corners at tt (1.948 degrees) in the same run. The
+worst sample fell from 7.006 to 3.581 degrees and the mean from 2.852 to 1.811, and 18 of the 20 samples now
+meet the row. The buffer delay spread is 1.1 to 8.8 ps, where the first cut's was 3.1 to 24.9 ps, and about
+2 ps of it is present without mismatch (the qbuf bench's delay_spread_ps). The ring's own spacing stays within
+1.13 degrees in every sample. Without mismatch the tt corner already reads 1.948 degrees in its worst cycle, the
+one after a sampler edge, so a sample meets 2.5 degrees only while its mismatch adds less than about 0.55
+degrees there. Samples 12 and 14 add 1.5 and 1.6.
+
+The other benches driven through the qbufs, with the same netlist:
+
+| Run (wall time) | tt | ss | ff | Row |
+|---|---|---|---|---|
+| `signoff sim signoff/vco_ring.toml ring --corner ss` (23 s), then `--corner tt,ff -j 2` (30 s), fmax_mhz | 1290.3 | 950.8 | 1680.2 | ring_fmax (at least 600), met |
+| `signoff sim signoff/bauquad.toml pulser --corner ss` (56 s), then `--corner tt,ff -j 2` (50 s), pul_ratio | 1.0113 | 1.0178 | 1.0060 | pulser_width (0.95 to 1.05), met |
+| the same, margin_ps | 661.55 | 703.95 | 611.37 | pulser_margin (at least 150), met |
+
+The drawn ring's fmax at ss fell from 1013 MHz with the first cut's buffers to 950.8 MHz.
+
+## Attempt 7: which mismatch sets sample 14, scratch
+
+Hand runs of seed 14 with the kept sizes, in which a copy of the quad bench script put `.param` lines after the
+kit's sections in the header to set one kind of the kit's mismatch spread to zero for every low-voltage device
+(the ring's as well). The regulator's thick-oxide devices and the passives keep their spread. We assume that
+a zero spread still takes its number from the generator, because ngspice evaluates the kit's agauss either
+way, so that the other kinds keep their draw. That was not checked. ip/ and benches/ are unchanged.
+
+| Seed 14, tt, mismatch set to zero | phase_error_deg | worst pair's mean | buffer delays (ps) |
+|---|---|---|---|
+| none (attempt 6's kept row) | 3.405 | 1.877 | 272.8, 279.5, 276.5, 281.5 |
+| every kind, NMOS and PMOS | 1.855 | 0.202 | 278.5, 279.8, 279.1, 277.8 |
+| threshold, NMOS and PMOS | 1.719 | 0.923 | 277.8, 277.7, 281.4, 279.0 |
+| threshold, NMOS only | 1.899 | 0.735 | 276.9, 279.9, 282.4, 276.8 |
+| threshold, PMOS only | 2.426 | 0.822 | 275.3, 280.1, 277.3, 275.4 |
+| length, NMOS and PMOS | 1.615 | 1.426 | 278.1, 276.5, 282.6, 278.5 |
+| length, NMOS only | 1.705 | 1.490 | 273.8, 279.1, 282.9, 272.6 |
+
+No single kind of spread sets the figure. With every low-voltage device matched, seed 14 reads 1.855 degrees,
+near the nominal tt run's 1.948, and the threshold and length spreads each take part of the rest, from NMOS and
+PMOS alike. Two variants aimed at the largest threshold spreads in the rising edge's path were run on seeds 14
+and 12, with the ss duty from a hand run of signoff's ss deck.
+
+| Variant of the kept sizes | seed 14 | seed 12 | ss 600 duty (%) | ss top band at 0.55 V (MHz) |
+|---|---|---|---|---|
+| kept | 3.405 (1.877) | 3.295 (1.267) | 53.42 | 508.9 |
+| out driver NMOS 6u / 0.39u | 3.353 (1.876) | 3.286 (1.243) | 52.14 | 510.3 |
+| input stage at 0.39u, same current (NMOS 9.9u, PMOS 4.5u) | 3.165 (1.620) | 3.043 (1.232) | 54.08 | 486.0 |
+
+Neither brings either seed near 2.5 degrees. The longer input stage gains about 0.25 degrees for twice the gate
+area on each ring phase, 0.9% of duty margin and another 23 MHz of the ring's top at ss, so ip/qbuf.spice keeps
+attempt 6's sizes. The row stays missed at 3.581 degrees. What is left in samples 12 and 14 is about 1.3 to 1.9
+degrees of steady buffer mismatch on top of the 1.9 degrees that the sampler's kick gives in the worst cycle
+without mismatch, so the next gain is as likely in that kick as in the buffers.
