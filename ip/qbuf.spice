@@ -3,14 +3,14 @@
 * COUPLING AND SELF-BIAS
 * The gate's DC level comes from mid, so the threshold settles between the ring's mean and the level
 * at which opposite phases cross, wherever the ring's levels are.
-XCc in gate cap_cmim w=6u l=6u ; about 55 fF, ten times the input stage
+XCc in gate cap_cmim w=8u l=8u ; about 100 fF, twice the input stage's gate, so the gate keeps most of the swing
 Cgate gate vss 2f ; bottom plate and wire
-XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=4u ; a few hundred kohm, settles within 40 ns
-XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=4u ; keeps the resistance flat as mid swings
+XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=2u ; about 100 kohm, settles as fast with the larger coupling
+XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=2u ; keeps the resistance flat as mid swings
 
 * INPUT STAGE
-XM1 mid gate vss vss sg13_lv_nmos w=6.6u l=0.26u ; 2.2 to 1 centres the duty, three times the first cut's current drives the drivers' gates
-XM2 mid gate vdd vdd sg13_lv_pmos w=3u l=0.26u ; weak, the ring's slow top is not used
+XM1 mid gate vss vss sg13_lv_nmos w=9.9u l=0.39u ; 2.2 to 1 centres the duty, three times the first cut's current drives the drivers' gates
+XM2 mid gate vdd vdd sg13_lv_pmos w=4.5u l=0.39u ; weak, the ring's slow top is not used
 Cmid mid vss 3f ; wire
 
 * OUT DRIVER
