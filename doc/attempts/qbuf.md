@@ -82,3 +82,7 @@ input stage's current at the same ratio, `signoff sim signoff/bauquad.toml qbuf 
 
 qbuf_duty is met at every corner in both bands, with 1.58% of margin at ss (600 MHz) and 2.46% at ff
 (450 MHz). The first cut on the same extracted ring read 54.26% and 46.21% there.
+
+Attempt 8 of the quad attempts then moved the input stage to 0.39u at the same current (NMOS 9.9u, PMOS 4.5u),
+with a cap_cmim of 8u x 8u and a feedback gate of 0.15u / 2u (commit 5faa254). The same command reads 48.97% to
+54.20%, with 0.80% of margin at ss (600 MHz) and 3.97% at ff (450 MHz).

@@ -256,8 +256,61 @@ and 12, with the ss duty from a hand run of signoff's ss deck.
 | out driver NMOS 6u / 0.39u | 3.353 (1.876) | 3.286 (1.243) | 52.14 | 510.3 |
 | input stage at 0.39u, same current (NMOS 9.9u, PMOS 4.5u) | 3.165 (1.620) | 3.043 (1.232) | 54.08 | 486.0 |
 
-Neither brings either seed near 2.5 degrees. The longer input stage gains about 0.25 degrees for twice the gate
-area on each ring phase, 0.9% of duty margin and another 23 MHz of the ring's top at ss, so ip/qbuf.spice keeps
-attempt 6's sizes. The row stays missed at 3.581 degrees. What is left in samples 12 and 14 is about 1.3 to 1.9
-degrees of steady buffer mismatch on top of the 1.9 degrees that the sampler's kick gives in the worst cycle
-without mismatch, so the next gain is as likely in that kick as in the buffers.
+Neither brings either seed near 2.5 degrees on its own. The longer input stage gains about 0.25 degrees for
+twice the gate area on each ring phase, 0.7% of duty margin and another 23 MHz of the ring's top at ss. With
+attempt 6's sizes, what is left in samples 12 and 14 is about 1.3 to 1.9 degrees of steady buffer mismatch on
+top of the 1.9 degrees that the sampler's kick gives in the worst cycle without mismatch.
+
+## Attempt 8: larger coupling with the longer input stage
+
+Two changes that each gained about 0.2 degrees on seed 14 in attempt 6 and 7 (the coupling capacitor at 8u x 8u
+with the feedback gate at 2u, and the input stage at 0.39u with the kept current) were tried together in a hand
+run, where they gained much more than their sum: seed 14 read 2.557 degrees (worst pair's mean 1.401) and seed
+12 2.679 (1.172), against 3.405 and 3.295 with attempt 6's sizes. The input stage is NMOS 9.9u and PMOS 4.5u at
+0.39u, 27 times the first cut's gate area at three times its current, and the coupling capacitor is cap_cmim 8u x
+8u (97 fF, from an AC run of the kit's model), about twice the input stage's gate, so that the gate keeps the
+same share of the ring's swing as with attempt 6 (0.66 of it at 600 MHz in a small-signal run at the operating
+point). The feedback gate is 0.15u / 2u, half the first cut's length, so that the self-bias settles about as
+fast with about 150 fF on the gate. The drivers keep attempt 6's sizes. This is commit 5faa254.
+
+| Run (wall time), netlist of commit 5faa254 | tt | ss | ff | Row |
+|---|---|---|---|---|
+| `signoff sim signoff/bauquad.toml qbuf --corner tt,ss,ff -j 3` (5 min 7 s), duty_pct | 50.25 to 52.47 | 53.05 to 54.20 | 48.97 to 50.62 | qbuf_duty (45 to 55), met |
+| the same, power_mw 600 MHz (450 MHz) | 0.553 (0.452) | 0.397 (0.364) | 0.750 (0.641) | |
+| `signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 3` (5 min 52 s), phase_error_deg 600 MHz (worst pair's mean) | 1.233 (0.218) | 1.316 (0.257) | 0.729 (0.300) | quad_error_corners (2.5), met |
+| the same, phase_error_450_deg (worst pair's mean) | 1.116 (0.273) | 1.271 (0.201) | 0.710 (0.319) | |
+| the same, 600 MHz band and vctrl (V) | 31, 0.5363 | 31, 0.4525 | 22, 0.5457 | |
+| `signoff sim signoff/vco_ring.toml ring --corner ss` (21 s), fmax_mhz | not run | 878.2 | not run | ring_fmax (at least 600), met |
+| `signoff sim signoff/bauquad.toml pulser --corner ss` (52 s), pul_ratio and margin_ps | not run | 1.0177, 712.73 | not run | pulser_width and pulser_margin, met |
+
+`signoff sim signoff/bauquad.toml quad --corner tt --samples 20 -j 4` (20 min 4 s, same netlist) gave:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| phase_error_deg | 1.321 | 1.052 | 1.106 | 1.422 | 1.784 | 1.436 | 2.152 | 1.351 | 1.367 | 1.688 | 1.066 | 3.102 | 1.790 | 2.971 | 1.208 | 1.180 | 1.575 | 1.096 | 1.549 | 1.266 |
+| worst pair's mean | 0.704 | 0.560 | 0.570 | 1.097 | 0.459 | 0.574 | 1.161 | 0.425 | 0.303 | 0.271 | 0.698 | 1.169 | 0.386 | 1.407 | 0.705 | 0.379 | 0.401 | 0.883 | 1.036 | 0.573 |
+| buffer delay spread (ps) | 6.4 | 3.5 | 5.0 | 4.2 | 3.6 | 2.3 | 4.4 | 3.1 | 2.6 | 3.9 | 4.8 | 5.7 | 2.3 | 7.0 | 4.1 | 2.1 | 4.7 | 1.1 | 2.9 | 4.1 |
+
+| Twenty samples, tt, 600 MHz | attempt 8 | attempt 6 | first cut (attempt 5) |
+|---|---|---|---|
+| worst phase_error_deg | 3.102 (sample 12) | 3.581 (sample 14) | 7.006 (sample 14) |
+| mean | 1.574 | 1.811 | 2.852 |
+| sigma | 0.575 | 0.653 | 1.428 |
+| samples over 2.5 | 2 of 20 (12 and 14) | 2 of 20 (12 and 14) | 10 of 20 |
+| worst pair's mean, worst and mean | 1.407, 0.688 | 1.896, 0.786 | 5.280 (attempt 3), 2.237 |
+| buffer delay spread (ps) | 1.1 to 7.0 | 1.1 to 8.8 | 3.1 to 24.9 |
+
+signoff printed `row quad_error_mismatch, missed on the schematic: 3.102 deg (at most 2.5) at tt sample 12; 20 values
+from 1.052 to 3.102, 2 outside`, and met quad_error_corners at tt (1.233 degrees) in the same run. The ring's own spacing stays within 1.15 degrees in every sample. Signoff's
+samples 12 and 14 read 3.102 and 2.971 degrees, 0.42 degrees above the hand runs of the same seeds, whose
+reltol is looser. Sample 12's worst pair's mean is 1.169 degrees and its worst cycle 3.102, so the cycle after a sampler edge
+adds about 1.9 degrees there, more than in the nominal tt run (1.233 degrees in all). quad_error_mismatch stays
+missed by 0.6 degrees.
+
+
+The heavier input stages slow the ring. The 600 MHz trim now needs the top band at tt as well (band 31 at
+0.536 V, against band 28 with attempt 6's sizes) and vctrl at 0.4525 V in band 31 at ss, and the drawn ring's
+fmax at ss fell to 878.2 MHz. The vco bench (vco_fmin, vco_fmax, band overlap) has not been run with these
+sizes. The worst cycle without mismatch fell from 1.948 to 1.233 degrees at tt. We keep these sizes in
+ip/qbuf.spice because they lower every figure of the quad bench and keep qbuf_duty met, though with 0.80% of
+margin at ss instead of 1.58%.

@@ -26,30 +26,31 @@ output. It is the aux load of the ck180 and ck270 buffers.
 
 | Device | Size | Reason |
 |---|---|---|
-| coupling capacitor | cap_cmim 6u x 6u (about 55 fF) | kept from the first cut, so the self-bias's time constant stays near 14 ns, and the gate keeps about two thirds of the ring's swing |
-| feedback gate, NMOS and PMOS | 0.15u / 4u each | a few hundred kohm, settling within 40 ns |
-| input stage | NMOS 6.6u, PMOS 3u, l = 0.26u | 2.2 to 1 keeps the threshold below vdd/2, and three times the first cut's current drives the drivers' gates |
+| coupling capacitor | cap_cmim 8u x 8u (about 97 fF) | about twice the input stage's gate, so the gate keeps about two thirds of the ring's swing |
+| feedback gate, NMOS and PMOS | 0.15u / 2u each | about half the first cut's resistance, so the larger coupling settles about as fast |
+| input stage | NMOS 9.9u, PMOS 4.5u, l = 0.39u | 2.2 to 1 keeps the threshold below vdd/2, and three times the first cut's current drives the drivers' gates |
 | out driver | NMOS 4u, PMOS 8u, l = 0.26u | fanout of about 4 into the serializer load, at twice the length to halve the length spread |
 | aux driver | NMOS 2u, PMOS 4u, l = 0.26u | half the out driver, with the same length |
 
 The sizes are set by mismatch as much as by the duty. The kit draws each device's length and width with an
 absolute spread (2 nm and 4 nm) besides the threshold's area term, so at 0.13u the length spread alone moves a
 driver's current by about 1.5%. With the first cut's sizes the four buffers' delays spread by up to 25 ps from
-sample to sample, which is up to 5 degrees at 600 MHz. Twice the length halves the length spread's share, and
-the larger areas (four times in the drivers, twelve times in the input stage) cut the threshold's spread by
-two and by about 3.5. The larger driver gates load mid four times as heavily, so the input stage carries three
-times the first cut's current at the same 2.2 to 1 ratio. Without that, mid rises late and the duty reads up
-to 69% (failure note "qbuf duty with the larger drivers"). The search that led here is in the quad attempts
-(attempt 6).
+sample to sample, which is up to 5 degrees at 600 MHz. Twice the length in the drivers and three times in the
+input stage cut the length spread's share by two and three, and the larger areas (four times in the drivers,
+27 times in the input stage) cut the threshold's spread by two and by about five. The larger driver gates load
+mid four times as heavily, so the input stage carries three times the first cut's current at the same 2.2 to 1
+ratio. Without that, mid rises late and the duty reads up to 69% (failure note "qbuf duty with the larger
+drivers"). The coupling capacitor grows with the input stage's gate, so that the gate keeps the same share of
+the ring's swing. The search that led here is in the quad attempts (attempts 6 and 8).
 
-The input stage's gate capacitance (about 2.5 um2 of gate) takes part of the coupled swing. A small-signal run
-at the operating point with the gate at its threshold puts 0.67 of a 600 MHz ring swing on the gate at tt
-(0.90 with the first cut's input stage). From the same run, each ring phase sees about 18 fF through the
-coupling capacitor, against about 6 fF with the first cut. The quad bench trims the ring to 600 MHz at every
-corner with this load, at ss in band 31 with vctrl at 0.489 V.
+The input stage's gate (about 5.6 um2) takes part of the coupled swing. A small-signal run at the operating
+point with the gate at its threshold puts 0.66 of a 600 MHz ring swing on the gate at tt, as with the sizes of
+attempt 6 (0.67 with 55 fF and an input stage of 2.5 um2, 0.90 with the first cut's). From the same run, each
+ring phase sees about 33 fF through the coupling capacitor, against about 6 fF with the first cut. The quad
+bench trims the ring to 600 MHz at every corner with this load, at ss in band 31 with vctrl at 0.4525 V (and at tt in band 31 at 0.536 V).
 
 Both drivers switch above the input stage's threshold. With the ring stopped the input stage sits at its own
-threshold (0.44 V at tt, 0.41 V at ss, 0.46 V at ff), and out and aux then rest within 0.06 V of vdd (scratch
+threshold (0.41 V at tt, 0.38 V at ss, 0.42 V at ff), and out and aux then rest within 0.04 V of vdd (scratch
 operating point at tt, ss and ff, with the dummy and serializer loads) rather than at mid-rail, so the kit
 flip-flops behind aux see a defined clock level at the operating point. The gate carries 2 fF of estimated
 bottom-plate and wire load.
@@ -75,26 +76,26 @@ the settling.
 ## Results
 
 Figures of the schematic qbuf on the extracted ring, from `signoff sim signoff/bauquad.toml qbuf --corner
-tt,ss,ff -j 3` with the netlist of commit 6442e00. The duty is the same on all four phases to within 0.1%.
+tt,ss,ff -j 3` with the netlist of commit 5faa254. The duty is the same on all four phases to within 0.1%.
 
 | Figure | tt 600 | tt 450 | ss 600 | ss 450 | ff 600 | ff 450 |
 |---|---|---|---|---|---|---|
-| band | 26 | 16 | 31 | 23 | 17 | 9 |
-| f_mhz | 573.2 | 445.2 | 508.9 | 430.2 | 580.9 | 444.6 |
-| ring_high_v | 1.121 | 1.098 | 1.132 | 1.123 | 1.090 | 1.049 |
-| ring_low_v | 0.071 | 0.050 | 0.120 | 0.093 | 0.044 | 0.030 |
-| ring_cross_v | 0.348 | 0.277 | 0.471 | 0.398 | 0.258 | 0.200 |
-| duty_pct | 51.06 | 49.02 | 53.42 | 51.76 | 49.04 | 47.54 |
-| delay_ps | 285.3 | 328.2 | 339.7 | 372.9 | 240.6 | 271.2 |
-| delay_spread_ps | 1.88 | 2.69 | 2.31 | 2.48 | 2.09 | 2.82 |
-| spacing_error_deg | 0.285 | 0.335 | 0.251 | 0.289 | 0.348 | 0.412 |
-| power_mw (four buffers) | 0.515 | 0.416 | 0.397 | 0.341 | 0.670 | 0.558 |
+| band | 30 | 19 | 31 | 26 | 21 | 12 |
+| f_mhz | 567.7 | 440.4 | 468.3 | 422.2 | 586.1 | 449.5 |
+| ring_high_v | 1.127 | 1.106 | 1.130 | 1.126 | 1.102 | 1.068 |
+| ring_low_v | 0.082 | 0.059 | 0.122 | 0.106 | 0.054 | 0.038 |
+| ring_cross_v | 0.377 | 0.300 | 0.474 | 0.428 | 0.285 | 0.224 |
+| duty_pct | 52.47 | 50.34 | 54.20 | 53.15 | 50.62 | 49.05 |
+| delay_ps | 260.1 | 296.3 | 331.2 | 349.5 | 209.4 | 231.7 |
+| delay_spread_ps | 1.55 | 2.28 | 2.04 | 2.10 | 1.74 | 2.36 |
+| spacing_error_deg | 0.289 | 0.323 | 0.274 | 0.298 | 0.328 | 0.361 |
+| power_mw (four buffers) | 0.553 | 0.452 | 0.397 | 0.364 | 0.750 | 0.641 |
 
-duty_pct gives the highest of the four phases. qbuf_duty is met at every corner in both bands, from 47.46%
-(ff, 450 MHz) to 53.42% (ss, 600 MHz), with 2.46% and 1.58% of margin. The band is the search's choice at
-vctrl 0.55 V, so f_mhz lies up to one band step below the target. At ss the top band reaches only 508.9 MHz
-at 0.55 V with these input stages as load (547.8 MHz with the first cut's), so the ss 600 MHz column is read
-at that frequency.
+duty_pct gives the highest of the four phases. qbuf_duty is met at every corner in both bands, from 48.97%
+(ff, 450 MHz) to 54.20% (ss, 600 MHz), with 3.97% and 0.80% of margin. The band is the search's choice at
+vctrl 0.55 V, so f_mhz lies up to one band step below the target. With these input stages as load the top
+band reaches only 468.3 MHz at ss at 0.55 V (547.8 MHz with the first cut's), so the ss 600 MHz column is read
+at that frequency, and the ss 450 MHz column in band 26 at 422.2 MHz.
 
 The first cut on the same bench and extracted ring read 48.51% to 51.22% at tt, 51.51% to 54.26% at ss and
 46.21% to 48.36% at ff. Its tt figures in a hand run of signoff's tt deck were 316.4 and 379.3 ps of delay,
@@ -127,8 +128,12 @@ qbuf_duty fails on the buffer it was written for.
 ff_hot is met. ss_cold misses in the 600 MHz band by 1.4%, and the miss is listed in signoff/pending. The
 figures over the corners and crossings run from 46.03% (ff, 450 MHz) to 56.40% (ss_cold, 600 MHz), wider
 than the 10% window, so no centring of this input stage meets both. The integrating loop of attempt 3 is the
-repair. These figures are of the first cut on the schematic ring. The crossings have not been run with the
-present sizes or on the extracted ring.
+repair. These figures are of the first cut on the schematic ring.
+
+With the sizes of attempt 6 in the quad attempts (commit 6442e00) on the extracted ring, `make crossings
+BLOCK=qbuf` (7 min 12 s) read 48.34% to 51.05% at ss_cold (bands 24 and 14, ring crossing 0.32 and 0.25 V)
+and 51.60% to 53.80% at ff_hot (bands 29 and 18), inside the window at both. The present sizes have not been
+run at the crossings.
 
 ## Settling
 
@@ -140,15 +145,16 @@ settling before each band search step, and a band change during the search is fo
 coupling's time constant is at most about 10 ns, so its corner lies more than a decade below 450 MHz. The
 droop of the coupled waveform over a half period is part of every figure above.
 
-That check was made on the first cut. The present input stage adds about 20 fF of gate, which lengthens the
-time constant by about a third, to about 14 ns, and the check has not been repeated. The duty read by the
-bench from 60 ns matches over all four phases to within 0.1%.
+That check was made on the first cut. The present coupling capacitor and input stage put about 150 fF on the
+gate, and the feedback gate at half the length has about half the resistance, so the time constant is about
+12 ns, against at most about 10 ns before. The check has not been repeated. The duty read by the bench from
+60 ns matches over all four phases to within 0.1%.
 
 ## Notes
 
 - The duty follows the ring's shape and the input stage's threshold against vdd. Over the three corners it is
   highest at ss in the 600 MHz band (ring crossing at 0.47 V on the extracted ring) and lowest at ff in the
-  450 MHz band (0.20 V), with 1.58% and 2.46% of margin. On the schematic ring, at ss_cold the crossing is low
+  450 MHz band (0.22 V), with 0.80% and 3.97% of margin. On the schematic ring, at ss_cold the crossing is low
   (0.14 V) and the duty still reads 56.4%, so the cold threshold counts as much as the ring's shape. If the
   ring's sizing moves the crossing toward mid-swing, the duty rises and the input stage must be re-centred. In
   the first cut's scratch runs, 1.5u of NMOS instead of 1.1u raised both corner ends by about 1%, and 1u of
@@ -159,9 +165,9 @@ bench from 60 ns matches over all four phases to within 0.1%.
 - The self-bias removes only part of the shape dependence, because its loop gain is about one. An integrating
   loop on out's mean holds the duty far better and is in doc/attempts/qbuf.md, where it missed on settling.
 - The input stage conducts through its threshold while the ring is stopped, so a buffer draws a static current
-  before the ring starts: 135 uA at tt, 95 uA at ss and 219 uA at ff (scratch operating point, with its
-  dummy and serializer loads), against 52, 35 and 90 uA for the first cut. Four buffers then draw 0.43 to
-  1.10 mW, more than while the ring runs.
+  before the ring starts: 129 uA at tt, 92 uA at ss and 208 uA at ff (scratch operating point, with its
+  dummy and serializer loads), against 52, 35 and 90 uA for the first cut. Four buffers then draw 0.42 to
+  1.05 mW, more than while the ring runs.
 - The bench runs the ring at 1.2 V only. The regulated range of 1.164 to 1.236 V has not been run.
 - Jitter of the buffers has not been estimated. Mismatch, and with it the spacing error of the four outputs,
   is left to the quad bench.

@@ -121,11 +121,11 @@ reltol rather than signoff's 1e-4.
 - Every figure in the tables above comes from the schematic ring with its estimated wire loads. When the drawn
   ring lands, signoff gives the bench the extracted ring through $SIGNOFF_NETLIST and the bench runs
   unchanged. Its band search and trim then find the extracted ring's own band and vctrl.
-- The ring's own mismatch leaves under 1.13 degrees of steady error in every sample. The buffers' mismatch set
-  the figure with the first cut's qbuf. With the longer qbuf devices of commit 6442e00 (quad attempts, attempt
-  6), on the extracted ring, the twenty tt samples read 1.160 to 3.581 degrees (mean 1.811, 2 of 20 over 2.5)
-  and the corners 1.338 to 1.948 degrees. The worst cycle without mismatch already reads 1.948 degrees at tt,
-  because of the sampler's kick, so quad_error_mismatch stays missed.
+- The ring's own mismatch leaves under 1.15 degrees of steady error in every sample. The buffers' mismatch set
+  the figure with the first cut's qbuf. With the longer qbuf devices and larger coupling of commit 5faa254
+  (quad attempts, attempt 8), on the extracted ring, the twenty tt samples read 1.052 to 3.102 degrees (mean
+  1.574, 2 of 20 over 2.5) and the corners 0.729 to 1.316 degrees, so quad_error_mismatch stays missed. The
+  worst cycle of those two samples carries about 1.9 degrees from the cycle after a sampler edge.
 - The worst cycle without mismatch is the one after a sampler edge. The reference is placed where the loop
   holds it, but the bench does not close the loop, so the sampler's hold and the pump are not those of a
   locked run.

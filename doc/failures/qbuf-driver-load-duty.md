@@ -17,4 +17,5 @@ degrees instead of 2.71 in the hand runs.
 
 The fix keeps the input stage's 2.2 to 1 ratio and raises its current to three times the first cut's at
 0.26u (NMOS 6.6u, PMOS 3u), so both edges of mid keep pace with the drivers' gates. The bench then reads
-47.46% to 53.42% (quad attempts, attempt 6).
+47.46% to 53.42% (quad attempts, attempt 6). Attempt 8 keeps that current with the input stage at 0.39u and reads 48.97% to
+54.20%.
