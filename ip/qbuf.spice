@@ -5,7 +5,7 @@
 * at which opposite phases cross, wherever the ring's levels are.
 XCc in gate cap_cmim w=8u l=8u ; about 100 fF, twice the input stage's gate, so the gate keeps most of the swing
 Cgate gate vss 2f ; bottom plate and wire
-XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=2u ; about 100 kohm, settles as fast with the larger coupling
+XMfn mid vdd gate vss sg13_lv_nmos w=0.15u l=2u ; half the first cut's resistance, so the larger coupling settles as fast
 XMfp mid vss gate vdd sg13_lv_pmos w=0.15u l=2u ; keeps the resistance flat as mid swings
 
 * INPUT STAGE
