@@ -93,6 +93,8 @@ def main():
     print(f"sampler_carry = {fit['carry']:.2f}")
     print(f"sampler_offset_mv = {fit['offset'] * 1e3:.1f}")
     print(f"sweep_span_deg = {fit['span_deg']:.0f}")
+    print(f"pump_balance_mv = {placement['balance']['balance'] * 1e3:.1f}")
+    print(f"vctrl_shift_mv = {placement['shift'] * 1e3:.3f}")
     print(f"phase_start_deg = {float(measure.wrap_deg(result['error'][0] - settled)):.2f}")
     print(f"cycle_slips = {loop.cycle_slips(result['error'])}")
     print(f"step_residual_deg = {decision['step_residual_deg']:.3f}")

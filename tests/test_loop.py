@@ -227,3 +227,159 @@ def test_sampler_fit_rejects_a_sweep_without_sampler(case):
 ])
 def test_cycle_slips(error, slips):
     assert loop.cycle_slips(error) == slips
+
+
+def test_sampler_fit_locks_where_the_sample_meets_the_pump_balance():
+    waves = sweep_waves(150e-12, 0.45, 1.1, -0.07)
+    plain = loop.sampler_fit(waves, VDD, 600e6)
+    moved = loop.sampler_fit(waves, VDD, 600e6, balance=0.1)
+    assert moved["lock_deg"] == pytest.approx(expected_lock(150e-12, 1.1, -0.17), abs=1.0)
+    # A positive balance needs a later sample on the rising ring, so the ring leads more
+    assert moved["lock_deg"] - plain["lock_deg"] == pytest.approx(
+        expected_lock(150e-12, 1.1, -0.17) - expected_lock(150e-12, 1.1, -0.07), abs=0.3)
+
+
+# PUMP BALANCE
+
+def balance_waves(slope=26e-6, intercept=-1.85e-6, edges=24, start_kick=-8e-6, seed=4):
+    """Held differences that step at each reference edge and are equalized while ref is low, and a
+    filter whose C1 and C2 take each period's charge from the pump during pul. Half of the last
+    charge is still on C2 when the next edge comes, and vreg creeps."""
+    period = 1 / loop.REF_HZ
+    starts = 30e-9 + period * np.arange(edges)
+    t = np.arange(0.0, starts[-1] + period, 10e-12)
+    corners = np.concatenate([[start, start + 150e-12, start + period / 2,
+                               start + period / 2 + 150e-12] for start in starts])
+    ref = np.interp(t, corners, np.tile([0.0, VDD, VDD, 0.0], edges))
+    rng = np.random.default_rng(seed)
+    held = 0.55 * np.sin(0.7 * np.arange(edges) + 0.3) + rng.normal(0.0, 0.002, edges)
+    charge = slope * held + intercept
+    charge[0] += start_kick
+    vreg = 1.2 + 2e-4 * t / t[-1]
+    stored = np.zeros_like(t)
+    on_c2 = np.zeros_like(t)
+    difference = np.zeros_like(t)
+    for start, value, sample in zip(starts, charge, held):
+        stored[t >= start + 1.5e-9] += value
+        on_c2[t >= start + 1.5e-9] = 0.5 * value / loop.FILTER_SHARE
+        inside = (t >= start + 0.2e-9) & (t < start + period / 2)
+        difference[inside] = sample
+    nzero = vreg - 0.66 + (stored - loop.FILTER_SHARE * on_c2) / (1 + loop.FILTER_SHARE)
+    return {"time": t, "v(ref_in)": ref, "v(vreg)": vreg, f"v({loop.INTEGRATOR})": nzero,
+            "v(vctrl)": nzero + on_c2, "v(xbq.vs_p)": 0.4 + difference / 2,
+            "v(xbq.vs_n)": 0.4 - difference / 2}
+
+
+@pytest.mark.parametrize("slope, intercept", [(26e-6, -1.85e-6), (26e-6, 1.85e-6), (13e-6, -0.5e-6)])
+def test_pump_balance_known_intercept(slope, intercept):
+    result = loop.pump_balance(balance_waves(slope, intercept), VDD)
+    assert result["balance"] == pytest.approx(-intercept / slope, abs=2e-3)
+    assert result["slope"] == pytest.approx(slope, rel=0.02)
+
+
+def test_pump_balance_needs_the_share_on_c2():
+    # Read from nzero alone, half of every charge would be missing when the next edge comes.
+    waves = balance_waves()
+    waves["v(vctrl)"] = waves[f"v({loop.INTEGRATOR})"].copy()
+    try:
+        balance = loop.pump_balance(waves, VDD)["balance"]
+    except MeasureError:
+        return
+    assert abs(balance - 1.85 / 26) > 0.01
+
+
+@pytest.mark.parametrize("case", ["inverted", "unrelated", "few edges"])
+def test_pump_balance_rejects_a_pump_that_does_not_follow(case):
+    if case == "inverted":
+        waves = balance_waves(slope=-26e-6)
+    elif case == "unrelated":
+        waves = balance_waves()
+        rng = np.random.default_rng(7)
+        steps = np.repeat(rng.uniform(-20e-6, 20e-6, 26), waves["time"].size // 26 + 1)
+        waves[f"v({loop.INTEGRATOR})"] = waves[f"v({loop.INTEGRATOR})"] + np.cumsum(
+            steps[:waves["time"].size]) / 1300
+    else:
+        waves = balance_waves(edges=5)
+    with pytest.raises(MeasureError):
+        loop.pump_balance(waves, VDD)
+
+
+# RING DRIFT AT EACH PHASE
+
+KVCO = -1.4e9
+
+
+def drift_waves(offset_hz=-0.6e6, kick_deg=0.0, excursion=0.0, sweep=150e-12, edges=24):
+    """A ring whose frequency follows vctrl against vreg through KVCO, with a fixed offset at the
+    starting vctrl. The samplers' kick moves its phase by kick_deg times the cosine of the phase
+    error at each edge, half a reference period later, away from the crossings that are read. vctrl
+    makes an excursion during every second period, as a pump would."""
+    period = 1 / loop.REF_HZ
+    count = np.arange(edges)
+    starts = 30e-9 + period * count + sweep * (count // 2)
+    t = np.arange(0.0, starts[-1] + period, 5e-12)
+    corners = np.concatenate([[start, start + 150e-12, start + period / 2, start + period / 2 + 150e-12]
+                              for start in starts])
+    ref = np.interp(t, corners, np.tile([0.0, VDD, VDD, 0.0], edges))
+    vreg = np.full_like(t, 1.2)
+    tuning = np.zeros_like(t)
+    for index, start in enumerate(starts):
+        if index % 2 == 0:
+            tuning[(t >= start + 2e-9) & (t < start + 8e-9)] = excursion
+    frequency = 600e6 + offset_hz + KVCO * tuning
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))))
+    for start in starts:
+        error = 360.0 * np.interp(start + 75e-12, t, phase) % 360.0
+        phase[t >= start + period / 2] += kick_deg / 360.0 * np.cos(np.radians(error))
+    ring = np.sin(2 * np.pi * phase)
+    return {"time": t, "v(ref_in)": ref, "v(xbq.ck0)": ring / 2, "v(xbq.ck180)": -ring / 2,
+            "v(vctrl)": vreg - 0.66 + tuning, "v(vreg)": vreg}
+
+
+@pytest.mark.parametrize("offset_hz, excursion", [(-0.6e6, 0.0), (0.4e6, 0.0), (-0.6e6, 1e-3)])
+def test_phase_drift_undoes_a_frequency_offset(offset_hz, excursion):
+    # The pump's vctrl excursions inside a pair move the ring, and must not move the answer
+    phases, shifts = loop.phase_drift(drift_waves(offset_hz, excursion=excursion), VDD, 600e6, KVCO)
+    assert phases.size == 11
+    assert shifts == pytest.approx(np.full(11, -offset_hz / KVCO), abs=0.02e-3)
+
+
+def test_phase_drift_follows_the_kick_at_each_phase():
+    # A kick that retards the ring near a phase error of 0 needs a faster ring, a lower vctrl there
+    phases, shifts = loop.phase_drift(drift_waves(-0.6e6, kick_deg=-4.0), VDD, 600e6, KVCO)
+    per_degree = loop.REF_HZ / (360.0 * KVCO)
+    expected = 0.6e6 / KVCO + 4.0 * per_degree * np.cos(np.radians(phases))
+    assert shifts == pytest.approx(expected, abs=0.03e-3)
+
+
+def test_shift_at_wraps_around_the_circle():
+    phases = np.array([-170.0, -90.0, 0.0, 90.0, 170.0])
+    shifts = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert loop.shift_at(phases, shifts, 180.0) == pytest.approx(5.0 - 4.0 * 10.0 / 20.0)
+    assert loop.shift_at(phases[::-1], shifts[::-1], 45.0) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("case", ["few edges", "flat ring"])
+def test_phase_drift_rejects_a_garbled_sweep(case):
+    waves = drift_waves(edges=7 if case == "few edges" else 24)
+    if case == "flat ring":
+        waves["v(xbq.ck0)"] = np.full_like(waves["time"], 0.5)
+        waves["v(xbq.ck180)"] = np.full_like(waves["time"], 0.2)
+    with pytest.raises(MeasureError):
+        loop.phase_drift(waves, VDD, 600e6, KVCO)
+
+
+# CLOSED-LOOP START
+
+def test_closed_loop_run_starts_the_dummies_at_the_placed_levels():
+    state = {"xbq.xsampler.xs0.dummy": 1.1, "xbq.xsampler.xs0.xc2.1": 1.1,
+             "xbq.xsampler.xs0.hold": 0.7, "xbq.xsampler.xs180.dummy": 0.3,
+             "xbq.xsampler.xs180.xc2.1": 0.3, "xbq.ck0": 0.9}
+    placement = dict(first_edge=41e-9, vctrl=0.54, crossing_v=0.45,
+                     dummies={"xs0": 0.46, "xs180": 0.44})
+    run = loop.closed_loop_run({"band": 31}, placement, 8, state)
+    assert run.state["xbq.xsampler.xs0.dummy"] == run.state["xbq.xsampler.xs0.xc2.1"] == 0.46
+    assert run.state["xbq.xsampler.xs180.dummy"] == run.state["xbq.xsampler.xs180.xc2.1"] == 0.44
+    assert run.state["xbq.xsampler.xs0.hold"] == 0.7
+    assert run.state["xbq.vs_p"] == run.state["xbq.vs_n"] == 0.45
+    assert state["xbq.xsampler.xs0.dummy"] == 1.1

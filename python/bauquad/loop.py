@@ -25,6 +25,9 @@ INTEGRATOR = "xbq.xfilter.nzero"  # between R and C1 inside lpf, and inside lpf_
 TUNING = "xbq.xring.tune"
 WARMED = ("xbq.xldo.", "xbq.xbias.", "xbq.ib_", "xbq.xring.", "xbq.ck", "xbq.xbuf", "xbq.aux",
           "xbq.xdummy")
+FILTER_SHARE = 6.0 / 160.0  # C2 over C1 in lpf, both returned to vreg
+LINEAR = 0.3  # held differences inside the transconductor's 0.4 V linear range
+DUMMIES = {"xs0": "xbq.ck0", "xs90": "xbq.ck90", "xs180": "xbq.ck180", "xs270": "xbq.ck270"}
 SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(div)", "v(vctrl)",
            "v(vreg)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)",
            f"v({INTEGRATOR})", "v(xbq.pul)"] + [f"v({name})" for name in OUTPUTS]
@@ -357,12 +360,13 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
-def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
+def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12, balance=0.0):
     """Sampling instant, carry-over, gain and offset of the held difference, fitted to a run whose
     reference edges sweep across the ring. Each transfer shares the new sample with what vs still
     holds, so vs[n] = carry * vs[n-1] + (1 - carry) * (gain * ring(edge[n] + delay) + offset),
     with ring the difference ck0 - ck180. The lock point is the phase error at which the new
-    sample is zero on the rising ring difference."""
+    sample equals balance, the held difference at which the pump leaves no charge, on the rising
+    ring difference."""
     time_axis = waves["time"]
     period = 1 / target
     edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
@@ -406,7 +410,7 @@ def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
                                    f"{carry:.2f}; the sweep does not show the sampler")
 
     # LOCK POINT
-    level = -offset / gain
+    level = (balance - offset) / gain
     zero = measure.crossings(time_axis, ring, 0.0)
     shifted = measure.crossings(time_axis, ring, level)
     if zero.size == 0 or shifted.size == 0:
@@ -416,6 +420,76 @@ def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12):
     return dict(lock_deg=lock, delay=float(delay), carry=float(carry), gain=float(gain),
                 offset=float(offset), rms=rms, held=held, error=error,
                 span_deg=float(np.ptp(np.degrees(np.unwrap(np.radians(error))))))
+
+
+def pump_balance(waves, vdd, read=3e-9, before=1e-9):
+    """Held difference at which the sub-sampling pump leaves no net charge in the filter over a
+    reference period, from a run with the pump on and the helper off. The filter's charge is read
+    1 ns before each reference edge as C1 on nzero plus C2 on vctrl, both against vreg, and is
+    given in volts on C1. The pump's charge per period is fitted as a line in the held difference
+    inside the linear range. Its intercept holds what the loop must balance at lock besides the
+    phase: the charge that the output switches share between the dump and vctrl, and leakage."""
+    time_axis = waves["time"]
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
+    edges = edges[(edges - before > time_axis[0]) & (edges + read < time_axis[-1])]
+    if edges.size < 6:
+        raise measure.MeasureError(f"{edges.size} reference edges with the pump on, at least 6 needed")
+    stored = (waves[f"v({INTEGRATOR})"] - waves["v(vreg)"]
+              + FILTER_SHARE * (waves["v(vctrl)"] - waves["v(vreg)"]))
+    charge = np.diff(np.interp(edges - before, time_axis, stored))
+    held = np.array([held_difference(waves, edge + read) for edge in edges[:-1]])
+
+    # The first period is left out, as the pump's core is still starting from its enable
+    charge, held = charge[1:], held[1:]
+    inner = np.abs(held) < LINEAR
+    if np.count_nonzero(inner) < 4:
+        raise measure.MeasureError(f"{np.count_nonzero(inner)} held differences inside "
+                                   f"{LINEAR} V, at least 4 needed")
+    slope, intercept = np.polyfit(held[inner], charge[inner], 1)
+    rms = float(np.sqrt(np.mean((charge[inner] - slope * held[inner] - intercept) ** 2)))
+    if not slope > 0 or rms > 0.25 * slope * LINEAR:
+        raise measure.MeasureError(f"the filter's charge does not follow the held difference "
+                                   f"(slope {slope * 1e6:.2f} uV/V, {rms * 1e6:.2f} uV rms)")
+    balance = -intercept / slope
+    if abs(balance) > LINEAR:
+        raise measure.MeasureError(f"the pump balances at {balance:.3f} V, outside its linear range")
+    return dict(balance=float(balance), slope=float(slope), intercept=float(intercept), rms=rms)
+
+
+def phase_drift(waves, vdd, target, kvco, every=2):
+    """vctrl shift, against vctrl at the first edge, at which the ring keeps its phase from one
+    reference edge to the next, for each repeated phase of a sweep. The samplers' kicks move the
+    ring's phase at every edge by an amount that depends on where the edge meets the ring, so a ring
+    trimmed with the reference at one phase runs off frequency at another. Each pair of edges at one
+    phase gives the drift, and the mean vctrl against vreg between them is what the ring ran at.
+    The first pair is left out, because the first edge meets samplers in their settling state.
+    Returns the phases (as phase errors, degrees) and the shifts (V), in edge order."""
+    time_axis = waves["time"]
+    period = 1 / REF_HZ
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
+    edges = edges[edges < time_axis[-1] - 1.5 / target]
+    error = measure.phase_error_deg(edges, time_axis, ring_difference(waves), 1 / target)
+    tuning = waves["v(vctrl)"] - waves["v(vreg)"]
+    start = float(np.interp(edges[0] - 1e-9, time_axis, tuning))
+    phases, shifts = [], []
+    for first in range(every, edges.size - 1, every):
+        second = first + 1
+        window = (time_axis >= edges[first]) & (time_axis <= edges[second])
+        if np.count_nonzero(window) < 2:
+            raise measure.MeasureError("the record is too coarse between two reference edges")
+        mean = np.trapezoid(tuning[window], time_axis[window]) / np.ptp(time_axis[window])
+        drift = float(measure.wrap_deg(error[second] - error[first]))
+        phases.append(float(measure.wrap_deg(error[first] + drift / 2)))
+        shifts.append(mean - start - drift / (360.0 * period * kvco))
+    if len(phases) < 4:
+        raise measure.MeasureError(f"{len(phases)} repeated phases in the sweep, at least 4 needed")
+    return np.array(phases), np.array(shifts)
+
+
+def shift_at(phases, shifts, phase):
+    """Shift at one phase, interpolated around the circle."""
+    order = np.argsort(phases)
+    return float(np.interp(phase, np.asarray(phases)[order], np.asarray(shifts)[order], period=360.0))
 
 
 def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, name="trim"):
@@ -438,28 +512,43 @@ def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, n
 
 def place_reference(bench, point, ratio, state, target, vctrl, behavioural=(), offset_deg=-20.0,
                     log=print):
-    """Reference timing for the closed loop at the trimmed vctrl, with the pumps off. A run whose
-    reference sweeps its phase across the sampler gives the sampler's timing and carry-over, and
-    from them the lock point. The first edge comes offset_deg away from it, on the ring crossing
-    next to a divider edge, so the PFD skew starts inside the dead zone."""
+    """Reference timing and vctrl for the closed loop. A run whose reference sweeps its phase across
+    the sampler, with the sub-sampling pump on and the helper off, gives the sampler's timing and
+    carry-over, the held difference at which the pump balances, and the ring's drift at each
+    phase. From them come the lock point and the vctrl at which the ring holds its phase there.
+    The first edge comes offset_deg away from the lock point, on the ring crossing next to a
+    divider edge, so the PFD skew starts inside the dead zone."""
     half = bench.vdd / 2
     period = 1 / target
 
-    # PHASE SWEEP, AND THE CROSSINGS AND DIVIDER EDGES AT THE TRIMMED VCTRL
+    # PHASE SWEEP WITH THE PUMP ON
     # The phase steps by 150 ps every second edge, 12 steps in all. Each repeated phase shows the
     # sampler's carry-over on its own, which a steady sweep of a near-sine ring cannot tell apart
-    # from a delay. The fit needs far less than a ring period, as vreg may drift during the sweep.
+    # from a delay, and the ring's drift at that phase. The fit needs far less than a ring period,
+    # as vreg may drift during the sweep. The pump moves vctrl by well under a millivolt.
     sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9,
-                stop=30e-9 + 24.5 / REF_HZ, sweep=150e-12, sweep_every=2, state=state)
-    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9, state=state)
-    swept, waves = parallel(lambda: simulate(bench, "placement_sweep", sweep, behavioural),
-                            lambda: simulate(bench, "placement", run, behavioural))
-    fit = sampler_fit(swept, bench.vdd, target)
+                stop=30e-9 + 24.5 / REF_HZ, sweep=150e-12, sweep_every=2, ss_on=27e-9, state=state)
+    swept = simulate(bench, "placement_sweep", sweep, behavioural)
+    balance = pump_balance(swept, bench.vdd)
+    fit = sampler_fit(swept, bench.vdd, target, balance=balance["balance"])
     lock = fit["lock_deg"]
+    phases, shifts = phase_drift(swept, bench.vdd, target, point["kvco"])
+    shift = shift_at(phases, shifts, lock)
     log(f"placement: sweep spans {fit['span_deg']:.0f} deg of phase error, sampling "
         f"{fit['delay'] * 1e12:.0f} ps after ref_in, carry-over {fit['carry']:.2f}, gain "
         f"{fit['gain']:.2f}, offset {fit['offset'] * 1e3:.0f} mV, {fit['rms'] * 1e3:.1f} mV rms left")
-    ring_frequency = free_frequency(waves, 30e-9, 69e-9)
+    log(f"placement: pump balances at {balance['balance'] * 1e3:.0f} mV held "
+        f"({balance['rms'] * 1e6:.2f} uV rms left on C1), ring holds its phase at the lock point "
+        f"with vctrl {shift * 1e3:+.2f} mV")
+
+    # CROSSINGS AND DIVIDER EDGES AT THE SHIFTED VCTRL
+    # The reference starts after the crossings that place it, so no sampler kick moves them. Up to
+    # the placed edge this run and the closed loop are the same deck.
+    vctrl += shift
+    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=46e-9, stop=70e-9, state=state)
+    waves = simulate(bench, "placement", run, behavioural,
+                     signals=SIGNALS + [f"v({node})" for node in ("xbq.ck90", "xbq.ck270")])
+    ring_frequency = free_frequency(waves, 15e-9, 45e-9)
     time_axis = waves["time"]
     ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
     divider = measure.crossings(time_axis, waves["v(div)"], half)
@@ -485,20 +574,32 @@ def place_reference(bench, point, ratio, state, target, vctrl, behavioural=(), o
             best = (edge, skew)
     if best is None:
         raise SimulationError("no ring crossing to place the reference on")
+
+    # Each dummy sampler holds its phase at the reference's falling edge, half a reference period
+    # before the first sample and at the same ring phase.
+    held_at = best[0] + source_delay + fit["delay"] - 1 / (2 * REF_HZ)
+    dummies = {cell: float(np.interp(held_at, time_axis, waves[f"v({node})"]))
+               for cell, node in DUMMIES.items()}
     log(f"placement: lock at {lock:.1f} deg, ring at {ring_frequency / 1e6:.3f} MHz, first edge "
         f"{best[0] * 1e9:.3f} ns, "
         f"PFD skew {best[1] * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
-    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, frequency=ring_frequency,
-                ref_delay=ref_delay, source_delay=source_delay, crossing_v=crossing_v, fit=fit)
+    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, shift=shift,
+                frequency=ring_frequency, ref_delay=ref_delay, source_delay=source_delay,
+                crossing_v=crossing_v, dummies=dummies, fit=fit, balance=balance)
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
     """The loop after handover. The samplers have followed the reference for microseconds by then,
-    so vs starts with no difference, at the level of the ring's crossing, rather than with what the
-    settling run left on it."""
+    so vs starts with no difference, at the level of the ring's crossing, and each dummy at the
+    ring's level at the reference's last falling edge, rather than with what the settling run left
+    on them."""
     first = placement["first_edge"]
     start = dict(state)
     start["xbq.vs_p"] = start["xbq.vs_n"] = placement["crossing_v"]
+    for cell, level in placement.get("dummies", {}).items():
+        prefix = f"xbq.xsampler.{cell}."
+        start.update({node: level for node in state
+                      if node == prefix + "dummy" or node.startswith(prefix + "xc2.")})
     return Run(band=point["band"], vctrl=placement["vctrl"], ratio=ratio, first_edge=first,
                stop=first + settle + after, step_at=first + settle - 1e-9,
                ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=start)
