@@ -88,6 +88,7 @@ def main():
     print(f"vctrl_start_v = {placement['vctrl']:.4f}")
     print(f"placement_skew_ps = {placement['skew'] * 1e12:.0f}")
     print(f"lock_point_deg = {placement['lock_deg']:.2f}")
+    print(f"lock_point_fit_deg = {placement['fitted_deg']:.2f}")
     fit = placement["fit"]
     print(f"sampler_delay_ps = {fit['delay'] * 1e12:.1f}")
     print(f"sampler_carry = {fit['carry']:.2f}")

@@ -383,3 +383,52 @@ def test_closed_loop_run_starts_the_dummies_at_the_placed_levels():
     assert run.state["xbq.xsampler.xs0.hold"] == 0.7
     assert run.state["xbq.vs_p"] == run.state["xbq.vs_n"] == 0.45
     assert state["xbq.xsampler.xs0.dummy"] == 1.1
+
+
+# LOCK POINT AT A STEADY PHASE
+
+def steady_waves(lock=-33.0, slope=0.024, balance=0.076, first_phase=-38.0, edges=12):
+    """A ring at 600 MHz, reference edges that start at first_phase and step 25 ps later every
+    fourth edge, and a held difference that rises by slope per degree of phase error."""
+    period = 1 / loop.REF_HZ
+    count = np.arange(edges)
+    starts = 30e-9 + first_phase / 360 / 600e6 - 75e-12 + period * count + 25e-12 * (count // 4)
+    t = np.arange(0.0, starts[-1] + period, 5e-12)
+    corners = np.concatenate([[start, start + 150e-12, start + period / 2, start + period / 2 + 150e-12]
+                              for start in starts])
+    ref = np.interp(t, corners, np.tile([0.0, VDD, VDD, 0.0], edges))
+    ring = np.sin(2 * np.pi * 600e6 * t)
+    difference = np.zeros_like(t)
+    for start in starts:
+        error = (360.0 * 600e6 * (start + 75e-12) + 180.0) % 360.0 - 180.0
+        inside = (t >= start + 0.2e-9) & (t < start + period / 2)
+        difference[inside] = balance + slope * (error - lock)
+    return {"time": t, "v(ref_in)": ref, "v(xbq.ck0)": ring / 2, "v(xbq.ck180)": -ring / 2,
+            "v(xbq.vs_p)": 0.4 + difference / 2, "v(xbq.vs_n)": 0.4 - difference / 2}
+
+
+@pytest.mark.parametrize("lock, balance", [(-33.0, 0.076), (-30.0, 0.0), (-38.0, -0.05)])
+def test_steady_lock_known_phase(lock, balance):
+    waves = steady_waves(lock=lock, balance=balance)
+    assert loop.steady_lock(waves, VDD, 600e6, balance) == pytest.approx(lock, abs=0.2)
+
+
+def test_steady_lock_moves_with_the_balance():
+    # A balance 0.048 V higher at 0.024 V a degree needs the ring 2 degrees further ahead
+    waves = steady_waves(lock=-33.0, balance=0.076)
+    assert loop.steady_lock(waves, VDD, 600e6, 0.124) == pytest.approx(-31.0, abs=0.2)
+
+
+@pytest.mark.parametrize("case", ["inverted", "still", "few edges"])
+def test_steady_lock_rejects_a_garbled_run(case):
+    if case == "inverted":
+        waves = steady_waves(slope=-0.024)
+    elif case == "still":
+        # A held difference that ignores the phase
+        waves = steady_waves()
+        waves["v(xbq.vs_p)"] = np.full_like(waves["time"], 0.43)
+        waves["v(xbq.vs_n)"] = np.full_like(waves["time"], 0.4)
+    else:
+        waves = steady_waves(edges=5)
+    with pytest.raises(MeasureError):
+        loop.steady_lock(waves, VDD, 600e6, 0.076)

@@ -565,27 +565,80 @@ def place_reference(bench, point, ratio, state, target, vctrl, behavioural=(), o
     # Ring level at the ck0 over ck180 crossing, where the samplers hold at lock
     crossing_v = float(np.median(np.interp(ring, time_axis, waves["v(xbq.ck0)"])))
 
-    best = None
-    for crossing in ring[(ring > 20e-9) & (ring < 45e-9)]:
-        edge = crossing + (lock + offset_deg) / 360 * period - source_delay
-        sample = edge + source_delay + ref_delay
-        skew = divider[np.argmin(abs(divider - sample))] - sample
-        if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
-            best = (edge, skew)
-    if best is None:
-        raise SimulationError("no ring crossing to place the reference on")
+    def place(phase):
+        best = None
+        for crossing in ring[(ring > 20e-9) & (ring < 45e-9)]:
+            edge = crossing + phase / 360 * period - source_delay
+            sample = edge + source_delay + ref_delay
+            skew = divider[np.argmin(abs(divider - sample))] - sample
+            if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
+                best = (edge, skew)
+        if best is None:
+            raise SimulationError("no ring crossing to place the reference on")
 
-    # Each dummy sampler holds its phase at the reference's falling edge, half a reference period
-    # before the first sample and at the same ring phase.
-    held_at = best[0] + source_delay + fit["delay"] - 1 / (2 * REF_HZ)
-    dummies = {cell: float(np.interp(held_at, time_axis, waves[f"v({node})"]))
-               for cell, node in DUMMIES.items()}
-    log(f"placement: lock at {lock:.1f} deg, ring at {ring_frequency / 1e6:.3f} MHz, first edge "
-        f"{best[0] * 1e9:.3f} ns, "
-        f"PFD skew {best[1] * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
-    return dict(first_edge=best[0], skew=best[1], lock_deg=lock, vctrl=vctrl, shift=shift,
-                frequency=ring_frequency, ref_delay=ref_delay, source_delay=source_delay,
-                crossing_v=crossing_v, dummies=dummies, fit=fit, balance=balance)
+        # Each dummy sampler holds its phase at the reference's falling edge, half a reference
+        # period before the first sample and at the same ring phase.
+        held_at = best[0] + source_delay + fit["delay"] - 1 / (2 * REF_HZ)
+        dummies = {cell: float(np.interp(held_at, time_axis, waves[f"v({node})"]))
+                   for cell, node in DUMMIES.items()}
+        return best[0], best[1], dummies
+
+    # LOCK POINT AT A STEADY PHASE
+    # The reference starts 5 degrees before the fitted lock point and steps 25 ps (5.4 degrees)
+    # later every fourth edge, with the pump on and the helper off.
+    first, _, dummies = place(lock - 5.0)
+    steady = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=first,
+                 stop=first + 12.5 / REF_HZ, sweep=25e-12, sweep_every=4, ss_on=first - 3e-9,
+                 state=sampler_start(state, crossing_v, dummies))
+    fitted = lock
+    lock = steady_lock(simulate(bench, "placement_steady", steady, behavioural), bench.vdd, target,
+                       balance["balance"])
+
+    first, skew, dummies = place(lock + offset_deg)
+    log(f"placement: lock at {lock:.1f} deg ({fitted:.1f} from the sweep), ring at "
+        f"{ring_frequency / 1e6:.3f} MHz, first edge {first * 1e9:.3f} ns, "
+        f"PFD skew {skew * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
+    return dict(first_edge=first, skew=skew, lock_deg=lock, fitted_deg=fitted, vctrl=vctrl,
+                shift=shift, frequency=ring_frequency, ref_delay=ref_delay,
+                source_delay=source_delay, crossing_v=crossing_v, dummies=dummies, fit=fit,
+                balance=balance)
+
+
+def steady_lock(waves, vdd, target, balance, read=3e-9, skip=1):
+    """Lock point from a run whose reference stays near it and steps a few degrees now and then,
+    with the pump on and the helper off. A line through the held difference against the phase
+    error gives the phase error at which the held difference equals balance. The stepped sweep's
+    fit misses it by up to 5 degrees, because between its 32 degree steps the held difference does
+    not follow the ring's shape."""
+    time_axis = waves["time"]
+    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
+    edges = edges[(edges > time_axis[0] + 2 / target) & (edges < time_axis[-1] - read)][skip:]
+    if edges.size < 6:
+        raise measure.MeasureError(f"{edges.size} reference edges near the lock point, at least 6 needed")
+    error = measure.phase_error_deg(edges, time_axis, ring_difference(waves), 1 / target)
+    error = np.degrees(np.unwrap(np.radians(error)))
+    held = np.array([held_difference(waves, edge + read) for edge in edges])
+    if np.ptp(error) < 2.0:
+        raise measure.MeasureError(f"the phase error spans {np.ptp(error):.2f} degrees near the lock point")
+    slope, intercept = np.polyfit(error, held, 1)
+    if not slope > 0:
+        raise measure.MeasureError("the held difference does not rise with the phase error near the lock point")
+    lock = (balance - intercept) / slope
+    if not error.min() - 10.0 <= lock <= error.max() + 10.0:
+        raise measure.MeasureError(f"the lock point at {lock:.1f} degrees lies far outside the "
+                                   f"{error.min():.1f} to {error.max():.1f} degrees run")
+    return float(measure.wrap_deg(lock))
+
+
+def sampler_start(state, crossing_v, dummies):
+    """State with vs at the ring's crossing and each dummy sampler at its placed level."""
+    start = dict(state)
+    start["xbq.vs_p"] = start["xbq.vs_n"] = crossing_v
+    for cell, level in dummies.items():
+        prefix = f"xbq.xsampler.{cell}."
+        start.update({node: level for node in state
+                      if node == prefix + "dummy" or node.startswith(prefix + "xc2.")})
+    return start
 
 
 def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
@@ -594,12 +647,7 @@ def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6)
     ring's level at the reference's last falling edge, rather than with what the settling run left
     on them."""
     first = placement["first_edge"]
-    start = dict(state)
-    start["xbq.vs_p"] = start["xbq.vs_n"] = placement["crossing_v"]
-    for cell, level in placement.get("dummies", {}).items():
-        prefix = f"xbq.xsampler.{cell}."
-        start.update({node: level for node in state
-                      if node == prefix + "dummy" or node.startswith(prefix + "xc2.")})
+    start = sampler_start(state, placement["crossing_v"], placement.get("dummies", {}))
     return Run(band=point["band"], vctrl=placement["vctrl"], ratio=ratio, first_edge=first,
                stop=first + settle + after, step_at=first + settle - 1e-9,
                ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=start)
