@@ -17,10 +17,14 @@ The bench starts the loop in the state after handover, at N = 8 and 600 MHz.
 - Trim. vctrl is trimmed to 600 MHz by two runs and a secant on the whole deck.
 - Warm start. The whole deck runs 400 ns at the trimmed vctrl with the reference and both pumps off, and the
   regulator, bias, ring and buffers take their state from its end. vctrl is then trimmed again from there.
-- Reference placement. A run whose reference phase steps by 150 ps every second edge (24 edges) is fitted
-  for the samplers' timing and carry-over, which give the lock point. The first reference edge is placed
-  20 degrees from it with the ring lagging, on the ring crossing whose divider edge gives the smallest PFD
-  skew.
+- Reference placement. A run whose reference phase steps by 150 ps every second edge (24 edges), with the
+  sub-sampling pump on and the helper off, is fitted for the samplers' timing and carry-over and for the
+  held difference at which the pump balances, which give the lock point. Its repeated phases give the
+  ring's drift at the lock point, and vctrl is shifted so that the ring holds its phase there. A run at
+  the shifted vctrl, whose reference starts after the crossings that place it, gives the ring crossings
+  and divider edges. A short run with the reference near the fitted lock point then finds the lock point
+  at a steady phase. The first reference edge is placed 20 degrees from it with the ring lagging, on the
+  ring crossing whose divider edge gives the smallest PFD skew.
 - Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs 1.2 us, the reference
   steps 25 ps later (5.4 degrees), and it runs 1.3 us more.
 - Helper polarity. Two more runs hold the sub-sampling pump off, turn the dead zone off and move the
@@ -28,9 +32,10 @@ The bench starts the loop in the state after handover, at N = 8 and 600 MHz.
 
 Every run starts with the filter's integrating node (between R and C1 in lpf) at the same voltage as vctrl,
 so no current flows in R at the start and the filter's zero leaves no slow tail of its own. The closed loop also starts with no held
-difference on the samplers (vs_p and vs_n at the ring's crossing level). In the product the samplers have
-followed the reference for microseconds before handover, and a stale difference left by the settling run
-would act on the first pump pulses.
+difference on the samplers (vs_p and vs_n at the ring's crossing level), and with each dummy sampler at the
+ring's level half a reference period before the first sample. In the product the samplers have followed the
+reference for microseconds before handover. A stale difference left by the settling run would act on the
+first pump pulses, and a stale dummy kicks the ring at the first edge.
 
 ## Verdict
 
@@ -54,8 +59,11 @@ The bench also prints the following figures, which no row judges.
 |---|---|
 | phase_start_deg | phase error at the first edge, less the mean over the last 16 cycles |
 | cycle_slips | whole ring cycles gained or lost over the run |
-| lock_point_deg | lock point from the sampler fit, as a phase error |
+| lock_point_deg | lock point from the run at a steady phase, as a phase error |
+| lock_point_fit_deg | lock point from the sweep's sampler fit and the pump's balance |
 | sampler_delay_ps, sampler_carry, sampler_offset_mv | sampling instant after ref_in's crossing, share of the previous held difference kept at each transfer, and the samplers' offset |
+| pump_balance_mv | held difference at which the sub-sampling pump leaves no charge in the filter |
+| vctrl_shift_mv | change of vctrl from the trim that holds the ring's phase at the lock point |
 | out_duty_pct | duty of out0, out90, out180 and out270 (in this order) over the last 32 reference cycles, judged by row qbuf_duty_loop |
 | closed_loop_s, bench_s | wall time of the closed-loop step and of the whole bench |
 
@@ -72,9 +80,30 @@ Each transfer in sspd shares the new sample with what vs still holds, so the hel
 
 The fit takes the simulated ring difference at each candidate delay (1 ps grid over one ring period) and
 each carry-over (0 to 0.94), and fits gain and offset by least squares. Samples on the flat tops of the ring
-count a twentieth, because they carry little timing and fit worst. The lock point is the phase error at which
-the new sample is zero on the rising ring difference. The reference phase repeats on every second edge of
-the sweep, because a steady sweep of a near-sine ring cannot tell carry-over from a delay.
+count a twentieth, because they carry little timing and fit worst. The reference phase repeats on every
+second edge of the sweep, because a steady sweep of a near-sine ring cannot tell carry-over from a delay.
+
+The loop does not settle where the held difference is zero. The pump's output nodes sit away from vctrl
+between pulses and share their charge with it at every pul, so the loop settles where the held difference
+cancels that charge. The sweep therefore runs with the pump on, and the filter's charge is read 1 ns before
+each reference edge as C1 times nzero plus C2 times vctrl, both against vreg. A line through the charge per
+period against the held difference, inside 0.3 V, gives the balance (pump_balance_mv) where it crosses
+zero. The lock point is the phase error at which the new sample equals the balance on the rising ring
+difference.
+
+The samplers' kicks move the ring's phase at every edge by an amount that depends on where the edge meets
+the ring, so a ring trimmed with the reference at another phase drifts at the lock point. Each repeated
+phase of the sweep gives the drift from one edge to the next, and with the mean vctrl against vreg between
+the two edges and Kvco from the band search, the vctrl at which the ring would hold that phase. The shift
+interpolated at the lock point (vctrl_shift_mv) is added to the trimmed vctrl for the placement run and
+the closed loop. The pump moves vctrl by well under a millivolt during the sweep.
+
+The sweep's fit still misses the lock point by up to 5 degrees, because between its 32 degree steps the held
+difference does not follow the ring's shape. The bench therefore runs 12 more edges with the pump on and the
+helper off, starting 5 degrees before the fitted lock point and stepping 25 ps later every fourth edge. A
+line through the held difference against the phase error, from the second edge on, gives the phase error at
+which the held difference equals the balance (lock_point_deg). The sweep's own estimate is printed as
+lock_point_fit_deg.
 
 The first cut placed the reference from the first rising zero of the held difference, read 3 ns after each
 edge of a steady 110 ps sweep. At ff that sweep ended before a rising zero, and at tt and ss the runs started

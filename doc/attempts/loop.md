@@ -81,3 +81,72 @@ leaving 14.9 degrees of the settling in the verdict's windows. bandwidth_min now
 (N = 6 at the low end) and bandwidth_max at ff (N = 6 at the high end). Kvco still changes 1.4 to 3.6 times
 across the window between the bands that give one frequency, so the plan's Kvco calibration after the band
 search remains the next step, and the start phase of the closed-loop run needs the same care at ss.
+
+## Attempt 5: the closed loop's start at ss
+
+No value of the loop was changed. The lock bench now places the reference from where the loop settles
+rather than from the zero of the held difference, as the note on the ss start phase describes. The pump
+balances at +71 to +76 mV of held difference, and the samplers' kicks make the ring drift at the lock
+point, so vctrl is shifted by that drift before the run. Every column below is one run of
+`python3 benches/lock.py --corner <corner> --workdir build/lock` on the extracted ring (fingers joined) and
+the schematic of every other block, with up to two lock benches and other projects' benches side by side
+on the shared machine. The first column ran at commit ca77c13, before the change, and the others at commit
+2d3ecc8, whose lock point comes from the sweep's fit and the pump's balance.
+
+| | ss, ca77c13 | ss | tt | ff |
+|---|---|---|---|---|
+| band, vctrl from the search (V) | 31, 0.5440 | 31, 0.5440 | 21, 0.5446 | 13, 0.5469 |
+| pump_balance_mv | | 70.7 | 76.2 | 72.3 |
+| vctrl_shift_mv | | -0.766 | -0.226 | -0.245 |
+| lock_point_deg | -42.36 | -38.02 | -29.42 | -25.47 |
+| phase error over the last 16 cycles (degrees) | -35.07 | -35.09 | -33.98 | -30.90 |
+| held difference over the last 16 cycles (mV) | 84.4 | 84.2 | 56.6 | 24.6 |
+| phase_start_deg | -41.61 | -22.41 | -14.06 | -12.85 |
+| cycle_slips | 0 | 0 | 0 | 0 |
+| step_residual_deg | 7.266 | -1.677 | 0.117 | -0.021 |
+| move_deg | 0.094 | 0.054 | 0.032 | 0.124 |
+| freq_error_ppm | -1.2 | -2.1 | -13.3 | -28.9 |
+| helper_lead_mv, helper_lag_mv | -8.07, 9.09 | -7.27, 9.98 | -6.20, 8.45 | -6.82, 8.78 |
+| fired | 0 | 0 | 0 | 0 |
+| out_duty_pct | 55.25 to 55.34 | 55.25 to 55.34 | 51.41 to 51.44 | 48.49 to 48.53 |
+| model_error_pct | 138.4 | 27.8 | 33.9 | 13.4 |
+| locked | 0 | 0 | 1 | 1 |
+| closed_loop_s, bench_s | 1,003, 1,548 | 991, 1,575 | 1,083, 1,745 | 1,487, 2,248 |
+
+At ss the run now starts 22.4 degrees from where it settles, and its first edge no longer reads 14 degrees
+further out than the placement aimed. The loop pulls in within 0.3 us, overshoots to -27 degrees and then
+creeps back with a time constant of about 0.5 us, close to R times C1 (480 ns). It was still 1.5 degrees
+from its final phase when the reference stepped, so the step residual reads -1.68 degrees and ss does not
+lock. That tail is the filter's zero against the low ss bandwidth, not the placement.
+
+At tt and ff the runs started only 13 to 14 degrees out, because the sweep's lock point lay 4.6 to 5.4
+degrees ahead of where the loop settled. A hand run of the tt closed-loop deck with the helper off and the
+reference held 14 degrees later than placed (12 edges) read a held difference of +54 mV at -34.1 degrees,
+the same as the closed loop, where the sweep's fit predicts -3 mV. The held difference at a steady phase
+is steeper between the sweep's 32 degree steps than the ring's shape that the fit assumes, and the helper
+plays no part in the gap. Commit 79ae0a2 therefore finds the lock point from 12 more edges near the fitted
+one, stepped 25 ps every fourth edge, before it places the reference.
+
+The same command at commit 79ae0a2 gave the figures below at tt. At ss the bench put the lock point at
+-36.0 degrees (-38.0 from the sweep), against the -35.1 degrees where the runs above settled, but its closed
+loop had not finished when this was written, and ff was not run again.
+
+| | tt, 79ae0a2 |
+|---|---|
+| lock_point_deg (lock_point_fit_deg) | -33.84 (-29.42) |
+| phase error over the last 16 cycles (degrees) | -33.98 |
+| phase_start_deg | -17.97 |
+| cycle_slips | 0 |
+| step_residual_deg | 0.086 |
+| move_deg | 0.029 |
+| freq_error_ppm | -13.4 |
+| helper_lead_mv, helper_lag_mv | -6.19, 8.44 |
+| fired | 0 |
+| model_error_pct | 34.5 |
+| locked | 1 |
+| closed_loop_s, bench_s | 1,240, 2,198 |
+
+The start now lies within 2 degrees of the planned 20 at tt. The first edge reads -51.9 degrees against the
+-53.8 aimed at, which is the ring's drift over the 3 ns before it. The pump's balance measured with the
+helper off is 14 to 47 mV from the held difference at which the loops settled (ff shows the most), which
+at about 0.024 V per degree near lock is up to 2 degrees. The ss tail remains for the loop's design.
