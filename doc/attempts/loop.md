@@ -147,6 +147,5 @@ loop had not finished when this was written, and ff was not run again.
 | closed_loop_s, bench_s | 1,240, 2,198 |
 
 The start now lies within 2 degrees of the planned 20 at tt. The first edge reads -51.9 degrees against the
--53.8 aimed at, which is the ring's drift over the 3 ns before it. The pump's balance measured with the
-helper off is 14 to 47 mV from the held difference at which the loops settled (ff shows the most), which
-at about 0.024 V per degree near lock is up to 2 degrees. The ss tail remains for the loop's design.
+-53.8 aimed at. The pump's balance measured with the helper off is 14 to 47 mV from the held difference at
+which the loops settled (ff shows the most), which at tt's 0.024 V per degree near lock is up to 2 degrees. The ss tail remains for the loop's design.
