@@ -169,7 +169,10 @@ the benches' own figures.
    * - R12
      - A band change moves the ring's current by up to 40%, and the search counts while vreg recovers.
      - medium
-     - Open. vreg droops 42 mV after an 8-code step and is back within 1 mV after 1.34 us at tt, against 200 ns. pll_ctrl waits 200 ns (one constant, SETTLE_CYCLES), and the model's cold start counts the misses as assertions (pending).
+     - Open. On the extracted ring vreg droops 22.5 to 24.2 mV after an 8-code step and is back within 1 mV
+       after 1200 to 1327 ns, against 200 ns (`signoff sim signoff/bauquad.toml ldo_band_step` on commit
+       ab11b89). The tail follows the gate network's pole-zero pair. pll_ctrl waits 200 ns (one constant,
+       SETTLE_CYCLES), and the model's cold start counts the misses as assertions (pending).
      - Row ldo_band_step (bench ldo_band_step). The model's regulator-recovery assertion in the cold start.
    * - R13
      - Temperature moves the ring by 27% against +6.8 and -5.2% of tuning in a band, and vreg followed vdda.
@@ -184,5 +187,7 @@ the benches' own figures.
        from vdd.
      - medium
      - Level shifters take en and fast into the vdda domain, and the fast start's kick is limited.
-       Open. In the whole signoff run vreg peaks at 1.341, 1.382 and 1.367 V (tt, ss, ff) with the ring's lightest band as the load, over 1.32 V (pending).
+       A comparator on fb shuts the pass gate once vreg passes its level by about 20 mV (the overshoot
+       catcher, doc/blocks/ldo.md). Fixed: vreg peaks at 1.301, 1.303 and 1.316 V (tt, ss, ff) with the
+       extracted ring as the load, in `signoff sim signoff/bauquad.toml vreg_peak` on commit ab11b89.
      - Row vreg_peak (bench vreg_peak, light and full load).

@@ -641,7 +641,7 @@ def sampler_start(state, crossing_v, dummies):
     return start
 
 
-def closed_loop_run(point, placement, ratio, state, settle=1.2e-6, after=1.3e-6):
+def closed_loop_run(point, placement, ratio, state, settle=2.0e-6, after=1.3e-6):
     """The loop after handover. The samplers have followed the reference for microseconds by then,
     so vs starts with no difference, at the level of the ring's crossing, and each dummy at the
     ring's level at the reference's last falling edge, rather than with what the settling run left

@@ -75,7 +75,7 @@ not built, with reasons, is signoff/pending, which CI prints.
 ## The closed-loop run
 
 benches/lock.py is the lock bench. It runs the top netlist with every block on transistors, from a settled
-start 20 degrees from the lock point, and steps the reference by 25 ps after 1.2 us. It also runs the model's
+start 20 degrees from the lock point, and steps the reference by 25 ps after 2.0 us. It also runs the model's
 block measurements beside the transistor runs and compares the model's step response with the transistors'.
 Its steps, the lock verdict, the negative control and the runs at each corner are in doc/lock.md.
 

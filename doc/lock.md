@@ -25,7 +25,7 @@ The bench starts the loop in the state after handover, at N = 8 and 600 MHz.
   and divider edges. A short run with the reference near the fitted lock point then finds the lock point
   at a steady phase. The first reference edge is placed 20 degrees from it with the ring lagging, on the
   ring crossing whose divider edge gives the smallest PFD skew.
-- Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs 1.2 us, the reference
+- Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs 2.0 us, the reference
   steps 25 ps later (5.4 degrees), and it runs 1.3 us more.
 - Helper polarity. Two more runs hold the sub-sampling pump off, turn the dead zone off and move the
   reference 3 ns early and 3 ns late. vctrl must fall when the reference leads and rise when it lags.

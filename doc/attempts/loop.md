@@ -89,7 +89,7 @@ rather than from the zero of the held difference, as the note on the ss start ph
 balances at +71 to +76 mV of held difference, and the samplers' kicks make the ring drift at the lock
 point, so vctrl is shifted by that drift before the run. Every column below is one run of
 `python3 benches/lock.py --corner <corner> --workdir build/lock` on the extracted ring (fingers joined) and
-the schematic of every other block, with up to two lock benches and other projects' benches side by side
+the schematic of every other block, with up to two lock benches and other benches of the project side by side
 on the shared machine. The first column ran at commit ca77c13, before the change, and the others at commit
 2d3ecc8, whose lock point comes from the sweep's fit and the pump's balance.
 
@@ -149,3 +149,31 @@ loop had not finished when this was written, and ff was not run again.
 The start now lies within 2 degrees of the planned 20 at tt. The first edge reads -51.9 degrees against the
 -53.8 aimed at. The pump's balance measured with the helper off is 14 to 47 mV from the held difference at
 which the loops settled (ff shows the most), which at tt's 0.024 V per degree near lock is up to 2 degrees. The ss tail remains for the loop's design.
+
+## Attempt 6: settling for 2.0 us before the step
+
+The closed loop now runs 2.0 us before the reference steps, at every corner, instead of 1.2 us, so the
+filter's tail (about 0.5 us) has died out before the step and the run settles as the closed-loop requirement
+asks. No value of the loop was changed. `python3 benches/lock.py --corner ss --workdir build/lock` on the
+extracted ring, with the regulator of commit ab11b89 and the buffers of commit 5faa254 (source: schematic
+blocks, extracted ring), with the vco bench beside it:
+
+| | ss |
+|---|---|
+| band, vctrl from the search (V) | 31, 0.4742 |
+| pump_balance_mv, vctrl_shift_mv | 10.3, -0.991 |
+| lock_point_deg (from the sweep) | -38.1 (-40.2) |
+| phase_start_deg | -19.63 |
+| cycle_slips | 0 |
+| step_residual_deg | -0.526 |
+| move_deg | 0.033 |
+| freq_error_ppm | -4.9 |
+| helper_lead_mv, helper_lag_mv | -8.30, 11.64 |
+| out_duty_pct | 56.73 to 56.81 |
+| model_error_pct | 30.5 |
+| locked | 1 |
+| closed_loop_s, bench_s | 1,508, 2,388 |
+
+ss now locks. The closed loop costs about 30% more simulated time at every corner, which lengthens the
+whole signoff run (pending, ci_time). The outputs' duty at ss rose to 56.8% with the larger buffers
+(pending, qbuf_duty_loop).
