@@ -296,7 +296,7 @@ def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
     low, so no held value carries into the next and the sweeps do not lag."""
     pilot = loop.Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=40e-9, ss_on=1e-9)
     waves = sampler_run(bench, "sampler_pilot", pilot, vreg)
-    ring_hz = loop.free_frequency(waves, 10e-9, 40e-9)
+    ring_hz = loop.free_frequency(waves, 10e-9, 39e-9)
     rising = measure.crossings(waves["time"], loop.ring_difference(waves), 0.0)
     crossing = rising[np.argmin(np.abs(rising - 30e-9))]
 

@@ -315,7 +315,7 @@ def search_band(bench, target, ratio, state, behavioural=(), log=print):
             run = Run(band=band, vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=40e-9, state=state)
             waves = simulate(bench, f"search_b{band}_v{vctrl:.4f}", run, behavioural, reduced=True,
                              signals=["v(xbq.ck0)", "v(xbq.ck180)"])
-            runs[key] = free_frequency(waves, 10e-9, 40e-9)
+            runs[key] = free_frequency(waves, 10e-9, 39e-9)
             log(f"search: band {band} vctrl {vctrl:.4f} V {runs[key] / 1e6:.2f} MHz")
         return runs[key]
 
