@@ -163,8 +163,9 @@ the benches' own figures.
      - high
      - lock.locked needs the 25 ps step corrected within 1 degree and less than 0.25 degrees of move over
        the last 16 cycles. Runs start from the settled state with the filter's integrating node at vctrl.
-       Fixed. With the sub-sampling pump held off, the first cut's tt deck reads locked = 0 (doc/lock.md). The
-       repaired blocks lock at tt and ff; at ss the step is corrected only to 2.64 degrees (pending).
+       Fixed. With the sub-sampling pump held off, the first cut's tt deck reads locked = 0 (doc/lock.md).  On the
+       extracted ring, in the whole CI run on commit 3f32e08, tt locks, ff misses by 0.001 degrees of move,
+       and ss stopped in the band search on a bug fixed since (pending, lock_corners).
      - Rows lock_typical and lock_corners (bench lock).
    * - R12
      - A band change moves the ring's current by up to 40%, and the search counts while vreg recovers.

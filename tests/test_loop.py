@@ -432,3 +432,29 @@ def test_steady_lock_rejects_a_garbled_run(case):
         waves = steady_waves(edges=5)
     with pytest.raises(MeasureError):
         loop.steady_lock(waves, VDD, 600e6, 0.076)
+
+
+# BAND SEARCH
+def linear_ring(monkeypatch, slope=-1.2e9, top=477e6):
+    """Band 31 at 0.55 V gives top, every band below 20 MHz less, and vctrl moves it by slope."""
+    def frequency(band, vctrl):
+        return top - 20e6 * (31 - band) + slope * (vctrl - 0.55)
+    monkeypatch.setattr(loop, "simulate", lambda bench, name, run, *args, **kwargs: run)
+    monkeypatch.setattr(loop, "free_frequency", lambda run, start, stop: frequency(run.band, run.vctrl))
+    return frequency
+
+
+@pytest.mark.parametrize("top", [477e6, 480e6])
+def test_search_band_keeps_a_slope_when_a_probe_lands_on_target(monkeypatch, top):
+    # With 477 MHz at 0.55 V, the 0.45 V probe gives exactly 600 MHz and the secant's next step
+    # lands on it again.
+    frequency = linear_ring(monkeypatch, top=top)
+    point = loop.search_band(None, 600e6, 8, {}, log=lambda text: None)
+    assert point["band"] == 31
+    assert point["kvco"] == pytest.approx(-1.2e9, rel=1e-6)
+    assert frequency(31, point["vctrl"]) == pytest.approx(600e6, rel=5e-4)
+
+
+def test_trim_refuses_a_flat_gain():
+    with pytest.raises(SimulationError):
+        loop.trim(None, dict(band=31, vctrl=0.45, kvco=0.0), 8, {}, 600e6, 0.45)

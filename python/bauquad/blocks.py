@@ -95,7 +95,7 @@ def deck_parts(path, params=None, replace=None):
 
 def run_deck(bench, name, path, names, params=None, replace=None):
     body, control = deck_parts(path, params, replace)
-    rundir = bench.run(name, body, control, (), 600)
+    rundir = bench.run(name, body, control, (), 3600)
     return printed_figures((rundir / "ngspice.log").read_text(), names)
 
 

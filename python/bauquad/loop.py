@@ -337,13 +337,17 @@ def search_band(bench, target, ratio, state, behavioural=(), log=print):
             if f_low == f_high:
                 break
             vctrl = low + (target - f_low) * (high - low) / (f_high - f_low)
-            vctrl = min(max(vctrl, 0.25), 0.85)
+            vctrl = round(min(max(vctrl, 0.25), 0.85), 4)
+
+            # A step within the cache's 0.1 mV would pair one run with itself and leave no slope.
+            if vctrl == round(high, 4):
+                break
             f_new = frequency(candidate, vctrl)
             low, f_low, high, f_high = high, f_high, vctrl, f_new
             if abs(f_new / target - 1) < 5e-4:
                 break
         error = abs(f_high / target - 1)
-        kvco = (f_high - f_low) / (high - low) if high != low else float("nan")
+        kvco = (f_high - f_low) / (high - low)
         inside = 0.30 <= high <= 0.80
         entry = dict(band=candidate, vctrl=high, f=f_high, error=error, kvco=kvco, inside=inside)
         if best is None or (inside, -abs(high - 0.55)) > (best["inside"], -abs(best["vctrl"] - 0.55)):
@@ -500,6 +504,8 @@ def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, n
                     state=state)
         return free_frequency(simulate(bench, name, trial, behavioural), 30e-9, 69e-9)
 
+    if not np.isfinite(point["kvco"]) or point["kvco"] >= 0:
+        raise SimulationError(f"no usable oscillator gain for the trim: {point['kvco']}")
     frequency = whole(vctrl, name)
     trimmed = vctrl + (target - frequency) / point["kvco"]
     second = whole(trimmed, f"{name}_next")

@@ -33,44 +33,55 @@ ring. The jitter budget and the logic's flow are not built yet.
 ## Results
 
 Figures at each corner (tt 27 C, vdd 1.2 V, vdda 1.5 V; ss 125 C, 1.14 V, 1.425 V; ff -40 C, 1.26 V,
-1.575 V). Unless a row names another run, they come from one whole `signoff run signoff/bauquad.toml` inside
-`bash .ci/run` on a clean clone at commit a3a1b10, on the schematic with estimated wire loads. None comes from
-an extracted layout yet. `make lock CORNER=<corner>` or `make bench BLOCK=<block> CORNER=<corner>` gives the
-same figure by hand.
+1.575 V), from one whole `bash .ci/run` on a clean clone at commit 3f32e08 (`signoff run` on
+signoff/bauquad.toml and signoff/vco_ring.toml). The source column says what was simulated. "Extracted ring"
+means the drawn ring's capacitance-only extraction (fingers joined) with every other block on its schematic;
+every bench that holds the ring runs it so, including the regulator's benches, whose load is the ring.
+"Schematic" means hand-written netlists with estimated wire loads, and "model" the linear loop and the
+real-number model on parameters that the model bench measures on the same netlists.
+`make lock CORNER=<corner>` or `make bench BLOCK=<block> CORNER=<corner>` gives a figure by hand.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (lock.locked) | 1 | 1 | 0 | 1 | schematic |
-| Step left uncorrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.07, 0.02 | 2.64, 0.11 | 0.54, 0.12 | schematic |
-| Reference spur (dBc) | at most -35 | -41.2 | -41.4 | -39.7 | schematic |
-| Power, both rails, 600 MHz (mW) | at most 20 | 3.66 | | | schematic |
-| Model against transistors on the 25 ps step (%) | at most 20 | 27.1 | 54.0 | 13.5 | model and schematic |
-| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 51.4 | 55.3 | 48.4 | schematic |
-| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 154 | 130 | 197 | schematic |
-| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 1257 | 992 | 1558 | schematic |
-| Adjacent band overlap (%) | at least 15 | 98.8 | 97.9 | 99.1 | schematic |
-| Tuning slope, steepest over flattest | at most 1.5 | 1.28 | 1.33 | 1.31 | schematic |
-| Regulator settling after enable (us) | at most 2 | 1.66 | 2.03 | 1.58 | schematic |
-| Regulator rejection at 5 MHz (dB) | at most -33 | -41.8 | -41.1 | -38.1 | schematic |
-| vreg over vdda 1.425 to 1.575 V (% from 1.2 V) | at most 3 | 0.26 | 0.62 | 0.56 | schematic |
-| qbuf duty on the ring, 600 and 450 MHz bands (%) | 45 to 55 | 48.4 to 50.9 | 51.2 to 53.3 | 46.3 to 48.2 | schematic |
-| Sampler gain, 600 MHz band (V/rad) | 0.9 to 1.5 | 1.40 | 0.80 | 1.64 | schematic |
-| Transconductor gm (uS) | 2.0 to 3.3 | 2.63 | 2.28 | 3.33 | schematic |
+| Lock on transistors (lock.locked) | 1 | 1 | stopped | 0 | extracted ring |
+| Step left uncorrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.198, 0.098 |  | 0.019, 0.251 | extracted ring |
+| Start from the settled phase (deg) | 20 planned | 19.5 |  | 18.9 | extracted ring |
+| Reference spur (dBc) | at most -35 | -41.2 |  | -39.9 | extracted ring |
+| Power, both rails, 600 MHz (mW) | at most 20 | 4.36 | | | extracted ring |
+| Model against transistors on the 25 ps step (%) | at most 20 | not printed |  | not printed | model and extracted ring |
+| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 52.9 |  | 50.7 | extracted ring |
+| Quadrature error, worst cycle (deg) | at most 2.5 | 1.233 | 1.315 | 0.762 | extracted ring |
+| Quadrature error, 20 mismatch samples at tt (deg) | at most 2.5 | 3.10 (2 of 20 over) | | | extracted ring |
+| Drawn ring alone, highest band at vctrl 0.3 V (MHz) | at least 600 | 1198.5 | 878.2 | 1565.1 | extracted ring |
+| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 97.3 | 84.7 | 123.0 | extracted ring |
+| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 957.5 | 757.1 | 1189.5 | extracted ring |
+| Adjacent band overlap (%) | at least 15 | 98.7 | 97.9 | 98.7 | extracted ring |
+| Tuning slope, steepest over flattest | at most 1.5 | 1.20 | 1.25 | 1.19 | extracted ring |
+| Ring's low level in the 600 MHz band (share of vreg) | at most 0.1 | 0.070 | 0.104 | 0.046 | extracted ring |
+| Regulator settling after enable (us) | at most 2 | 1.61 | 1.81 | 1.68 | extracted ring |
+| Regulator rejection at 5 MHz (dB) | at most -33 | -41.8 | -41.3 | -38.2 | extracted ring |
+| vreg over vdda 1.425 to 1.575 V (% from 1.2 V) | at most 3 | 0.28 | 0.60 | 0.57 | extracted ring |
+| vreg peak from enable (V) | at most 1.32 | 1.301 | 1.303 | 1.316 | extracted ring |
+| vreg back within 1 mV after a band step (ns) | at most 200 | 1271 | 1327 | 1200 | extracted ring |
+| qbuf duty on the ring, 600 and 450 MHz bands (%) | 45 to 55 | 50.25 to 52.47 | 53.05 to 54.20 | 48.97 to 50.62 | extracted ring |
+| Sampler gain, 600 MHz band (V/rad) | 0.9 to 1.5 | 1.28 | 0.56 | 1.52 | extracted ring |
+| Transconductor gm (uS) | 2.0 to 3.3 | 2.65 | 2.31 | 3.34 | extracted ring |
 | Helper silent window, ref leads and div leads (ns) | 1.3 to 3 | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
-| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.52 to 4.45 | 1.13 to 2.27 | 1.91 to 7.08 | model |
-| Phase margin (deg) | at least 50 | 60.7 to 64.1 | 63.4 to 65.5 | 55.9 to 63.3 | model |
+| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.44 to 3.74 (a) | 1.05 to 1.85 | 2.04 to 7.00 | model |
+| Phase margin (deg) | at least 50 | 62.5 to 64.5 (a) | 62.7 to 65.5 | 56.1 to 63.7 | model |
 | Lock time from reset (us) | at most 20 | 15.1 | 15.1 | 15.1 | model |
-| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 4.49 | 6.24 | 4.02 | model |
+| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.04 (a) | 6.50 | 5.65 | model |
 
-In the whole run the vco bench stopped at ff, because the regulator's operating point there did not
-converge without a shunt. With the shunt added, `signoff sim signoff/bauquad.toml vco --corner ff` gave the ff
-column of the oscillator rows (every vco row met there but ring_cross_450, 0.123 V).
+That run ended in SIGNOFF FAIL after 4,347 s, on two bench faults that were fixed afterwards and have not
+been run through a whole signoff yet. At ss the lock bench stopped in its band search (a zero oscillator gain
+when the secant's step landed on its own probe), so the ss column of the closed-loop rows is empty. The
+transconductor deck inside the model bench ran past its 600 s time-out at tt in the model bench and inside
+the tt and ff lock benches, so the model comparison was not printed and the tt model rows came from
+`signoff sim signoff/bauquad.toml model --corner tt,ss,ff -j 3` on commit 50a71c8, marked (a). The
+hand runs of the lock bench in doc/attempts/loop.md (attempt 6) lock at ss on the schematic ring.
 
-The model bench ran past its 15 minutes in the whole run, where it shared the cores with three lock benches,
-so its rows were not judged there; its minutes are now 45. The model rows above are from `signoff sim signoff/bauquad.toml model --corner <corner>` on commit a3a1b10 with
-the bench's minutes raised to 45, run beside the end of the whole run (28 to 30 minutes each there). The full list of what is not met or
-not built, with reasons, is signoff/pending, which CI prints.
+The full list of what is not met or not built, with reasons, is signoff/pending, which CI prints.
 
 ## The closed-loop run
 
@@ -139,8 +150,8 @@ Wall-clock times with the stock ngspice 45 on the 8-core machine.
 
 | Run | Time | Notes |
 |---|---|---|
-| `bash .ci/run` on a clean clone | 4,844 s (81 min) at commit 87c92a4 | over the 60 minutes asked (pending, ci_time); the vco bench stopped at tt and ff there, fixed since (its operating point) |
-| `make lock CORNER=<corner>` | 2,391 to 2,626 s in the whole run, 1,562 s at tt with one other lock run beside it | over the plan's 25 minutes; its minutes are 90 |
+| `bash .ci/run` on a clean clone | 4,347 s (72 min) at commit 3f32e08 | over the 60 minutes asked (pending, ci_time); the three lock benches set it |
+| `make lock CORNER=<corner>` | 2,830 s (tt) and 3,033 s (ff) in the whole run at commit 3f32e08 | over the plan's 25 minutes; its minutes are 90 |
 | `make model CORNER=<corner>` | 8 to 11 min alone, over 15 min in the whole run | its minutes are 45 |
 | `make bench BLOCK=vco` | about 8 min a corner | |
 | `make logic` | about 25 s | |

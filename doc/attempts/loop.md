@@ -88,8 +88,9 @@ No value of the loop was changed. The lock bench now places the reference from w
 rather than from the zero of the held difference, as the note on the ss start phase describes. The pump
 balances at +71 to +76 mV of held difference, and the samplers' kicks make the ring drift at the lock
 point, so vctrl is shifted by that drift before the run. Every column below is one run of
-`python3 benches/lock.py --corner <corner> --workdir build/lock` on the extracted ring (fingers joined) and
-the schematic of every other block, with up to two lock benches and other benches of the project side by side
+`python3 benches/lock.py --corner <corner> --workdir build/lock`. A hand run takes every netlist from ip/, so
+these runs simulate the schematic ring, which carries no wire loads since the drawing, and not the extracted
+ring, with the schematic of every other block, with up to two lock benches and other benches of the project side by side
 on the shared machine. The first column ran at commit ca77c13, before the change, and the others at commit
 2d3ecc8, whose lock point comes from the sweep's fit and the pump's balance.
 
@@ -155,8 +156,8 @@ which the loops settled (ff shows the most), which at tt's 0.024 V per degree ne
 The closed loop now runs 2.0 us before the reference steps, at every corner, instead of 1.2 us, so the
 filter's tail (about 0.5 us) has died out before the step and the run settles as the closed-loop requirement
 asks. No value of the loop was changed. `python3 benches/lock.py --corner ss --workdir build/lock` on the
-extracted ring, with the regulator of commit ab11b89 and the buffers of commit 5faa254 (source: schematic
-blocks, extracted ring), with the vco bench beside it:
+schematic ring of ip/ (a hand run, so not the extracted ring and without wire loads), with the regulator of
+commit ab11b89 and the buffers of commit 5faa254, with the vco bench beside it:
 
 | | ss |
 |---|---|
@@ -177,3 +178,27 @@ blocks, extracted ring), with the vco bench beside it:
 ss now locks. The closed loop costs about 30% more simulated time at every corner, which lengthens the
 whole signoff run (pending, ci_time). The outputs' duty at ss rose to 56.8% with the larger buffers
 (pending, qbuf_duty_loop).
+
+The whole `bash .ci/run` on a clean clone of commit 3f32e08 ran the lock bench on the extracted ring with the
+2.0 us settling:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl (V) | 31, 0.5365 | 31, 0.4500 | 22, 0.5453 |
+| lock_point_deg | -32.23 | | -28.94 |
+| phase_start_deg | -19.48 | | -18.87 |
+| step_residual_deg | 0.198 | | 0.019 |
+| move_deg | 0.098 | | 0.251 |
+| out_duty_pct | 52.85 to 52.93 | | 50.67 to 50.75 |
+| power_mw, ref_spur_dbc | 4.362, -41.24 | | 4.614, -39.91 |
+| locked | 1 | stopped | 0 |
+| closed_loop_s, bench_s | 1,579, 2,830 | | 1,704, 3,033 |
+
+tt locks. ff misses by its move over the last 16 cycles (0.251 degrees against 0.25), with the step corrected
+to 0.019 degrees. At ss the extracted ring gives 600.00 MHz in band 31 at the search's second probe (0.45 V),
+the secant's next step landed on that probe within the search's 0.1 mV cache, and the oscillator gain came
+out zero, so the trim stopped on an infinite vctrl. The search now stops the secant when its step falls
+within the cache, and the trim refuses a gain that is not negative (tests in tests/test_loop.py). That fix
+has not been run on the ss corner yet. The model comparison inside the lock bench stopped at tt and ff on
+the transconductor deck's 600 s time-out, with three lock benches and the model bench sharing the cores, so
+model_error_pct was not printed. Block decks of the model now have the same 3600 s time-out as transients.

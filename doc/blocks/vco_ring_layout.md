@@ -67,6 +67,10 @@ spec and faults passed, lef, rebuilt and goals not applicable):
   1785.1 at ff, against at least 600.
 - faults: fault_layout was caught by spec:ring_fmax, 93.5 to 195.0 MHz (below).
 
+The buffers of commit 5faa254 load each phase more heavily. The same configuration in the whole
+`bash .ci/run` on a clean clone of commit 3f32e08 ended in SIGNOFF PASS again, with ring_fmax at 1198.5 MHz
+(tt), 878.2 (ss) and 1565.1 (ff), and fault_layout caught (68.2 to 142.3 MHz).
+
 The ring bench runs the ring alone on vreg at the corner's vdd, in band 31 with vctrl held at 0.30 V
 through 10 kohm of rppd and 1 pF of cap_cmim. Every phase drives its qbuf, with a serializer input on
 out, qbuf_dummy on aux and the top netlist's wire estimates, as the row names the buffer loads. It

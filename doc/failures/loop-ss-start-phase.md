@@ -2,7 +2,7 @@
 
 The lock bench places the first reference edge 20 degrees from the lock point of its sampler fit. At ss on
 the extracted ring the run started 35.4 degrees from the phase it settled at in the whole CI run on commit
-87c92a4, and 41.6 degrees in a hand run at commit ca77c13
+87c92a4, and 41.6 degrees in a hand run at commit ca77c13 (a hand run simulates the schematic ring of ip/)
 (`python3 benches/lock.py --corner ss --workdir build/lock`), which read locked = 0 with 7.27 degrees of
 the settling left in the step residual. The transconductor's held difference stayed near -0.35 V for the
 first microsecond.
