@@ -64,7 +64,7 @@ def main():
     lag_mv = 1e3 * loop.helper_pull(lag_waves, lags)
     helper_right = lead_mv < 0 < lag_mv
 
-    result = loop.figures(bench, waves, TARGET, main_run)
+    result = loop.figures(bench, waves, TARGET, main_run, placement["lock_deg"])
     with open(bench.workdir / "phase_error.csv", "w") as handle:
         handle.write("edge_s,phase_error_deg,held_v,vctrl_v\n")
         for edge, error in zip(result["edges"], result["error"]):
@@ -100,6 +100,7 @@ def main():
     print(f"cycle_slips = {loop.cycle_slips(result['error'])}")
     print(f"step_residual_deg = {decision['step_residual_deg']:.3f}")
     print(f"move_deg = {decision['move_deg']:.3f}")
+    print(f"lock_offset_deg = {decision['offset_deg']:.2f}")
     print(f"freq_error_ppm = {decision['freq_error'] * 1e6:.1f}")
     print(f"helper_lead_mv = {lead_mv:.2f}")
     print(f"helper_lag_mv = {lag_mv:.2f}")

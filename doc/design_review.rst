@@ -163,9 +163,12 @@ the benches' own figures.
      - high
      - lock.locked needs the 25 ps step corrected within 1 degree and less than 0.25 degrees of move over
        the last 16 cycles. Runs start from the settled state with the filter's integrating node at vctrl.
-       Fixed. With the sub-sampling pump held off, the first cut's tt deck reads locked = 0 (doc/lock.md).  On the
-       extracted ring, in the whole CI run on commit 3f32e08, tt locks, ff misses by 0.001 degrees of move,
-       and ss stopped in the band search on a bug fixed since (pending, lock_corners).
+       Fixed. With the sub-sampling pump held off, the first cut's tt deck reads locked = 0 (doc/lock.md).
+       On the extracted ring the same control read locked = 1, because the samplers' kick held the ring
+       17 degrees from the detector's lock point (doc/failures/loop-negative-control-kick.md), so locked
+       now also needs the settled phase within 5 degrees of that lock point, and the control then reads
+       locked = 0. The figures at each corner on the extracted ring are in the README (pending,
+       lock_corners).
      - Rows lock_typical and lock_corners (bench lock).
    * - R12
      - A band change moves the ring's current by up to 40%, and the search counts while vreg recovers.
@@ -192,3 +195,107 @@ the benches' own figures.
        catcher, doc/blocks/ldo.md). Fixed: vreg peaks at 1.301, 1.303 and 1.316 V (tt, ss, ff) with the
        extracted ring as the load, in `signoff sim signoff/bauquad.toml vreg_peak` on commit ab11b89.
      - Row vreg_peak (bench vreg_peak, light and full load).
+
+Review of the drawn ring and the rescaled loop
+----------------------------------------------
+
+A reading of the netlists, benches, model and logic on the extracted ring, by hand calculation, with one
+.noise run of the tuning converter. Every finding below is open: the fixes change the ring's tuning, the
+loop's gain and the model, and each row that covers one is on the pending list with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - R15
+     - At ss the loop sees Kvco of -0.83 to -2.15 GHz/V through the tuning converter, whose input-referred
+       noise (33 nV/rtHz white, 52 nV/rtHz at 1 MHz) and the filter's 3 kohm put integrated jitter far
+       over 10 ps.
+     - high
+     - Open. The tuning is split into a fine path of small, nearly constant gain and a slow centering
+       path on the band fingers, and the jitter budget counts each path as a source of its own. Neither
+       the split nor the budget is built (pending, jitter_rms and review_two_path).
+     - Row jitter_rms at ss (bench model, each source printed). The tuning rows on the extracted ring.
+   * - R16
+     - Kpd (0.56 to 1.79 V/rad) times gm (2.3 to 3.3 uS) spans four to one across corners and bands, and
+       the model uses the 600 MHz Kpd for every ratio. The ss step falls to 0.83 of the step at the first
+       edge where the model's falls to 0.96.
+     - high
+     - Open. The model measures Kpd, gm per pulse and Kvco in each ratio's own band, and pll_ctrl
+       calibrates the loop's gain after the band search (pending, bandwidth_min, bandwidth_max,
+       model_agreement and review_gain_calibration).
+     - Rows bandwidth_min, bandwidth_max and phase_margin at every corner, ratio and window end.
+   * - R17
+     - The overshoot catcher trips about 18 mV above vreg, and the search's downward band steps overshoot by
+       about as much as an upward step droops.
+     - medium
+     - Open. The catcher must act only during fast start and shortly after, and the band-step bench must
+       take the steps 16 to 24, 24 to 16 and 16 to 8 (pending, ldo_band_step and review_catcher_steps).
+     - Row ldo_band_step with steps up and down at every corner. The model's regulator assertions.
+   * - R18
+     - The model takes the dead zone, the PFD's reset and the regulator's settling, droop and recovery from
+       typed tables, so a slip in pfd, dzpump or ldo moves none of its figures.
+     - medium
+     - Open. The model bench must measure each of them at the corner from short decks (pending,
+       review_typed_model).
+     - The model bench's printed parameters, and fault_circuit aimed at one of those blocks.
+   * - R19
+     - The cycle after a sampler edge adds about 1.9 degrees to the quadrature error, and the same kick
+       makes the ring drift 5 to 6 degrees a reference period at the lock point.
+     - medium
+     - Open. A smaller hold with the transfer ratio kept, the kick balanced across the four phases, and
+       525 MHz benched beside 450 and 600 MHz (pending, quad_error_mismatch and review_sampler_kick).
+     - Rows quad_error_mismatch and quad_error_corners at 450, 525 and 600 MHz.
+
+Review of the two-path plan
+---------------------------
+
+A reading of the plan for the split tuning and the calibrated loop, by hand calculation. None of it is built
+yet (pending, review_two_path).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - T1
+     - The centering integrator adds a zero at its unity gain times Kc/Kf, which lands on the filter's
+       zero and leaves 22 to 34 degrees of margin hot after a cold calibration.
+     - high
+     - Open. The zero sits at or below 3 kHz at the largest Kc/Kf, and the model holds the third
+       integrator.
+     - Rows phase_margin and bandwidth with the centering path in the model, at both temperature ends.
+   * - T2
+     - The calibration's first count was taken on the search's last trial band, which is the chosen band
+       or the one above.
+     - high
+     - Open. Both counts are taken on the chosen band.
+     - A logic bench case whose last search step clears bit 0.
+   * - T3
+     - The preset drove vctrl through up to 10 kohm, so the count could neither settle nor resolve Kvco
+       in 2 us.
+     - high
+     - Open. vctrl and the filter's integrating node are preset together from 1 kohm or less, at both
+       window ends, the prescaler's edges are counted, and the transconductor gets a 3-bit trim.
+     - The logic bench's calibration cases and the model's printed spread after the trim.
+   * - T4
+     - An honest count through 10 kohm takes 21 to 28 us from reset.
+     - high
+     - Open. With T3's preset and 64 cycles at each end the calibration takes 2.6 us, 18.1 us in all.
+     - Row lock_time in the model's cold starts.
+   * - T5
+     - A floating centering node drifts out of every recovery path during a long loss of reference at
+       125 C.
+     - medium
+     - Open. The node returns to its preset on loss of reference, and the sequence restarts from the
+       search.
+     - The logic bench's loss-of-reference case and a model run with a long outage at 125 C.

@@ -262,8 +262,14 @@ def free_errors(ppm, start=8.0):
     return np.mod(error + 180.0, 360.0) - 180.0
 
 
+def held_at(error, window=16):
+    """Circular mean of the last window, so that a test of another bound holds the lock point."""
+    radians = np.radians(error[-window:])
+    return float(np.degrees(np.arctan2(np.sin(radians).mean(), np.cos(radians).mean())))
+
+
 def test_lock_when_step_corrected():
-    result = lock_decision(loop_errors(), 600.3e6, F_OUT, BEFORE)
+    result = lock_decision(loop_errors(), 600.3e6, F_OUT, BEFORE, 12.0)
     assert result["locked"] is True
     assert abs(result["step_residual_deg"]) < 0.01
     assert result["move_deg"] < 0.01
@@ -274,7 +280,7 @@ def test_free_ring_keeps_the_step():
     # Passes the former test (under 1 degree over 16 edges, 0.1%), fails on the step
     error = free_errors(2.0)
     assert np.ptp(error[-16:]) < 1.0
-    result = lock_decision(error, F_OUT * (1 + 2e-6), F_OUT, BEFORE)
+    result = lock_decision(error, F_OUT * (1 + 2e-6), F_OUT, BEFORE, held_at(error))
     assert result["locked"] is False
     assert result["move_deg"] < 0.25
     assert result["step_residual_deg"] == pytest.approx(STEP_DEG + 97 * 0.00576, abs=0.01)
@@ -283,7 +289,8 @@ def test_free_ring_keeps_the_step():
 def test_free_ring_drifting_back_over_the_step():
     # Slow enough by 19 ppm to undo the step by the end, so only the move catches it
     ppm = -STEP_DEG / AFTER * F_REF / (360.0 * F_OUT) * 1e6
-    result = lock_decision(free_errors(ppm), F_OUT * (1 + ppm * 1e-6), F_OUT, BEFORE)
+    error = free_errors(ppm)
+    result = lock_decision(error, F_OUT * (1 + ppm * 1e-6), F_OUT, BEFORE, held_at(error))
     assert result["locked"] is False
     assert abs(result["step_residual_deg"]) < 1.0
     assert result["move_deg"] == pytest.approx(15 * STEP_DEG / AFTER, rel=1e-3)
@@ -291,7 +298,8 @@ def test_free_ring_drifting_back_over_the_step():
 
 @pytest.mark.parametrize("ppm", [-300.0, -40.0, -3.0, 3.0, 40.0, 300.0])
 def test_free_ring_fails_at_any_error(ppm):
-    result = lock_decision(free_errors(ppm), F_OUT * (1 + ppm * 1e-6), F_OUT, BEFORE)
+    error = free_errors(ppm)
+    result = lock_decision(error, F_OUT * (1 + ppm * 1e-6), F_OUT, BEFORE, held_at(error))
     assert result["locked"] is False
 
 
@@ -299,7 +307,7 @@ def test_free_ring_fails_at_any_error(ppm):
 def test_lock_step_residual_bound(residual, locked):
     error = loop_errors()
     error[-16:] += residual
-    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE, 12.0)
     assert result["step_residual_deg"] == pytest.approx(residual, abs=0.01)
     assert result["locked"] is locked
 
@@ -313,7 +321,7 @@ def test_lock_step_residual_bound(residual, locked):
 def test_lock_move_bound(phase, locked):
     error = loop_errors(lock=0.0)
     error[-16:] = phase
-    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE, 0.0)
     assert result["move_deg"] == pytest.approx(np.ptp(phase), abs=1e-3)
     assert result["locked"] is locked
 
@@ -322,7 +330,7 @@ def test_lock_point_near_half_period():
     # Errors either side of -180/+180 are one settled phase, not a move
     error = np.mod(loop_errors(lock=179.9) + 180.0, 360.0) - 180.0
     error[-16:] = np.where(np.arange(16) % 2, 179.95, -179.95)
-    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE, 179.9)
     assert result["locked"] is True
     assert result["move_deg"] == pytest.approx(0.1, abs=1e-6)
 
@@ -332,7 +340,7 @@ def test_lock_cycle_slip_then_still_moving():
     error = loop_errors(lock=-52.0)
     error[3:6] = [139.0, -80.0, -75.0]
     error[-16:] += np.linspace(0.0, 0.88, 16)
-    result = lock_decision(error, F_OUT, F_OUT, BEFORE)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE, -52.0)
     assert result["locked"] is False
     assert result["move_deg"] == pytest.approx(0.88, abs=0.01)
 
@@ -345,24 +353,57 @@ def test_lock_cycle_slip_then_still_moving():
     ([598e6, 602e6], 0.0, True),
 ])
 def test_lock_frequency_tolerance(freq, error, locked):
-    result = lock_decision(loop_errors(), freq, F_OUT, BEFORE)
+    result = lock_decision(loop_errors(), freq, F_OUT, BEFORE, 12.0)
     assert result["freq_error"] == pytest.approx(error, abs=1e-6)
     assert result["locked"] is locked
 
 
 def test_lock_limits_are_parameters():
     error = free_errors(2.0)
-    assert lock_decision(error, F_OUT, F_OUT, BEFORE, max_residual_deg=6.5)["locked"] is True
-    assert lock_decision(error, F_OUT, F_OUT, BEFORE, max_move_deg=0.05,
+    assert lock_decision(error, F_OUT, F_OUT, BEFORE, held_at(error),
+                         max_residual_deg=6.5)["locked"] is True
+    assert lock_decision(error, F_OUT, F_OUT, BEFORE, held_at(error), max_move_deg=0.05,
                          max_residual_deg=6.5)["locked"] is False
+
+
+@pytest.mark.parametrize("lock_point, offset, locked", [
+    (16.9, -4.9, True),
+    (7.1, 4.9, True),
+    (17.1, -5.1, False),
+    (6.9, 5.1, False),
+])
+def test_lock_offset_bound(lock_point, offset, locked):
+    result = lock_decision(loop_errors(), F_OUT, F_OUT, BEFORE, lock_point)
+    assert result["offset_deg"] == pytest.approx(offset, abs=0.01)
+    assert result["locked"] is locked
+
+
+def test_lock_offset_across_half_period():
+    # Settled at 179.9 degrees against a lock point at -177 is 3.1 degrees, not 356.9
+    error = np.mod(loop_errors(lock=179.9) + 180.0, 360.0) - 180.0
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE, -177.0)
+    assert result["offset_deg"] == pytest.approx(-3.1, abs=0.01)
+    assert result["locked"] is True
+
+
+def test_ring_held_away_from_the_lock_point():
+    # The samplers' kick with the pump off: the step is corrected and the phase is still, but
+    # 17 degrees from where the detector balances its pump
+    error = loop_errors(lock=-49.1)
+    result = lock_decision(error, F_OUT, F_OUT, BEFORE, -32.2)
+    assert abs(result["step_residual_deg"]) < 0.01 and result["move_deg"] < 0.01
+    assert result["offset_deg"] == pytest.approx(-16.9, abs=0.01)
+    assert result["locked"] is False
 
 
 @pytest.mark.parametrize("case", [
     "short", "empty", "nan", "nan freq", "no freq", "zero freq", "zero target", "window 1",
-    "float window", "before too early", "after too short", "float before",
+    "float window", "before too early", "after too short", "float before", "no lock point",
+    "nan lock point", "two lock points",
 ])
 def test_lock_rejects_bad_input(case):
     phase, freq, target, before, window = loop_errors(), F_OUT, F_OUT, BEFORE, 16
+    lock_point = 12.0
     if case == "short":
         phase = phase[:BEFORE + 15]
     elif case == "empty":
@@ -387,8 +428,14 @@ def test_lock_rejects_bad_input(case):
         before = phase.size - 15
     elif case == "float before":
         before = float(BEFORE)
+    elif case == "no lock point":
+        lock_point = None
+    elif case == "nan lock point":
+        lock_point = np.nan
+    elif case == "two lock points":
+        lock_point = [12.0, 13.0]
     with pytest.raises(MeasureError):
-        lock_decision(phase, freq, target, before, window=window)
+        lock_decision(phase, freq, target, before, lock_point, window=window)
 
 
 # STEP RESPONSE AND MODEL AGREEMENT

@@ -682,7 +682,7 @@ def helper_pull(waves, run):
     return end - start
 
 
-def figures(bench, waves, target, run, window=16, spur_cycles=32):
+def figures(bench, waves, target, run, lock_point_deg, window=16, spur_cycles=32):
     time_axis = waves["time"]
     stop = time_axis[-1]
     period_ref = 1 / REF_HZ
@@ -692,7 +692,8 @@ def figures(bench, waves, target, run, window=16, spur_cycles=32):
     error = measure.phase_error_deg(edges, time_axis, ring, 1 / target)
     before_step = int(np.count_nonzero(edges < run.step_at))
     frequency = measure.frequency(time_axis, ring, 0.0, stop - window * period_ref, stop)
-    decision = measure.lock_decision(error, frequency, target, before_step, window=window)
+    decision = measure.lock_decision(error, frequency, target, before_step, lock_point_deg,
+                                     window=window)
     response = measure.step_response_deg(error, before_step, window=window)
     last = time_axis > stop - spur_cycles * period_ref
     fired = bool(np.max(waves["v(fire)"][last]) > bench.vdd / 2)

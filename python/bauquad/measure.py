@@ -193,11 +193,15 @@ def circular_mean_deg(degrees):
     return float(np.degrees(np.arctan2(np.sin(radians).mean(), np.cos(radians).mean())))
 
 
-def lock_decision(phase_err_deg, freq_hz, target_hz, before_step, window=16, max_move_deg=0.25,
-                  max_residual_deg=1.0, freq_tol=1e-3):
+def lock_decision(phase_err_deg, freq_hz, target_hz, before_step, lock_point_deg, window=16,
+                  max_move_deg=0.25, max_residual_deg=1.0, freq_tol=1e-3, max_offset_deg=5.0):
     """Lock verdict from the phase errors at every reference edge, of which the first before_step
-    come before the reference steps, and the mean frequency over the last window."""
+    come before the reference steps, and the mean frequency over the last window. The loop must
+    also hold the phase within max_offset_deg of lock_point_deg, where the sub-sampling detector
+    balances its pump, because a ring held by another force settles elsewhere."""
     phase = _array("phase_err_deg", phase_err_deg)
+    lock_point_deg = _scalar("lock_point_deg", lock_point_deg)
+    max_offset_deg = _scalar("max_offset_deg", max_offset_deg, positive=True)
     freq = _array("freq_hz", freq_hz, allow_scalar=True)
     if np.any(freq <= 0.0):
         raise MeasureError("freq_hz must be positive")
@@ -219,10 +223,11 @@ def lock_decision(phase_err_deg, freq_hz, target_hz, before_step, window=16, max
     move_deg = float(recent.max() - recent.min())
     residual_deg = float(recent.mean() - deviation[before_step - window:before_step].mean())
     freq_error = float((freq.mean() - target_hz) / target_hz)
+    offset_deg = float(wrap_deg(circular_mean_deg(phase[-window:]) - lock_point_deg))
     locked = (move_deg < max_move_deg and abs(residual_deg) <= max_residual_deg
-              and abs(freq_error) <= freq_tol)
+              and abs(freq_error) <= freq_tol and abs(offset_deg) <= max_offset_deg)
     return {"locked": bool(locked), "move_deg": move_deg, "step_residual_deg": residual_deg,
-            "freq_error": freq_error}
+            "freq_error": freq_error, "offset_deg": offset_deg}
 
 
 def step_response_deg(phase_err_deg, before_step, window=16):

@@ -3,8 +3,11 @@
 The lock bench (benches/lock.py, bench lock in signoff/bauquad.toml) closes the whole loop on transistors at
 one corner and judges whether it reaches and holds lock. It runs the top netlist with every block as its
 schematic, the reference through 50 ohm with 150 ps edges, and each output loaded by a serializer clock input
-(sg13g2_inv_1 with 3 fF) and 20 fF of wire. Every figure below comes from ngspice runs of the schematic with
-estimated wire loads. None comes from the model or an extracted layout.
+(sg13g2_inv_1 with 3 fF) and 20 fF of wire. Under signoff (`make lock` or a whole signoff run) the ring
+is the drawn ring's capacitance-only extraction with its fingers joined, and every other block is its
+schematic with estimated wire loads. A hand run of `python3 benches/lock.py --corner <corner>` takes every
+netlist from ip/, so it simulates the schematic ring. Each set of results below names which of the two it
+ran. None comes from the model.
 
 ## Steps
 
@@ -45,6 +48,7 @@ lock.locked is 1 when every test below holds.
 |---|---|---|
 | The step has been corrected: mean phase error over the last 16 reference cycles against its mean over the 16 cycles before the step | step_residual_deg | within 1 degree |
 | The phase error is still over the last 16 cycles (maximum minus minimum) | move_deg | less than 0.25 degrees |
+| The loop holds the phase where the sub-sampling detector balances its pump: mean phase error over the last 16 cycles against lock_point_deg | lock_offset_deg | within 5 degrees |
 | Mean frequency over the last 16 cycles | freq_error_ppm | within 1000 ppm of 600 MHz |
 | fire stays low over the last 32 cycles | fired | 0 |
 | The helper pulls the right way with the reference early and late | helper_lead_mv, helper_lag_mv | lead below 0, lag above 0 |
@@ -53,11 +57,20 @@ The phase error is read at each rising crossing of ref_in against the nearest ri
 ck0 - ck180, positive when the ring leads. A free ring either keeps the 5.4 degree step, or its frequency
 error undoes the step and it then moves more than 0.25 degrees over 16 cycles, so no free ring passes.
 
+A ring that something other than the sub-sampling pump holds in phase passes those tests, and the lock
+offset catches it. The samplers' kick on the ring pulls its phase toward a point of its own, so with the
+pump held off the ring trimmed for the lock point stays locked to the reference 17 degrees away from it
+(negative control below). A helper parked at the dead zone's edge (design review R2) would also settle away
+from the detector's lock point. The run at a steady phase finds the lock point within about 1 degree of
+where the loops with the pump on settled (0.46 degrees at tt on the extracted ring, 0.9 and 0.14 degrees in
+the hand runs of attempt 5 in doc/attempts/loop.md), so 5 degrees leaves room for the placement's error.
+
 The bench also prints the following figures, which no row judges.
 
 | Figure | Meaning |
 |---|---|
 | phase_start_deg | phase error at the first edge, less the mean over the last 16 cycles |
+| lock_offset_deg | mean phase error over the last 16 cycles less lock_point_deg, judged in the verdict above |
 | cycle_slips | whole ring cycles gained or lost over the run |
 | lock_point_deg | lock point from the run at a steady phase, as a phase error |
 | lock_point_fit_deg | lock point from the sweep's sampler fit and the pump's balance |
@@ -210,28 +223,43 @@ sits above the ring's mid-swing (design review R10).
 
 ## Negative control
 
-We ran the tt closed-loop deck once by hand with the sub-sampling pump held off (en_ss low from the start)
-and everything else unchanged, then judged it with the bench's own verdict:
+Each control runs the closed-loop deck of a lock bench by hand with the sub-sampling pump held off (en_ss
+low from the start, which stops pul and so the pump, while the samplers still sample) and everything else
+unchanged, and judges it with the bench's own verdict:
 
 ```
 mkdir -p build/negative
 sed 's/^Ven_ss .*/Ven_ss en_ss 0 0/' build/signoff/bauquad.sim.lock/spec/lock/tt/closed_loop/deck.sp > build/negative/deck.sp
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/negative/
 (cd build/negative && PDK=ihp-sg13g2 ngspice -b deck.sp > ngspice.log)
-python3 benches/lock_verdict.py build/negative --corner tt
+python3 benches/lock_verdict.py build/negative --corner tt --lock-point <lock_point_deg of that bench>
 ```
 
-| Figure | Pump on (signoff sim, tt) | Pump held off |
-|---|---|---|
-| locked (closed loop alone, without the helper runs) | 1 | 0 |
-| cycle_slips | 0 | -2 |
-| step_residual_deg | 0.294 | 113.983 |
-| move_deg | 0.114 | 3.118 |
-| freq_error_ppm | -14.3 | 61.8 |
-| fired | 0 | 1 |
+On the extracted ring, the deck is the one of `signoff sim signoff/bauquad.toml lock --corner tt` on commit
+227f1e1 (bench 2,030 s, lock_point_deg -32.17), and the control took 1,311 s. The figures in the first two
+columns come from the verdict as it stood then, without the lock offset.
 
-The helper alone keeps the frequency within 62 ppm, so the frequency test passes, but the phase wanders and
-the dead zone lets pulses through. The verdict reads the run as unlocked on three counts.
+| Figure | Pump on | Pump held off | Pump on, with the lock offset | Pump held off, with the lock offset |
+|---|---|---|---|---|
+| cycle_slips | 0 | 0 | 0 | 0 |
+| step_residual_deg | 0.195 | 0.231 | 0.195 | 0.231 |
+| move_deg | 0.098 | 0.119 | 0.098 | 0.119 |
+| freq_error_ppm | -9.2 | -30.8 | -9.2 | -30.8 |
+| fired | 0 | 0 | 0 | 0 |
+| lock_offset_deg | | | 0.46 | -16.95 |
+| locked (closed loop alone, without the helper runs) | 1 | 1 | 1 | 0 |
+
+With the pump held off, vctrl stays within 0.5347 to 0.5350 V, the helper never fires, and yet the ring
+holds its phase near -49 degrees and pulls back there after the 25 ps step. The samplers' kick at every
+reference edge depends on where the edge meets the ring, so it acts as a second phase detector that pulls
+the ring a little each period (design review R19). The bench trims vctrl for the ring to hold its phase
+at the lock point, so that pull is enough to hold it. The verdict without the lock offset passed this run,
+and the lock offset was added to it (doc/failures/loop-negative-control-kick.md). With the pump on, the
+loop settles at -31.7 to -32.4 degrees, where the detector balances its pump.
+
+The first cut's tt deck, on the schematic, read locked = 0 with the pump held off under the verdict of that
+time: the phase wandered (step_residual_deg 113.983, move_deg 3.118, two cycle slips) and the dead zone let
+pulses through (fired 1). Its samplers were smaller and had no equalizer.
 
 ## Run time
 

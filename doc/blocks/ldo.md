@@ -116,7 +116,7 @@ Regulator and bias together draw 0.464 mW besides the ring at tt (overhead_mw of
 - vreg_peak is met at tt, ss and ff with the catcher, with 4 mV of margin at ff. After the catcher lets go vreg dips below its level at light load (to about 1.08 V at ff in a scratch run) before it settles, and a gentler release of the catcher is the next step.
 - The catcher's offset is a hand estimate and its mismatch was not simulated. An offset below zero would make it pull on the gate in regulation.
 - The loop's phase margin was not rerun after the pass device was doubled to w=6000u. Only the transient benches above were run with it, and an AC check at 0.3 and 3 mA is still to be done.
-- ldo_psrr was not run at the crossings.
+- ldo_psrr at the crossings, with the catcher and the extracted ring as the load, reads -39.1 dB (ss_cold) and -44.1 dB (ff_hot) against -33 dB (`signoff sim benches/crossings.toml ldo_psrr --corner ss_cold,ff_hot -j 2` on commit 227f1e1).
 
 ## ldo_start at the crossings
 

@@ -132,8 +132,14 @@ repair. These figures are of the first cut on the schematic ring.
 
 With the sizes of attempt 6 in the quad attempts (commit 6442e00) on the extracted ring, `make crossings
 BLOCK=qbuf` (7 min 12 s) read 48.34% to 51.05% at ss_cold (bands 24 and 14, ring crossing 0.32 and 0.25 V)
-and 51.60% to 53.80% at ff_hot (bands 29 and 18), inside the window at both. The present sizes have not been
-run at the crossings.
+and 51.60% to 53.80% at ff_hot (bands 29 and 18), inside the window at both.
+
+The kept sizes of commit 5faa254 were run at the crossings on commit 227f1e1 (`signoff sim
+benches/crossings.toml qbuf --corner ss_cold,ff_hot -j 2`, 3 min 16 s, extracted ring). ss_cold read 49.53% to
+52.02% (band 27 at 575.3 MHz and band 17 at 447.0 MHz). ff_hot read 55.33% to 55.42% in band 31, which
+reaches only 542.2 MHz at the bench's vctrl of 0.55 V, and 53.37% to 53.46% in band 21 at 438.2 MHz. The
+first is just over the 55% limit and is listed in signoff/pending (qbuf_duty_crossing). The ring's low level
+at ff_hot reads 0.095 to 0.129 V, the highest of any corner or crossing.
 
 ## Settling
 

@@ -110,6 +110,19 @@ pul_ratio come from the pump under the real sampler and pulser.
 
 gm spans -15% to +16% over the corners, mainly from the rppd corners and kT/q in the pair.
 
+## Crossings
+
+`signoff sim benches/crossings.toml sscp --corner ss_cold,ff_hot -j 2` on the extracted ring and the
+transconductor of commit 227f1e1 met every row at both crossings.
+
+| Figure | ss_cold | ff_hot | Limit |
+|---|---|---|---|
+| gm_us, gm_450_us | 2.865, 2.897 | 2.412, 2.374 | 2.0 to 3.3 |
+| gm_pulse_us, gm_pulse_450_us | 2.180, 1.999 | 2.312, 2.331 | |
+| linear_v, linear_450_v | 0.35, 0.35 | 0.40, 0.40 | at least 0.25 |
+| spread_pct, spread_450_pct | 2.86, 2.77 | 8.20, 8.21 | at most 20 |
+| cm_v, cm_450_v | 0.388, 0.422 | 0.490, 0.380 | |
+
 ## Notes
 
 - gm_pulse_us is the charge delivered into a held vctrl during one pul, from the real sampler and

@@ -94,6 +94,27 @@ on the ring at vreg 1.2 V and vctrl 0.55 V.
 The 450 MHz gain at ff is under its limit. The ring's lowest bands swing least, and the equalized
 transfer keeps only three quarters of the sample. It is listed in signoff/pending.
 
+## Crossings
+
+`signoff sim benches/crossings.toml sspd --corner ss_cold,ff_hot -j 2` on the extracted ring and the sampler
+of commit 227f1e1 (the bench's band search at vctrl 0.55 V, as at the corners) gave the figures below.
+
+| Figure | ss_cold | ff_hot | Limit |
+|---|---|---|---|
+| band (600 MHz), frequency | 29, 599.5 MHz | 31, 543.7 MHz | |
+| kpd_v_per_rad | 1.086 | 0.696 | 0.9 to 1.5 |
+| carry_pct | 0.0004 | 0.0010 | at most 5 |
+| droop_mv | 14.31 | 0.34 | at most 5 |
+| band (450 MHz), frequency | 17, 448.0 MHz | 22, 449.0 MHz | |
+| kpd_450_v_per_rad | 0.713 | 1.020 | 0.9 to 1.5 |
+| droop_450_mv | 9.02 | 0.10 | at most 5 |
+
+- At ss_cold the hold droops 14.3 mV in the 600 MHz band and 9.0 mV in the 450 MHz band, against 5 mV, and
+  the 450 MHz gain falls to 0.71 V/rad. Both are listed in signoff/pending (corner_crossings).
+- At ff_hot band 31 reaches only 543.7 MHz at vctrl 0.55 V, so the bench's 600 MHz figures were taken at
+  that frequency. The ring reaches 600 MHz there only below the middle of the window, which is the missing
+  band margin of design review R16. The gain of 0.70 V/rad is at 543.7 MHz.
+
 ## The offset at ff
 
 The lock bench's placement sweep at ff read held differences from -0.16 to +0.90 V. On this bench the

@@ -172,6 +172,26 @@ NMOS branch turns on late, and band 0, which the search never keeps at that cros
 12), tunes 1.68 times faster in its middle than at its ends. The ss_cold corner also gives the largest
 Kvco, -2005 MHz/V at 600 MHz.
 
+The same commands on commit 227f1e1, on the extracted ring with the bandgap regulator and the buffers of
+commit 5faa254 as loads (20 min for both crossings side by side), gave the figures below.
+
+| Figure | ss_cold (ss, -40 C) | ff_hot (ff, 125 C) |
+|---|---|---|
+| vreg (V) | 1.1885 | 1.2115 |
+| fmin_mhz, fmax_mhz | 95.1, 994.7 | 118.8, 842.9 |
+| fmax at the low end of vreg, fmin at its high end (MHz) | 964.0, 110.9 | 804.1, 126.5 |
+| overlap_pct | 98.8 | 97.1 |
+| tuning_slope_ratio | 1.468 | 1.279 |
+| drift_up_pct, drift_down_pct | 59.8, 68.7 | 40.5, 55.6 |
+| kvco_600_mhz_per_v | -1760 | -1246 |
+| kvreg_mhz_per_v | -346 | -302 |
+| ring_cross_v_450, ring_cross_v_600 | 0.276, 0.367 | 0.374, 0.460 |
+| ring_high_share_450, _600 | 0.941, 0.955 | 0.907, 0.920 |
+| ring_low_share_450, _600 | 0.037, 0.055 | 0.081, 0.110 |
+
+Every figure keeps its row at both crossings except ring_low_600 at ff_hot, 0.110 of vreg against 0.1, the
+same miss as at ss (0.104) with the larger buffers. It is listed in signoff/pending (corner_crossings).
+
 ## Negative controls
 
 Each control is a scratch copy of ip/ with one change, run by hand at tt with
