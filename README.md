@@ -33,23 +33,26 @@ ring. The jitter budget and the logic's flow are not built yet.
 ## Results
 
 Figures at each corner (tt 27 C, vdd 1.2 V, vdda 1.5 V; ss 125 C, 1.14 V, 1.425 V; ff -40 C, 1.26 V,
-1.575 V), from one whole `bash .ci/run` on a clean clone at commit 3f32e08 (`signoff run` on
-signoff/bauquad.toml and signoff/vco_ring.toml). The source column says what was simulated. "Extracted ring"
-means the drawn ring's capacitance-only extraction (fingers joined) with every other block on its schematic;
-every bench that holds the ring runs it so, including the regulator's benches, whose load is the ring.
-"Schematic" means hand-written netlists with estimated wire loads, and "model" the linear loop and the
-real-number model on parameters that the model bench measures on the same netlists.
-`make lock CORNER=<corner>` or `make bench BLOCK=<block> CORNER=<corner>` gives a figure by hand.
+1.575 V), from one whole `bash .ci/run` on a clean clone at commit abc6cf2 (`signoff run` on
+signoff/bauquad.toml and signoff/vco_ring.toml), which exited 0 with SIGNOFF OPEN for the product and
+SIGNOFF PASS for the drawn ring. The source column says what was simulated. "Extracted ring" means the drawn
+ring's capacitance-only extraction (fingers joined) with every other block on its schematic; every bench
+that holds the ring runs it so, including the regulator's benches, whose load is the ring. signoff's report
+marks those rows "schematic", because the other blocks in them are. "Schematic" means hand-written netlists
+with estimated wire loads, and "model" the linear loop and the real-number model on parameters that the
+model bench measures on the same netlists. `make lock CORNER=<corner>` or `make bench BLOCK=<block>
+CORNER=<corner>` gives a figure by hand.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (lock.locked) | 1 | 1 | stopped | 0 | extracted ring |
-| Step left uncorrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.198, 0.098 |  | 0.019, 0.251 | extracted ring |
-| Start from the settled phase (deg) | 20 planned | 19.5 |  | 18.9 | extracted ring |
-| Reference spur (dBc) | at most -35 | -41.2 |  | -39.9 | extracted ring |
+| Lock on transistors (lock.locked) | 1 | 1 | 1 | 0 | extracted ring |
+| Step left uncorrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.195, 0.098 | -0.495, 0.029 | 0.024, 0.289 | extracted ring |
+| Settled phase from the detector's lock point (deg) | within 5 | 0.46 | 0.47 | 0.67 | extracted ring |
+| Start from the settled phase (deg) | 20 planned | 19.4 | 20.0 | 19.6 | extracted ring |
+| Reference spur (dBc) | at most -35 | -41.2 | -40.4 | -39.9 | extracted ring |
 | Power, both rails, 600 MHz (mW) | at most 20 | 4.36 | | | extracted ring |
-| Model against transistors on the 25 ps step (%) | at most 20 | not printed |  | not printed | model and extracted ring |
-| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 52.9 |  | 50.7 | extracted ring |
+| Model against transistors on the 25 ps step (%) | at most 20 | 17.3 | 30.8 | 13.1 | model and extracted ring |
+| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 52.85 to 52.93 | 56.90 to 57.02 | 50.68 to 50.75 | extracted ring |
 | Quadrature error, worst cycle (deg) | at most 2.5 | 1.233 | 1.315 | 0.762 | extracted ring |
 | Quadrature error, 20 mismatch samples at tt (deg) | at most 2.5 | 3.10 (2 of 20 over) | | | extracted ring |
 | Drawn ring alone, highest band at vctrl 0.3 V (MHz) | at least 600 | 1198.5 | 878.2 | 1565.1 | extracted ring |
@@ -68,18 +71,16 @@ real-number model on parameters that the model bench measures on the same netlis
 | Transconductor gm (uS) | 2.0 to 3.3 | 2.65 | 2.31 | 3.34 | extracted ring |
 | Helper silent window, ref leads and div leads (ns) | 1.3 to 3 | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
-| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.44 to 3.74 (a) | 1.05 to 1.85 | 2.04 to 7.00 | model |
-| Phase margin (deg) | at least 50 | 62.5 to 64.5 (a) | 62.7 to 65.5 | 56.1 to 63.7 | model |
+| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.43 to 3.71 | 1.05 to 1.85 | 2.04 to 7.00 | model |
+| Phase margin (deg) | at least 50 | 62.5 to 64.5 | 62.7 to 65.5 | 56.1 to 63.7 | model |
 | Lock time from reset (us) | at most 20 | 15.1 | 15.1 | 15.1 | model |
-| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.04 (a) | 6.50 | 5.65 | model |
+| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.03 | 6.50 | 5.65 | model |
 
-That run ended in SIGNOFF FAIL after 4,347 s, on two bench faults that were fixed afterwards and have not
-been run through a whole signoff yet. At ss the lock bench stopped in its band search (a zero oscillator gain
-when the secant's step landed on its own probe), so the ss column of the closed-loop rows is empty. The
-transconductor deck inside the model bench ran past its 600 s time-out at tt in the model bench and inside
-the tt and ff lock benches, so the model comparison was not printed and the tt model rows came from
-`signoff sim signoff/bauquad.toml model --corner tt,ss,ff -j 3` on commit 50a71c8, marked (a). The
-hand runs of the lock bench in doc/attempts/loop.md (attempt 6) lock at ss on the schematic ring.
+The lock verdict also holds the settled phase within 5 degrees of the sub-sampling detector's lock point.
+The closed-loop deck of the tt lock bench with the sub-sampling pump held off, run once by hand, read
+locked = 0 with it (the samplers' kick held the ring 17 degrees away) and locked = 1 without it (doc/lock.md).
+At ff the loop corrects the step but keeps a ripple of 0.29 degrees, over the 0.25 allowed. Integrated
+jitter and the logic's slack are not measured, because the jitter budget and the flow are not built.
 
 The full list of what is not met or not built, with reasons, is signoff/pending, which CI prints.
 
@@ -150,8 +151,8 @@ Wall-clock times with the stock ngspice 45 on the 8-core machine.
 
 | Run | Time | Notes |
 |---|---|---|
-| `bash .ci/run` on a clean clone | 4,347 s (72 min) at commit 3f32e08 | over the 60 minutes asked (pending, ci_time); the three lock benches set it |
-| `make lock CORNER=<corner>` | 2,830 s (tt) and 3,033 s (ff) in the whole run at commit 3f32e08 | over the plan's 25 minutes; its minutes are 90 |
-| `make model CORNER=<corner>` | 8 to 11 min alone, over 15 min in the whole run | its minutes are 45 |
+| `bash .ci/run` on a clean clone | 4,504 s (75 min) of wall time and 527 core-minutes of CPU (user 523.8, system 3.3) at commit abc6cf2 | over the 60 minutes asked (pending, ci_time); CPU time bounds it at 66 minutes on 8 cores, so a machine with fewer cores takes longer in proportion |
+| `make lock CORNER=<corner>` | 2,693 s (tt), 2,508 s (ss) and 2,860 s (ff) in that run; 2,030 s at tt alone | over the plan's 25 minutes; its minutes are 90 |
+| `make model CORNER=<corner>` | 737 to 986 s in that run | its minutes are 45 |
 | `make bench BLOCK=vco` | about 8 min a corner | |
 | `make logic` | about 25 s | |

@@ -139,6 +139,13 @@ mended) and the first tt run of the new verdict.
 - The first pump pulses acted on the held difference that the settling run had left (0.61 V at tt), which
   pushed the phase 12 degrees away before the loop took over.
 
+## Results on the extracted ring
+
+In the whole `bash .ci/run` on a clean clone of commit abc6cf2 the bench locked at tt and ss and not at ff,
+where the step was corrected to 0.024 degrees but a ripple of 0.289 degrees with a period of four to five
+reference cycles stayed over the last 16 cycles. Every corner settled within 0.7 degrees of its lock point.
+The figures of every step at each corner are in doc/attempts/loop.md (the whole run on commit abc6cf2).
+
 ## Results on the repaired blocks
 
 One run of `signoff sim signoff/bauquad.toml lock --corner tt` on the schematic of the repaired blocks (the

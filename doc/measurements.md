@@ -7,7 +7,7 @@ The closed-loop figures (lock.locked, lock.ref_spur_dbc, lock.power_mw, lock.out
 | crossings(t, v, level, direction=+1) | times where v crosses level, rising (+1) or falling (-1) |
 | frequency(t, v, level, t_start, t_stop) | frequency in Hz |
 | phase_error_deg(ref_edges, t, v_diff, period) | ring phase error in degrees, one value per reference edge |
-| lock_decision(phase_err_deg, freq_hz, target_hz, before_step, window=16, max_move_deg=0.25, max_residual_deg=1.0, freq_tol=1e-3) | dict with locked, move_deg, step_residual_deg and freq_error |
+| lock_decision(phase_err_deg, freq_hz, target_hz, before_step, lock_point_deg, window=16, max_move_deg=0.25, max_residual_deg=1.0, freq_tol=1e-3, max_offset_deg=5.0) | dict with locked, move_deg, step_residual_deg, freq_error and offset_deg |
 | step_response_deg(phase_err_deg, before_step, window=16) | phase error from the step on, less its settled mean before the step |
 | model_error_pct(transistor, model, step_deg) | largest gap between two step responses in percent of the step |
 | duty_pct(t, v, level, t_start, t_stop) | share of time above level over whole periods, in percent |
@@ -37,10 +37,11 @@ The closed loop runs with a reference that steps 25 ps (5.4 degrees at 600 MHz) 
 - The step has been corrected. The mean phase error over the last 16 reference cycles lies within 1 degree of its mean over the 16 cycles before the step (step_residual_deg).
 - Over the last 16 phase errors the maximum minus the minimum is less than 0.25 degrees (move_deg).
 - The mean of the given frequencies is within 0.1% of the target (600 MHz), inclusive.
+- The circular mean of the last 16 phase errors lies within 5 degrees of lock_point_deg, the phase at which the sub-sampling detector balances its pump (offset_deg). A ring held in phase by the samplers' kick or by the helper settles elsewhere.
 
 A free ring keeps the step, and one whose frequency error undoes the step by the end moves too far over the last 16 cycles. The move bound allows at most 1.6 degrees of drift between the two windows, about 97 cycles apart, so no free ring passes both tests.
 
-The phase errors are taken about the circular mean of the 16 errors before the step, so a lock point near ±180 degrees does not read as moving. The returned freq_error is signed, (mean - target) / target. Fewer than 16 phase errors on either side of the step raise MeasureError.
+The phase errors are taken about the circular mean of the 16 errors before the step, so a lock point near ±180 degrees does not read as moving. The returned freq_error is signed, (mean - target) / target. Fewer than 16 phase errors on either side of the step, or a lock point that is missing or not one finite number, raise MeasureError.
 
 ## Step response and model agreement
 

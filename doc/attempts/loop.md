@@ -202,3 +202,38 @@ within the cache, and the trim refuses a gain that is not negative (tests in tes
 has not been run on the ss corner yet. The model comparison inside the lock bench stopped at tt and ff on
 the transconductor deck's 600 s time-out, with three lock benches and the model bench sharing the cores, so
 model_error_pct was not printed. Block decks of the model now have the same 3600 s time-out as transients.
+
+## The whole run on commit abc6cf2
+
+No value of the loop was changed after attempt 6. The whole `bash .ci/run` on a clean clone of commit
+abc6cf2 ran the lock bench on the extracted ring at every corner, with the band search's fix and the lock
+verdict that also holds the settled phase within 5 degrees of the detector's lock point (doc/lock.md).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl (V) | 31, 0.5365 | 31, 0.4500 | 22, 0.5453 |
+| kvco_mhz_per_v | -1723.3 | -1229.0 | -1663.1 |
+| pump_balance_mv, vctrl_shift_mv | 36.6, 0.155 | -8.9, -0.970 | 60.4, -0.140 |
+| lock_point_deg (from the sweep) | -32.17 (-30.42) | -39.42 (-41.17) | -29.59 (-24.21) |
+| phase_start_deg | -19.43 | -19.95 | -19.63 |
+| cycle_slips | 0 | 0 | 0 |
+| step_residual_deg | 0.195 | -0.495 | 0.024 |
+| move_deg | 0.098 | 0.029 | 0.289 |
+| lock_offset_deg | 0.46 | 0.47 | 0.67 |
+| freq_error_ppm | -9.2 | -5.5 | -19.9 |
+| helper_lead_mv, helper_lag_mv | -6.04, 8.32 | -8.97, 12.23 | -6.31, 8.38 |
+| fired | 0 | 0 | 0 |
+| out_duty_pct | 52.85 to 52.93 | 56.90 to 57.02 | 50.68 to 50.75 |
+| power_mw, ref_spur_dbc | 4.362, -41.24 | 4.317, -40.37 | 4.614, -39.92 |
+| model_kpd_v_per_rad, model_gm_us | 1.214, 2.467 | 0.765, 2.512 | 1.452, 3.301 |
+| model_error_pct | 17.3 | 30.8 | 13.1 |
+| locked | 1 | 1 | 0 |
+| closed_loop_s, bench_s | 1,439, 2,693 | 1,383, 2,508 | 1,601, 2,860 |
+
+ss locks on the extracted ring, and every corner settles within 0.7 degrees of the lock point that the run at
+a steady phase found. ff corrects the step but keeps a ripple of 0.29 degrees peak to peak with a period of
+four to five reference cycles, so it misses its move bound. The ff loop's gain is the highest of the three
+(the model's bandwidth reaches 7.0 MHz there), and the samplers' kick acts on the ring as a second detector
+that the model does not hold, so the gain calibration and the smaller, balanced hold of design review R16
+and R19 are the next steps. model_error_pct now prints at every corner and misses at ss, where the
+transistors' step falls faster over the first edges than the model's.
