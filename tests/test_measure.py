@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from bauquad.measure import (  # noqa: E402
     MeasureError,
+    circular_mean_deg,
     crossings,
     frequency,
     duty_pct,
@@ -264,8 +265,7 @@ def free_errors(ppm, start=8.0):
 
 def held_at(error, window=16):
     """Circular mean of the last window, so that a test of another bound holds the lock point."""
-    radians = np.radians(error[-window:])
-    return float(np.degrees(np.arctan2(np.sin(radians).mean(), np.cos(radians).mean())))
+    return circular_mean_deg(error[-window:])
 
 
 def test_lock_when_step_corrected():
