@@ -1,0 +1,6 @@
+# TIMING REPAIR ON THE BUILT TREE
+set ::clock_tree_built 1
+read_sdc $::env(PLL_CTRL_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -124,3 +124,38 @@ The fault is entered in signoff/bauquad.toml as fault_logic on the row logic_ben
 ## Lint and synthesis
 
 `make lint` runs `verilator --lint-only -Wall` on rtl/, which is clean with one lint_off for the unused bits 7:5 of reg_wdata, and `yosys -p "read_slang rtl/*.sv; synth -top pll_ctrl"`, which must leave no latch. Yosys maps the design to 172 flip-flops and 717 other generic cells.
+
+## Flow
+
+pll_ctrl is placed and routed by the stock OpenROAD flow scripts on ihp-sg13g2 from flow/config.mk, with Yosys reading the RTL through read_slang. `make flow` (or the signoff bench flow, `python3 flow/run.py`) runs the flow from its own folder (build/flow by hand, the bench's folder under signoff), so nothing is written under FLOW_HOME. The flow is bounded at 25 minutes and uses two threads.
+
+flow/constraint.sdc sets these clocks and budgets:
+
+| Item | Value |
+|---|---|
+| ref_clk | 13.333 ns |
+| div_clk | 8 ns, the search's 1000 MHz into N = 8 |
+| fire | a clock of its own at 13.333 ns, for its Gray counter |
+| clock groups | ref_clk, div_clk and fire asynchronous to each other, because pll_sync holds every crossing |
+| uncertainty | 0.1 ns on every clock |
+| inputs (reset and register port) | 2.667 ns max, 0.2 ns min against ref_clk, driven by sg13g2_buf_4 |
+| outputs | 2.667 ns max, 0 ns min against ref_clk, 10 fF load |
+| derates | 0.95 early, 1.05 late |
+
+Clocks are propagated once the tree is built. The flow repairs both corners (CORNERS = slow fast, with the kit's 1.08 V 125 C and 1.32 V -40 C Liberty) and leaves timing repair after the tree to flow/post_cts.tcl, which reads the SDC again, repairs with a hold margin of 0.1 ns and legalises. The tree's leaves are clustered by 8 at most (Liberty's fanout limit), flow/tracks.tcl puts Metal1 to Metal5 on the cells' 0.48 by 0.42 um grid, flow/fastroute.tcl lowers the routing capacity by 0.3, and the fillers hold no decap cells.
+
+The flow's own reports mix the two corners in one session. The bench therefore times the routed netlist (6_final.v) with its extracted parasitics (6_final.spef, the platform's OpenRCX rules) in OpenSTA, one corner a session (flow/sta.tcl), and prints the worse of the two. The setup figure includes recovery checks and the hold figure removal checks. It then runs the logic bench on the routed netlist with the kit's cell models, zero delay (`benches/logic/run.py --gates NETLIST`, which `make gates` does on build/flow).
+
+Figures from `signoff sim signoff/bauquad.toml flow` on commit 67a9a69 with uncommitted changes (routed layout with extracted parasitics; the gate-level run on the routed netlist around the model). A run by hand with `python3 flow/run.py` on the same tree printed the same figures. Two runs of the bench took 186 and 195 s; `make flow` took 180 s and `make gates` 27 s.
+
+| Figure | slow | fast | Printed |
+|---|---|---|---|
+| setup slack (ns) | 2.8475 | 3.4640 | setup_slack_ns = 2.8475 |
+| hold slack (ns) | 0.2305 | 0.0967 | hold_slack_ns = 0.0967 |
+| route violations after detailed routing | | | route_violations = 0 |
+| core area (um2) | | | core_area_um2 = 50420.4 |
+| gate-level failures, unknown outputs | | | gate_failures = 0, gate_unknown_outputs = 0 |
+
+The worst setup path is a recovery check from the divider domain's reset synchroniser to a flop on the falling edge of div_clk, which has half a divider period. The design holds 172 flip-flops and 1,261 instances in all, fillers aside, at 40% utilisation of the core.
+
+Icarus warns ("sorry: ifnone with an edge-sensitive path") on the specify blocks of the kit's cell models. The bench runs without delays, so the warnings do not bear on it. As a negative control, the output buffer of dz in a copy of the routed netlist was replaced by an inverter, and the gate-level bench read failures = 15031 (18 of 19 cases failed).
