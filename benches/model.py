@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from bauquad import blocks, loop, loopmodel, measure, spice  # noqa: E402
+from bauquad import blocks, jitter, loop, loopmodel, measure, ringnoise, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 COLDSTART = ROOT / "model/coldstart.py"
@@ -17,6 +17,11 @@ COLDSTART_SECONDS = 600
 TARGET = 600e6
 ENDS = {"low": 0.30, "high": 0.80}
 PLAN_GAIN = 1.2 * 10e-6 * 12e3 * 100e6
+PLOT = ROOT / "benches/plot_phase_noise.py"
+
+# The jitter row is judged at ss alone. The noise runs take minutes, and the model's fault reruns the
+# bench at every corner, so they run where the row is.
+JITTER_CORNERS = ("ss",)
 
 
 def loop_gain_ratio(params, kvco):
@@ -90,8 +95,36 @@ def measure_blocks(bench, log):
     }
     extra = dict(kvco=kvco, ripple_deviation_hz=deviation, ripple_ring_hz=ripple_hz,
                  lock_deg=sampler["lock_deg"], common_v=sampler["common_v"], sscp=sscp,
-                 band=band, vctrl=vctrl, ring_ma=current * 1e3)
+                 band=band, vctrl=vctrl, ring_ma=current * 1e3, settled=settled)
     return params, extra
+
+
+def jitter_budget(bench, params, extra, log):
+    """Each source shaped by its own transfer and integrated over the band, at both window ends'
+    Kvco for N = 8; the worse end is printed."""
+    started = time.time()
+    sources, info = ringnoise.sources(bench, extra["band"], extra["vctrl"], extra["settled"], params,
+                                      log=log)
+    budgets = [jitter.budget(sources, loopmodel.Loop(params, ratio, point["kvco"]))
+               for (ratio, end), point in extra["kvco"].items() if ratio == 8]
+    if not budgets:
+        raise loopmodel.ModelError("no Kvco was measured for N = 8")
+    result = jitter.worst(budgets)
+    for name, value in jitter.figures(result):
+        print(f"{name} = {value:.3f}")
+    print(f"ring_l_1mhz_dbc = {info['l_1mhz_dbc']:.2f}")
+    print(f"ring_power_mw = {info['ring_power_w'] * 1e3:.3f}")
+    print(f"ring_fom_db = {info['fom_db']:.2f}")
+    print(f"ring_fom_limit_db = {info['fom_limit_db']:.2f}")
+    print(f"isf_kicks = {info['kicks']}")
+    print(f"noise_s = {time.time() - started:.0f}", flush=True)
+
+    # Plot input, kept beside the run for benches/plot_phase_noise.py
+    free = jitter.free_running_psd(sources, result["plot"]["freq_hz"])
+    jitter.write_json(result, bench.workdir / "noise_budget.json",
+                      extra={"corner": bench.corner, "free_running": free})
+    (bench.workdir / "noise_sources.json").write_text(
+        json.dumps(dict(sources=sources, info=info), indent=1, default=float) + "\n")
 
 
 def main():
@@ -99,6 +132,8 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/model")
     parser.add_argument("--cells", help="by hand, the folder of cells to use in place of ip/")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="by hand, stop after the block measurements and the linear loop")
     options = parser.parse_args()
     if options.corner:
         bench = spice.Bench.hand(options.corner, Path(options.workdir) / options.corner,
@@ -115,6 +150,13 @@ def main():
         return 1
     path = bench.workdir / "model_params.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
+
+    # The 600 MHz point and its settled state, for the supply sweep and the noise runs by hand
+    point = dict(band=extra["band"], vctrl=extra["vctrl"], ring_ma=extra["ring_ma"],
+                 kvco={f"n{ratio}_{end}": value for (ratio, end), value in extra["kvco"].items()},
+                 ripple_deviation_hz=extra["ripple_deviation_hz"],
+                 ripple_ring_hz=extra["ripple_ring_hz"], settled=extra["settled"])
+    (bench.workdir / "model_point.json").write_text(json.dumps(point, indent=1) + "\n")
 
     # LOOP CASES
     print(f"kpd_v_per_rad = {params['kpd_v_per_rad']:.4f}")
@@ -155,7 +197,17 @@ def main():
     print(f"ripple_deviation_khz = {extra['ripple_deviation_hz'] / 1e3:.2f}")
     print(f"error_transfer_5mhz = {error_at_ripple:.3f}")
     print(f"supply_jitter_pp_ps = {jitter * 1e12:.2f}")
+
+    # JITTER BUDGET, AN ESTIMATE FROM SIMULATED SENSITIVITIES
+    if bench.corner in JITTER_CORNERS:
+        try:
+            jitter_budget(bench, params, extra, log)
+        except (spice.SimulationError, measure.MeasureError, loopmodel.ModelError) as error:
+            print(f"# jitter budget failed: {error}", file=sys.stderr)
+            return 1
     print(f"measure_s = {time.time() - started:.0f}", flush=True)
+    if options.measure_only:
+        return 0
 
     # COLD START OF THE REAL-NUMBER MODEL
     if not COLDSTART.exists():

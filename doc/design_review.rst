@@ -218,8 +218,9 @@ loop's gain and the model, and each row that covers one is on the pending list w
        over 10 ps.
      - high
      - Open. The tuning is split into a fine path of small, nearly constant gain and a slow centering
-       path on the band fingers, and the jitter budget counts each path as a source of its own. Neither
-       the split nor the budget is built (pending, jitter_rms and review_two_path).
+       path on the band fingers, and the jitter budget counts each path as a source of its own. The
+       budget is built (doc/jitter.md) and confirms the case: 27.17 ps at ss, 25.74 ps of it from the
+       converter. The split is not built (pending, jitter_rms and review_two_path).
      - Row jitter_rms at ss (bench model, each source printed). The tuning rows on the extracted ring.
    * - R16
      - Kpd (0.56 to 1.79 V/rad) times gm (2.3 to 3.3 uS) spans four to one across corners and bands, and
@@ -243,7 +244,9 @@ loop's gain and the model, and each row that covers one is on the pending list w
      - medium
      - Open. The model bench must measure each of them at the corner from short decks (pending,
        review_typed_model).
-     - The model bench's printed parameters, and fault_circuit aimed at one of those blocks.
+     - The model bench's printed parameters, and a circuit fault aimed at one of those blocks. The
+       fault_circuit of today is aimed at the filter's preset divider (row preset_level), because no
+       model row moves with pfd, dzpump or ldo until the model measures them.
    * - R19
      - The cycle after a sampler edge adds about 1.9 degrees to the quadrature error, and the same kick
        makes the ring drift 5 to 6 degrees a reference period at the lock point.
