@@ -1,0 +1,7 @@
+# Block interfaces
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| pll | ref ck0 ck90 vdd vss |

@@ -1,0 +1,3 @@
+# Recorded sign-off tables
+
+Run: the small case's run
