@@ -418,23 +418,26 @@ def regulator_drift(bench, current):
 
 # SUPPLY RIPPLE
 
-def ripple_deviation(bench, band, vctrl, state, log=print):
+def ripple_deviation(bench, band, vctrl, state, log=print, ripple_hz=RIPPLE_HZ,
+                     periods=RIPPLE_PERIODS, step=None):
     """Peak frequency deviation of the ring on its regulator with a sine on vdda, from the
     regulator's settled state. vctrl sits on the filter, whose capacitors return to vreg."""
+    step = loop.STEP if step is None else step
     fit_from = RIPPLE_SETTLE
-    stop = fit_from + RIPPLE_PERIODS / RIPPLE_HZ
+    # Rounded as the tran line prints it, or the fit window can end past the record's last point.
+    stop = float(f"{fit_from + periods / ripple_hz:.12g}")
     run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=stop, state=state)
     body = loop.deck_body(run, bench)
     steady = "Vsupplya vdda 0 {vdda}"
     if steady not in body:
         raise BlockError("the deck has no vdda source to put the ripple on")
-    body = body.replace(steady, f"Vsupplya vdda 0 SIN({{vdda}} {RIPPLE_PP / 2:g} {RIPPLE_HZ:g} 0)")
-    body += f"\n.option tmax={loop.STEP:.3e}"
+    body = body.replace(steady, f"Vsupplya vdda 0 SIN({{vdda}} {RIPPLE_PP / 2:g} {ripple_hz:g} 0)")
+    body += f"\n.option tmax={step:.3e}"
     includes = loop.top_netlist(bench.workdir, reduced=True)
-    waves = bench.tran("ripple", body, loop.STEP, stop, RING_SIGNALS + ["v(vreg)", "v(vctrl)"],
+    waves = bench.tran("ripple", body, step, stop, RING_SIGNALS + ["v(vreg)", "v(vctrl)"],
                        includes=includes)
     deviation, mean = measure.frequency_deviation_hz(waves["time"], loop.ring_difference(waves), 0.0,
-                                                     RIPPLE_HZ, fit_from, stop)
+                                                     ripple_hz, fit_from, stop)
     vreg = waves["v(vreg)"][waves["time"] >= fit_from]
     log(f"ripple: ring {mean / 1e6:.2f} MHz, deviation {deviation / 1e3:.1f} kHz peak, "
         f"vreg {1e3 * (vreg.max() - vreg.min()):.2f} mV peak-to-peak")
