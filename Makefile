@@ -13,7 +13,8 @@ BENCHES_vco_ring := vco
 BENCHES_sscp := sscp sscp_settings
 benches = $(or $(BENCHES_$(BLOCK)),$(BLOCK))
 
-.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout extract layout-plot
+.PHONY: bench crossings lock model loop-behavioural swaps test signoff pending logic lint layout extract layout-plot \
+	flow gates sweep-supply datasheet phase-noise-plot
 
 bench:
 	@for b in $(benches); do signoff sim $(CONFIG) $$b --corner $(CORNER) || exit 1; done
@@ -47,6 +48,28 @@ pending:
 
 logic:
 	$(PYTHON) benches/logic/run.py --check
+
+# pll_ctrl through OpenROAD-flow-scripts at the slow and fast corners, then the logic bench on its
+# routed netlist
+flow:
+	$(PYTHON) flow/run.py
+
+gates:
+	$(PYTHON) benches/logic/run.py --check --gates build/flow/results/ihp-sg13g2/pll_ctrl/base/6_final.v \
+		--workdir build/gates
+
+# Supply-induced jitter against ripple frequency at every corner (doc/supply_sweep.md)
+sweep-supply:
+	$(PYTHON) benches/sweep_supply.py --corner tt,ss,ff
+
+# The datasheet from the last signoff run's tables, or from the record of the named run
+datasheet:
+	$(PYTHON) tools/datasheet.py --output $(or $(DATASHEET),doc/datasheet.md)
+
+# The budget's densities from a model bench run at ss (by default a hand run into build/model)
+NOISE_BUDGET ?= build/model/ss/noise_budget.json
+phase-noise-plot:
+	$(PYTHON) benches/plot_phase_noise.py $(NOISE_BUDGET) doc/plots/phase_noise_ss.png
 
 # A latch would show up as a DLATCH or SR cell after synthesis.
 lint:

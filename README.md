@@ -28,7 +28,9 @@ has a real-number model in model/, joined around the real pll_ctrl for the cold 
 python/bauquad/loopmodel.py holds the linear loop. The ports, levels and polarities are in doc/interfaces.md,
 each block has a note in doc/blocks/, and doc/design_review.rst is the table of the design review's findings.
 The ring and its band switches are drawn (layout/vco_ring.py), and every loop bench simulates the extracted
-ring. The jitter budget and the logic's flow are not built yet.
+ring. pll_ctrl goes through the stock OpenROAD flow (flow/), and python/bauquad/jitter.py is the jitter budget,
+an estimate from the ring's impulse sensitivity and the blocks' .noise runs (doc/jitter.md). The datasheet,
+doc/datasheet.md, is generated from a whole signoff run by `make datasheet`.
 
 ## Results
 
@@ -112,7 +114,8 @@ kind analog). Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` me
 failed is on the pending list.
 
 It also needs ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog, Verilator and Yosys (with
-read_slang), Magic and Netgen (which signoff runs for the drawn ring), a Python with the klayout module in
+read_slang), OpenROAD-flow-scripts with its ihp-sg13g2 platform under $FLOW_HOME (OpenROAD and OpenSTA for the
+flow bench), Magic and Netgen (which signoff runs for the drawn ring), a Python with the klayout module in
 $PYTHON_EXE, all present on the project's machines, and python3 with numpy, pytest and matplotlib.
 
 ## Set-up and test
@@ -137,6 +140,11 @@ signoff/ (the drawn ring's beside the product's) and prints the pending list. It
 | `make model CORNER=tt` | the block measurements, the linear loop and the cold start of the real-number model |
 | `make logic` | pll_ctrl's self-checking bench on Icarus around the real-number model |
 | `make lint` | Verilator's lint and a Yosys synthesis of pll_ctrl that must hold no latch |
+| `make flow` | pll_ctrl through OpenROAD-flow-scripts at the slow and fast corners, as signoff's flow bench runs it: slack, route violations, area, and the logic bench on the routed netlist |
+| `make gates` | the logic bench on the routed netlist of the last `make flow` |
+| `make sweep-supply` | supply-induced jitter against ripple frequency (10 kHz to 10 MHz) at every corner, into doc/supply_sweep.md and doc/plots/supply_sweep.png |
+| `make phase-noise-plot` | doc/plots/phase_noise_ss.png from the jitter budget of a model bench run at ss (NOISE_BUDGET names its file) |
+| `make datasheet` | doc/datasheet.md from the last signoff run's tables, or from the recorded run in doc/results/ |
 | `make loop-behavioural CORNER=tt` | the loop on the blocks' bench models (not refitted to the repaired blocks) |
 | `make swaps CORNER=tt` | the loop moved from bench models to transistors one block at a time, tabulated in doc/swaps.md |
 | `make test` | the tests of the project's measurements and runners |
