@@ -59,7 +59,7 @@ gates:
 		--workdir build/gates
 
 # Supply-induced jitter against ripple frequency at every corner (doc/supply_sweep.md)
-sweep-supply:
+sweep-supply: extract
 	$(PYTHON) benches/sweep_supply.py --corner tt,ss,ff
 
 # The datasheet from the last signoff run's tables, or from the record of the named run

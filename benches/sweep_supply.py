@@ -211,8 +211,6 @@ def static_point(bench, inputs, log):
 def extracted_cells(root=ROOT):
     """build/cells_extracted: ip/ with the drawn ring's joined extraction in place of vco_ring."""
     folder = root / "build/cells_extracted"
-    if (folder / "vco_ring.spice").exists():
-        return folder
     joined = root / "build/extracted/vco_ring_joined.spice"
     if not joined.exists():
         raise SweepError(f"{joined} is missing (make extract)")

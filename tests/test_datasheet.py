@@ -250,3 +250,23 @@ def test_project_record(tmp_path):
     assert rows["lock_corners"]["result"] == "missed"
     assert rows["quad_error_mismatch"]["tt"] == "3.101 (worst of 20 samples, sample 12)"
     assert rows["supply_jitter_stretch"]["result"] == "met (stretch)"
+
+
+def set_stretch_note(case, text):
+    path = case / "doc/results/report.json"
+    report = json.loads(path.read_text())
+    notes = report["checks"]["spec"]["notes"]
+    notes[:] = [note for note in notes if not note.startswith("stretch row supply_stretch,")]
+    notes.append(text)
+    path.write_text(json.dumps(report))
+
+
+def test_stretch_row_without_limit_reads_measured(case):
+    set_stretch_note(case, "stretch row supply_stretch, measured: 6.5 ps (no limit) at tt")
+    assert table(made(case))["supply_stretch"]["result"] == "measured (stretch)"
+
+
+def test_stretch_row_with_an_unknown_verdict_fails(case):
+    set_stretch_note(case, "stretch row supply_stretch, judged: 6.5 ps at tt")
+    result, text = run(case)
+    assert result.returncode != 0 and "report.json" in result.stderr and text is None

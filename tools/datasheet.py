@@ -207,10 +207,11 @@ def stretch_verdicts(notes):
 
 
 def verdict_word(path, name, text):
-    for word in ("met", "missed", "not measured"):
+    # A stretch row with no limit (logic_area) is only measured.
+    for word in ("met", "missed", "not measured", "measured"):
         if text == word or text.startswith(word + " "):
             return word
-    fail(path, f"the verdict {text!r} of {name} is not met, missed or not measured")
+    fail(path, f"the verdict {text!r} of {name} is not met, missed, measured or not measured")
 
 
 def load_report(path, rows, values, config_name):
