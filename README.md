@@ -35,9 +35,13 @@ doc/datasheet.md, is generated from a whole signoff run by `make datasheet`.
 ## Results
 
 Figures at each corner (tt 27 C, vdd 1.2 V, vdda 1.5 V; ss 125 C, 1.14 V, 1.425 V; ff -40 C, 1.26 V,
-1.575 V), from one whole `bash .ci/run` on a clean clone at commit abc6cf2 (`signoff run` on
-signoff/bauquad.toml and signoff/vco_ring.toml), which exited 0 with SIGNOFF OPEN for the product and
-SIGNOFF PASS for the drawn ring. The source column says what was simulated. "Extracted ring" means the drawn
+1.575 V), from one whole `bash .ci/run` on a clean clone at commit 0596e07 (`signoff run` on
+signoff/bauquad.toml and signoff/vco_ring.toml), which gave SIGNOFF OPEN for the product (48 of 61 rows, every
+failure on the pending list) and SIGNOFF PASS for the drawn ring. That run exited 1 on its last step, the
+datasheet, whose generator did not know a stretch row without a limit; the next commit fixed the generator,
+which then made doc/datasheet.md from that run's tables (kept in doc/results/); `make datasheet` and
+`make test` (652 passed) were run again in the same clone on the fixed commit.
+The source column says what was simulated. "Extracted ring" means the drawn
 ring's capacitance-only extraction (fingers joined) with every other block on its schematic; every bench
 that holds the ring runs it so, including the regulator's benches, whose load is the ring. signoff's report
 marks those rows "schematic", because the other blocks in them are. "Schematic" means hand-written netlists
@@ -73,16 +77,26 @@ CORNER=<corner>` gives a figure by hand.
 | Transconductor gm (uS) | 2.0 to 3.3 | 2.65 | 2.31 | 3.34 | extracted ring |
 | Helper silent window, ref leads and div leads (ns) | 1.3 to 3 | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 | schematic |
 | Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
+| Logic setup and hold slack, worst of the slow and fast corners, 5% derate (ns) | at least 0 | 2.848, 0.097 | | | routed logic with extracted parasitics |
+| Logic route violations, core area (um2) | 0, reported | 0, 50,420 | | | routed logic |
+| Logic bench on the routed netlist, failures and unknown outputs | | 0, 0 | | | routed netlist, zero delay |
 | Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.43 to 3.71 | 1.05 to 1.85 | 2.04 to 7.00 | model |
 | Phase margin (deg) | at least 50 | 62.5 to 64.5 | 62.7 to 65.5 | 56.1 to 63.7 | model |
 | Lock time from reset (us) | at most 20 | 15.1 | 15.1 | 15.1 | model |
 | Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.03 | 6.50 | 5.65 | model |
+| Integrated jitter at 600 MHz, 10 kHz to 37.5 MHz (ps rms, estimate) | at most 10 | | 27.27 | | model, extracted ring and block .noise |
 
 The lock verdict also holds the settled phase within 5 degrees of the sub-sampling detector's lock point.
 The closed-loop deck of the tt lock bench with the sub-sampling pump held off, run once by hand, read
 locked = 0 with it (the samplers' kick held the ring 17 degrees away) and locked = 1 without it (doc/lock.md).
-At ff the loop corrects the step but keeps a ripple of 0.29 degrees, over the 0.25 allowed. Integrated
-jitter and the logic's slack are not measured, because the jitter budget and the flow are not built.
+At ff the loop corrects the step but keeps a ripple of 0.29 degrees, over the 0.25 allowed.
+
+The integrated jitter is an estimate from the ring's impulse sensitivity and the blocks' .noise runs
+(doc/jitter.md). At ss the tuning converter alone gives 25.8 ps of the 27.3, as design review R15 found,
+because it tunes every band finger with a Kvco near 1 GHz/V; the ring gives 5.5 ps thermal and 5.4 ps
+flicker. The split tuning is the remedy. The supply sweep (doc/supply_sweep.md) meets the 5 MHz row, but the
+same ripple at 0.5 to 2 MHz gives up to 134 ps peak-to-peak at ss, where the regulator rejects only about
+-20 dB; that is on the pending list too.
 
 The full list of what is not met or not built, with reasons, is signoff/pending, which CI prints.
 
@@ -159,8 +173,10 @@ Wall-clock times with the stock ngspice 45 on the 8-core machine.
 
 | Run | Time | Notes |
 |---|---|---|
-| `bash .ci/run` on a clean clone | 4,504 s (75 min) of wall time and 527 core-minutes of CPU (user 523.8, system 3.3) at commit abc6cf2 | over the 60 minutes asked (pending, ci_time); CPU time bounds it at 66 minutes on 8 cores, so a machine with fewer cores takes longer in proportion |
-| `make lock CORNER=<corner>` | 2,693 s (tt), 2,508 s (ss) and 2,860 s (ff) in that run; 2,030 s at tt alone | over the plan's 25 minutes; its minutes are 90 |
-| `make model CORNER=<corner>` | 737 to 986 s in that run | its minutes are 45 |
+| `bash .ci/run` on a clean clone | 5,401 s (90 min) of wall time and 578 core-minutes of CPU (user 574.6, system 3.5) at commit 0596e07; its last 28 minutes shared the machine with a `signoff run --release` at the lowest priority | over the 60 minutes asked (pending, ci_time); CPU time bounds it at 72 minutes on 8 cores, so a machine with fewer cores takes longer in proportion |
+| `make lock CORNER=<corner>` | 2,981 s (tt), 2,792 s (ss) and 3,235 s (ff) in that run; 2,030 s at tt alone | over the plan's 25 minutes; its minutes are 90 |
+| `make model CORNER=<corner>` | 1,078 s (tt), 1,410 s (ss, with 359 s of noise runs for the jitter budget) and 860 s (ff) in that run | its minutes are 45 |
+| `make flow` | 179 s in that run (flow, two timing runs and the gate-level bench) | two threads |
+| `make sweep-supply` | 1,888 s with the model bench's files in build/model, three runs side by side | |
 | `make bench BLOCK=vco` | about 8 min a corner | |
 | `make logic` | about 25 s | |
