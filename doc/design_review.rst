@@ -68,6 +68,8 @@ First review
      - medium
      - The regulator is designed for -33 dB at 5 MHz with at least 300 pF on vreg. Fixed.
      - Row ldo_rejection (bench ldo_psrr, every corner). Row supply_jitter (bench model, every corner).
+       `make sweep-supply` (doc/supply_sweep.md) from 10 kHz to 10 MHz, which finds -20 dB at ss and up
+       to 134 ps peak-to-peak between 0.5 and 2 MHz (pending, supply_sweep_midband).
    * - R8
      - A 50 ps step clipped the transconductor, so the model comparison saw a nonlinear response.
      - medium

@@ -56,6 +56,12 @@ thermal limit for rings of 164.0 dB at 125 C (from L >= 7.33 kT/P (f0/df)^2, "Ph
 CMOS Ring Oscillators", section on the minimum phase noise). The estimate sits 12 dB inside the limit, as
 a practical ring should, so the ISF and the device noise are not off by a large factor.
 
+The whole `bash .ci/run` on a clean clone of commit 0596e07 ran the same budget in signoff's model bench at ss
+and printed jitter_rms_ps = 27.267 (tuning converter 25.836, ring 5.472 thermal and 5.406 flicker, filter
+resistor 3.278, regulator 2.292, transconductor 0.912, samplers 0.050). It is 0.4% above the hand run, whose
+header and cells are built by the hand bench rather than by signoff; the difference was not traced. The noise
+runs took 359 s there.
+
 ![Phase noise by source at ss](plots/phase_noise_ss.png)
 
 doc/plots/phase_noise_ss.png is made by `make phase-noise-plot NOISE_BUDGET=build/model_j/ss/noise_budget.json`
