@@ -354,6 +354,10 @@ Every row of signoff/pending, with its reason. Keys NAME:CHECK:ITEM are signoff'
 - `time_step`: loop.STEP is 40 ps, 42 steps a cycle at 600 MHz, under the 50 a cycle that frequency work asks for; the supply sweep at 50 steps a cycle reads the ring's 5 MHz deviation at ff as 46.4 kHz against the model bench's 40.8 kHz (6.42 against 5.65 ps peak-to-peak), at tt and ss within 0.6%
 - `supply_sweep_low`: the 10 kHz and 100 kHz rows of the supply sweep are quasi-static (two settled runs at vdda plus and minus 10 mV); at 500 kHz, the lowest transient, the quasi-static deviation is 0.06 to 0.08 of the transient's, and no transient below 500 kHz has shown where the quasi-static figure starts to hold
 
+### Release
+
+- `release_refusals`: `signoff run signoff/bauquad.toml --release` on a clean clone of commit 0596e07 failed its spec check (48 of 61) on the 13 rows that are open above, because a release takes no open row: jitter_rms, quad_error_mismatch, bandwidth_min, bandwidth_max, lock_corners, model_agreement, sampler_gain, sampler_gain_450, sscp_gm, sscp_gm_450, ring_low_600, ldo_band_step and qbuf_duty_loop; none of them has out_of_reach in the locked limits, and none yet has three recorded attempts with analysis that shows it out of reach (jitter_rms has one, and the split tuning, the calibrated loop and the regulator's redesign are still to come)
+
 ### Crossings
 
 - `corner_crossings`: every block's shortest bench has run at ss_cold and ff_hot (block notes); on commit 227f1e1 with the extracted ring (`signoff sim benches/crossings.toml <bench> --corner ss_cold,ff_hot -j 2`) sspd misses at ss_cold (droop 14.31 mV in the 600 MHz band and 9.02 mV in the 450 MHz band against 5, gain 0.713 V/rad at 450 MHz against 0.9) and at ff_hot (gain 0.696 V/rad, taken at 543.7 MHz because band 31 tops out there at the bench's vctrl of 0.55 V), and the ring's low level reads 0.110 of vreg at ff_hot in the 600 MHz band (ring_low_600, at most 0.1); sscp, ldo_psrr and the rest of the vco bench hold every row there
