@@ -356,7 +356,7 @@ Every row of signoff/pending, with its reason. Keys NAME:CHECK:ITEM are signoff'
 
 ### Release
 
-- `release_refusals`: `signoff run signoff/bauquad.toml --release` on a clean clone of commit 0596e07 failed its spec check (48 of 61) on the 13 rows that are open above, because a release takes no open row: jitter_rms, quad_error_mismatch, bandwidth_min, bandwidth_max, lock_corners, model_agreement, sampler_gain, sampler_gain_450, sscp_gm, sscp_gm_450, ring_low_600, ldo_band_step and qbuf_duty_loop; none of them has out_of_reach in the locked limits, and none yet has three recorded attempts with analysis that shows it out of reach (jitter_rms has one, and the split tuning, the calibrated loop and the regulator's redesign are still to come)
+- `release_refusals`: `signoff run signoff/bauquad.toml --release` on a clean clone of commit 0596e07 ended SIGNOFF FAIL (lock passed, faults 3 of 3 caught) on its spec check (48 of 61) on the 13 rows that are open above, because a release takes no open row: jitter_rms, quad_error_mismatch, bandwidth_min, bandwidth_max, lock_corners, model_agreement, sampler_gain, sampler_gain_450, sscp_gm, sscp_gm_450, ring_low_600, ldo_band_step and qbuf_duty_loop; none of them has out_of_reach in the locked limits, and none yet has three recorded attempts with analysis that shows it out of reach (jitter_rms has one, and the split tuning, the calibrated loop and the regulator's redesign are still to come)
 
 ### Crossings
 
