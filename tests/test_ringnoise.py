@@ -135,16 +135,9 @@ def test_split_flicker_recovers_white_and_one_over_f():
 # UNITS
 
 def test_units():
-    assert ringnoise.dbc_per_hz(2e-10) == pytest.approx(-100.0)
-    assert ringnoise.fom_limit(300.0) == pytest.approx(165.2, abs=0.05)
-    assert ringnoise.fom_limit(398.15) == pytest.approx(165.2 - 10 * math.log10(398.15 / 300), abs=0.05)
-    assert ringnoise.figure_of_merit(-100.0, 600e6, 1e6, 1e-3) == pytest.approx(155.563, abs=1e-3)
-    assert ringnoise.figure_of_merit(-100.0, 600e6, 1e6, 2e-3) == pytest.approx(152.553, abs=1e-3)
     assert ringnoise.resistor_psd(1e3, 300.0) == pytest.approx(1.6568e-17, rel=1e-3)
     assert ringnoise.sampled_white(1e-6, 75e6) == pytest.approx(2e-6 / 75e6)
     assert ringnoise.kelvin(125) == pytest.approx(398.15)
-    with pytest.raises(NoiseError):
-        ringnoise.dbc_per_hz(0.0)
 
 
 def test_held_variance_of_equal_capacitors():

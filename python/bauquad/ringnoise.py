@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure
+from . import jitter, loop, measure
 from .loopmodel import REF_HZ
 from .spice import SimulationError
 
@@ -31,7 +31,6 @@ STEPS_PER_CYCLE = 200
 PROBE_CYCLES = 12
 BIAS_POINTS = 32
 FOM_LIMIT_300K = 165.2
-ABIDI_FACTOR = 7.33
 RING_HZ = 600e6
 OFFSET_HZ = 1e6
 RING_RELTOL = 1e-4
@@ -54,25 +53,6 @@ def frequency_grid():
 
 def kelvin(temp_c):
     return float(temp_c) + KELVIN
-
-
-def dbc_per_hz(phase_psd):
-    """L(f) of a single-sided phase spectrum in rad^2/Hz, small-angle."""
-    phase_psd = np.asarray(phase_psd, dtype=float)
-    if np.any(phase_psd <= 0) or not np.all(np.isfinite(phase_psd)):
-        raise NoiseError("a phase spectrum must be positive and finite")
-    return 10 * np.log10(phase_psd / 2)
-
-
-def figure_of_merit(l_dbc, carrier_hz, offset_hz, power_w):
-    if not power_w > 0 or not carrier_hz > 0 or not offset_hz > 0:
-        raise NoiseError("the figure of merit needs a positive power, carrier and offset")
-    return -l_dbc + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / 1e-3)
-
-
-def fom_limit(temp_k):
-    """Best figure of merit of a ring, from L >= 7.33 kT/P (f0/df)^2."""
-    return -10 * math.log10(ABIDI_FACTOR * BOLTZMANN * temp_k / 1e-3)
 
 
 def resistor_psd(ohm, temp_k):
@@ -620,11 +600,11 @@ def sources(bench, band, vctrl, settled, params, log=print, origin="extracted ri
                                       thermal_share=float(one[0][at] / thermal[at]),
                                       flicker_share=float(one[1][at] / max(flick[at], 1e-300)))
     ring_hz = 1 / period
-    l_thermal = float(dbc_per_hz(thermal[at]))
-    l_total = float(dbc_per_hz(thermal[at] + flick[at]))
-    fom = figure_of_merit(l_total, ring_hz, freq[at], power)
-    fom_thermal = figure_of_merit(l_thermal, ring_hz, freq[at], power)
-    limit = fom_limit(temp_k)
+    l_thermal = float(jitter.phase_noise_dbc(thermal[at]))
+    l_total = float(jitter.phase_noise_dbc(thermal[at] + flick[at]))
+    fom = jitter.fom_db(thermal[at] + flick[at], freq[at], ring_hz, power)
+    fom_thermal = jitter.fom_db(thermal[at], freq[at], ring_hz, power)
+    limit = jitter.thermal_limit_fom_db(temp_k - KELVIN)
     log(f"noise: L(1 MHz) {l_total:.2f} dBc/Hz ({l_thermal:.2f} thermal), ring {power * 1e3:.3f} mW "
         f"at {ring_hz / 1e6:.2f} MHz, FoM {fom:.2f} dB ({fom_thermal:.2f} thermal) against the "
         f"limit {limit:.2f} dB at {temp_k:.1f} K")
