@@ -62,14 +62,16 @@ gates:
 sweep-supply: extract
 	$(PYTHON) benches/sweep_supply.py --corner tt,ss,ff
 
-# The datasheet from the last signoff run's tables, or from the record of the named run
+# The datasheet from the last signoff run's tables, or from the record of the named run. It draws
+# plots/phase_noise_ss.png beside itself from the same run's noise budget.
 datasheet:
 	$(PYTHON) tools/datasheet.py --output $(or $(DATASHEET),doc/datasheet.md)
 
-# The budget's densities from a model bench run at ss (by default a hand run into build/model)
-NOISE_BUDGET ?= build/model/ss/noise_budget.json
+# A model bench run's budget at ss for a look while designing (by default from `signoff sim`). It goes to
+# build/plots, because the datasheet's plot is drawn by the datasheet from its own run.
+NOISE_BUDGET ?= build/signoff/bauquad.sim.model/spec/model/ss/noise_budget.json
 phase-noise-plot:
-	$(PYTHON) benches/plot_phase_noise.py $(NOISE_BUDGET) doc/plots/phase_noise_ss.png
+	$(PYTHON) benches/plot_phase_noise.py $(NOISE_BUDGET) build/plots/phase_noise_ss.png
 
 # A latch would show up as a DLATCH or SR cell after synthesis.
 lint:

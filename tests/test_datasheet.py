@@ -1,5 +1,6 @@
 import json
 import shutil
+import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "datasheet.py"
 CASE = ROOT / "tests" / "cases" / "datasheet_small"
+BUDGET = "doc/results/model/ss/noise_budget.json"
+LIBERTY = "Slow and fast Liberty"
 
 
 def run(root, *options, output=None):
@@ -20,13 +23,27 @@ def run(root, *options, output=None):
 
 
 def table(text):
-    rows = {}
+    rows, header = {}, None
     for line in text.splitlines():
-        if line.startswith("| `"):
-            cells = [cell.strip() for cell in line.strip("|").split("|")]
-            rows[cells[0].split("`")[1]] = dict(zip(
-                ["row", "about", "limit", "unit", "tt", "ss", "ff", "result", "source"], cells))
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if line.startswith("| Row |"):
+            header = ["row", "about", "limit", "unit"] + cells[4:-2] + ["result", "source"]
+        elif line.startswith("| `"):
+            rows[cells[0].split("`")[1]] = dict(zip(header, cells))
     return rows
+
+
+def png_text(path):
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    chunks, offset = {}, 8
+    while offset < len(data):
+        length, kind = struct.unpack(">I4s", data[offset:offset + 8])
+        if kind == b"tEXt":
+            key, _, value = data[offset + 8:offset + 8 + length].partition(b"\0")
+            chunks[key.decode("latin-1")] = value.decode("latin-1")
+        offset += length + 12
+    return chunks
 
 
 @pytest.fixture
@@ -95,7 +112,8 @@ def test_stretch_row_is_marked(case):
 
 def test_row_without_values_reads_not_measured(case):
     text = made(case)
-    assert table(text)["jitter"]["result"] == "not measured"
+    assert table(text)["locked"]["result"] == "not measured"
+    assert table(text)["jitter"]["result"] == "missed"
     assert "Random jitter (jitter) is an estimate" in text
 
 
@@ -123,13 +141,16 @@ def test_sections_and_pending(case):
 
 def test_last_run_comes_before_the_record(case):
     last = case / "build/signoff/bauquad"
-    (last / "spec").mkdir(parents=True)
+    (last / "spec/model/ss").mkdir(parents=True)
     shutil.copy(case / "doc/results/report.json", last / "report.json")
     values = (case / "doc/results/values.csv").read_text().replace("gain,tt,5.0", "gain,tt,4.0")
-    (last / "spec/values.csv").write_text(values)
+    (last / "spec/values.csv").write_text(values.replace("jitter,ss,12.345", "jitter,ss,11.5"))
+    set_total(case, 11.5, last / "spec/model/ss/noise_budget.json")
     text = made(case)
     assert "build/signoff/bauquad" in text.splitlines()[0]
     assert table(text)["gain"]["tt"] == "4"
+    assert "(build/signoff/bauquad/spec/model/ss/noise_budget.json)" in text
+    assert "Its total, 11.500 ps rms" in text
 
 
 def test_last_run_without_values_fails(case):
@@ -155,7 +176,7 @@ def test_missing_plot_allowed_is_named(case):
 @pytest.mark.parametrize("name", [
     "doc/results/values.csv", "doc/results/report.json", "doc/results/README.md", "signoff/bauquad.limits.toml",
     "signoff/bauquad.toml", "signoff/pending", "doc/interfaces.md", "doc/registers.md", "README.md",
-    "doc/plots/lock_tt.png", "doc/plots/phase_noise_ss.png", "doc/supply_sweep.md"])
+    "doc/plots/lock_tt.png", BUDGET, "doc/supply_sweep.md"])
 def test_missing_input_fails(case, name):
     (case / name).unlink()
     result, text = run(case)
@@ -270,3 +291,112 @@ def test_stretch_row_with_an_unknown_verdict_fails(case):
     set_stretch_note(case, "stretch row supply_stretch, judged: 6.5 ps at tt")
     result, text = run(case)
     assert result.returncode != 0 and "report.json" in result.stderr and text is None
+
+
+# NOISE BUDGET AND ITS PLOT
+
+def set_total(case, total_ps, path=None):
+    budget = json.loads((case / BUDGET).read_text())
+    budget["total_s"] = total_ps * 1e-12
+    path = path or case / BUDGET
+    path.write_text(json.dumps(budget))
+
+
+def test_plot_is_drawn_from_the_runs_budget(case):
+    text = made(case, "--run", "run 7")
+    png = case / "out/plots/phase_noise_ss.png"
+    assert "![Phase noise by source](plots/phase_noise_ss.png)" in text
+    assert "noise budget in run 7 (doc/results/model/ss/noise_budget.json)" in text
+    assert "Its total, 12.345 ps rms, is the run's jitter (12.345 ps)." in text
+    chunks = png_text(png)
+    assert chunks["Source"] == "run 7"
+    assert chunks["Description"] == "total 12.345 ps rms"
+    assert chunks["Software"].startswith("benches/plot_phase_noise.py")
+
+
+# 12.345 ps is printed to 1 fs, so the budget may differ by half of it
+@pytest.mark.parametrize("total", [12.3454, 12.3446])
+def test_budget_within_the_rounding_passes(case, total):
+    set_total(case, total)
+    assert "Phase noise by source" in made(case)
+
+
+@pytest.mark.parametrize("total", [12.3456, 12.445, 12.3444, 12.248])
+def test_budget_that_disagrees_with_the_row_fails(case, total):
+    output = case / "out" / "datasheet.md"
+    png = case / "out/plots/phase_noise_ss.png"
+    png.parent.mkdir(parents=True)
+    output.write_text("old\n")
+    png.write_bytes(b"old")
+    set_total(case, total)
+    result, text = run(case, "--allow-missing-plots", output=output)
+    assert result.returncode != 0
+    assert "noise_budget.json" in result.stderr and "jitter = 12.345" in result.stderr
+    assert text == "old\n" and png.read_bytes() == b"old"
+
+
+def test_missing_budget_allowed_is_named(case):
+    (case / BUDGET).unlink()
+    text = made(case, "--allow-missing-plots")
+    assert "lacks the noise budget doc/results/model/ss/noise_budget.json" in text
+    assert "phase_noise_ss.png" not in text
+    assert not (case / "out/plots").exists()
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"total_s": 1.2345e-11', '"total_s": "12.345 ps"'),
+    ('"total_s": 1.2345e-11', '"total_s": -1.2345e-11'),
+    ('"total_s": 1.2345e-11', '"total_s": NaN'),
+    ('"total_s": 1.2345e-11', '"total": 1.2345e-11'),
+    ('"corner": "ss"', '"corner": "tt"'),
+    ('"total_psd"', '"total_density"'),
+    ('"rms_s": 1e-11', '"rms_s": "ten"'),
+    ("1e-09", "-1e-09"),
+    ("\n}", ""),
+    ("{", "["),
+])
+def test_garbled_budget_fails(case, old, new):
+    garble(case, BUDGET, old, new)
+    result, text = run(case, "--allow-missing-plots")
+    assert result.returncode != 0
+    assert "noise_budget.json" in result.stderr
+    assert text is None and not (case / "out/plots").exists()
+
+
+def test_budget_without_the_row_fails(case):
+    garble(case, "doc/results/values.csv", "jitter,ss,12.345,ps,schematic\n", "")
+    result, text = run(case)
+    assert result.returncode != 0
+    assert "no model.jitter_rms_ps at ss" in result.stderr and text is None
+
+
+def test_budget_named_by_option(case, tmp_path):
+    other = tmp_path / "noise_budget.json"
+    set_total(case, 12.345, other)
+    (case / BUDGET).unlink()
+    text = made(case, "--noise-budget", str(other))
+    assert f"({other})" in text
+
+
+# SLACK COLUMN
+
+def test_slacks_stand_in_their_own_column(case):
+    text = made(case)
+    rows = table(text)
+    for name, value in (("setup", "2.5"), ("hold", "0.1")):
+        assert rows[name][LIBERTY] == value
+        assert rows[name]["tt"] == rows[name]["ss"] == rows[name]["ff"] == ""
+    assert rows["gain"][LIBERTY] == "" and rows["gain"]["tt"] == "5"
+    assert LIBERTY not in rows["settle"]
+    assert "so setup and hold stand in the column" in text
+
+
+def test_slack_column_in_the_project_record(tmp_path):
+    output = tmp_path / "datasheet.md"
+    result, text = run(ROOT, "--values", str(ROOT / "doc/results/values.csv"), "--report",
+                       str(ROOT / "doc/results/report.json"), "--allow-missing-plots", output=output)
+    assert result.returncode == 0, result.stderr
+    rows = table(text)
+    assert rows["logic_setup_slack"][LIBERTY] == "2.8475" and rows["logic_setup_slack"]["tt"] == ""
+    assert rows["logic_hold_slack"][LIBERTY] == "0.0967" and rows["logic_hold_slack"]["tt"] == ""
+    assert rows["logic_route"]["tt"] == "0"

@@ -1,5 +1,7 @@
 import argparse
 import csv
+import decimal
+import importlib.util
 import json
 import math
 import os
@@ -14,6 +16,18 @@ CONFIG = "signoff/bauquad.toml"
 LAST_RUN = "build/signoff/bauquad"
 RECORD = "doc/results"
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+# The model bench writes its budget into its own run folder, spec/model/ss/ beside values.csv.
+NOISE_BUDGET = Path("model/ss/noise_budget.json")
+NOISE_CORNER = "ss"
+NOISE_FIGURE = "model.jitter_rms_ps"
+NOISE_PLOT = "phase_noise_ss.png"
+PLOTTER = ROOT / "benches/plot_phase_noise.py"
+
+# The flow times the routed logic on its own slow and fast Liberty and prints the worse, which
+# signoff files under tt.
+LIBERTY_FIGURES = {"flow.setup_slack_ns", "flow.hold_slack_ns"}
+LIBERTY_COLUMN = "Slow and fast Liberty"
 
 # SOURCE OF EACH BENCH
 # signoff's netlist column reads "schematic" for every bench that holds the extracted ring beside
@@ -54,9 +68,7 @@ PLOTS = [
      "Phase error of the closed loop on transistors at tt, from one `signoff sim signoff/bauquad.toml lock "
      "--corner tt` on the schematic of the repaired blocks at commit 326b542 (benches/plot_lock.py on the "
      "run's phase_error.csv). The extracted-ring runs of the results table are described in doc/lock.md."),
-    ("phase_noise_ss.png", "Phase noise by source",
-     "Phase noise at ss by source, drawn by `make phase-noise-plot` from the model bench's noise budget. "
-     "It is an estimate from simulated sensitivities, not a measured spectrum."),
+    (NOISE_PLOT, "Phase noise by source", None),  # drawn from the run's budget
     ("supply_sweep.png", "Supply sweep",
      "Supply-induced jitter against ripple frequency at every corner, from benches/sweep_supply.py "
      "(`make sweep-supply`). Its run is named with the table below."),
@@ -193,7 +205,7 @@ def load_values(path, rows, corners):
             fail(path, f"line {number}: unit {unit!r} of {name} is not the limit's "
                        f"{by_name[name].get('unit', '')!r}")
         sample = int(match.group(2)) if match.group(2) else None
-        values[name].append((match.group(1), sample, value, value_text(raw)))
+        values[name].append((match.group(1), sample, value, value_text(raw), raw))
     return values
 
 
@@ -280,6 +292,52 @@ def corner_cell(entries, row):
     return ", ".join(parts)
 
 
+# NOISE BUDGET
+
+def rounding(raw):
+    exponent = decimal.Decimal(raw).as_tuple().exponent
+    return 0.5 * 10.0 ** exponent
+
+
+def load_budget(path, rows, values):
+    try:
+        document = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        fail(path, f"not valid JSON ({error})")
+    if not isinstance(document, dict):
+        fail(path, "does not hold a noise budget")
+    corner, total_s = document.get("corner"), document.get("total_s")
+    if corner != NOISE_CORNER:
+        fail(path, f"is a budget at {corner!r}, not at {NOISE_CORNER}")
+    if isinstance(total_s, bool) or not isinstance(total_s, (int, float)) or not math.isfinite(total_s) \
+            or total_s <= 0:
+        fail(path, f"total_s {total_s!r} is not a positive number")
+
+    total = total_s * 1e12
+    printed = [(row["name"], entry[4]) for row in rows if row["figure"] == NOISE_FIGURE
+               for entry in values[row["name"]] if entry[0] == NOISE_CORNER and entry[1] is None]
+    if not printed:
+        fail(path, f"the run gives no {NOISE_FIGURE} at {NOISE_CORNER} to check its total against")
+    for name, raw in printed:
+        if abs(total - float(raw)) > rounding(raw) * (1 + 1e-9):
+            fail(path, f"total {total:.6g} ps is not the run's {name} = {raw} ps at {NOISE_CORNER} "
+                       f"within its rounding ({rounding(raw):g} ps)")
+
+    specification = importlib.util.spec_from_file_location("plot_phase_noise", PLOTTER)
+    plotter = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(plotter)
+    try:
+        data = plotter.jitter.read_json(path)
+    except plotter.jitter.JitterError as error:
+        raise InputError(str(error) if str(path) in str(error) else f"{path}: {error}") from None
+    return plotter, data, total, [name for name, _raw in printed], printed[0][1]
+
+
+def shown_path(path, root):
+    path = Path(path).resolve()
+    return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
+
+
 # DOCUMENTS
 
 def body_of(path):
@@ -351,14 +409,15 @@ def choose_tables(root, options):
         raise InputError("give --values and --report together, from one run")
     if options.values:
         label = options.run or f"the tables {options.values} and {options.report}"
-        return Path(options.values), Path(options.report), label
+        return Path(options.values), Path(options.report), label, budget_of(options, Path(options.values))
 
     last = root / LAST_RUN
     if (last / "report.json").exists():
         stamp = datetime.fromtimestamp((last / "report.json").stat().st_mtime, timezone.utc)
         label = options.run or (f"the last `signoff run {CONFIG}` in this work tree ({LAST_RUN}, "
                                 f"report.json of {stamp:%Y-%m-%d %H:%M} UTC)")
-        return last / "spec" / "values.csv", last / "report.json", label
+        return last / "spec" / "values.csv", last / "report.json", label, \
+            budget_of(options, last / "spec" / "values.csv")
 
     if last.exists():
         print(f"datasheet: no report.json in {LAST_RUN}, so the record in {RECORD} is used", file=sys.stderr)
@@ -370,32 +429,43 @@ def choose_tables(root, options):
         if not match:
             fail(readme, "has no line beginning 'Run: ' that names the run")
         label = match.group(1).strip()
-    return record / "values.csv", record / "report.json", label
+    return record / "values.csv", record / "report.json", label, budget_of(options, record / "values.csv")
+
+
+def budget_of(options, values):
+    return Path(options.noise_budget) if options.noise_budget else values.parent / NOISE_BUDGET
 
 
 # DATASHEET
 
 def results_table(rows, corners, values, results):
     corner_names = [corner["name"] for corner in corners]
-    lines = ["| Row | Description | Limit | Unit | " + " | ".join(corner_names) + " | Result | Source |",
-             "|---" * (len(corner_names) + 6) + "|"]
+    columns = corner_names[:]
+    if any(row["figure"] in LIBERTY_FIGURES for row in rows):
+        columns.append(LIBERTY_COLUMN)
+    lines = ["| Row | Description | Limit | Unit | " + " | ".join(columns) + " | Result | Source |",
+             "|---" * (len(columns) + 6) + "|"]
     for row in rows:
         name = f"`{row['name']}`"
         result = results[row["name"]]
         if row.get("stretch"):
             name += " (stretch)"
             result += " (stretch)"
+        entries = values[row["name"]]
+        liberty = row["figure"] in LIBERTY_FIGURES
         cells = []
         for corner in corner_names:
-            entries = [entry for entry in values[row["name"]] if entry[0] == corner]
-            cells.append(corner_cell(entries, row) if entries else "")
+            here = [entry for entry in entries if entry[0] == corner]
+            cells.append(corner_cell(here, row) if here and not liberty else "")
+        if LIBERTY_COLUMN in columns:
+            cells.append(corner_cell(entries, row) if entries and liberty else "")
         lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {result} | {source_of(row)} |")
     return "\n".join(lines)
 
 
 def build(root, options):
-    values_path, report_path, label = choose_tables(root, options)
+    values_path, report_path, label, budget_path = choose_tables(root, options)
     output = Path(options.output).resolve()
 
     corners, rows = load_limits(root)
@@ -414,9 +484,23 @@ def build(root, options):
 
     missing = []
     plots = []
+    drawing = None
     for name, title, caption in PLOTS:
         path = root / "doc/plots" / name
-        if check_plot(path):
+        if caption is None and not budget_path.exists():
+            missing.append(f"the noise budget {shown_path(budget_path, root)}")
+        elif caption is None:
+            # Phase noise, drawn from the run's own budget into plots/ beside the datasheet
+            plotter, data, total, names, raw = load_budget(budget_path, rows, values)
+            path = output.parent / "plots" / name
+            drawing = (plotter, data, path, label)
+            caption = (f"Phase noise at {NOISE_CORNER} by source, from the model bench's noise budget in "
+                       f"{label} ({shown_path(budget_path, root)}), drawn by tools/datasheet.py with "
+                       f"benches/plot_phase_noise.py. Its total, {total:.3f} ps rms, is the run's "
+                       f"{names[0]} ({raw} ps). It is an estimate from simulated sensitivities, not a "
+                       "measured spectrum.")
+            plots.append((os.path.relpath(path, output.parent), title, caption))
+        elif check_plot(path):
             plots.append((os.path.relpath(path, output.parent), title, caption))
         else:
             missing.append(f"doc/plots/{name}")
@@ -426,6 +510,7 @@ def build(root, options):
         missing.append(SUPPLY_SWEEP)
     if missing and not options.allow_missing_plots:
         raise InputError(f"{', '.join(missing)}: missing (--allow-missing-plots leaves them out)")
+    liberty = [row["name"] for row in rows if row["figure"] in LIBERTY_FIGURES]
 
     out = [f"Generated by tools/datasheet.py from {label}. Do not edit it by hand.", ""]
     out += ["# Bauquad datasheet", ""]
@@ -461,6 +546,10 @@ def build(root, options):
     if jitter:
         out += [f"Random jitter ({', '.join(jitter)}) is an estimate integrated from simulated noise "
                 "sensitivities, not a measurement.", ""]
+    if liberty:
+        out += [f"The flow times the routed logic on its own slow and fast Liberty corners and prints the "
+                f"worse, so {' and '.join(liberty)} stand in the column \"{LIBERTY_COLUMN}\" and not under a "
+                "process corner.", ""]
     if absent:
         out += [f"The rows {', '.join(absent)} were added to the limits after this run and read "
                 "\"not in this run\".", ""]
@@ -501,27 +590,42 @@ def build(root, options):
         out += [f"### {title}", ""]
         out += [f"- `{key}`: {reason}" for key, reason in entries]
         out.append("")
-    return "\n".join(out).rstrip("\n") + "\n"
+    return "\n".join(out).rstrip("\n") + "\n", drawing
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Writes the datasheet from signoff's tables of one run.")
+    parser = argparse.ArgumentParser(description="Writes the datasheet from signoff's tables of one run, "
+                                                 f"and plots/{NOISE_PLOT} beside it from the run's noise budget.")
     parser.add_argument("--values", help="signoff's values.csv")
     parser.add_argument("--report", help="signoff's report.json of the same run")
     parser.add_argument("--run", help="name of the run, for the first line and the results")
+    parser.add_argument("--noise-budget", help="the same run's noise_budget.json from the model bench at ss "
+                                               f"(default: {NOISE_BUDGET} beside values.csv)")
     parser.add_argument("--output", required=True)
     parser.add_argument("--root", default=str(ROOT), help="project root")
     parser.add_argument("--allow-missing-plots", action="store_true")
     options = parser.parse_args()
 
     try:
-        text = build(Path(options.root).resolve(), options)
+        text, drawing = build(Path(options.root).resolve(), options)
     except InputError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
     output = Path(options.output)
     output.parent.mkdir(parents=True, exist_ok=True)
+    if drawing:
+        plotter, data, png, label = drawing
+        png.parent.mkdir(parents=True, exist_ok=True)
+        partial_png = png.with_name(png.name + ".part")
+        try:
+            plotter.draw(data, partial_png, label)
+        except plotter.jitter.JitterError as error:
+            partial_png.unlink(missing_ok=True)
+            print(f"datasheet: {png}: {error}", file=sys.stderr)
+            return 1
+        partial_png.replace(png)
+        print(f"datasheet: drew {png}")
     partial = output.with_name(output.name + ".part")
     partial.write_text(text, encoding="utf-8")
     partial.replace(output)

@@ -75,6 +75,32 @@ reason = "slow corner only"
 about = "random jitter, an estimate"
 
 [[spec]]
+name = "setup"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "the flow prints the worst of its slow and fast corners"
+about = "worst setup slack"
+
+[[spec]]
+name = "hold"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+reason = "the flow prints the worst of its slow and fast corners"
+about = "worst hold slack"
+
+[[spec]]
+name = "locked"
+figure = "lock.locked"
+min = 1
+corners = ["tt"]
+reason = "typical corner only"
+about = "reaches lock"
+
+[[spec]]
 name = "supply_stretch"
 figure = "model.supply_ps"
 max = 7
