@@ -157,7 +157,7 @@ signoff/ (the drawn ring's beside the product's) and prints the pending list. It
 | `make flow` | pll_ctrl through OpenROAD-flow-scripts at the slow and fast corners, as signoff's flow bench runs it: slack, route violations, area, and the logic bench on the routed netlist |
 | `make gates` | the logic bench on the routed netlist of the last `make flow` |
 | `make sweep-supply` | supply-induced jitter against ripple frequency (10 kHz to 10 MHz) at every corner, into doc/supply_sweep.md and doc/plots/supply_sweep.png |
-| `make phase-noise-plot` | doc/plots/phase_noise_ss.png from the jitter budget of a model bench run at ss (NOISE_BUDGET names its file) |
+| `make phase-noise-plot` | build/plots/phase_noise_ss.png from the jitter budget of a model bench run at ss (NOISE_BUDGET names its file); the committed plot is drawn by `make datasheet` from the named run |
 | `make datasheet` | doc/datasheet.md from the last signoff run's tables, or from the recorded run in doc/results/ |
 | `make loop-behavioural CORNER=tt` | the loop on the blocks' bench models (not refitted to the repaired blocks) |
 | `make swaps CORNER=tt` | the loop moved from bench models to transistors one block at a time, tabulated in doc/swaps.md |

@@ -64,8 +64,7 @@ runs took 359 s there.
 
 ![Phase noise by source at ss](plots/phase_noise_ss.png)
 
-doc/plots/phase_noise_ss.png is made by `make phase-noise-plot NOISE_BUDGET=build/model_j/ss/noise_budget.json`
-from that run.
+doc/plots/phase_noise_ss.png is drawn by `make datasheet` from the noise budget of the run that the datasheet names.
 
 ## What it means
 
