@@ -110,6 +110,8 @@ Cwout out vss 5f ; wire
 .ic v(vreg)=1.2 v(vctrl)={vctrl0} v(ck0)=1.2 v(ck180)=0 v(ck90)=0.6 v(ck270)=0.6
 
 .option method=trap
+* reltol 1e-3 moved gm at tt by at most 0.003 uS and spread by 0.003% against 1e-4, and linear_v not at all.
+.option reltol=1e-3
 
 .control
 set num_threads=1
@@ -118,6 +120,8 @@ let vsup = v(vdd)[0]
 set vsupply = "$&vsup"
 destroy all
 set failed = 0
+set tried = ( )
+set ftried = ( )
 
 * Each band is found by a binary search at vctrl 0.55 V, and its reference period is then set to N
 * measured ring periods, so every reference edge meets the ring at the same phase.
@@ -131,51 +135,71 @@ foreach target 600e6 450e6
   end
 
   * BAND SEARCH
+  * The 450 MHz search takes a trial that the 600 MHz search has run at the same step from its list
+  * instead of running it again.
   set code = 0
   set fband = 0
+  set step = 0
   foreach bit 16 8 4 2 1
     let trial = $code + $bit
-    let bit4 = trial ge 16
-    let rest = trial - 16 * bit4
-    let bit3 = rest ge 8
-    let rest = rest - 8 * bit3
-    let bit2 = rest ge 4
-    let rest = rest - 4 * bit2
-    let bit1 = rest ge 2
-    let bit0 = rest - 2 * bit1
-    let level4 = bit4 * $vsupply
-    let level3 = bit3 * $vsupply
-    let level2 = bit2 * $vsupply
-    let level1 = bit1 * $vsupply
-    let level0 = bit0 * $vsupply
-    set b4 = "$&level4"
-    set b3 = "$&level3"
-    set b2 = "$&level2"
-    set b1 = "$&level1"
-    set b0 = "$&level0"
-    alter vband4 dc = $b4
-    alter vband3 dc = $b3
-    alter vband2 dc = $b2
-    alter vband1 dc = $b1
-    alter vband0 dc = $b0
-    alter @vref[pulse] = [ 0 $vsupply 20n 150p 150p 6.5167n 13.3333n ]
-    * The ring's tuning converter settles over the first tens of ns from uic, so the count starts at
-    * 25 ns; a 12 ns run read 596 MHz at ss where the settled ring runs at 504 MHz.
-    tran 20p 40n 0 20p uic
-    let nt = length(time)
-    let freq = 0
-    if nt > 100
-      let index = vector(nt)
-      let xd = v(ck0) - v(ck180)
-      let xup = xd gt 0
-      let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt 25e-9)
-      let count = (mean(xedge) * length(xedge))
-      let ilast = vecmax(xedge * index[1, nt - 1]) + 1
-      let xfirst = xedge * (time[1, nt - 1] lt 27e-9)
-      let ifirst = vecmax(xfirst * index[1, nt - 1]) + 1
-      let nfirst = (mean(xedge * (time[1, nt - 1] le time[ifirst])) * (nt - 1))
-      if count > 2 and ilast > ifirst
-        let freq = (count - nfirst) / (time[ilast] - time[ifirst])
+    let next = $step + 1
+    set step = "$&next"
+    set tcode = "$&trial"
+    set ran = 0
+    if $target < 500e6
+      if $tried[$step] = $tcode
+        set ran = 1
+        let freq = $ftried[$step]
+      end
+    end
+    if $ran = 0
+      let bit4 = trial ge 16
+      let rest = trial - 16 * bit4
+      let bit3 = rest ge 8
+      let rest = rest - 8 * bit3
+      let bit2 = rest ge 4
+      let rest = rest - 4 * bit2
+      let bit1 = rest ge 2
+      let bit0 = rest - 2 * bit1
+      let level4 = bit4 * $vsupply
+      let level3 = bit3 * $vsupply
+      let level2 = bit2 * $vsupply
+      let level1 = bit1 * $vsupply
+      let level0 = bit0 * $vsupply
+      set b4 = "$&level4"
+      set b3 = "$&level3"
+      set b2 = "$&level2"
+      set b1 = "$&level1"
+      set b0 = "$&level0"
+      alter vband4 dc = $b4
+      alter vband3 dc = $b3
+      alter vband2 dc = $b2
+      alter vband1 dc = $b1
+      alter vband0 dc = $b0
+      alter @vref[pulse] = [ 0 $vsupply 20n 150p 150p 6.5167n 13.3333n ]
+      * The ring's tuning converter settles over the first tens of ns from uic, so the count starts at
+      * 25 ns; a 12 ns run read 596 MHz at ss where the settled ring runs at 504 MHz.
+      tran 30p 40n 0 30p uic
+      let nt = length(time)
+      let freq = 0
+      if nt > 100
+        let index = vector(nt)
+        let xd = v(ck0) - v(ck180)
+        let xup = xd gt 0
+        let xedge = xup[1, nt - 1] * (1 - xup[0, nt - 2]) * (time[1, nt - 1] gt 25e-9)
+        let count = (mean(xedge) * length(xedge))
+        let ilast = vecmax(xedge * index[1, nt - 1]) + 1
+        let xfirst = xedge * (time[1, nt - 1] lt 27e-9)
+        let ifirst = vecmax(xfirst * index[1, nt - 1]) + 1
+        let nfirst = (mean(xedge * (time[1, nt - 1] le time[ifirst])) * (nt - 1))
+        if count > 2 and ilast > ifirst
+          let freq = (count - nfirst) / (time[ilast] - time[ifirst])
+        end
+      end
+      set fstr = "$&freq"
+      if $target > 500e6
+        set tried = ( $tried $tcode )
+        set ftried = ( $ftried $fstr )
       end
     end
     if freq > 0 and freq <= $target
@@ -223,7 +247,7 @@ foreach target 600e6 450e6
     alter @vref[pulse] = [ 0 $vsupply 10n 150p 150p $width $tref ]
     let tstop = 10e-9 + 4.6 * tref
     set tstop = "$&tstop"
-    tran 20p $tstop 0 10p uic
+    tran 30p $tstop 0 30p uic
     let nt = length(time)
     if nt > 100
       let index = vector(nt)
@@ -292,7 +316,7 @@ foreach target 600e6 450e6
     alter @vref[pulse] = [ 0 $vsupply $tstart 150p 150p $width $tref ]
     let tstop = tstart + 5 * tref
     set tstop = "$&tstop"
-    tran 20p $tstop 0 10p uic
+    tran 30p $tstop 0 30p uic
     let nt = length(time)
     set cm = 0
     if nt > 100
@@ -340,10 +364,12 @@ foreach target 600e6 450e6
   set gmpulse = "$&gmpulse"
 
   * STAIRCASES ON THE COPY
-  * The ring is stopped for this run because only the copy is read.
+  * The ring and the reference are stopped for this run because only the copy is read, and with nothing
+  * else moving the steps allow 100 ps.
   alter vcm dc = $cm
   alter vsupply dc = 0
-  tran 20p 157n 0 20p uic
+  alter @vref[pulse] = [ 0 0 5n 150p 150p 6.5167n 13.3333n ]
+  tran 20p 157n 0 100p uic
   alter vsupply dc = 1.2
   let nt = length(time)
   if nt < 100

@@ -46,6 +46,8 @@ with 150 ps edges, and the pulser makes ref, refb and pul from it and from the r
 its qbuf. For each band (600 MHz with N = 8 and 450 MHz with N = 6):
 
 - A binary search over the band bits at vctrl 0.55 V picks the highest band at or below the target.
+  The 450 MHz search takes the frequency of a trial that the 600 MHz search ran at the same step
+  instead of running it again (two of five at tt).
 - A pilot run sets the reference period to N measured ring periods, with the sampler's kicks in the
   ring, so that every reference edge meets the ring at the same phase.
 - Four placed runs of five reference edges follow. Run 0 puts ref (its 50% point at the sampler) on
@@ -64,6 +66,10 @@ its qbuf. For each band (600 MHz with N = 8 and 450 MHz with N = 6):
 
 Every figure is read at the fifth edge, after the ring's phase has settled under the sampler's
 kicks. The 450 MHz figures carry the suffix _450.
+
+Every run uses signoff's reltol of 1e-4 and a 20 ps step limit. The gain is a difference of two held
+values 20 ps apart, and at reltol 1e-3 it moved by 6 to 9% (doc/failures/sspd-bench-solver-settings.md),
+while the rule for a looser tolerance allows 1% of the limit.
 
 ## Results
 
