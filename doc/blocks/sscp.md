@@ -123,6 +123,26 @@ transconductor of commit 227f1e1 met every row at both crossings.
 | spread_pct, spread_450_pct | 2.86, 2.77 | 8.20, 8.21 | at most 20 |
 | cm_v, cm_450_v | 0.388, 0.422 | 0.490, 0.380 | |
 
+## Bench settings
+
+benches/sscp.sp runs at reltol 1e-3 with a 30 ps step limit in the search, pilot and placed runs, and the
+450 MHz band search takes every trial that the 600 MHz search ran at the same step from its list (two of
+five at tt). The staircases on the copy run with the ring and the reference stopped and a 100 ps step
+limit. Hand runs with ngspice on the tt deck that signoff wrote (extracted ring, commit 89610e2) compare
+the two tolerances on the same deck:
+
+| Figure | reltol 1e-3 | reltol 1e-4 | 1% of the limit |
+|---|---|---|---|
+| gm_us, gm_450_us | 2.6464, 2.6229 | 2.6494, 2.6236 | 0.02 |
+| linear_v, linear_450_v | 0.4, 0.4 | 0.4, 0.4 | 0.0025 |
+| spread_pct, spread_450_pct | 2.3239, 2.3352 | 2.3253, 2.3383 | 0.2 |
+| cm_v, cm_450_v | 0.3867, 0.3118 | 0.3950, 0.3141 | |
+| gm_pulse_us, gm_pulse_450_us | 2.417, 2.534 | 2.437, 2.560 | |
+
+At commit 5e32513 the same bench read gm 2.6521 and 2.6246 uS, spread 2.3637 and 2.3774%, cm 0.3966 and
+0.3150 V, and gm_pulse 2.432 and 2.572 uS (`signoff sim signoff/bauquad.toml sscp --corner tt`). The
+model bench reads gm_pulse_us and pul_ratio from this deck, so its loop gain follows these settings.
+
 ## Notes
 
 - gm_pulse_us is the charge delivered into a held vctrl during one pul, from the real sampler and

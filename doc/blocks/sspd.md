@@ -71,6 +71,19 @@ Every run uses signoff's reltol of 1e-4 and a 20 ps step limit. The gain is a di
 values 20 ps apart, and at reltol 1e-3 it moved by 6 to 9% (doc/failures/sspd-bench-solver-settings.md),
 while the rule for a looser tolerance allows 1% of the limit.
 
+The step limit was 10 ps before commit 89610e2. At tt (`signoff sim signoff/bauquad.toml sspd --corner tt`,
+extracted ring) the rows read:
+
+| Figure | 10 ps (5e32513) | 20 ps (89610e2) | Limit |
+|---|---|---|---|
+| kpd_v_per_rad | 1.2800 | 1.2176 | 0.9 to 1.5 |
+| kpd_450_v_per_rad | 1.7858 | 1.7956 | 0.9 to 1.5 |
+| droop_mv, droop_450_mv | 0.0904, 0.1274 | 0.0890, 0.1304 | at most 5 |
+| carry_pct | 0.00020 | 0.00023 | at most 5 |
+
+The bench then took 388 s of CPU against 492 s for the deck of 5e32513, run by hand side by side on the
+same machine, which is still over the 3.5 core-minutes that CI allows it.
+
 ## Results
 
 From `signoff sim signoff/bauquad.toml sspd --corner <corner>`, schematic with estimated wire loads,
