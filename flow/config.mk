@@ -12,7 +12,7 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export PLL_CTRL_SDC       = $(FLOW_DIR)/constraint.sdc
 
 # The platform's sed would take the first -period in the SDC; the fastest clock is div_clk.
-export ABC_CLOCK_PERIOD_IN_PS = 8000
+export ABC_CLOCK_PERIOD_IN_PS = 4000
 
 # CORNERS
 export CORNERS        = slow fast

@@ -2,20 +2,32 @@ current_design pll_ctrl
 
 # CLOCKS
 set ref_period 13.333
-set div_period 8.0
+set ring_period [expr {1.0 / 1.5}]
+set div_period [expr {6 * $ring_period}]
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# The divider runs up to 125 MHz during the band search (1000 MHz into N = 8).
-create_clock -name div_clk -period $div_period [get_ports div_clk]
+# The loaded ring reaches 1480 MHz at ff in band 31 with vctrl pulled to ground, so div_clk is timed
+# at 1500 MHz into N = 6. div is high for two ring cycles of every period.
+create_clock -name div_clk -period $div_period -waveform [list 0 [expr {2 * $ring_period}]] [get_ports div_clk]
 
 # fire clocks its own two-bit Gray counter. The period only bounds that counter's loop.
 create_clock -name fire -period $ref_period [get_ports fire]
 
 set_clock_uncertainty 0.1 [all_clocks]
 
-# pll_sync holds every crossing between these three clocks.
-set_clock_groups -asynchronous -group ref_clk -group div_clk -group fire
+# CROSSINGS
+# pll_sync holds every crossing between these three clocks. The Gray counts must reach their first
+# flop within the fastest divider period, so that a sample never sees two of their bits in flight.
+# The single-bit synchronisers, the reset release into the other domains and the divider domain's
+# outputs are asynchronous.
+set gray_sinks [get_pins {u_ref_to_div.stage1*/D u_div_to_ref.stage1*/D u_fire_to_ref.stage1*/D}]
+set_max_delay -ignore_clock_latency $div_period -to $gray_sinks
+set_false_path -hold -to $gray_sinks
+set_false_path -from [get_clocks ref_clk] -to [get_pins u_ack_to_div.stage1*/D]
+set_false_path -from [get_clocks div_clk] -to [get_pins u_lost_to_ref.stage1*/D]
+set_false_path -from [get_ports rst_n] -to [get_clocks {div_clk fire}]
+set_false_path -from [get_clocks div_clk] -to [all_outputs]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]

@@ -28,19 +28,20 @@ div is q0. It rises once every three prescaler cycles, always from the same pres
 
 The prescaler samples mc two ring cycles after out rises. The counter needs clock to q plus the AOI and the inverter, about 0.42 ns at tt, to settle mc after out rises. Its own loop (q0 through the NOR to D0) has a whole prescaler cycle of at least 2 ring cycles.
 
-The delay from a rising ck edge to the rising edge of div is 355 ps (ff), 487 ps (tt) and 672 ps (ss) at 600 MHz. About 255 ps of it at tt is the counter (out rising to div rising), the rest is the prescaler.
+The delay from a rising ck edge to the rising edge of div was 355 ps (ff), 487 ps (tt) and 672 ps (ss) at 600 MHz in the earlier bench with an sg13g2_inv_2 driving ck. About 255 ps of it at tt is the counter (out rising to div rising), the rest is the prescaler.
 
 ## Results
 
-| Figure | tt | ss | ff | Run |
+| Figure | Input | tt | ss | ff |
 |---|---|---|---|---|
-| ratio_6 | 6 | 6 | 6 | `make bench BLOCK=counter CORNER=<corner>`, schematic |
-| ratio_7 | 7 | 7 | 7 | same |
-| ratio_8 | 8 | 8 | 8 | same |
-| ratio_8_fast (1000 MHz) | 8 | 8 | 8 | same |
-| delay_ps, ck to div rising | 487 | 672 | 355 | same |
+| ratio_6, ratio_7, ratio_8 | 600 MHz | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 |
+| ratio_6_1000, ratio_7_1000, ratio_8_fast | 1000 MHz | 6, 7, 8 | 6, 7, 8 | 6, 7, 8 |
+| ratio_6_top, ratio_7_top, ratio_8_top | 1500 MHz | 6, 7, 8 | no div edge | 6, 7, 8 |
+| delay_ps, ck to div rising | 1000 MHz, N = 8 | 494.9 | 680.6 | 371.2 |
 
-Each ratio is the mean number of input cycles per div period over 10 periods, after four div edges of start-up, and it is printed only when every period is within 0.05 of the same whole number.
+Figures from `signoff sim signoff/bauquad.toml divider --corner <corner>` (schematic), with the prescaler clocked through a qbuf. The prescaler's note gives the bench, the ring's fastest rate (1480 MHz at ff) and why the 1500 MHz rows are judged at tt and ff only.
+
+Each ratio is the whole number of input cycles per div period, printed only when each of three periods after a step of the ratio lies within 0.05 of it.
 
 Hand runs of a scratch copy of the bench (not part of CI) show correct counting from 330 to 1300 MHz at ss and up to 1800 MHz at tt. From the illegal state 11 the first div edge came after 12.5 ns at 600 MHz. The counter draws 20 uA at tt, 600 MHz and N = 8 (24 uW).
 

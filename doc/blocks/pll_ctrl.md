@@ -6,7 +6,7 @@ pll_ctrl starts the loop, searches the band, hands over to the sub-sampling loop
 |---|---|---|
 | ref_clk | input | reference, 75 MHz (ref_in) |
 | rst_n | input | asynchronous reset, active low. The rails are up before it is released. |
-| div_clk | input | divider output div, up to 125 MHz during the search |
+| div_clk | input | divider output div, up to 250 MHz (1500 MHz into N = 6) |
 | fire | input | dzpump flag, asynchronous, with runts down to 0.2 ns |
 | reg_we, reg_addr[3:0], reg_wdata[7:0] | input | register port, synchronous to ref_clk |
 | reg_rdata[7:0] | output | read data, follows reg_addr |
@@ -134,9 +134,10 @@ flow/constraint.sdc sets these clocks and budgets:
 | Item | Value |
 |---|---|
 | ref_clk | 13.333 ns |
-| div_clk | 8 ns, the search's 1000 MHz into N = 8 |
+| div_clk | 4 ns, high for 1.333 ns: 1500 MHz into N = 6, above the loaded ring's fastest rate (1480 MHz at ff, band 31, vctrl at ground), with div high for two ring cycles |
 | fire | a clock of its own at 13.333 ns, for its Gray counter |
-| clock groups | ref_clk, div_clk and fire asynchronous to each other, because pll_sync holds every crossing |
+| Gray crossings (ref_gray, div_gray, fire_gray) | at most 4 ns into the first flop of their pll_sync, clock latency left out (`set_max_delay -ignore_clock_latency`), hold not timed |
+| other crossings | false paths into u_ack_to_div and u_lost_to_ref, from rst_n into div_clk and fire, and from div_clk to the outputs |
 | uncertainty | 0.1 ns on every clock |
 | inputs (reset and register port) | 2.667 ns max, 0.2 ns min against ref_clk, driven by sg13g2_buf_4 |
 | outputs | 2.667 ns max, 0 ns min against ref_clk, 10 fF load |
@@ -146,16 +147,18 @@ Clocks are propagated once the tree is built. The flow repairs both corners (COR
 
 The flow's own reports mix the two corners in one session. The bench therefore times the routed netlist (6_final.v) with its extracted parasitics (6_final.spef, the platform's OpenRCX rules) in OpenSTA, one corner a session (flow/sta.tcl), and prints the worse of the two. The setup figure includes recovery checks and the hold figure removal checks. It then runs the logic bench on the routed netlist with the kit's cell models, zero delay (`benches/logic/run.py --gates NETLIST`, which `make gates` does on build/flow).
 
-Figures from `signoff sim signoff/bauquad.toml flow` on commit 67a9a69 with uncommitted changes (routed layout with extracted parasitics; the gate-level run on the routed netlist around the model). A run by hand with `python3 flow/run.py` on the same tree printed the same figures. Two runs of the bench took 186 and 195 s; `make flow` took 180 s and `make gates` 27 s.
+ABC_CLOCK_PERIOD_IN_PS in flow/config.mk is 4000 to match. OpenSTA has no `-datapath_only`, and `set_clock_groups` would hide the Gray bound (doc/failures/flow-datapath-only.md).
+
+Figures from `make flow` on the branch ci-divider from 5e32513 with the 4 ns div_clk (routed layout with extracted parasitics; the gate-level run on the routed netlist around the model). It took 338 s of wall time and 357 s of CPU on a busy machine. On the 8 ns clock the same tree gave setup 2.8475 ns (slow) and hold 0.0967 ns (fast).
 
 | Figure | slow | fast | Printed |
 |---|---|---|---|
-| setup slack (ns) | 2.8475 | 3.4640 | setup_slack_ns = 2.8475 |
-| hold slack (ns) | 0.2305 | 0.0967 | hold_slack_ns = 0.0967 |
+| setup slack (ns) | 0.6764 | 1.0077 | setup_slack_ns = 0.6764 |
+| hold slack (ns) | 0.2417 | 0.0947 | hold_slack_ns = 0.0947 |
 | route violations after detailed routing | | | route_violations = 0 |
 | core area (um2) | | | core_area_um2 = 50420.4 |
 | gate-level failures, unknown outputs | | | gate_failures = 0, gate_unknown_outputs = 0 |
 
-The worst setup path is a recovery check from the divider domain's reset synchroniser to a flop on the falling edge of div_clk, which has half a divider period. The design holds 172 flip-flops and 1,261 instances in all, fillers aside, at 40% utilisation of the core.
+The worst setup path is a recovery check from the divider domain's reset synchroniser (u_div_reset, rising edge) to u_ref_to_div's first flop on the falling edge of div_clk, which has the 1.333 ns high phase. The worst div_clk register path (div_count into div_count[9]) has 1.74 ns of slack at the slow corner and the Gray crossings 3.52 ns. The design holds 172 flip-flops and 1,259 instances in all, fillers aside.
 
 Icarus warns ("sorry: ifnone with an edge-sensitive path") on the specify blocks of the kit's cell models. The bench runs without delays, so the warnings do not bear on it. As a negative control, the output buffer of dz in a copy of the routed netlist was replaced by an inverter, and the gate-level bench read failures = 15031 (18 of 19 cases failed).
