@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import resource
 import subprocess
 import sys
 import time
@@ -71,7 +72,10 @@ def measure_blocks(bench, log):
 
     # REGULATOR DRIFT AND RIPPLE
     drift = blocks.regulator_drift(bench, current)
-    deviation, ripple_hz = blocks.ripple_deviation(bench, band, vctrl, settled, log=log)
+    # The fit starts 50 ns in rather than the supply sweep's 150 ns. At tt on 5e32513 the deviation
+    # read 39.34 kHz from 50 ns and 39.02 kHz from 150 ns on the same waveform (0.04 ps).
+    deviation, ripple_hz = blocks.ripple_deviation(bench, band, vctrl, settled, log=log,
+                                                   settle=blocks.MODEL_RIPPLE_SETTLE)
 
     if bench.corner not in blocks.PFD_DZ_RECORDED:
         raise blocks.BlockError(f"no recorded pfd_dz figures for corner {bench.corner}")
@@ -125,6 +129,13 @@ def jitter_budget(bench, params, extra, log):
                       extra={"corner": bench.corner, "free_running": free})
     (bench.workdir / "noise_sources.json").write_text(
         json.dumps(dict(sources=sources, info=info), indent=1, default=float) + "\n")
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -226,6 +237,7 @@ def main():
         print(f"# cold start failed with exit {run.returncode}", file=sys.stderr)
         return 1
     print(f"bench_s = {time.time() - started:.0f}")
+    print(f"bench_cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

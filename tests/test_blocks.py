@@ -246,6 +246,39 @@ def test_sampler_top_keeps_the_pump_as_a_load():
     assert "Xload " in reduced and "Vhold vreg vss DC 1.200000" in reduced
 
 
+def test_ring_top_leaves_out_the_bias(tmp_path):
+    includes = blocks.ring_top(tmp_path, 1.2)
+    text = includes[-1].read_text()
+    assert "\nXbias " not in text and "\nXldo " not in text
+    assert "Vhold vreg vss DC 1.200000" in text
+    assert "\nXring vreg_ring vss vctrl " in text and "\nXpulser " in text and "\nXsampler " in text
+    assert "Rkeep_en_bias en_bias vss 1g" in text
+
+
+def test_ring_top_fails_on_a_missing_bias(tmp_path, monkeypatch):
+    plain = (ROOT / "ip/bauquad.spice").read_text()
+    original = blocks.Path.read_text
+    monkeypatch.setattr(blocks.Path, "read_text", lambda path, *args, **kwargs:
+                        plain.replace("Xbias ", "Xother ") if path.name == "bauquad.spice"
+                        else original(path, *args, **kwargs))
+    with pytest.raises(BlockError):
+        blocks.ring_top(tmp_path, 1.2)
+
+
+def test_without_bias_keeps_the_ring_and_the_regulator():
+    state = {"xbq.xbias.n1": 0.4, "xbq.ib_ss": 0.6, "xbq.vref": 0.9, "xbq.ck0": 1.1,
+             "xbq.xldo.pg": 0.3, "vreg": 1.2}
+    assert blocks.without_bias(state) == {"xbq.ck0": 1.1, "xbq.xldo.pg": 0.3, "vreg": 1.2}
+
+
+def test_sscp_changes_are_all_in_the_deck():
+    _, control = blocks.deck_parts(ROOT / "benches/sscp.sp", replace=blocks.SSCP_CHANGES)
+    lines = [line.strip() for line in control]
+    assert lines.count("tran 20p $tstop 0 20p uic") == 2
+    assert "tran 40p 40n 0 40p uic" in lines and "tran 20p 157n 0 100p uic" in lines
+    assert not any(line.startswith("tran") and line.endswith("10p uic") for line in lines)
+
+
 def test_temperature_check(tmp_path):
     log = tmp_path / "ngspice.log"
     log.write_text("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")

@@ -26,7 +26,7 @@ def synthetic_runs(isf=known_isf, count=8):
         phase = ((at - first) / PERIOD) % 1.0
         shift = isf(phase) * charge
         truth.append((phase, isf(phase)))
-        kicked[reference > at + PERIOD] -= shift / (2 * np.pi) * PERIOD
+        kicked[reference > at + 0.5 * PERIOD] -= shift / (2 * np.pi) * PERIOD
     rises = kicked[::2]
     return reference, kicked, rises, kicks, np.array(truth)
 
@@ -85,6 +85,13 @@ def test_kick_schedule_covers_the_cycle_and_the_linearity_pair():
     assert np.allclose(times[:4] % 1.0, [0.0, 0.25, 0.5, 0.75])
     assert np.allclose(times[4:] % 1.0, 0.0)
     assert [charge for _, charge in kicks[4:]] == [1.0, 2.0]
+
+
+def test_kick_schedule_leaves_a_whole_spacing_before_the_pair():
+    # The last phase's shift is read over the cycles before the pair's first kick.
+    kicks = ringnoise.kick_schedule(0.0, 1.0, count=4, spacing=3, start=6, charge=1.0, scale=2.0)
+    gaps = np.diff([at for at, _ in kicks])
+    assert np.allclose(gaps, [3.25, 3.25, 3.25, 3.25, 3.0])
 
 
 def test_periodic_resample_wraps():

@@ -20,7 +20,7 @@ TEMPERATURES = (-40.0, 125.0)
 SWEEP_EDGES = 20
 SWEEP_DEG = 22.0
 SWEEP_START_DEG = -70.0
-FINE_EDGES = 16
+FINE_EDGES = 14                # the fit reads lock +- KPD_SPAN_DEG, the sweep runs to lock + 12
 FINE_DEG = 3.0
 FINE_START_DEG = -21.0
 LEAD_EDGES = 2                 # the first held values carry the sampler's start state
@@ -29,7 +29,9 @@ HELD_READ = 3e-9               # ref is high and the equalizer open 3 ns after r
 RIPPLE_HZ = 5e6
 RIPPLE_PP = 20e-3
 RIPPLE_SETTLE = 150e-9
+MODEL_RIPPLE_SETTLE = 50e-9
 RIPPLE_PERIODS = 2
+BIAS_NODES = ("xbq.xbias.", "xbq.ib_", "xbq.vref")
 RING_SIGNALS = ["v(xbq.ck0)", "v(xbq.ck180)"]
 SAMPLER_SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.vs_p)", "v(xbq.vs_n)"]
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -113,8 +115,8 @@ def ring_run(bench, name, band, vctrl, vreg, temp=None, stop=RING_STOP, state=No
     pulser's flip-flops at -40 C on ss)."""
     start = {node: value for node, value in (state or {}).items()
              if node != "vreg" and not node.startswith("xbq.xldo.")}
-    run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=stop, state=start)
-    includes = loop.top_netlist(bench.workdir, reduced=True, hold=vreg)
+    run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=stop, state=without_bias(start))
+    includes = ring_top(bench.workdir, vreg)
     body = loop.deck_body(run, bench) + f"\n.option tmax={loop.STEP:.3e}"
     runner = bench
     if temp is not None:
@@ -126,6 +128,25 @@ def ring_run(bench, name, band, vctrl, vreg, temp=None, stop=RING_STOP, state=No
         check_temperature(bench.workdir / name / "ngspice.log", temp)
     current = measure.mean(waves["time"], waves[loop.RING_CURRENT], RING_FROM, stop)
     return loop.free_frequency(waves, RING_FROM, stop), current
+
+
+def ring_top(workdir, vreg):
+    """The reduced top on a held vreg for runs of the ring and its loads alone. With vreg held
+    nothing takes the bias's outputs, so the bias is left out as well: a seventh of the devices."""
+    text = (ROOT / "ip/bauquad.spice").read_text()
+    bias = re.compile(r"^Xbias .* bias\n", re.MULTILINE)
+    if len(bias.findall(text)) != 1:
+        raise BlockError("the top netlist has no single Xbias line to leave out")
+    lines = loop.reduce_top(bias.sub("", text), hold=vreg)
+    if re.search(r"\b(ib_ss|ib_fll|ib_ldo|vref)\b", lines):
+        raise BlockError("a block of the held top still takes an output of the bias")
+    path = Path(workdir) / "top_ring.spice"
+    path.write_text(lines)
+    return [ROOT / "ip/qbuf.spice", path]
+
+
+def without_bias(state):
+    return {node: value for node, value in state.items() if not node.startswith(BIAS_NODES)}
 
 
 def at_temperature(bench):
@@ -328,6 +349,18 @@ def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
 
 # TRANSCONDUCTOR, FILTER, HELPER
 
+# The model needs the 600 MHz case alone. The band search, whose frequency only picks the band, and the
+# staircase, run with the ring stopped, take longer steps, and the pilot and placed runs 20 ps. At tt on
+# 5e32513 that cut the deck from 44,358 to 28,742 time points and moved gm_s from 2.4670 to 2.4649 uS.
+# The deck keeps signoff's reltol=1e-4: at 1e-3 gm_s moved by 2.1% and a bandwidth by 0.029 MHz.
+SSCP_CHANGES = {
+    "foreach target 600e6 450e6": "foreach target 600e6",
+    "tran 20p 40n 0 20p uic": "tran 40p 40n 0 40p uic",
+    "tran 20p $tstop 0 10p uic": "tran 20p $tstop 0 20p uic",
+    "tran 20p 157n 0 20p uic": "tran 20p 157n 0 100p uic",
+}
+
+
 def transconductor(bench):
     """gm of the transconductor on the ring at 600 MHz, from the sscp bench's own deck.
 
@@ -337,8 +370,7 @@ def transconductor(bench):
     loop sees that charge, and the model's gm is the charge per volt held over one ring period, the
     pulse that the model assumes."""
     names = ["gm_us", "linear_v", "cm_v", "gm_pulse_us", "pul_ratio"]
-    figures = run_deck(bench, "sscp", ROOT / "benches/sscp.sp", names,
-                       replace={"foreach target 600e6 450e6": "foreach target 600e6"})
+    figures = run_deck(bench, "sscp", ROOT / "benches/sscp.sp", names, replace=SSCP_CHANGES)
     if not figures["gm_pulse_us"] > 0 or not 0.5 < figures["pul_ratio"] < 2.0:
         raise BlockError(f"the transconductor's pulse figures make no sense: {figures}")
     return dict(gm_s=figures["gm_pulse_us"] * figures["pul_ratio"] * 1e-6,
@@ -419,11 +451,11 @@ def regulator_drift(bench, current):
 # SUPPLY RIPPLE
 
 def ripple_deviation(bench, band, vctrl, state, log=print, ripple_hz=RIPPLE_HZ,
-                     periods=RIPPLE_PERIODS, step=None):
+                     periods=RIPPLE_PERIODS, step=None, settle=RIPPLE_SETTLE):
     """Peak frequency deviation of the ring on its regulator with a sine on vdda, from the
     regulator's settled state. vctrl sits on the filter, whose capacitors return to vreg."""
     step = loop.STEP if step is None else step
-    fit_from = RIPPLE_SETTLE
+    fit_from = settle
     # Rounded as the tran line prints it, or the fit window can end past the record's last point.
     stop = float(f"{fit_from + periods / ripple_hz:.12g}")
     run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=stop, state=state)

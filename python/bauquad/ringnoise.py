@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import jitter, loop, measure
+from . import blocks, jitter, loop, measure
 from .loopmodel import REF_HZ
 from .spice import SimulationError
 
@@ -19,8 +19,8 @@ STAGES = 4
 KICK_NODE = "xbq.ck0"
 CHECK_NODE = "xbq.ck90"        # a quarter cycle later, the same ISF if the stages match
 CHECK_TOLERANCE = 0.2
-KICK_COUNT = 32
-KICK_SPACING = 6               # ring cycles from one kick to the next
+KICK_COUNT = 16
+KICK_SPACING = 3               # ring cycles from one kick to the next
 KICK_START = 6                 # cycles before the first kick, after the start from the settled state
 KICK_CHARGE = 1e-15            # about 1% of the node's charge swing
 KICK_WIDTH = 0.03              # of a ring period, triangle
@@ -105,10 +105,11 @@ def split_flicker(freq, psd):
 def kick_schedule(first_rise, period, count=KICK_COUNT, spacing=KICK_SPACING, start=KICK_START,
                   charge=KICK_CHARGE, scale=LINEAR_SCALE):
     """Kick centres and charges: count phases over one cycle, then a pair at the rising crossing
-    of ck0 - ck180 with the two charges of the linearity check."""
+    of ck0 - ck180 with the two charges of the linearity check. The pair starts a whole spacing
+    after the last phase's kick, whose shift is read just before it."""
     kicks = [(first_rise + (start + index * spacing + index / count) * period, charge)
              for index in range(count)]
-    base = first_rise + (start + count * spacing) * period
+    base = first_rise + (start + count * spacing + 1) * period
     kicks += [(base, charge), (base + spacing * period, charge * scale)]
     return kicks
 
@@ -266,14 +267,14 @@ def kicked_devices(netlist_text, node=KICK_NODE):
 # RING TRANSIENTS
 
 def ring_deck(bench, band, vctrl, settled, extra=""):
-    start = {node: value for node, value in settled.items()
+    start = {node: value for node, value in blocks.without_bias(settled).items()
              if node != "vreg" and not node.startswith("xbq.xldo.")}
     run = loop.Run(band=band, vctrl=vctrl, first_edge=1.0, stop=1e-9, state=start)
     return loop.deck_body(run, bench) + extra
 
 
 def ring_tran(bench, name, band, vctrl, settled, period, stop, signals, kicks=(), node=KICK_NODE):
-    includes = loop.top_netlist(bench.workdir, reduced=True, hold=settled["vreg"])
+    includes = blocks.ring_top(bench.workdir, settled["vreg"])
     step = period / STEPS_PER_CYCLE
     extra = f"\n.option tmax={step:.4e}\n.option reltol={RING_RELTOL:g}"
     if kicks:
@@ -540,7 +541,7 @@ def sources(bench, band, vctrl, settled, params, log=print, origin="extracted ri
         return ring_tran(bench, "isf_check", band, vctrl, settled, period, stop,
                          ["v(xbq.ck0)", "v(xbq.ck180)"], kicks, CHECK_NODE)
 
-    reference, kicked, checked = loop.parallel(reference_run, kicked_run, check_run)
+    reference, (kicked, checked) = loop.parallel(reference_run, lambda: (kicked_run(), check_run()))
 
     ref_rising, ref_all = difference_crossings(reference)
     kick_rising, kick_all = difference_crossings(kicked)
@@ -589,8 +590,8 @@ def sources(bench, band, vctrl, settled, params, log=print, origin="extracted ri
         tuning = tuning_noise(bench, band, vctrl, vreg)
         return pump, caps, tuning
 
-    (freq, white, flicker), (_, vreg_psd), ((_, pump_psd), (hold, vs), (_, tuning, gate)) = \
-        loop.parallel(ring_devices, regulator, others)
+    (freq, white, flicker), ((_, vreg_psd), ((_, pump_psd), (hold, vs), (_, tuning, gate))) = \
+        loop.parallel(ring_devices, lambda: (regulator(), others()))
     thermal, flick = ring_phase_psd(freq, isf_grid, white, flicker)
     at = int(np.argmin(np.abs(freq - OFFSET_HZ)))
     shares = {}

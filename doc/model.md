@@ -74,11 +74,11 @@ Kpd is read from the held difference against the phase error of each reference e
 The held value is read 3 ns after its edge, while ref is high and the equalizer is open. The reference
 period is set from the ring's measured frequency so that each edge moves the sampling phase by a known step.
 A coarse sweep of 20 edges about 22 degrees apart crosses a whole ring period and finds the rising zero by
-interpolation between the two edges around it. A fine sweep of about 3 degrees an edge then starts some 20
-degrees before that zero, and Kpd is the slope of a straight line over the edges within 9 degrees of it. The
-first two edges of each sweep are dropped, because their held values carry the sampler's start state. The
-equalizer shorts vs_p to vs_n while ref is low, so no held value carries into the next one and the sweeps do
-not lag.
+interpolation between the two edges around it. A fine sweep of 14 edges, about 3 degrees an edge, then starts
+some 20 degrees before that zero and ends about 12 degrees past it, and Kpd is the slope of a straight
+line over the edges within 9 degrees of it. The first two edges of each sweep are dropped, because their
+held values carry the sampler's start state. The equalizer shorts vs_p to vs_n while ref is low, so no
+held value carries into the next one and the sweeps do not lag.
 
 Two corrections are read on the coarse sweep and taken off the fine sweep:
 
@@ -184,7 +184,7 @@ a point over 60 ns where 30 ns holds too few cycles (band 8 at 0.80 V at tt).
 
 The regulator, bias, filter and ring, with the ring's loads, start from the state that loop.settle finds
 at the 600 MHz point. vdda carries a 20 mV peak-to-peak 5 MHz sine, vctrl sits on the filter, whose
-capacitors return to vreg, and the pumps are out. After 150 ns the ring's cycle-by-cycle frequency is fitted
+capacitors return to vreg, and the pumps are out. After 50 ns the ring's cycle-by-cycle frequency is fitted
 over two ripple periods with a sine at 5 MHz plus a straight line (measure.frequency_deviation_hz). The peak
 deviation df gives a peak-to-peak timing jitter of df / (pi fm f0) for a ring at f0 and ripple at fm, which is
 then multiplied by the largest |E| at 5 MHz of the two N = 8 cases. With |E| = 1 the plan's 236 kHz gives
