@@ -2,7 +2,7 @@
 
 The integrated jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 a transient, so the budget combines simulated sensitivities with device noise. The ring's own phase noise
-comes from its impulse sensitivity function (34 charge kicks in one transient on the extracted ring) and
+comes from its impulse sensitivity function (18 charge kicks in one transient on the extracted ring) and
 each device's drain noise from .noise at 32 bias points of one cycle (doc/blocks/vco_ring_noise.md). Every
 other source is a .noise run of its block at its bias point, or the netlist's resistor. No noiseless
 transient is reported as random jitter.
@@ -61,6 +61,15 @@ and printed jitter_rms_ps = 27.267 (tuning converter 25.836, ring 5.472 thermal 
 resistor 3.278, regulator 2.292, transconductor 0.912, samplers 0.050). It is 0.4% above the hand run, whose
 header and cells are built by the hand bench rather than by signoff; the difference was not traced. The noise
 runs took 359 s there.
+
+The bench now kicks the ring at 16 phases three cycles apart, where the runs above used 32 phases six
+cycles apart, and its ring runs leave out the bias, whose outputs drive nothing while vreg is held. On
+commit cf2e6d9, `signoff sim signoff/bauquad.toml model --corner ss` (extracted ring, schematic blocks)
+printed jitter_rms_ps = 27.182 (ring 5.365 thermal and 5.318 flicker, tuning converter 25.788), against
+27.267 from the same command on 5e32513, with L(1 MHz) = -98.23 dBc/Hz against -98.08. The noise runs
+took 125 s against 385 s there. Read again from the 5e32513 runs, reading each kick's phase one to three
+cycles after it instead of four to six moved jitter_rms_ps by 0.012 ps, so the ring has settled a cycle
+after a kick.
 
 ![Phase noise by source at ss](plots/phase_noise_ss.png)
 

@@ -290,11 +290,41 @@ and ring, and gm moves from 8.7 to 10.8 uS between runs whose held common mode d
 ## Run time
 
 The transconductor's deck runs its own ring for minutes, so the bench runs it beside the ring grid and the
-Kvco chords (two ngspice processes for about three minutes, one otherwise). The tt and ff runs in the tables
-above were made before that change, with one process at a time, and took 626 s at tt and 670 s at ff with
-the cold start, so ff ran past the 10 minutes a corner. With the change ff took 493 s
-(`signoff sim signoff/bauquad.toml model --corner ff --out build/mf_ff2`, 466 s before the cold start), with
-every figure the same as in the earlier ff run. tt was not run again with the change.
+Kvco chords, two ngspice processes at a time. The bench prints its wall time (bench_s) and its CPU time with
+that of every run it waited for (bench_cpu_s).
+
+Runs of `/usr/bin/time -v signoff sim signoff/bauquad.toml model --corner C` on a shared 8-core machine
+(schematic blocks, extracted ring), CPU time as user plus system:
+
+| Corner | Commit | Wall (s) | CPU (s) | Noise runs (s) |
+|---|---|---|---|---|
+| tt | 5e32513 | 580 | 702 | not run |
+| tt | cf2e6d9 | 547 | 683 | not run |
+| ss | 5e32513 | 942 | 1,249 | 385 |
+| ss | cf2e6d9 | 587 | 777 | 125 |
+
+The machine's load changed between runs, so CPU times differ by about a tenth for the same work. At tt the
+time went to the sscp deck (about 260 s), the 32 ring runs of the grid, the Kvco chords and the 600 MHz
+point (about 160 s), the two sampler sweeps (about 100 s), the ripple run (80 s), the two settling steps
+(40 s) and the cold start (25 s). At ss the ISF runs added about 190 s each on 5e32513.
+
+What cf2e6d9 changed, and what it moved at tt against 5e32513:
+
+- The ring's own runs leave out the bias, whose outputs drive nothing while vreg is held (a seventh of
+  the devices). Every frequency came out the same to the printed digit.
+- The sscp deck takes 40 ps steps in its band search, 100 ps in its staircase and 20 ps in its pilot and
+  placed runs. gm_s moved from 2.467 to 2.465 uS and the lowest bandwidth from 1.434 to 1.433 MHz.
+- The fine sweep stops after 14 edges, about 12 degrees past the lock point. The edges it dropped lay
+  outside the fit, and Kpd stayed at 1.214 V/rad.
+- The ripple fit starts 50 ns in. ripple_deviation_khz moved from 39.02 to 39.34 and supply_jitter_pp_ps
+  from 5.03 to 5.07.
+- At ss the ISF runs kick 16 phases three cycles apart (doc/jitter.md). jitter_rms_ps moved from 27.267
+  to 27.182.
+
+Two cuts were tried and not taken. At reltol 1e-3 the sscp deck's gm_s rose by 2.1% and the lowest
+bandwidth by 0.029 MHz. A ring window ending at 24 or 26 ns instead of 30 ns, read again from the same
+runs, moved a bandwidth of the high cases by 0.03 to 0.05 MHz, because the rings still drift by a few
+hundred ppm after 8 ns.
 
 ## What the model leaves out
 
