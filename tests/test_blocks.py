@@ -272,11 +272,17 @@ def test_without_bias_keeps_the_ring_and_the_regulator():
 
 
 def test_sscp_changes_are_all_in_the_deck():
-    _, control = blocks.deck_parts(ROOT / "benches/sscp.sp", replace=blocks.SSCP_CHANGES)
-    lines = [line.strip() for line in control]
-    assert lines.count("tran 20p $tstop 0 20p uic") == 2
-    assert "tran 40p 40n 0 40p uic" in lines and "tran 20p 157n 0 100p uic" in lines
-    assert not any(line.startswith("tran") and line.endswith("10p uic") for line in lines)
+    circuit, control = blocks.deck_parts(ROOT / "benches/sscp.sp", replace=blocks.SSCP_CHANGES)
+    assert ".option reltol=1e-4" in circuit.splitlines()
+    assert ".option reltol=1e-3" not in circuit.splitlines()
+    assert "foreach target 600e6" in [line.strip() for line in control]
+
+
+def test_deck_parts_replace_a_circuit_line():
+    circuit, _ = blocks.deck_parts(ROOT / "benches/sscp.sp",
+                                   replace={".option method=trap": ".option method=gear"})
+    assert ".option method=gear" in circuit.splitlines()
+    assert ".option method=trap" not in circuit.splitlines()
 
 
 def test_temperature_check(tmp_path):

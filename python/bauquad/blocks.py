@@ -76,8 +76,8 @@ def printed_figures(text, names):
 
 def deck_parts(path, params=None, replace=None):
     """A bench deck split into its circuit and its control lines, without the title, the
-    standard cells (which the runner includes) and num_threads. replace swaps whole control lines,
-    each of which must be there."""
+    standard cells (which the runner includes) and num_threads. replace swaps whole lines of either
+    part, each of which must be there."""
     lines = Path(path).read_text().splitlines()[1:]
     start = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
     stop = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
@@ -89,8 +89,9 @@ def deck_parts(path, params=None, replace=None):
             raise BlockError(f"{path} sets no .param {name}")
         circuit = [pattern.sub(rf"\g<1>{value:.6g}", line) for line in circuit]
     for old, new in (replace or {}).items():
-        if old not in (line.strip() for line in control):
-            raise BlockError(f"{path} has no control line '{old}'")
+        if old not in (line.strip() for line in circuit + control):
+            raise BlockError(f"{path} has no line '{old}'")
+        circuit = [new if line.strip() == old else line for line in circuit]
         control = [new if line.strip() == old else line for line in control]
     return "\n".join(circuit), control
 
@@ -349,15 +350,12 @@ def sampler_sweep(bench, band, vctrl, vreg, ratio=8, log=print):
 
 # TRANSCONDUCTOR, FILTER, HELPER
 
-# The model needs the 600 MHz case alone. The band search, whose frequency only picks the band, and the
-# staircase, run with the ring stopped, take longer steps, and the pilot and placed runs 20 ps. At tt on
-# 5e32513 that cut the deck from 44,358 to 28,742 time points and moved gm_s from 2.4670 to 2.4649 uS.
-# The deck keeps signoff's reltol=1e-4: at 1e-3 gm_s moved by 2.1% and a bandwidth by 0.029 MHz.
+# The model needs the 600 MHz case alone. The bench's own deck runs at reltol=1e-3, under which its
+# gm rows move by at most 0.003 uS, but the model's gm_s moved by 2.1% and a bandwidth by 0.029 MHz
+# against 1e-4, so the model's copy goes back to 1e-4.
 SSCP_CHANGES = {
     "foreach target 600e6 450e6": "foreach target 600e6",
-    "tran 20p 40n 0 20p uic": "tran 40p 40n 0 40p uic",
-    "tran 20p $tstop 0 10p uic": "tran 20p $tstop 0 20p uic",
-    "tran 20p 157n 0 20p uic": "tran 20p 157n 0 100p uic",
+    ".option reltol=1e-3": ".option reltol=1e-4",
 }
 
 
