@@ -2,6 +2,7 @@
 as the vco bench, or by hand."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -19,10 +20,19 @@ SWING_TARGETS = (450e6, 600e6)
 VREG_RANGE = (1.164, 1.236)
 VREG_GUESS = 1.2
 VREG_STEP = 0.02
-REGULATOR_BAND = 16
-SETTLE = 6e-9
-CYCLES = 12
+SETTLE = 7e-9
+CYCLES = 3
+STEPS = 50  # time steps a cycle
+FIRST_GUESS = (300e6, 0.8e-3, 0.4)  # band 0 at 0.30 V: frequency, load and mid-level
+BAND_STEP = 1.08  # band 1 over band 0
+BAND_0_SLOPE = 0.85  # band 0 at 0.425 V over 0.30 V
+MARGIN = 1.05  # on a predicted frequency
+# Against 1e-4 at tt the sweep's figures moved by at most 0.18 MHz (fmin), 0.59 MHz (fmax),
+# 0.002 (slope ratio) and 0.1 points (drift), so the sweep runs at 1e-3.
+SWEEP_RELTOL = 1e-3
+LOAD_TOLERANCE = 0.1e-3
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+RERUNS = []
 
 # The ring's next stages as the top netlist wires them: the four qbufs with a serializer input on
 # each out, the sampler on all four phases with its reference held low, and the top's wire
@@ -57,77 +67,202 @@ class Failure(Exception):
     pass
 
 
-def deck(bench, band, vctrl, level, reference=None):
-    """The ring on a source at level; vctrl follows vreg when reference is set."""
-    bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
+class Unmeasured(Failure):
+    """A run that ended without enough cycles to measure."""
+
+
+class Point:
+    """One transient of the ring: band, vctrl, the frequency and mid-level to start from, and
+    either a regulator start (its load current) or a source level."""
+
+    def __init__(self, name, band, vctrl, expected, middle, load=None, level=None, reference=None,
+                 slowest=None):
+        self.name = name
+        self.band = band
+        self.vctrl = vctrl
+        self.expected = expected
+        self.slowest = slowest
+        self.middle = middle
+        self.load = load
+        self.level = level
+        self.reference = reference
+
+
+def deck(regulated, referenced, nodes):
+    """The ring on the regulator or on a source (vreg_set), with every value that changes from
+    run to run a parameter; vctrl follows vreg when referenced."""
     # The sampler's open transfer nodes and the buffers' coupled inputs have no DC path, and at tt the
     # operating point took 40 minutes of stepping without a 10 Gohm shunt on every node.
-    lines = [".option rshunt=1e10", "* SUPPLIES", "Vsupply vdd 0 {vdd}", "Vground vss 0 0",
-             f"Vregulated vreg 0 {level:.5f}"]
-
-    lines.append("* CONTROL")
-    if reference is not None:
-        lines.append(f"Vtune vtune vreg {vctrl - reference:.4f}")
+    lines = [".option method=trap", ".option rshunt=1e10", "* SUPPLIES", "Vsupply vdd 0 {vdd}",
+             "Vground vss 0 0"]
+    if regulated:
+        lines.append(regulator.supply())
+        lines += [f".ic v({node})={{start{index}}}" for index, node in enumerate(nodes)]
     else:
-        lines.append(f"Vtune vtune 0 {vctrl:.4f}")
-    lines += ["Rtune vtune vctrl 10k",
+        lines.append("Vregulated vreg 0 {vreg_set}")
+
+    lines += ["* CONTROL",
+              f"Vtune vtune {'vreg' if referenced else 0} {{vtune_set}}",
+              "Rtune vtune vctrl 10k",
               "Vpreset preset 0 0",
               "Xlpf vctrl vreg vss preset lpf"]
-    for name, bit in zip(("band4", "band3", "band2", "band1", "band0"), bits):
-        lines.append(f"V{name} {name} 0 {'{vdd}' if bit else 0}")
+    for bit in range(4, -1, -1):
+        lines.append(f"Vband{bit} band{bit} 0 {{bit{bit} * vdd}}")
 
+    # The ring's current is sensed in its ground return, so nothing stands between it and vreg
     lines += ["* RING",
-              "Vring vreg vring 0",
-              "Xring vring vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
+              "Vsense vss_ring vss 0",
+              "Xring vreg vss_ring vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
               LOADS]
     lines += [SERIALIZER.format(phase=phase[2:]) for phase in PHASES]
-    lines.append(f".ic v(ck0)={level:.4f} v(ck180)=0 v(ck90)={level / 2:.4f} v(ck270)={level / 2:.4f}")
+
+    # The phases start 0.2 V apart about the ring's mean rather than at the rails, so the buffers'
+    # coupling capacitors start near their running charge.
+    lines.append(".ic v(ck0)={ck_high} v(ck180)={ck_low} v(ck90)={ck_mid} v(ck270)={ck_mid}")
     return "\n".join(lines)
 
 
-def regulator_point(bench, name, current):
+def parameters(point, line, nodes):
+    values = {f"bit{bit}": (point.band >> bit) & 1 for bit in range(5)}
+    if point.reference is not None:
+        values["vtune_set"] = point.vctrl - point.reference
+    else:
+        values["vtune_set"] = point.vctrl
+    if point.load is not None:
+        try:
+            state = line.state(point.load)
+        except regulator.RegulatorError as error:
+            raise Failure(f"{point.name}: {error}") from None
+        values.update({f"start{index}": state[node] for index, node in enumerate(nodes)})
+    else:
+        values["vreg_set"] = point.level
+    values.update(ck_high=point.middle + 0.1, ck_low=point.middle - 0.1, ck_mid=point.middle)
+    return values
+
+
+def window(point):
+    """Time step and stop for STEPS steps a cycle and CYCLES cycles after SETTLE, from
+    MARGIN about the expected frequency or down to the slowest one given."""
+    slowest = point.slowest or point.expected / MARGIN
+    return 1.0 / (STEPS * MARGIN * point.expected), SETTLE + CYCLES / slowest
+
+
+def session(bench, name, points, line=None, reltol=None):
+    """Runs points of one kind in one ngspice run, with alterparam and reset between them, and
+    returns for each (frequency, current, (high, low, cross), mean vreg, mean ck0) or the
+    Failure that it met."""
+    regulated = points[0].load is not None
+    referenced = points[0].reference is not None
+    nodes = sorted(line.states) if regulated else []
+    signals = ["v(ck0)", "v(ck180)", "i(vsense)", "v(vreg)"]
     try:
-        return regulator.operating_level(bench, name, current)
+        values = [parameters(point, line, nodes) for point in points]
+    except Failure as error:
+        return [error] * len(points)
+    body = [f".param {key}={value:.6g}" for key, value in values[0].items()]
+    if reltol is not None:
+        body.append(f".option reltol={reltol:g}")
+    body.append(deck(regulated, referenced, nodes))
+
+    # A run that stops writes no waves, so destroy leaves no earlier run's waves to read
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15"]
+    for index, (point, value) in enumerate(zip(points, values)):
+        if index > 0:
+            control += [f"alterparam {key}={number:.6g}" for key, number in value.items()]
+            control.append("reset")
+        step, stop = window(point)
+        control += ["destroy all", f"tran {step:.6g} {stop:.12g} 0",
+                    f"wrdata waves{index}.txt " + " ".join(signals)]
+    try:
+        rundir = bench.run(name, "\n".join(body), control, DUMMY, 3600)
+    except spice.SimulationError as error:
+        return [Failure(str(error))] * len(points)
+
+    results = []
+    for index, point in enumerate(points):
+        step, stop = window(point)
+        try:
+            waves = spice.read_waves(rundir / f"waves{index}.txt", signals, stop)
+            time = waves["time"]
+            first, second = waves["v(ck0)"], waves["v(ck180)"]
+            frequency = measure.frequency(time, first - second, 0.0, SETTLE, time[-1])
+            levels = tuning.swing(time, first, second, SETTLE, time[-1])
+            current = measure.mean(time, waves["i(vsense)"], SETTLE, time[-1])
+            level = measure.mean(time, waves["v(vreg)"], SETTLE, time[-1])
+            middle = measure.mean(time, first, SETTLE, time[-1])
+        except spice.SimulationError as error:
+            results.append(Failure(f"{point.name}: {error}"))
+            continue
+        except measure.MeasureError as error:
+            results.append(Unmeasured(f"{point.name}: {error}"))
+            continue
+        results.append((frequency, current, levels, level, middle))
+    return results
+
+
+def mismatch(point, result):
+    """Why result does not stand for point: too few steps a cycle or cycles, or a ring that drew
+    more than LOAD_TOLERANCE away from the regulator's start. None when it stands."""
+    frequency, current = result[0], result[1]
+    step, stop = window(point)
+    if frequency * step > 1.0 / STEPS or frequency * (stop - SETTLE) < CYCLES:
+        return f"{frequency / 1e6:.2f} MHz against {point.expected / 1e6:.2f} MHz expected"
+    if point.load is not None and abs(current - point.load) > LOAD_TOLERANCE:
+        return f"{current * 1e3:.3f} mA drawn from a start at {point.load * 1e3:.3f} mA"
+    return None
+
+
+def run(bench, name, points, line=None, reltol=None):
+    """session(), then every point whose result does not stand run again alone from what it
+    showed. A point that still does not stand is a Failure."""
+    results = session(bench, name, points, line, reltol)
+    for index, (point, result) in enumerate(zip(points, results)):
+        if isinstance(result, Unmeasured):
+            point.slowest = point.expected / 2
+        elif isinstance(result, Failure) or mismatch(point, result) is None:
+            continue
+        else:
+            point.expected = result[0]
+            point.slowest = None
+            point.middle = result[4]
+            if point.load is not None:
+                point.load = result[1]
+        RERUNS.append(point.name)
+        result = session(bench, point.name, [point], line, reltol)[0]
+        if not isinstance(result, Failure):
+            reason = mismatch(point, result)
+            if reason is not None:
+                result = Failure(f"{point.name}: {reason} on its second run")
+        results[index] = result
+    return results
+
+
+def load_line(bench):
+    try:
+        return regulator.load_line(bench, "regulator_load")
     except regulator.RegulatorError as error:
         raise Failure(str(error)) from None
 
 
-def regulated_level(bench):
-    """vreg with the ring running in REGULATOR_BAND. The regulator settles in microseconds, so
-    its level is its operating point with the ring's mean current as load, found twice: once for
-    the current at a first guess of the level and once for the current at that level."""
-    _, first, _ = run(bench, "regulator_probe", REGULATOR_BAND, WINDOW[MIDDLE], 800e6, VREG_GUESS)
-    level = regulator_point(bench, "regulator_first", first)
-    _, second, _ = run(bench, "regulator_check", REGULATOR_BAND, WINDOW[MIDDLE], 800e6, level)
-    settled = regulator_point(bench, "regulator_settled", second)
-    if settled < 0.7 * VREG_GUESS:
-        raise Failure(f"regulator: it is off, vreg {settled:.3f} V")
-    if abs(settled - level) > 3e-3:
-        raise Failure(f"regulator: vreg moves {1e3 * (settled - level):.1f} mV between the two "
-                      "operating points")
-    return settled
-
-
-def run(bench, name, band, vctrl, expected, level, reference=None):
-    """Frequency in Hz, ring current in A and (high, low, cross) of ck0 in V over CYCLES cycles."""
-    stop = SETTLE + CYCLES / expected
-    step = 1.0 / (50 * 1.5 * expected)
-    try:
-        waves = bench.tran(name, deck(bench, band, vctrl, level, reference), step, stop,
-                           ["v(ck0)", "v(ck180)", "i(vring)"], includes=DUMMY)
-        time = waves["time"]
-        first, second = waves["v(ck0)"], waves["v(ck180)"]
-        frequency = measure.frequency(time, first - second, 0.0, SETTLE, time[-1])
-        levels = tuning.swing(time, first, second, SETTLE, time[-1])
-    except (spice.SimulationError, measure.MeasureError) as error:
-        raise Failure(f"{name}: {error}") from None
-    inside = time >= SETTLE
-    current = np.trapezoid(waves["i(vring)"][inside], time[inside]) / (time[-1] - SETTLE)
-    return frequency, current, levels
+def predict(table, band, column, first):
+    """A start for table[band, column]: the trend of the two bands below, or for band 0 the
+    trend of its own columns before, or first."""
+    if band > 1:
+        value = table[band - 1, column] ** 2 / table[band - 2, column]
+    elif band == 1:
+        value = BAND_STEP * table[0, column]
+    elif column > 1:
+        value = table[0, column - 1] ** 2 / table[0, column - 2]
+    elif column == 1:
+        value = BAND_0_SLOPE * table[0, 0]
+    else:
+        value = first
+    return float(value) if np.isfinite(value) and value > 0 else first
 
 
 def single_points(bench, requests, level):
-    """Frequency, current and swing of single points, for hand runs."""
+    """Frequency, current and swing of single points on a source at level, for hand runs."""
+    points = []
     for request in requests:
         try:
             band, vctrl = request.split(":")
@@ -135,14 +270,17 @@ def single_points(bench, requests, level):
         except ValueError:
             print(f"# failed: point '{request}' is not BAND:VCTRL", file=sys.stderr)
             return 1
-        try:
-            frequency, current, (high, low, cross) = run(bench, f"point_b{band}_v{vctrl:.3f}",
-                                                         band, vctrl, 500e6, level)
-        except Failure as error:
-            print(f"# failed: {error}", file=sys.stderr)
+        points.append(Point(f"point_b{band}_v{vctrl:.3f}", band, vctrl, 500e6, 0.42 * level,
+                            level=level))
+    for point in points:
+        result = run(bench, point.name, [point])[0]
+        if isinstance(result, Failure):
+            print(f"# failed: {result}", file=sys.stderr)
             return 1
-        print(f"band {band} vctrl {vctrl:.3f} V vreg {level:.3f} V: {frequency / 1e6:.2f} MHz, "
-              f"{current * 1e3:.3f} mA, high {high:.3f} low {low:.3f} cross {cross:.3f} V")
+        frequency, current, (high, low, cross) = result[:3]
+        print(f"band {point.band} vctrl {point.vctrl:.3f} V vreg {level:.3f} V: "
+              f"{frequency / 1e6:.2f} MHz, {current * 1e3:.3f} mA, high {high:.3f} low {low:.3f} "
+              f"cross {cross:.3f} V")
     return 0
 
 
@@ -172,38 +310,53 @@ def main():
             return 1
         return single_points(bench, options.point, options.vreg)
 
-    # REGULATOR LEVEL
+    # REGULATOR LOAD LINE
     try:
-        level = regulated_level(bench)
+        line = load_line(bench)
     except Failure as error:
         print(f"# failed: {error}", file=sys.stderr)
         return 1
-    print(f"# regulated vreg {level:.4f} V")
 
     # TUNING SWEEP
+    # Every band in one ngspice run, each point started from the frequency, load and mid-level
+    # that the bands below predict. Band 0 runs point by point, each predicted from the one before.
     table = np.full((BANDS, len(WINDOW)), np.nan)
     currents = np.full_like(table, np.nan)
-    levels = {}
+    vregs = np.full_like(table, np.nan)
+    middles = np.full_like(table, np.nan)
     rows = []
     failed = []
-    for column, vctrl in enumerate(WINDOW):
-        expected = 250e6
-        for band in range(BANDS):
-            try:
-                frequency, current, swing = run(bench, f"b{band}_v{vctrl:.3f}", band, vctrl,
-                                                expected, level)
-            except Failure as error:
-                failed.append(str(error))
-                continue
-            table[band, column] = frequency
-            currents[band, column] = current
-            levels[band, column] = swing
-            rows.append((band, vctrl, frequency))
-            expected = frequency
+    for band in range(BANDS):
+        batches = [[column] for column in range(len(WINDOW))] if band == 0 else [range(len(WINDOW))]
+        for columns in batches:
+            points = [Point(f"b{band}_v{WINDOW[column]:.3f}", band, WINDOW[column],
+                            predict(table, band, column, FIRST_GUESS[0]),
+                            predict(middles, band, column, FIRST_GUESS[2]),
+                            load=predict(currents, band, column, FIRST_GUESS[1]))
+                      for column in columns]
+            if band == 0:
+                # Nothing below band 0 to predict from, so its runs are long enough for a ring
+                # at half the frequency expected
+                for point in points:
+                    point.slowest = point.expected / 2
+            name = points[0].name if len(points) == 1 else f"b{band}"
+            for column, point, result in zip(columns, points, run(bench, name, points, line,
+                                                                  SWEEP_RELTOL)):
+                if isinstance(result, Failure):
+                    failed.append(str(result))
+                    continue
+                frequency, current, _, vreg, middle = result
+                table[band, column] = frequency
+                currents[band, column] = current
+                vregs[band, column] = vreg
+                middles[band, column] = middle
+                rows.append((band, point.vctrl, frequency))
 
     # FIGURES FROM THE TABLE
     figures = []
     comments = []
+    if np.isfinite(vregs).any():
+        comments.append(f"vreg {np.nanmin(vregs):.4f} to {np.nanmax(vregs):.4f} V over the sweep")
     points = {}
     if np.isnan(table).any():
         failed.append("the tuning table is incomplete")
@@ -245,38 +398,69 @@ def main():
         figures.append(("kvco_mhz_per_v", tuning.segment_slope(table[band], WINDOW, vctrl) / 1e6,
                         "{:.1f}"))
         figures.append(("ring_ma", current * 1e3, "{:.3f}"))
+
+        # Supply gain, on sources because vreg is forced; vctrl is held against vreg as the filter
+        # holds it
         try:
-            # Supply gain, vctrl held against vreg as the filter holds it
-            down = run(bench, "kvreg_low", band, vctrl, TARGETS[-1], level - VREG_STEP, level)
-            up = run(bench, "kvreg_high", band, vctrl, TARGETS[-1], level + VREG_STEP, level)
-            figures.append(("kvreg_mhz_per_v", (up[0] - down[0]) / (2 * VREG_STEP) / 1e6, "{:.1f}"))
-        except Failure as error:
+            level = line.level(current)
+        except regulator.RegulatorError as error:
             failed.append(str(error))
+        else:
+            expected = np.interp(vctrl, WINDOW, table[band])
+            middle = np.interp(vctrl, WINDOW, middles[band])
+            steps = [Point(name, band, vctrl, expected, middle, level=level + sign * VREG_STEP,
+                           reference=level)
+                     for name, sign in (("kvreg_low", -1), ("kvreg_high", 1))]
+            down, up = run(bench, "kvreg", steps)
+            for result in (down, up):
+                if isinstance(result, Failure):
+                    failed.append(str(result))
+            if not isinstance(down, Failure) and not isinstance(up, Failure):
+                figures.append(("kvreg_mhz_per_v", (up[0] - down[0]) / (2 * VREG_STEP) / 1e6,
+                                "{:.1f}"))
 
     # SWING AT MID-WINDOW
+    # The sweep's own points at the lock bands, run again on the regulator at the solver's full
+    # accuracy, because the crossing level moves by up to 1.3 mV at reltol 1e-3.
+    swing_bands = sorted({points[target][0] for target in SWING_TARGETS if target in points})
+    swing_points = [Point(f"swing_b{band}", band, WINDOW[MIDDLE], table[band, MIDDLE],
+                          middles[band, MIDDLE], load=currents[band, MIDDLE])
+                    for band in swing_bands]
+    swings = dict(zip(swing_bands, run(bench, "swing", swing_points, line))) if swing_points else {}
     for target in SWING_TARGETS:
         if target not in points:
             continue
         mhz = round(target / 1e6)
         band = points[target][0]
-        high, low, cross = levels[band, MIDDLE]
-        comments.append(f"swing at {mhz} MHz in band {band}, vctrl {WINDOW[MIDDLE]:.3f} V")
+        result = swings[band]
+        if isinstance(result, Failure):
+            failed.append(str(result))
+            continue
+        (high, low, cross), vreg = result[2], result[3]
+        comments.append(f"swing at {mhz} MHz in band {band}, vctrl {WINDOW[MIDDLE]:.3f} V, "
+                        f"vreg {vreg:.4f} V")
         figures += [(f"ring_high_v_{mhz}", high, "{:.3f}"), (f"ring_low_v_{mhz}", low, "{:.3f}"),
                     (f"ring_cross_v_{mhz}", cross, "{:.3f}"),
-                    (f"ring_high_share_{mhz}", high / level, "{:.3f}"),
-                    (f"ring_low_share_{mhz}", low / level, "{:.3f}"),
-                    (f"ring_cross_share_{mhz}", cross / level, "{:.3f}")]
+                    (f"ring_high_share_{mhz}", high / vreg, "{:.3f}"),
+                    (f"ring_low_share_{mhz}", low / vreg, "{:.3f}"),
+                    (f"ring_cross_share_{mhz}", cross / vreg, "{:.3f}")]
 
     # RANGE AT THE ENDS OF THE REGULATED LEVEL
-    try:
-        if np.isnan(table[[0, -1], [-1, 0]]).any():
-            raise Failure("no range at the ends of vreg without band 0 and band 31")
-        low_end = run(bench, "fmax_vreg_low", BANDS - 1, WINDOW[0], table[-1, 0], VREG_RANGE[0])
-        high_end = run(bench, "fmin_vreg_high", 0, WINDOW[-1], table[0, -1], VREG_RANGE[1])
-        figures.append(("fmax_vreg_low_mhz", low_end[0] / 1e6, "{:.2f}"))
-        figures.append(("fmin_vreg_high_mhz", high_end[0] / 1e6, "{:.2f}"))
-    except Failure as error:
-        failed.append(str(error))
+    # On sources, because vreg is forced to the ends of its range
+    if np.isnan(table[[0, -1], [-1, 0]]).any():
+        failed.append("no range at the ends of vreg without band 0 and band 31")
+    else:
+        ends = [Point("fmax_vreg_low", BANDS - 1, WINDOW[0], table[-1, 0], middles[-1, 0],
+                      level=VREG_RANGE[0]),
+                Point("fmin_vreg_high", 0, WINDOW[-1], 1.1 * table[0, -1], middles[0, -1],
+                      level=VREG_RANGE[1])]
+        low_end, high_end = run(bench, "vreg_ends", ends)
+        for result in (low_end, high_end):
+            if isinstance(result, Failure):
+                failed.append(str(result))
+        if not isinstance(low_end, Failure) and not isinstance(high_end, Failure):
+            figures.append(("fmax_vreg_low_mhz", low_end[0] / 1e6, "{:.2f}"))
+            figures.append(("fmin_vreg_high_mhz", high_end[0] / 1e6, "{:.2f}"))
 
     # CSV
     with open(bench.workdir / "tuning.csv", "w") as handle:
@@ -284,12 +468,17 @@ def main():
         for band, vctrl, frequency in sorted(rows):
             handle.write(f"{band},{vctrl:.4f},{frequency / 1e6:.3f}\n")
 
+    comments.append(f"{len(RERUNS)} points run a second time: {' '.join(RERUNS) or 'none'}")
     for comment in comments:
         print(f"# {comment}")
     for name, value, form in figures:
         print(f"{name} = {form.format(value)}")
     for message in failed:
         print(f"# failed: {message}", file=sys.stderr)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"bench_cpu_s = {cpu:.0f}")
     return 1 if failed else 0
 
 
