@@ -55,12 +55,22 @@ predate that change were run with a lighter load, the first cut's qbuf input and
 
 ## Bench
 
-benches/vco.py is the vco bench. It finds vreg as the operating point of bias and ldo with the ring's
-mean current in band 16 as their load, taken twice (at a first guess of 1.2 V and at the level found),
-and fails if the two differ by more than 3 mV. A 3.5 us start-up transient did the same job before and
-cost more than four minutes a corner. Every band then runs on a source at that level at vctrl 0.30,
-0.425, 0.55, 0.675 and 0.80 V (through 10 kohm, with the lpf cell on vctrl), 12 cycles after 6 ns of
-settling. The figures come from that table:
+benches/vco.py is the vco bench. The ring runs on the regulator itself (bias and ldo from vdda, as
+regulator.supply() builds them), with no source between vreg and the ring, whose current is sensed in its
+ground return. One DC sweep of bias and ldo against a load current from 0 to 5 mA gives the regulator's
+operating point for any ring current, and every transient starts with every net of bias and ldo held
+at the point for that run's own load, so vreg does not droop or ramp while the ring is measured (see
+vco_ring-regulator-settling). The load, the frequency and the ring's mid-level of each point are
+predicted from the two bands below, and a point whose ring drew more than 0.1 mA away from its start,
+or ran outside the step and length set for it, is run again from what it showed. Every band runs at
+vctrl 0.30, 0.425, 0.55, 0.675 and 0.80 V (through 10 kohm, with the lpf cell on vctrl) in one ngspice
+run with alterparam and reset between the points. Each point has 50 time steps a cycle and 3 cycles
+after 7 ns of settling, from phases started 0.2 V apart about the ring's mean
+(vco_ring-bench-settling). The sweep runs at reltol 1e-3, the two swing points are run again at
+1e-4, and the figures that need vreg forced (kvreg_mhz_per_v, fmax_vreg_low_mhz, fmin_vreg_high_mhz)
+run on a source. The bench prints its own CPU time, with its ngspice runs, as bench_cpu_s. `signoff sim signoff/bauquad.toml vco --corner tt` on commit a675a36 (extracted ring) took 6 min 23 s of
+wall time and 383 s of CPU, against 19 min 9 s and 1,138 s for the bench it replaced (commit 5e32513).
+The figures come from that table:
 
 | Figure | Definition |
 |---|---|
@@ -69,8 +79,8 @@ settling. The figures come from that table:
 | kvco_450/525/600_mhz_per_v | slope of the segment that holds the lock point that the search and helper reach (the highest band whose frequency at 0.55 V is at most the target) |
 | kvco_*_top, kvco_*_bottom | slope of the first and last segment of that band |
 | drift_up_pct, drift_down_pct | worst rise and fall left in a band from any lock point the search can choose for 450 to 600 MHz |
-| ring_high, ring_low, ring_cross (_v and _share) | ck0's mean per-cycle maximum and minimum, and its mean level where ck0 and ck180 cross, at 0.55 V in the 450 and 600 MHz bands, in volts and as a share of vreg |
-| kvreg_mhz_per_v | ±20 mV of vreg at the 600 MHz lock point, vctrl held against vreg as the filter holds it |
+| ring_high, ring_low, ring_cross (_v and _share) | ck0's mean per-cycle maximum and minimum, and its mean level where ck0 and ck180 cross, at 0.55 V in the 450 and 600 MHz bands, in volts and as a share of the run's mean vreg |
+| kvreg_mhz_per_v | ±20 mV of vreg on a source about the regulator's level at the 600 MHz lock point, vctrl held against vreg as the filter holds it |
 | fmax_vreg_low_mhz, fmin_vreg_high_mhz | band 31 at 0.30 V on vreg 1.164 V and band 0 at 0.80 V on 1.236 V |
 | ring_ma | vreg current at the 600 MHz lock point |
 
