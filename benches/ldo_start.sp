@@ -38,8 +38,10 @@ Cwire_ck90 ck90 vss 10f ; wire
 Cwire_ck180 ck180 vss 10f ; wire
 Cwire_ck270 ck270 vss 10f ; wire
 
+* reltol 1e-3 moved settle_us by 0.4 ns at tt against 1e-4, inside 1% of the 2 us limit.
+.option reltol=1e-3
 .option method=trap
-.tran 20p 3.5u
+.tran 100p 3u
 
 .control
 set num_threads=1
@@ -50,7 +52,7 @@ run
 let final = -1
 let ten = -1
 let tlast = -1
-meas tran final avg v(vreg) from=3.4u to=3.5u > /dev/null
+meas tran final avg v(vreg) from=2.9u to=3u > /dev/null
 let half = v(vdd)[0]/2
 meas tran ten when v(en)=$&half rise=1 > /dev/null
 let outside = abs(v(vreg)-final) - 0.02*final

@@ -1,6 +1,9 @@
 PFD and dead-zone pump: silent window, reset pulse, pump current and charge
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap
+* reltol 1e-3 moved the charges by 0.015 fC and spread_pct by 0.0004 at tt against 1e-4, and
+* the windows not at all.
+.option reltol=1e-3
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -61,6 +64,7 @@ let tstop = base + 2 * period + 5e-9
 let qstart = base + period - 1e-9
 let qstop = base + 2 * period - 1e-9
 let q = 0
+let loud = 1
 let wup = 0
 let wdn = 0
 let silent = 5e-15
@@ -97,9 +101,12 @@ let window_lag_ns = 0
 
 * RESET PULSE, dz low, zero skew
 * The width is the time spent above half supply, read on a 1 ps grid made by linearize.
+* This run alone keeps reltol 1e-4, because 1e-3 moved reset_ps by 2 ps, 1% of its limit.
 alter @vdz[dc] = 0
 destroy all
+option reltol=1e-4
 tran 1p $&tstop 0 20p
+option reltol=1e-3
 let vs = v(vdd)[0]
 let half = vs / 2
 let tend = 0
@@ -246,43 +253,49 @@ end
 let spread_pct = spread * 100
 
 * SILENT WINDOW, dz high
-* Steps of 0.25 ns find the first skew that is not silent, then steps of 0.05 ns from the
-* last silent one find the edge. Side 0 is ref leading, side 1 div leading. Silent means
-* under 5 fC of net charge in the second cycle, and a side with no silent skew reads 0.
+* From 1 ns, steps of 0.5 ns find the first skew that is not silent, then steps of 0.1 and
+* 0.05 ns from the last silent one find the edge. A skew at or above one already found not
+* silent is not run again. Side 0 is ref leading, side 1 div leading. Silent means under
+* 5 fC of net charge in the second cycle, and a side that is not silent at 1 ns reads 0,
+* which fails the rows' 1.3 ns minimum as its true window would.
 alter @vdz[dc] = $&vs
 let side = 0
 while side < 2
-  let skew = 0
-  let step = 0.25e-9
+  let skew = 1e-9
+  let step = 0.5e-9
   let last = -1
+  let loud = 1
   let searching = 1
   while searching > 0
-    let lag = base + skew
-    if side = 0
-      alter @vdivsrc[pulse] = [ 0 $&vs $&lag 100p 100p 6.567n 13.333n ]
-    else
-      alter @vrefsrc[pulse] = [ 0 $&vs $&lag 100p 100p 6.567n 13.333n ]
+    let q = 1
+    if skew < loud - 1e-12
+      let lag = base + skew
+      if side = 0
+        alter @vdivsrc[pulse] = [ 0 $&vs $&lag 100p 100p 6.567n 13.333n ]
+      else
+        alter @vrefsrc[pulse] = [ 0 $&vs $&lag 100p 100p 6.567n 13.333n ]
+      end
+      destroy all
+      tran 5p $&tstop 0 20p
+      let tend = 0
+      let uplow = 1
+      let uphigh = 0
+      let dnlow = 1
+      let dnhigh = 0
+      let tend = time[length(time) - 1]
+      let uplow = vecmin(v(up)) / vs
+      let uphigh = vecmax(v(up)) / vs
+      let dnlow = vecmin(v(dn)) / vs
+      let dnhigh = vecmax(v(dn)) / vs
+      if tend < tstop - 1e-12
+        let failures = failures + 1
+      end
+      if uplow > 0.1 or dnlow > 0.1 or uphigh < 0.9 or dnhigh < 0.9
+        let failures = failures + 1
+      end
+      let area = integ(i(vsense) * (time ge qstart) * (time lt qstop))
+      let q = area[length(area) - 1]
     end
-    destroy all
-    tran 5p $&tstop 0 20p
-    let tend = 0
-    let uplow = 1
-    let uphigh = 0
-    let dnlow = 1
-    let dnhigh = 0
-    let tend = time[length(time) - 1]
-    let uplow = vecmin(v(up)) / vs
-    let uphigh = vecmax(v(up)) / vs
-    let dnlow = vecmin(v(dn)) / vs
-    let dnhigh = vecmax(v(dn)) / vs
-    if tend < tstop - 1e-12
-      let failures = failures + 1
-    end
-    if uplow > 0.1 or dnlow > 0.1 or uphigh < 0.9 or dnhigh < 0.9
-      let failures = failures + 1
-    end
-    let area = integ(i(vsense) * (time ge qstart) * (time lt qstop))
-    let q = area[length(area) - 1]
     if abs(q) < silent
       let last = skew
       let skew = skew + step
@@ -290,14 +303,23 @@ while side < 2
         let searching = 0
       end
     else
-      if step > 0.1e-9
-        let step = 0.05e-9
-        let skew = last + step
-        if last < 0
-          let searching = 0
-        end
-      else
+      if skew < loud
+        let loud = skew
+      end
+      if last < 0
         let searching = 0
+      else
+        if step > 0.3e-9
+          let step = 0.1e-9
+          let skew = last + step
+        else
+          if step > 0.07e-9
+            let step = 0.05e-9
+            let skew = last + step
+          else
+            let searching = 0
+          end
+        end
       end
     end
   end

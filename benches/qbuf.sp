@@ -86,6 +86,8 @@ Cwout270 out270 vss 20f ; wire
 * The kit's capacitor has an inner node behind its series resistance, which uic would start at 0 V.
 .ic v(xfilter.xc1a.1)={tune} v(xfilter.xc1b.1)={tune} v(xfilter.xc1c.1)={tune} v(xfilter.xc1d.1)={tune}
 .ic v(xfilter.xc2.1)={tune}
+* reltol 1e-3 moved no duty_pct by more than 0.011 points at tt against 1e-4.
+.option reltol=1e-3
 .option method=trap
 
 .control
@@ -103,7 +105,7 @@ foreach target 600e6 450e6
   set code = 0
   foreach bit 4 3 2 1 0
     alter vband$bit dc = $supply
-    tran 20p 28n uic
+    tran 40p 28n uic
     let d0 = v(ck0) - v(ck180)
     meas tran search_start when d0=0 rise=2 td=6n
     meas tran search_stop when d0=0 rise=6 td=6n
@@ -121,7 +123,7 @@ foreach target 600e6 450e6
   let stop = $settle + 12/$target
   set window = "$&window"
   set stop = "$&stop"
-  tran 10p $stop uic
+  tran 20p $stop uic
   let d0 = v(ck0) - v(ck180)
   let d90 = v(ck90) - v(ck270)
   meas tran ring_start when d0=0 rise=1 td=$window

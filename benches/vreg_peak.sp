@@ -43,6 +43,8 @@ Cwire_ck90 ck90 vss 10f ; wire
 Cwire_ck180 ck180 vss 10f ; wire
 Cwire_ck270 ck270 vss 10f ; wire
 
+* reltol 1e-3 read peak_v 1.30105 V and peak_full_v 1.29187 V at tt, as 1e-4 did to the last digit.
+.option reltol=1e-3
 .option method=trap
 
 .control
@@ -51,7 +53,7 @@ let peak_light_v = -1
 let peak_full_v = -1
 
 * LIGHT LOAD
-tran 20p 2u
+tran 100p 2u
 let peak = -1
 let iload = -1
 meas tran peak max v(vreg) from=0 to=2u > /dev/null
@@ -66,7 +68,7 @@ end
 * FULL LOAD
 alterparam full=1
 reset
-tran 20p 2u
+tran 100p 2u
 let peak = -1
 let iload = -1
 meas tran peak max v(vreg) from=0 to=2u > /dev/null

@@ -35,7 +35,7 @@ fire is the OR of the two timer outputs, gated by dz. A timer output stays high 
 
 The bench `benches/pfd_dz.sp` runs pfd and dzpump together. ref and div are 75 MHz square waves with 100 ps edges through an sg13g2_inv_1 and an sg13g2_inv_2 each. ib comes from a PMOS mirror like the bias block's output. vctrl is held at 0.55 V through a 0 V source, which measures the charge, and up, dn, ref, div and fire carry 5 fF of wire each. Every figure is taken in the second reference cycle of a 34 ns run, so each run starts from the same state. A run that stops early or in which up or dn does not swing rail to rail voids the whole deck, and then nothing is printed.
 
-We call the pump silent when the net charge into vctrl is under 5 fC per cycle. The window is searched in steps of 0.25 ns and then of 0.05 ns from the last silent skew.
+We call the pump silent when the net charge into vctrl is under 5 fC per cycle. The window is searched from 1 ns in steps of 0.5 ns, then of 0.1 and 0.05 ns from the last silent skew, and a skew at or above one found not silent is not run again. This reads the same windows as the earlier steps of 0.25 and 0.05 ns from 0 ns (2.2 and 2.25 ns at tt, `signoff sim signoff/bauquad.toml pfd_dz --corner tt` on top of commit 5e32513) with 16 runs instead of 30.
 
 | Figure | Meaning | tt | ss | ff |
 |---|---|---|---|---|

@@ -52,8 +52,8 @@ The OTA, gate network, pass device and output capacitor are those of attempt 2 i
 
 Every bench uses the real bias and the real ring as load, with vctrl through 10 kohm. The rows are in signoff/bauquad.toml. The figures below are transistor simulations of the schematic regulator and bias with the extracted ring (build/extracted/vco_ring_joined.spice from `make layout extract`), run on the netlist of attempt 4 in doc/attempts/ldo.md. Attempt 3's figures, with the schematic ring and estimated wire loads, are kept in the second table.
 
-- ldo_start starts the regulator from en with fast high for 1 us (band 16, vctrl 0.55 V). settle_us runs from en crossing vdd/2 to the last time vreg leaves a 2% band around its mean over the last 100 ns of a 3.5 us run.
-- ldo_psrr reads the 5 MHz component of vreg over ten ripple cycles from 2.5 us with a Hann window.
+- ldo_start starts the regulator from en with fast high for 1 us (band 16, vctrl 0.55 V). settle_us runs from en crossing vdd/2 to the last time vreg leaves a 2% band around its mean over the last 100 ns of a 3 us run.
+- ldo_psrr starts from the operating point with en high and fast low, with the ring's phases set apart, starts the ripple at 0.3 us and reads the 5 MHz component of vreg over ten ripple cycles from 0.5 us with a Hann window.
 - vreg_line takes the operating point with en high and fast low, sweeps vdda from 1.425 to 1.575 V at the corner, and gives the worst distance of vreg from 1.2 V (line_err_pct). It then repeats the operating point at -40 and 125 C at the corner's process and supplies (vreg_cold_v, vreg_hot_v), and prints the power of regulator and bias besides the ring (overhead_mw). The ring rests balanced in the operating point, where it draws about the mean current of the running ring (2.35 mA at tt against about 2.5 mA running).
 - vreg_peak starts the regulator as ldo_start twice, with the ring in band 0 at vctrl 0.8 V (its lightest load) and in band 24, and gives the highest vreg from t = 0 to 2 us (peak_v).
 - ldo_band_step starts from the operating point with the ring's phases set apart, lets the ring run 1 us, then switches band3 through two kit inverters, so the code goes from 16 to 24. recovery_ns is the time from the step until a 2 ns average of vreg last leaves a 1 mV band around its level over the last 100 ns of the 2.5 us run.
@@ -85,6 +85,19 @@ Attempt 3 (schematic ring with estimated wire loads, before the catcher):
 | recovery_ns | 1337 | not run | not run | at most 200 | `signoff sim signoff/bauquad.toml ldo_band_step --corner <corner>` |
 
 The temperature coefficient of vreg at tt is (1.2150 - 1.1872)/165 C = +0.17 mV/C, against the 0.35 mV/C allowed. vreg moves by less than 0.6 mV over the whole vdda range at every corner, because vref follows neither rail.
+
+## Bench run times
+
+The four transient benches use reltol 1e-3 and a 100 ps step limit. At tt each figure moved by less than 1% of its row's limit against reltol 1e-4 on the same deck: settle_us 1.6168 against 1.6171 us (1e-4 with a 50 ps limit, read over the same 3 us), psrr_db -41.849 against -41.796 dB, peak_v 1.30105 against 1.30105 V, recovery_ns 1269.65 against 1271.02 ns. A 200 ps step limit moved psrr_db to -39.37 dB, so the limit stays at 100 ps. ldo_psrr no longer starts the regulator from en, which saves 2 us of simulated time, and ldo_start runs for 3 us instead of 3.5 us (settle_us 1.6168 against 1.6147 us at tt). The old decks read psrr_db -41.829 dB and settle_us 1.6147 us at tt.
+
+| Bench | CPU before, tt | CPU after, tt | CPU after, ff |
+|---|---|---|---|
+| ldo_start | 443 s | 105 s | not run |
+| ldo_psrr | 567 s | 102 s | 137 s |
+| vreg_peak | not run | 112 s | not run |
+| ldo_band_step | 406 s | 89 s | not run |
+
+Each is `/usr/bin/time -v signoff sim signoff/bauquad.toml <bench> --corner <corner>` (ldo_band_step's are bare ngspice runs of the same deck) on the schematic regulator and bias with the extracted ring, on top of commit 5e32513, with the 8 cores shared by other jobs. At ff ldo_psrr read -37.33 dB, against -38.23 dB for the old deck in the table above.
 
 ## Crossings
 
