@@ -4,6 +4,8 @@ quad bench, or by hand."""
 
 import argparse
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -17,21 +19,31 @@ TARGETS = (600e6, 450e6)
 MIDDLE = 0.55
 TOLERANCE = 0.005
 REFERENCE = 75e6
-FIRST_EDGE = 3e-9
+# The ring's phase over its first 15 ns depends on where a sampler edge kicks it, so no reference
+# edge comes before 16 ns. The free ring then has the same phase in a trial and in a main run, and the
+# first placement holds.
+FIRST_EDGE = 16e-9
 MAIN_RUNS = 6
 PLACED = 12 / 360  # of a ring period, the reference edge's distance from the lock crossing
-REGULATOR_CURRENT = {600e6: 1.3e-3, 450e6: 1.0e-3}  # A, first guess of the ring's load
-REGULATOR_MOVE = 3e-3
-KVCO_GUESS = -2e9  # Hz/V, only the first vctrl step
+LOAD_PER_HZ = 3.3e-12  # A/Hz, first guess of the ring's load, 2.0 mA at 600 MHz at tt
+# The ldo's gate network answers in about 0.2 us, so over one run the ring's load is carried by the
+# 1.2 nF on vreg. A start current off by 10 uA moves vreg by 0.8 mV over a main run.
+VREG_CAPACITANCE = 1.36e-9  # F, the ldo's output capacitor and the filter's C1
+VREG_DRIFT = 1e-3  # V over a main run's window
+KVCO_GUESS = {600e6: -2.4, 450e6: -2.9}  # per V, of the ring's frequency, only the first vctrl step
+BAND_GUESS = {600e6: 31, 450e6: 19}  # the bands of the extracted ring at tt, where the walk starts
+BAND_STEP = 0.02  # of the ring's frequency a band code, until two bands are tried
+SEARCH_TRIALS = 8
 # The ring's period settles within 15 ns of the kick, and every sampler edge moves it by up to
 # 3%, so a trial reads the frequency over one whole reference period from 16 ns.
 TRIAL_SETTLE = 16e-9
 TRIAL_SPAN = 1 / REFERENCE
-# The buffers' self-bias settles within 40 ns. The spacing is read over two reference periods,
-# so that every sampler edge is seen twice.
-SETTLE = 60e-9
+# The buffers' self-bias settles within 40 ns from the operating point. The spacing is read over
+# two reference periods, so that every sampler edge is seen twice.
+SETTLE = 50e-9
 REFERENCE_PERIODS = 2
 TRIM_STEPS = 4
+TRIAL_OPTIONS = ""
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 # signoff's netlist carries qbuf but not the dummy load beside it in the same file. The second
 # qbuf that this include brings is ignored by ngspice, so the netlist's own is simulated.
@@ -42,24 +54,69 @@ class Failure(Exception):
     pass
 
 
-def regulator_point(bench, name, current):
+class Start:
+    """The operating point of bias and ldo with a DC load in place of the ring."""
+
+    def __init__(self, load, state, draw):
+        self.load = load
+        self.state = state
+        self.draw = draw
+
+    @property
+    def level(self):
+        return self.state["vreg"]
+
+    @property
+    def quiescent(self):
+        return self.draw - self.load
+
+    def conditions(self):
+        """.ic of every node of bias and ldo. The devices' own internal nodes (named with #) take
+        no .ic, so the transient starts from an operating point that holds the .ic nodes."""
+        fixed = {"vdd", "vdda", "en", "fast", "vss"}
+        nodes = sorted(name for name in self.state if "#" not in name and name not in fixed)
+        return [f".ic v({name})={self.state[name]:.6f}" for name in nodes]
+
+
+def regulator_start(bench, name, load):
+    """bias and ldo from vdda with the ring's mean current as a DC load. Their devices come first
+    here and in every transient deck, so both draw the same mismatch from the seed."""
+    body = "\n".join(["Vsupply vdd 0 {vdd}", "Vground vss 0 0", regulator.supply(),
+                      f"Iring vreg vss DC {load:.6e}",
+                      "* At ff the operating point converges only with a 10 Gohm shunt on every node.",
+                      ".option rshunt=1e10"])
+    control = ["op", "set filetype=ascii", "write op.raw", "print i(vsupplya)"]
     try:
-        return regulator.operating_level(bench, name, current)
-    except regulator.RegulatorError as error:
+        rundir = bench.run(name, body, control, (), 600)
+        state = spice.read_state(rundir / "op.raw")
+    except spice.SimulationError as error:
         raise Failure(str(error)) from None
+    found = re.search(r"^i\(vsupplya\)\s*=\s*(\S+)\s*$",
+                      (rundir / "ngspice.log").read_text(), re.M)
+    if found is None or "vreg" not in state:
+        raise Failure(f"{name}: no supply current or vreg in the operating point")
+    try:
+        draw = -float(found.group(1))
+    except ValueError:
+        raise Failure(f"{name}: supply current '{found.group(1)}' is not a number") from None
+    if state["vreg"] < 1.0:
+        raise Failure(f"{name}: the regulator is off, vreg {state['vreg']:.3f} V")
+    if not 0 < draw - load < 1e-3:
+        raise Failure(f"{name}: the regulator's own current reads {(draw - load) * 1e3:.3f} mA")
+    return Start(load, state, draw)
 
 
-def deck(band, vctrl, level, vdd, reference):
+def deck(band, vctrl, start, vdd, reference):
     """The blocks around the ring as the top netlist wires them. Every run of one sample writes
     the same devices in the same order, so each draws the same mismatch from the seed."""
     bits = [(band >> index) & 1 for index in (4, 3, 2, 1, 0)]
     first, period = reference
+    level = start.level
     lines = ["* SUPPLIES",
              "Vsupply vdd 0 {vdd}",
              "Vground vss 0 0",
-             "Vserializer vser 0 {vdd}",
-             f"Vregulated vreg 0 {level:.5f}",
-             "Vring vreg vring 0"]
+             regulator.supply(),
+             "Vserializer vser 0 {vdd}"]
 
     lines += ["* CONTROL",
               f"Vtune vtune 0 {vctrl:.5f}",
@@ -75,7 +132,7 @@ def deck(band, vctrl, level, vdd, reference):
               "Rreference refsource ref_in 50"]
 
     lines += ["* RING AND BUFFERS",
-              "Xring vring vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
+              "Xring vreg vss vctrl band4 band3 band2 band1 band0 ck0 ck90 ck180 ck270 vco_ring",
               "Xbuf0 ck0 out0 aux0 vdd vss qbuf",
               "Xbuf90 ck90 out90 aux90 vdd vss qbuf",
               "Xbuf180 ck180 out180 aux180 vdd vss qbuf",
@@ -104,15 +161,34 @@ def deck(band, vctrl, level, vdd, reference):
     for node in ("aux0", "aux90", "aux180", "aux270", "ref", "refb", "pul", "prescaled"):
         lines.append(f"Cw{node} {node} vss 5f")
 
-    # Every run starts with uic from the ring's kick, and the filter at vctrl, as benches/qbuf.sp.
-    # vreg must be given too, or uic charges the filter to vctrl minus vreg and vctrl jumps by vreg.
+    # Every run starts from the ring's kick, the filter at vctrl and bias and ldo at their operating
+    # point for the ring's current, all held as .ic in the transient's operating point. With uic the
+    # devices' internal nodes would start at 0 V, and the pass device's body junctions would then
+    # dump amperes into vreg at the first step.
+    lines += start.conditions()
     lines += [f".ic v(ck0)={level:.4f} v(ck90)={level:.4f} v(ck180)=0 v(ck270)=0",
-              f".ic v(vreg)={level:.5f} v(vring)={level:.5f}",
               f".ic v(vctrl)={vctrl:.5f} v(xfilter.nzero)={vctrl:.5f}",
               f".ic v(xfilter.xc1a.1)={vctrl:.5f} v(xfilter.xc1b.1)={vctrl:.5f} "
               f"v(xfilter.xc1c.1)={vctrl:.5f} v(xfilter.xc1d.1)={vctrl:.5f}",
               f".ic v(xfilter.xc2.1)={vctrl:.5f}"]
     return "\n".join(lines)
+
+
+def next_band(tried, band, below, above, target):
+    """The band whose frequency at vctrl 0.55 V the slope over the codes puts at or just under the
+    target, strictly between the highest band known under it and the lowest known over it."""
+    frequency = tried[band][0]
+    others = [code for code in tried if code != band]
+    slope = BAND_STEP * frequency
+    if others:
+        nearest = min(others, key=lambda code: abs(code - band))
+        secant = (tried[nearest][0] - frequency) / (nearest - band)
+        if secant > 0:
+            slope = secant
+    guess = band + int(np.floor((target - frequency) / slope))
+    if frequency <= target:
+        guess = max(guess, band + 1)
+    return int(np.clip(guess, below + 1, above - 1))
 
 
 def alignment(time, difference, reference, level, frequency, start):
@@ -130,68 +206,95 @@ def alignment(time, difference, reference, level, frequency, start):
 class Sample:
     """One corner or mismatch sample, and the runs made on it."""
 
-    def __init__(self, bench, log):
+    def __init__(self, bench, log, trial_options=""):
         self.bench = bench
         self.log = log
+        self.trial_options = trial_options
         self.runs = 0
-        self.reference = (FIRST_EDGE, 1 / REFERENCE)
+        self.reference = None
         self.alignment = None
-        self.slope = KVCO_GUESS
+        self.load = None
+        self.slope = None
 
-    def simulate(self, name, band, vctrl, level, stop, step, signals):
+    def simulate(self, name, band, vctrl, stop, step, signals, reference, options=""):
+        """One transient from the regulator's operating point at self.load. Returns the record and
+        that start."""
+        start = regulator_start(self.bench, f"{name}_regulator", self.load)
         control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                   f"tran {step:.4g} {stop:.6g} uic",
+                   f"tran {step:.4g} {stop:.6g}",
                    "wrdata waves.txt " + " ".join(signals)]
-        body = deck(band, vctrl, level, self.bench.vdd, self.reference) + f"\n.option method=trap tmax={step:.4g}"
+        body = "\n".join([deck(band, vctrl, start, self.bench.vdd, reference),
+                          f".option method=trap tmax={step:.4g}", ".option rshunt=1e10", options])
         self.runs += 1
         try:
             rundir = self.bench.run(name, body, control, DUMMY, 3600)
         except spice.SimulationError as error:
             raise Failure(str(error)) from None
-        return rundir / "waves.txt"
+        return rundir / "waves.txt", start
 
-    def trial(self, band, vctrl, level, target):
+    def measure_load(self, time, waves, start, begin, frequency, target):
+        """The ring's current over the record from begin, scaled to the target for the next run."""
+        current = quadrature.load_current(time, -waves["i(vsupplya)"], waves["vreg"], begin,
+                                          start.quiescent, VREG_CAPACITANCE)
+        self.load = current * target / frequency
+        return current
+
+    def trial(self, band, vctrl, target):
         """Free-running frequency from a short run, for the band search and the trim."""
         stop = TRIAL_SETTLE + TRIAL_SPAN
-        path = self.simulate(f"trial_b{band}_v{vctrl:.4f}", band, vctrl, level, stop,
-                             1 / (60 * target), ["v(ck0)", "v(ck180)", "v(ref)"])
+        names = ("ck0", "ck180", "ref", "vreg", "i(vsupplya)")
+        path, start = self.simulate(f"trial_b{band}_v{vctrl:.4f}", band, vctrl, stop,
+                                    1 / (60 * target),
+                                    [name if "(" in name else f"v({name})" for name in names],
+                                    (FIRST_EDGE, 1 / REFERENCE), self.trial_options)
         try:
-            time, waves = quadrature.read_record(path, ("ck0", "ck180", "ref"))
+            time, waves = quadrature.read_record(path, names)
             difference = waves["ck0"] - waves["ck180"]
             frequency = measure.frequency(time, difference, 0.0, TRIAL_SETTLE, time[-1])
             self.alignment = alignment(time, difference, waves["ref"], self.bench.vdd / 2,
                                        frequency, TRIAL_SETTLE)
+            current = self.measure_load(time, waves, start, TRIAL_SETTLE, frequency, target)
         except (quadrature.QuadratureError, measure.MeasureError) as error:
             raise Failure(f"trial band {band} vctrl {vctrl:.4f}: {error}") from None
-        self.log(f"trial: band {band} vctrl {vctrl:.4f} V {frequency / 1e6:.2f} MHz")
+        self.log(f"trial: band {band} vctrl {vctrl:.4f} V {frequency / 1e6:.2f} MHz, "
+                 f"ring {current * 1e3:.3f} mA from {start.load * 1e3:.3f} mA at the start")
         return frequency
 
-    def search(self, target, level):
-        """The highest band at or below the target at vctrl 0.55 V, by successive approximation
-        from the top bit as the sequencer searches."""
-        band = 0
-        frequency = None
-        for bit in (16, 8, 4, 2, 1):
-            trial = self.trial(band | bit, MIDDLE, level, target)
-            if trial <= target:
-                band |= bit
-                frequency = trial
-        if frequency is None:
-            frequency = self.trial(0, MIDDLE, level, target)
-            if frequency > target:
-                raise Failure(f"band 0 runs over {target / 1e6:.0f} MHz at {MIDDLE} V")
-        return band, frequency
+    def search(self, target):
+        """The highest band at or below the target at vctrl 0.55 V, the band that the sequencer's
+        successive approximation finds while the frequency rises with the code. The walk starts
+        from a guess and jumps along the frequency's slope over the codes, and ends once two
+        adjacent bands bracket the target."""
+        below, above = -1, 32
+        tried = {}
+        band = BAND_GUESS[target]
+        for _ in range(SEARCH_TRIALS):
+            frequency = self.trial(band, MIDDLE, target)
+            tried[band] = (frequency, self.alignment, self.load)
+            if frequency <= target:
+                below = band
+            else:
+                above = band
+            if above == below + 1:
+                break
+            band = next_band(tried, band, below, above, target)
+        else:
+            raise Failure(f"no band brackets {target / 1e6:.0f} MHz after {SEARCH_TRIALS} trials")
+        if below < 0:
+            raise Failure(f"band 0 runs over {target / 1e6:.0f} MHz at {MIDDLE} V")
+        frequency, self.alignment, self.load = tried[below]
+        return below, frequency
 
-    def trim(self, band, vctrl, frequency, target, level):
+    def trim(self, band, vctrl, frequency, target):
         """vctrl within TOLERANCE of the target on short runs, by secant from a first point."""
         points = [(vctrl, frequency)]
-        self.slope = KVCO_GUESS
-        vctrl = vctrl + (target - frequency) / KVCO_GUESS
+        self.slope = KVCO_GUESS[target] * frequency
+        vctrl = vctrl + (target - frequency) / self.slope
         for _ in range(TRIM_STEPS):
             if abs(points[-1][1] / target - 1) < TOLERANCE / 2:
                 return points[-1]
             vctrl = float(np.clip(vctrl, 0.2, 0.9))
-            points.append((vctrl, self.trial(band, vctrl, level, target)))
+            points.append((vctrl, self.trial(band, vctrl, target)))
             (v1, f1), (v2, f2) = points[-2], points[-1]
             if f2 == f1:
                 raise Failure(f"the ring does not tune in band {band}")
@@ -204,9 +307,9 @@ class Sample:
     def spacing(self, target):
         """Band, vctrl, vreg and the outputs' spacing with the ring at the target."""
         mhz = round(target / 1e6)
-        level = regulator_point(self.bench, f"regulator_{mhz}", REGULATOR_CURRENT[target])
-        band, frequency = self.search(target, level)
-        vctrl, frequency = self.trim(band, MIDDLE, frequency, target, level)
+        self.load = LOAD_PER_HZ * target
+        band, frequency = self.search(target)
+        vctrl, frequency = self.trim(band, MIDDLE, frequency, target)
 
         # MAIN RUNS
         # The reference runs at exactly N trimmed ring periods, and moves until its rising edge
@@ -220,29 +323,36 @@ class Sample:
         edge, offset = self.alignment
         delay = (edge - FIRST_EDGE) % (1 / REFERENCE)
         self.reference = (FIRST_EDGE + (edge + offset - delay - FIRST_EDGE) % reference, reference)
-        names = quadrature.ORDER + PHASES + ("ref", "i(vring)")
+        names = quadrature.ORDER + PHASES + ("ref", "vreg", "i(vsupplya)")
         signals = [name if "(" in name else f"v({name})" for name in names]
         # A main run off the target by TOLERANCE moves vctrl along the trim's last slope, and one
         # off the crossing moves the reference. After the first move the reference moves by half
-        # the offset, because the sampler's kicks pull the ring toward its new place.
+        # the offset, because the sampler's kicks pull the ring toward its new place. A run whose
+        # vreg drifts is repeated from the regulator's point at the current that the ring drew.
         for attempt in range(MAIN_RUNS):
-            path = self.simulate(f"main_{mhz}_{attempt}", band, vctrl, level, stop,
-                                 1 / (80 * target), signals)
+            path, start = self.simulate(f"main_{mhz}_{attempt}", band, vctrl, stop,
+                                        1 / (80 * target), signals, self.reference)
             try:
                 time, waves = quadrature.read_record(path, names)
                 difference = waves["ck0"] - waves["ck180"]
                 frequency = measure.frequency(time, difference, 0.0, TRIAL_SETTLE, time[-1])
                 _, offset = alignment(time, difference, waves["ref"], self.bench.vdd / 2,
                                       frequency, SETTLE - reference)
+                moved = quadrature.drift(time, waves["vreg"], SETTLE) * (time[-1] - SETTLE)
+                level = measure.mean(time, waves["vreg"], SETTLE, time[-1])
+                current = self.measure_load(time, waves, start, SETTLE, frequency, frequency)
             except (quadrature.QuadratureError, measure.MeasureError) as error:
                 raise Failure(f"main run at {mhz} MHz: {error}") from None
             ring = 1 / frequency
             self.log(f"main {mhz}: vctrl {vctrl:.4f} V {frequency / 1e6:.2f} MHz, ref edge "
                      f"{360 * offset / ring:+.1f} degrees before the ring's crossing, first edge "
-                     f"at {self.reference[0] * 1e9:.3f} ns")
+                     f"at {self.reference[0] * 1e9:.3f} ns; ring {current * 1e3:.3f} mA from "
+                     f"{start.load * 1e3:.3f} mA at the start, vreg {level:.4f} V moving "
+                     f"{moved * 1e3:+.2f} mV over the window")
             placed = abs(offset) <= PLACED * ring
             on_target = abs(frequency / target - 1) < TOLERANCE
-            if placed and on_target:
+            steady = abs(moved) <= VREG_DRIFT
+            if placed and on_target and steady:
                 break
             move = offset if attempt == 0 else offset / 2
             if not on_target:
@@ -253,25 +363,15 @@ class Sample:
                               reference)
         else:
             raise Failure(f"main run at {mhz} MHz: {frequency / 1e6:.2f} MHz with the reference "
-                          f"edge {360 * offset / ring:.1f} degrees from the ring's crossing after "
-                          f"{MAIN_RUNS} runs")
+                          f"edge {360 * offset / ring:.1f} degrees from the ring's crossing and "
+                          f"vreg moving {moved * 1e3:+.2f} mV after {MAIN_RUNS} runs")
 
         try:
-            current = measure.mean(time, waves["i(vring)"], SETTLE, time[-1])
             result = quadrature.spacing(time, waves, self.bench.vdd / 2, SETTLE, cycles)
             self.diagnose(mhz, time, waves, cycles)
         except (quadrature.QuadratureError, measure.MeasureError) as error:
             raise Failure(f"main run at {mhz} MHz: {error}") from None
-        settled = regulator_point(self.bench, f"regulator_{mhz}_check", current)
-        self.log(f"main {mhz}: band {band} vctrl {vctrl:.4f} V vreg {level:.4f} V "
-                 f"{frequency / 1e6:.2f} MHz, ring {current * 1e3:.3f} mA, vreg at that load "
-                 f"{settled:.4f} V")
-        if abs(settled - level) > REGULATOR_MOVE:
-            raise Failure(f"main run at {mhz} MHz: the regulator's point moves from "
-                          f"{level:.4f} to {settled:.4f} V at the ring's current")
-        self.reference = (FIRST_EDGE, 1 / REFERENCE)
         return band, vctrl, level, frequency, 360 * offset / ring, result
-
 
     def diagnose(self, mhz, time, waves, cycles):
         """The ring's own spacing at the crossings of opposite phases, and each buffer's delay
@@ -325,7 +425,7 @@ def main():
         print(f"# failed: {error}", file=sys.stderr)
         return 1
 
-    sample = Sample(bench, lambda text: print(f"# {text}", flush=True))
+    sample = Sample(bench, lambda text: print(f"# {text}", flush=True), TRIAL_OPTIONS)
     # A mismatch sample measures the 600 MHz spacing that its row judges, and the 450 MHz band
     # is read at the corners, which halves the twenty samples' time.
     sampled = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0") or options.seed
@@ -357,6 +457,8 @@ def main():
     print(f"# {sample.runs} transient runs")
     for name, value, form in figures:
         print(f"{name} = {form.format(value)}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
     return 0
 
 

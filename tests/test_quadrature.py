@@ -161,3 +161,45 @@ def test_wrong_columns_fail(tmp_path):
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(quadrature.QuadratureError):
         quadrature.read_record(tmp_path / "waves.txt")
+
+
+# SUPPLY DRIFT AND LOAD CURRENT
+
+def ramp(slope, ripple=0.0, stop=90e-9):
+    time = np.linspace(0.0, stop, 9001)
+    wave = 1.2 + slope * time + ripple * np.sin(2 * np.pi * 600e6 * time)
+    return time, wave
+
+
+@pytest.mark.parametrize("slope", [2e4, -5e4])
+def test_drift_reads_the_slope_with_its_sign_through_ripple(slope):
+    time, wave = ramp(slope, ripple=1e-3)
+    assert quadrature.drift(time, wave, 30e-9) == pytest.approx(slope, rel=0.05)
+
+
+def test_drift_of_a_flat_wave_is_zero():
+    time, wave = ramp(0.0, ripple=1e-3)
+    assert abs(quadrature.drift(time, wave, 30e-9)) < 1e3
+
+
+def test_drift_fails_past_the_record():
+    time, wave = ramp(1e4)
+    with pytest.raises(quadrature.QuadratureError):
+        quadrature.drift(time, wave, 100e-9)
+
+
+def test_load_current_takes_off_the_quiescent_and_the_charging_current():
+    # 2.2 mA drawn, 0.2 mA of it the regulator's own; vreg rises 1 mV in 50 ns on 1 nF, so 20 uA
+    # of the rest charges the capacitor and 1.98 mA reaches the load.
+    time, vreg = ramp(2e4)
+    draw = np.full_like(time, 2.2e-3)
+    current = quadrature.load_current(time, draw, vreg, 40e-9, 0.2e-3, 1e-9)
+    assert current == pytest.approx(1.98e-3, rel=1e-4)
+    falling = quadrature.load_current(time, draw, ramp(-2e4)[1], 40e-9, 0.2e-3, 1e-9)
+    assert falling == pytest.approx(2.02e-3, rel=1e-4)
+
+
+def test_load_current_fails_on_a_short_draw():
+    time, vreg = ramp(0.0)
+    with pytest.raises((quadrature.QuadratureError, Exception)):
+        quadrature.load_current(time, np.full(10, 2e-3), vreg, 40e-9, 0.2e-3, 1e-9)

@@ -112,3 +112,28 @@ def spacing(time, outputs, level, start, cycles):
         errors[leading, lagging] = 360.0 * lag / period - 90.0
     worst = max(PAIRS, key=lambda pair: np.max(np.abs(errors[pair])))
     return Spacing(period=period, errors=errors, worst_pair=worst)
+
+
+def drift(time, wave, start):
+    """Slope of wave from start to the record's end, in units a second, from the time averages of
+    the window's two halves, so that ripple within either half does not count."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or start >= time[-1]:
+        raise QuadratureError("the record ends before the window starts")
+    middle = (start + time[-1]) / 2
+    try:
+        first = measure.mean(time, wave, start, middle)
+        second = measure.mean(time, wave, middle, time[-1])
+    except measure.MeasureError as error:
+        raise QuadratureError(str(error)) from None
+    return (second - first) / (middle - start)
+
+
+def load_current(time, draw, vreg, start, quiescent, capacitance):
+    """Mean current into the regulator's load from start to the record's end: the supply's draw
+    less the regulator's own current, less the current that charges the capacitance on vreg."""
+    try:
+        supplied = measure.mean(time, draw, start, time[-1])
+    except measure.MeasureError as error:
+        raise QuadratureError(str(error)) from None
+    return supplied - quiescent - capacitance * drift(time, vreg, start)

@@ -1,7 +1,7 @@
 # Quadrature bench
 
-The quad bench measures how evenly the four serializer clocks are spaced. It runs the regulated ring with
-everything that loads its phases in the top netlist, finds the band and vctrl for 600 MHz and for 450 MHz as
+The quad bench measures how evenly the four serializer clocks are spaced. It runs the ring on its own
+regulator (bias and ldo from vdda) with everything that loads its phases in the top netlist, finds the band and vctrl for 600 MHz and for 450 MHz as
 the band search would, and reads the rising crossings of out0, out90, out180 and out270 at vdd/2. It is a
 command bench, benches/quad.py, that writes plain ngspice decks from signoff's header and netlist, so it will
 run unchanged on the extracted ring once the drawing lands.
@@ -11,7 +11,7 @@ run unchanged on the extracted ring once the drawing lands.
 | Part | As in the deck |
 |---|---|
 | ring | vco_ring on vreg, with the wire estimates of the top netlist (10 fF on every phase) |
-| vreg | a source at the operating point of bias and ldo with the ring's mean current as load (see below) |
+| vreg | bias and ldo from vdda as in the top netlist (en high, fast low, the bias block's other outputs into diode loads), started at their operating point with the ring's mean current as load |
 | vctrl | a source through 10 kohm into the lpf cell, as in the vco bench |
 | buffers | four qbuf on vdd, each out into an inverter of sg13g2_inv_1's size with 3 fF, plus 20 fF of wire |
 | aux loads | the prescaler itself on aux0 (modulus high), the pulser on aux90, qbuf_dummy on aux180 and aux270, 5 fF of wire each |
@@ -19,33 +19,45 @@ run unchanged on the extracted ring once the drawing lands.
 | reference | a pulse source through 50 ohm into the pulser's ref_in, with 150 ps edges |
 | pul, vs_p, vs_n | 20 fF of transconductor switch gates and 5 fF of wire on pul, 10 fF on each held node |
 
-No ideal source, switch or delay stands between the blocks. vreg comes from a source, as in the vco bench,
-because the regulator settles in microseconds. The bench finds the regulator's operating point with 1.3 mA
-(600 MHz) or 1.0 mA (450 MHz) of load, runs the ring there, and finds the operating point again at the
-current that the ring drew in the main run. The two differ by under 1 mV at every corner (the bench fails
-above 3 mV). A mismatch sample draws its own regulator, so vreg moves from sample to sample.
+No ideal source, switch or delay stands between the blocks. The ldo's gate network answers in about
+0.2 us, so over one run of under 100 ns the ring's load is carried by the 1.2 nF on vreg, and a run must
+start with the regulator already at the ring's current. Before every transient the bench finds the
+operating point of bias and ldo alone with a DC load in place of the ring (a first guess of 3.3 pA/Hz times
+the target, then the current that the ring drew in the run before), and the transient starts from an
+operating point that holds every node of bias and ldo at those values as .ic. The ring's current is read
+from vdda's draw less the regulator's own current at its operating point, less 1.36 nF times vreg's slope.
+A main run whose vreg moves by more than 1 mV over the window is repeated from the current it measured. A
+mismatch sample draws its own regulator, so vreg moves from sample to sample. bias and ldo come first in
+every deck, so the operating point's deck and the transient draw the same mismatch for them.
 
 ## Band, vctrl and reference
 
-Every run starts from the ring's kick with uic. For each target the bench keeps, by successive approximation
-from the top bit, the highest band whose frequency at vctrl 0.55 V is at most the target, and then trims
-vctrl by secant steps until the ring is within 0.25% of the target. These trials read the frequency over one
-reference period from 16 ns. They run on the sample's own devices, because every deck of one sample holds the
+Every run starts from the ring's kick (ck0 and ck90 at vreg, ck180 and ck270 at 0 V), held in the
+transient's operating point with the regulator's nodes. uic cannot serve, because the devices' internal
+nodes would start at 0 V (doc/failures/quad-uic-regulator.md). For each target the bench keeps the highest
+band whose frequency at vctrl 0.55 V is at most the target, which is the band that the sequencer's
+successive approximation finds while the frequency rises with the code. It starts at the band that the
+extracted ring takes at tt (31 for 600 MHz, 19 for 450 MHz), jumps along the frequency's slope over the
+codes, and stops once two adjacent bands bracket the target, or band 31 is under it. A tt sample at 600 MHz
+therefore needs one trial where the full approximation needed five. The bench then trims vctrl by secant
+steps until the ring is within 0.25% of the target, with a first step from a gain of -2.4 (600 MHz) or -2.9
+(450 MHz) times the frequency per volt. These trials read the frequency over one reference period from 16 ns. They run on the sample's own devices, because every deck of one sample holds the
 same devices in the same order and so draws the same mismatch from signoff's seed.
 
 At lock the reference samples ck0 and ck180 at their rising crossing, and the sampler's switches then kick
 the phases at fixed places in the cycle. The main run therefore runs the reference at exactly N trimmed ring
 periods (N = 8 at 600 MHz, 6 at 450 MHz) and moves its first edge until the reference edge at the pulser's
-output lands within 12 degrees of that crossing after 60 ns. The first placement comes from the last trial.
-A main run more than 0.5% from the target moves vctrl along the trim's slope, and one off the crossing moves
-the reference. Of the twenty samples, 16 needed one or two main runs and one needed all six that the bench
-allows, after which it fails.
+output lands within 12 degrees of that crossing after 50 ns. The first placement comes from the last trial.
+No reference edge comes before 16 ns, in the trials or in the main runs, because the ring's phase over its
+first 15 ns depends on where a sampler edge kicks it. A main run more than 0.5% from the target moves vctrl
+along the trim's slope, and one off the crossing moves the reference. The bench allows six main runs, after
+which it fails.
 
 ## How the figure is read
 
 The ring runs ck0, ck270, ck180, ck90 along its main path, every stage inverting, so ck90 lags ck0 by a
 quarter period, and the adjacent pairs are out0 to out90, out90 to out180, out180 to out270 and out270 to the
-next out0. The buffers settle within 40 ns, so the window opens at the first rising edge of out0 after 60 ns
+next out0. The buffers settle within 40 ns of the operating point, so the window opens at the first rising edge of out0 after 50 ns
 and lasts two reference periods (16 cycles at 600 MHz, 12 at 450 MHz), so that every sampler edge is seen
 twice. For every cycle and pair, the lag from the leading output's rising crossing at vdd/2 to the next rising
 crossing of the lagging output is taken as a share of the mean period of the four outputs, in degrees, less 90.
@@ -58,6 +70,7 @@ crossing of the lagging output is taken as a share of the mean period of the fou
 | period_ps | mean output period |
 | ref_offset_deg | distance of the placed reference edge from the ring's crossing |
 | the same with _450 | in the 450 MHz band |
+| bench_cpu_s | CPU time of the bench and its ngspice runs, user and system, from resource.getrusage |
 
 python/bauquad/quadrature.py holds the measurement, with tests in tests/test_quadrature.py. It fails when an
 output lacks an edge, when the outputs do not run at one frequency or when the record is garbled. A mismatch
