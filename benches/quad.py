@@ -25,6 +25,11 @@ REFERENCE = 75e6
 FIRST_EDGE = 16e-9
 MAIN_RUNS = 6
 PLACED = 12 / 360  # of a ring period, the reference edge's distance from the lock crossing
+# A main run's ring runs about 0.08% faster at 600 MHz than the trial that placed it, because the
+# sampler's edges land on the lock crossing instead of anywhere. Its first placement then read 9 to
+# 13 degrees late at tt and in samples 12 and 14, so the first edge is aimed that much earlier. At
+# 450 MHz the first placements scattered from +15 to +57 degrees, and no lead is taken.
+LEAD = {600e6: -10 / 360, 450e6: 0.0}  # of a ring period
 LOAD_PER_HZ = 3.3e-12  # A/Hz, first guess of the ring's load, 2.0 mA at 600 MHz at tt
 # The ldo's gate network answers in about 0.2 us, so over one run the ring's load is carried by the
 # 1.2 nF on vreg. A start current off by 10 uA moves vreg by 0.8 mV over a main run.
@@ -322,7 +327,9 @@ class Sample:
         # The first placement comes from the last trial, whose reference ran at 75 MHz.
         edge, offset = self.alignment
         delay = (edge - FIRST_EDGE) % (1 / REFERENCE)
-        self.reference = (FIRST_EDGE + (edge + offset - delay - FIRST_EDGE) % reference, reference)
+        lead = LEAD[target] / frequency
+        self.reference = (FIRST_EDGE + (edge + offset + lead - delay - FIRST_EDGE) % reference,
+                          reference)
         names = quadrature.ORDER + PHASES + ("ref", "vreg", "i(vsupplya)")
         signals = [name if "(" in name else f"v({name})" for name in names]
         # A main run off the target by TOLERANCE moves vctrl along the trim's last slope, and one

@@ -314,3 +314,36 @@ fmax at ss fell to 878.2 MHz. The vco bench (vco_fmin, vco_fmax, band overlap) h
 sizes. The worst cycle without mismatch fell from 1.948 to 1.233 degrees at tt. We keep these sizes in
 ip/qbuf.spice because they lower every figure of the quad bench and keep qbuf_duty met, though with 0.80% of
 margin at ss instead of 1.58%.
+
+## Attempt 9: the ring on its regulator, and the bench's run time
+
+The vreg source gave way to bias and ldo from vdda (python/bauquad/regulator.py's supply()), started at
+their operating point for the ring's current, and the bench was cut for CI time. Hand runs used signoff's
+own header and netlist from `signoff sim signoff/bauquad.toml quad --corner tt --samples 0 -j 1` at 5e32513,
+with the kit's mismatch sections and `.option seed=N` for a sample, as signoff writes them (seed 12 by hand
+read 3.101 degrees at 5e32513, signoff's sample 12 3.102). Every figure is from the extracted ring.
+
+What went where at 5e32513, tt corner run: 14 trials of 12 to 21 s and 2 main runs of 38 to 41 s, so the
+band search and trim took 70% of the run. A sample took 7 trials and 1 main run.
+
+| Change | What it did |
+|---|---|
+| bias and ldo in every deck, first, with .ic from their operating point and no uic | each ngspice iteration costs 37% more (17.8 s against 12.5 s for one trial deck alone), same iterations |
+| band search walks from band 31 (600 MHz) and 19 (450 MHz) along the slope over codes | 1 to 2 trials at tt where successive approximation took 5 |
+| first trim step from -2.4 (600 MHz) or -2.9 (450 MHz) times the frequency per volt | 1 trim trial at tt where the fixed -2 GHz/V took 2 |
+| no reference edge before 16 ns | the first placement at 600 MHz missed by -28.5 and -29.0 degrees with edges from 3 ns on the new start, -9.3 and -12.3 without |
+| window from 50 ns instead of 60 ns | main run 81.7 ns instead of 91.7 ns |
+| first placement 10 degrees earlier at 600 MHz | see below |
+| `.option reltol=1e-3` in the trials only | not taken, below |
+
+The window's start was judged on the records of finished main runs at 60 ns, read again from earlier
+starts. From 50 ns the worst cycle moved by at most 0.006 degrees against 60 ns in five records (tt 600 MHz
+0.642 and 0.642, sample 12 2.097 and 2.095, tt 450 MHz 1.322 and 1.316, and two more at 1.569 and 2.833),
+while from 45 ns the 450 MHz figure fell to 0.646 and from 40 ns sample 12's to 2.077. With uic the
+buffers needed longer (seed 12 at 5e32513 read 2.675 from 40 ns and 3.101 from 50 ns).
+
+Trials at reltol 1e-3 were compared with trials at 1e-4, main runs at 1e-4 in both, window from 60 ns. The
+trials' frequencies moved by under 0.05%, but the first placement moved by 8 degrees (tt, -17.2 against
+-9.1) and the final placement with it, and the worst cycle depends on the placement by about 0.05 degrees
+a degree: tt read 0.862 against 0.642 and sample 12 2.069 against 2.097. Both move by more than 0.025
+degrees, so every run of the bench stays at signoff's 1e-4.
