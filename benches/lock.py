@@ -2,6 +2,9 @@
 
 import argparse
 import concurrent.futures
+import fcntl
+import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -9,14 +12,67 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bauquad import loop, loopmodel, measure, spice  # noqa: E402
-import model as model_bench  # noqa: E402
+from bauquad import blocks, loop, loopmodel, measure, spice  # noqa: E402
 
 TARGET = 600e6
 RATIO = 8
-WARM = 400e-9  # whole deck at the trimmed vctrl before the sweep and the closed loop
+SLOTS = "BAUQUAD_NGSPICE_SLOTS"  # folder:count, shared by benches run side by side by hand
+SLOT_TRIES = 14400
+
+
+class SlotBench(spice.Bench):
+    """A bench whose ngspice runs wait for one of a few slots shared with other processes."""
+
+    slots = None
+
+    def run(self, *args, **kwargs):
+        if self.slots is None:
+            return super().run(*args, **kwargs)
+        folder, count = self.slots
+        for _ in range(SLOT_TRIES):
+            for index in range(count):
+                handle = open(folder / f"slot{index}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    return super().run(*args, **kwargs)
+                finally:
+                    handle.close()
+            time.sleep(0.5)
+        raise spice.SimulationError(f"no free ngspice slot in {folder} after {SLOT_TRIES} tries")
+
+
+def slot_bench(bench, workdir=None):
+    limited = SlotBench(bench.header, bench.netlist, workdir or bench.workdir, bench.corner,
+                        bench.vdd, bench.vdda, bench.temp)
+    setting = os.environ.get(SLOTS)
+    if setting:
+        folder, count = setting.rsplit(":", 1)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        limited.slots = (Path(folder), int(count))
+    return limited
+
+
+def block_parameters(bench):
+    """The transconductor and the filter, from the model bench's own decks."""
+    sscp = blocks.transconductor(bench)
+    lpf, _ = blocks.loop_filter(bench)
+    return sscp, lpf
+
+
+def model_parameters(bench, sampler, sscp, lpf):
+    """What the model's step response takes, from the block runs at the lock bench's own point."""
+    return {"corner": bench.corner, "kpd_v_per_rad": sampler["kpd"], "gm_s": sscp["gm_s"],
+            "sscp_linear_v": sscp["linear_v"], "filter": lpf, "loop_delay_s": 0.5 / loopmodel.REF_HZ}
+
+
+def cpu_seconds():
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
 
 
 def main():
@@ -24,42 +80,64 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--workdir", default="build/lock")
     parser.add_argument("--behavioural", default="", help="blocks on their bench models, comma separated")
+    parser.add_argument("--settle", type=float, default=loop.SETTLE,
+                        help="by hand, closed-loop time before the reference step (s)")
+    parser.add_argument("--after", type=float, default=loop.AFTER,
+                        help="by hand, closed-loop time after the reference step (s)")
     options = parser.parse_args()
+    if not options.corner and (options.settle != loop.SETTLE or options.after != loop.AFTER):
+        parser.error("--settle and --after need --corner")
 
     if options.corner:
         bench = spice.Bench.hand(options.corner, Path(options.workdir) / options.corner)
     else:
         bench = spice.Bench.from_env()
+    bench = slot_bench(bench)
     behavioural = [name for name in options.behavioural.split(",") if name]
     log = lambda text: print(f"# {text}", flush=True)
     started = time.time()
 
-    # MODEL MEASUREMENTS, ON A THREAD OF THEIR OWN BESIDE THE TRANSISTOR RUNS
-    model_runner = spice.Bench(bench.header, bench.netlist, bench.workdir / "model", bench.corner,
-                               bench.vdd, bench.vdda, bench.temp)
-    pool = concurrent.futures.ThreadPoolExecutor(1)
-    model_job = pool.submit(model_bench.measure_blocks, model_runner, lambda text: log(f"model: {text}"))
+    # BLOCK RUNS FOR THE MODEL, BESIDE THE TRANSISTOR RUNS
+    # Only what the model's step response takes, at this bench's own 600 MHz point. The ring grid,
+    # the other ratios, the ripple and the noise are the model bench's.
+    blocks_bench = slot_bench(bench, bench.workdir / "model")
+    pool = concurrent.futures.ThreadPoolExecutor(2)
+    block_job = pool.submit(block_parameters, blocks_bench)
 
-    # OPERATING POINT AND REFERENCE PLACEMENT
+    # OPERATING POINT, BAND AND TRIM
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
     point = loop.search_band(bench, TARGET, RATIO, state, behavioural, log=log)
     state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
+    sampler_job = pool.submit(blocks.sampler_sweep, blocks_bench, point["band"], point["vctrl"],
+                              state["vreg"], RATIO, lambda text: log(f"model: {text}"))
     vctrl = loop.trim(bench, point, RATIO, state, TARGET, point["vctrl"], behavioural, log=log)
-    state = loop.warm(bench, point, vctrl, RATIO, state, WARM, behavioural, log=log)
-    vctrl = loop.trim(bench, point, RATIO, state, TARGET, vctrl, behavioural, log=log,
-                      name="trim_warm")
-    placement = loop.place_reference(bench, point, RATIO, state, TARGET, vctrl, behavioural, log=log)
+
+    # The regulator's state is found again for the ring's current at the trimmed vctrl, or vreg
+    # drifts through the placement and the closed loop.
+    state = loop.settle(bench, point["band"], vctrl, RATIO, behavioural, log=log)
+
+    # REFERENCE PLACEMENT, SEEDED BY THE SAMPLER SWEEP'S LOCK POINT
+    sampler = sampler_job.result()
+    placement = loop.place_reference(bench, point, RATIO, state, TARGET, vctrl, sampler["lock_deg"],
+                                     behavioural, log=log)
 
     # CLOSED LOOP, AND THE HELPER ALONE EACH WAY WITH ITS DEAD ZONE OFF
-    main_run = loop.closed_loop_run(point, placement, RATIO, state)
+    main_run = loop.closed_loop_run(point, placement, RATIO, state, settle=options.settle,
+                                    after=options.after)
     leads = loop.helper_run(point, placement, RATIO, state, -3e-9)
     lags = loop.helper_run(point, placement, RATIO, state, 3e-9)
-    closed_started = time.time()
+    closed = {}
+
+    def closed_loop():
+        begun = time.time()
+        waves = loop.simulate(bench, "closed_loop", main_run, behavioural)
+        closed["seconds"] = time.time() - begun
+        return waves
+
     waves, lead_waves, lag_waves = loop.parallel(
-        lambda: loop.simulate(bench, "closed_loop", main_run, behavioural),
+        closed_loop,
         lambda: loop.simulate(bench, "helper_ref_leads", leads, behavioural),
         lambda: loop.simulate(bench, "helper_ref_lags", lags, behavioural))
-    seconds = time.time() - closed_started
     lead_mv = 1e3 * loop.helper_pull(lead_waves, leads)
     lag_mv = 1e3 * loop.helper_pull(lag_waves, lags)
     helper_right = lead_mv < 0 < lag_mv
@@ -88,12 +166,7 @@ def main():
     print(f"vctrl_start_v = {placement['vctrl']:.4f}")
     print(f"placement_skew_ps = {placement['skew'] * 1e12:.0f}")
     print(f"lock_point_deg = {placement['lock_deg']:.2f}")
-    print(f"lock_point_fit_deg = {placement['fitted_deg']:.2f}")
-    fit = placement["fit"]
-    print(f"sampler_delay_ps = {fit['delay'] * 1e12:.1f}")
-    print(f"sampler_carry = {fit['carry']:.2f}")
-    print(f"sampler_offset_mv = {fit['offset'] * 1e3:.1f}")
-    print(f"sweep_span_deg = {fit['span_deg']:.0f}")
+    print(f"lock_point_sampler_deg = {placement['seed_deg']:.2f}")
     print(f"pump_balance_mv = {placement['balance']['balance'] * 1e3:.1f}")
     print(f"vctrl_shift_mv = {placement['shift'] * 1e3:.3f}")
     print(f"phase_start_deg = {float(measure.wrap_deg(result['error'][0] - settled)):.2f}")
@@ -108,8 +181,7 @@ def main():
     for name, duty in result["duty"].items():
         print(f"# {name}")
         print(f"out_duty_pct = {duty:.2f}")
-    print(f"closed_loop_s = {seconds:.0f}")
-    print(f"bench_s = {time.time() - started:.0f}")
+    print(f"closed_loop_s = {closed['seconds']:.0f}")
     print(f"power_mw = {result['power']:.3f}")
     if result["spur"] is not None:
         print(f"ref_spur_dbc = {result['spur']:.2f}")
@@ -119,7 +191,8 @@ def main():
     # A model that can't be measured leaves model_error_pct unprinted, so model_agreement fails on its
     # own row while the transistor figures above still stand.
     try:
-        params, _ = model_job.result()
+        sscp, lpf = block_job.result()
+        params = model_parameters(bench, sampler, sscp, lpf)
         response = np.asarray(result["response"])
         predicted = loopmodel.step_response(params, RATIO, point["kvco"], response.size, main_run.step)
         step_deg = 360.0 * main_run.step * TARGET
@@ -132,11 +205,13 @@ def main():
         print(f"model_error_pct = {measure.model_error_pct(response, predicted, step_deg):.1f}")
     except Exception as error:  # noqa: BLE001
         print(f"# model comparison failed: {type(error).__name__}: {error}", file=sys.stderr)
+    print(f"bench_s = {time.time() - started:.0f}")
+    print(f"bench_cpu_s = {cpu_seconds():.0f}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, blocks.BlockError) as error:
         print(f"# lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,11 +23,12 @@ SWALLOW = {6: 0, 7: 1, 8: 2}
 OUTPUTS = ("out0", "out90", "out180", "out270")
 INTEGRATOR = "xbq.xfilter.nzero"  # between R and C1 inside lpf, and inside lpf_beh
 TUNING = "xbq.xring.tune"
-WARMED = ("xbq.xldo.", "xbq.xbias.", "xbq.ib_", "xbq.xring.", "xbq.ck", "xbq.xbuf", "xbq.aux",
-          "xbq.xdummy")
 FILTER_SHARE = 6.0 / 160.0  # C2 over C1 in lpf, both returned to vreg
 LINEAR = 0.3  # held differences inside the transconductor's 0.4 V linear range
 DUMMIES = {"xs0": "xbq.ck0", "xs90": "xbq.ck90", "xs180": "xbq.ck180", "xs270": "xbq.ck270"}
+SETTLE = 1.0e-6  # closed loop from the first edge to the step
+AFTER = 0.7e-6  # and after the step
+FRAME_EDGE = 46e-9  # first reference edge of the trim and placement runs, after the crossings read
 SIGNALS = ["v(ref_in)", "v(xbq.ck0)", "v(xbq.ck180)", "v(xbq.ref)", "v(div)", "v(vctrl)",
            "v(vreg)", "v(fire)", "i(vsupplya)", "i(vsupply)", "v(xbq.vs_p)", "v(xbq.vs_n)",
            f"v({INTEGRATOR})", "v(xbq.pul)"] + [f"v({name})" for name in OUTPUTS]
@@ -263,27 +264,6 @@ def settle(bench, band, vctrl, ratio, behavioural=(), log=print):
     return state
 
 
-def warm(bench, point, vctrl, ratio, state, duration, behavioural=(), log=print):
-    """The regulator, ring and buffers after duration on the whole deck at vctrl, with the reference
-    and both pumps off. At one vctrl the whole deck's ring ran 3.7% slower than the search deck's
-    at ff and 1.9% faster at ss, so the trim moves vctrl and the ring's current, and the regulator's
-    operating point no longer holds. Left alone, vreg then sags by several mV over hundreds of ns during the sweep and the
-    closed loop. The divider, PFD, pulser and samplers keep their earlier state, because with no
-    reference edges the PFD would end holding one output high."""
-    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=duration,
-              state=state)
-    waves = simulate(bench, "warm", run, behavioural, signals=["v(vreg)"], snapshot=True)
-    level = [measure.mean(waves["time"], waves["v(vreg)"], at - 10e-9, at)
-             for at in (20e-9, duration / 2, duration)]
-    log(f"warm: vreg {level[0]:.4f}, {level[1]:.4f} and {level[2]:.4f} V at 20 ns, "
-        f"{duration / 2 * 1e9:.0f} ns and {duration * 1e9:.0f} ns on the whole deck at vctrl {vctrl:.4f} V")
-    warmed = dict(state)
-    warmed.update({node: value for node, value in waves["state"].items()
-                   if node.startswith(WARMED)})
-    warmed["vreg"] = waves["state"]["vreg"]
-    return warmed
-
-
 def ring_difference(waves):
     return waves["v(xbq.ck0)"] - waves["v(xbq.ck180)"]
 
@@ -364,68 +344,6 @@ def parallel(*calls):
         return [future.result() for future in futures]
 
 
-def sampler_fit(waves, vdd, target, read=3e-9, resolution=1e-12, balance=0.0):
-    """Sampling instant, carry-over, gain and offset of the held difference, fitted to a run whose
-    reference edges sweep across the ring. Each transfer shares the new sample with what vs still
-    holds, so vs[n] = carry * vs[n-1] + (1 - carry) * (gain * ring(edge[n] + delay) + offset),
-    with ring the difference ck0 - ck180. The lock point is the phase error at which the new
-    sample equals balance, the held difference at which the pump leaves no charge, on the rising
-    ring difference."""
-    time_axis = waves["time"]
-    period = 1 / target
-    edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
-    edges = edges[(edges > time_axis[0] + period) & (edges < time_axis[-1] - read)]
-    if edges.size < 12:
-        raise measure.MeasureError(f"{edges.size} reference edges in the sweep, at least 12 needed")
-    ring = ring_difference(waves)
-    held = np.array([held_difference(waves, edge + read) for edge in edges])
-    error = measure.phase_error_deg(edges, time_axis, ring, period)
-
-    # GRID OVER DELAY AND CARRY-OVER, WEIGHTED LINEAR FIT OF GAIN AND OFFSET
-    # Samples on the flat tops of the ring carry little timing and the model fits them worst, so
-    # they count a twentieth. The lock point lies on the steep part.
-    delays = np.arange(-period / 2, period / 2, resolution)
-    samples = np.interp(edges[None, 1:] + delays[:, None], time_axis, ring)
-    steep = 0.6 * np.max(np.abs(held))
-    best = None
-    for carry in np.arange(0.0, 0.95, 0.01):
-        target_values = held[1:] - carry * held[:-1]
-        weight = np.where(np.abs(target_values / (1 - carry)) < steep, 1.0, 0.05)
-        weight /= weight.sum()
-        sample_mean = samples @ weight
-        centred = samples - sample_mean[:, None]
-        deviation = target_values - target_values @ weight
-        covariance = (centred * weight) @ deviation
-        slope = covariance / np.sum(centred ** 2 * weight, axis=1)
-        residual = np.sum(deviation ** 2 * weight) - slope * covariance
-        residual = np.where(slope > 0, residual, np.inf)
-        index = int(np.argmin(residual))
-        if best is None or residual[index] < best[0]:
-            intercept = target_values @ weight - slope[index] * sample_mean[index]
-            best = (residual[index], delays[index], carry, slope[index] / (1 - carry),
-                    intercept / (1 - carry))
-    if best is None or not np.isfinite(best[0]):
-        raise measure.MeasureError("the held difference does not follow the ring in the sweep")
-    residual, delay, carry, gain, offset = best
-    rms = float(np.sqrt(residual))
-    swing = float(np.ptp(ring[time_axis > edges[0]]) / 2)
-    if rms > 0.1 * swing or carry > 0.9 or gain < 0.2:
-        raise measure.MeasureError(f"the sampler fit leaves {rms * 1e3:.0f} mV rms with carry-over "
-                                   f"{carry:.2f}; the sweep does not show the sampler")
-
-    # LOCK POINT
-    level = (balance - offset) / gain
-    zero = measure.crossings(time_axis, ring, 0.0)
-    shifted = measure.crossings(time_axis, ring, level)
-    if zero.size == 0 or shifted.size == 0:
-        raise measure.MeasureError(f"the ring difference never crosses {level:.3f} V")
-    lag = float(np.median([shift - zero[np.argmin(abs(zero - shift))] for shift in shifted]))
-    lock = float(measure.wrap_deg(360.0 * (lag - delay) / period))
-    return dict(lock_deg=lock, delay=float(delay), carry=float(carry), gain=float(gain),
-                offset=float(offset), rms=rms, held=held, error=error,
-                span_deg=float(np.ptp(np.degrees(np.unwrap(np.radians(error))))))
-
-
 def pump_balance(waves, vdd, read=3e-9, before=1e-9):
     """Held difference at which the sub-sampling pump leaves no net charge in the filter over a
     reference period, from a run with the pump on and the helper off. The filter's charge is read
@@ -460,14 +378,18 @@ def pump_balance(waves, vdd, read=3e-9, before=1e-9):
     return dict(balance=float(balance), slope=float(slope), intercept=float(intercept), rms=rms)
 
 
-def phase_drift(waves, vdd, target, kvco, every=2):
+def phase_drift(waves, vdd, target, kvco, every=2, pairs=1):
     """vctrl shift, against vctrl at the first edge, at which the ring keeps its phase from one
-    reference edge to the next, for each repeated phase of a sweep. The samplers' kicks move the
-    ring's phase at every edge by an amount that depends on where the edge meets the ring, so a ring
-    trimmed with the reference at one phase runs off frequency at another. Each pair of edges at one
-    phase gives the drift, and the mean vctrl against vreg between them is what the ring ran at.
-    The first pair is left out, because the first edge meets samplers in their settling state.
-    Returns the phases (as phase errors, degrees) and the shifts (V), in edge order."""
+    reference edge to the next, for each repeated phase of a sweep whose phase moves every few
+    edges. The samplers' kicks move the ring's phase at every edge by an amount that depends on
+    where the edge meets the ring, so a ring trimmed with the reference at one phase runs off
+    frequency at another. Each pair of edges at one phase gives the drift, and the mean vctrl
+    against vreg between them is what the ring ran at. The first group of edges is left out,
+    because its first edge meets samplers in their settling state. pairs is the number of pairs
+    taken from each group of every edges, at most every - 1. Returns the phases (as phase errors,
+    degrees) and the shifts (V), in edge order."""
+    if not 1 <= pairs < every:
+        raise measure.MeasureError(f"{pairs} pairs in groups of {every} edges")
     time_axis = waves["time"]
     period = 1 / REF_HZ
     edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
@@ -476,8 +398,11 @@ def phase_drift(waves, vdd, target, kvco, every=2):
     tuning = waves["v(vctrl)"] - waves["v(vreg)"]
     start = float(np.interp(edges[0] - 1e-9, time_axis, tuning))
     phases, shifts = [], []
-    for first in range(every, edges.size - 1, every):
+    firsts = [group + index for group in range(every, edges.size - 1, every) for index in range(pairs)]
+    for first in firsts:
         second = first + 1
+        if second >= edges.size:
+            break
         window = (time_axis >= edges[first]) & (time_axis <= edges[second])
         if np.count_nonzero(window) < 2:
             raise measure.MeasureError("the record is too coarse between two reference edges")
@@ -496,13 +421,30 @@ def shift_at(phases, shifts, phase):
     return float(np.interp(phase, np.asarray(phases)[order], np.asarray(shifts)[order], period=360.0))
 
 
+def shift_near(phases, shifts, phase, reach=15.0):
+    """Shift at one phase from a line through the shifts of a run that stays near it."""
+    phases = np.asarray(phases, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    offset = measure.wrap_deg(phases - phase)
+    if offset.size < 4 or np.ptp(offset) < 1.0:
+        raise measure.MeasureError(f"{offset.size} repeated phases spanning {np.ptp(offset):.2f} "
+                                   f"degrees, at least 4 over 1 degree needed")
+    if offset.min() > reach or offset.max() < -reach:
+        raise measure.MeasureError(f"the repeated phases lie {offset.min():.1f} to {offset.max():.1f} "
+                                   f"degrees from {phase:.1f}, more than {reach} away")
+    return float(np.polyfit(offset, shifts, 1)[1])
+
+
 def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, name="trim"):
     """vctrl for the target on the whole deck, by two runs and a secant from vctrl. The search ran
-    with the reference still and without the divider, PFD and pumps."""
+    without the divider, PFD and pumps. The reference stays still here too, because the samplers'
+    kick moves the ring by an amount that depends on where the reference meets it, and the
+    placement takes that out at the lock point."""
     def whole(vctrl, name):
-        trial = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9, stop=70e-9,
+        trial = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=FRAME_EDGE,
                     state=state)
-        return free_frequency(simulate(bench, name, trial, behavioural), 30e-9, 69e-9)
+        waves = simulate(bench, name, trial, behavioural, signals=["v(xbq.ck0)", "v(xbq.ck180)"])
+        return free_frequency(waves, 10e-9, FRAME_EDGE - 1e-9)
 
     if not np.isfinite(point["kvco"]) or point["kvco"] >= 0:
         raise SimulationError(f"no usable oscillator gain for the trim: {point['kvco']}")
@@ -516,106 +458,96 @@ def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, n
     return trimmed
 
 
-def place_reference(bench, point, ratio, state, target, vctrl, behavioural=(), offset_deg=-20.0,
-                    log=print):
-    """Reference timing and vctrl for the closed loop. A run whose reference sweeps its phase across
-    the sampler, with the sub-sampling pump on and the helper off, gives the sampler's timing and
-    carry-over, the held difference at which the pump balances, and the ring's drift at each
-    phase. From them come the lock point and the vctrl at which the ring holds its phase there.
-    The first edge comes offset_deg away from the lock point, on the ring crossing next to a
-    divider edge, so the PFD skew starts inside the dead zone."""
-    half = bench.vdd / 2
-    period = 1 / target
-
-    # PHASE SWEEP WITH THE PUMP ON
-    # The phase steps by 150 ps every second edge, 12 steps in all. Each repeated phase shows the
-    # sampler's carry-over on its own, which a steady sweep of a near-sine ring cannot tell apart
-    # from a delay, and the ring's drift at that phase. The fit needs far less than a ring period,
-    # as vreg may drift during the sweep. The pump moves vctrl by well under a millivolt.
-    sweep = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=30e-9,
-                stop=30e-9 + 24.5 / REF_HZ, sweep=150e-12, sweep_every=2, ss_on=27e-9, state=state)
-    swept = simulate(bench, "placement_sweep", sweep, behavioural)
-    balance = pump_balance(swept, bench.vdd)
-    fit = sampler_fit(swept, bench.vdd, target, balance=balance["balance"])
-    lock = fit["lock_deg"]
-    phases, shifts = phase_drift(swept, bench.vdd, target, point["kvco"])
-    shift = shift_at(phases, shifts, lock)
-    log(f"placement: sweep spans {fit['span_deg']:.0f} deg of phase error, sampling "
-        f"{fit['delay'] * 1e12:.0f} ps after ref_in, carry-over {fit['carry']:.2f}, gain "
-        f"{fit['gain']:.2f}, offset {fit['offset'] * 1e3:.0f} mV, {fit['rms'] * 1e3:.1f} mV rms left")
-    log(f"placement: pump balances at {balance['balance'] * 1e3:.0f} mV held "
-        f"({balance['rms'] * 1e6:.2f} uV rms left on C1), ring holds its phase at the lock point "
-        f"with vctrl {shift * 1e3:+.2f} mV")
-
-    # CROSSINGS AND DIVIDER EDGES AT THE SHIFTED VCTRL
-    # The reference starts after the crossings that place it, so no sampler kick moves them. Up to
-    # the placed edge this run and the closed loop are the same deck.
-    vctrl += shift
-    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=46e-9, stop=70e-9, state=state)
-    waves = simulate(bench, "placement", run, behavioural,
+def frame(bench, name, point, ratio, state, vctrl, behavioural=()):
+    """Ring crossings and divider edges of the whole deck at vctrl before any reference edge, and
+    the reference's own delays from one edge after them. Up to FRAME_EDGE a run from state at this
+    vctrl is the same deck."""
+    run = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=FRAME_EDGE,
+              stop=FRAME_EDGE + 4e-9, state=state)
+    waves = simulate(bench, name, run, behavioural,
                      signals=SIGNALS + [f"v({node})" for node in ("xbq.ck90", "xbq.ck270")])
-    ring_frequency = free_frequency(waves, 15e-9, 45e-9)
     time_axis = waves["time"]
     ring = measure.crossings(time_axis, ring_difference(waves), 0.0)
-    divider = measure.crossings(time_axis, waves["v(div)"], half)
-    ref_in = measure.crossings(time_axis, waves["v(ref_in)"], half)
-    ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], half)
-    ref_delay = float(np.median([inner - ref_in[np.argmin(abs(ref_in - inner))]
-                                 for inner in ref_inner if inner > ref_in[0]]))
+    ref_in = measure.crossings(time_axis, waves["v(ref_in)"], bench.vdd / 2)
+    ref_inner = measure.crossings(time_axis, waves["v(xbq.ref)"], bench.vdd / 2)
+    ref_inner = ref_inner[ref_inner > ref_in[0]] if ref_in.size else ref_inner[:0]
+    if ref_inner.size == 0:
+        raise measure.MeasureError(f"{name}: the reference does not reach the samplers")
 
     # Phase errors are read at ref_in's crossing, which comes after the source's edge starts by
     # half the edge and the pin's RC.
-    source_edges = run.first_edge + np.arange(ref_in.size) / REF_HZ
-    source_delay = float(np.median(ref_in - source_edges))
+    return dict(waves=waves, ring=ring[ring < FRAME_EDGE],
+                divider=measure.crossings(time_axis, waves["v(div)"], bench.vdd / 2),
+                frequency=free_frequency(waves, 10e-9, FRAME_EDGE - 1e-9),
+                ref_delay=float(ref_inner[0] - ref_in[0]), source_delay=float(ref_in[0] - FRAME_EDGE),
+                crossing_v=float(np.median(np.interp(ring, time_axis, waves["v(xbq.ck0)"]))))
 
-    # Ring level at the ck0 over ck180 crossing, where the samplers hold at lock
-    crossing_v = float(np.median(np.interp(ring, time_axis, waves["v(xbq.ck0)"])))
 
-    def place(phase):
-        best = None
-        for crossing in ring[(ring > 20e-9) & (ring < 45e-9)]:
-            edge = crossing + phase / 360 * period - source_delay
-            sample = edge + source_delay + ref_delay
-            skew = divider[np.argmin(abs(divider - sample))] - sample
-            if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
-                best = (edge, skew)
-        if best is None:
-            raise SimulationError("no ring crossing to place the reference on")
+def place(framed, phase, target):
+    """First reference edge at phase (a phase error, degrees) on the ring crossing whose divider
+    edge gives the smallest PFD skew, and each dummy sampler's level at the reference's falling
+    edge before it, taken at the same ring phase half a reference period earlier."""
+    waves = framed["waves"]
+    ring, divider = framed["ring"], framed["divider"]
+    best = None
+    for crossing in ring[(ring > 20e-9) & (ring < FRAME_EDGE - 1e-9)]:
+        edge = crossing + phase / 360 / target - framed["source_delay"]
+        sample = edge + framed["source_delay"] + framed["ref_delay"]
+        skew = divider[np.argmin(abs(divider - sample))] - sample
+        if edge > 15e-9 and (best is None or abs(skew) < abs(best[1])):
+            best = (edge, skew)
+    if best is None or divider.size == 0:
+        raise SimulationError("no ring crossing to place the reference on")
+    held_at = best[0] + framed["source_delay"] + framed["ref_delay"] - 1 / (2 * REF_HZ)
+    dummies = {cell: float(np.interp(held_at, waves["time"], waves[f"v({node})"]))
+               for cell, node in DUMMIES.items()}
+    return best[0], best[1], dummies
 
-        # Each dummy sampler holds its phase at the reference's falling edge, half a reference
-        # period before the first sample and at the same ring phase.
-        held_at = best[0] + source_delay + fit["delay"] - 1 / (2 * REF_HZ)
-        dummies = {cell: float(np.interp(held_at, time_axis, waves[f"v({node})"]))
-                   for cell, node in DUMMIES.items()}
-        return best[0], best[1], dummies
+
+def place_reference(bench, point, ratio, state, target, vctrl, seed_deg, behavioural=(),
+                    offset_deg=-20.0, log=print):
+    """Reference timing and vctrl for the closed loop. A run with the reference near seed_deg,
+    stepped a few degrees now and then with the sub-sampling pump on and the helper off, gives the
+    held difference at which the pump balances, the lock point where the held difference meets
+    it, and the vctrl shift at which the ring holds its phase there against the samplers' kicks.
+    The first edge of the closed loop comes offset_deg away from the lock point, on the ring
+    crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
+    framed = frame(bench, "placement_trimmed", point, ratio, state, vctrl, behavioural)
 
     # LOCK POINT AT A STEADY PHASE
-    # The reference starts 5 degrees before the fitted lock point and steps 25 ps (5.4 degrees)
-    # later every fourth edge, with the pump on and the helper off.
-    first, _, dummies = place(lock - 5.0)
+    # The reference starts 5 degrees before the seed and steps 25 ps (5.4 degrees) later every
+    # fourth edge. The repeated phases give the ring's drift at each of them.
+    first, _, dummies = place(framed, seed_deg - 5.0, target)
     steady = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=first,
                  stop=first + 12.5 / REF_HZ, sweep=25e-12, sweep_every=4, ss_on=first - 3e-9,
-                 state=sampler_start(state, crossing_v, dummies))
-    fitted = lock
-    lock = steady_lock(simulate(bench, "placement_steady", steady, behavioural), bench.vdd, target,
-                       balance["balance"])
+                 state=sampler_start(state, framed["crossing_v"], dummies))
+    waves = simulate(bench, "placement_steady", steady, behavioural)
+    balance = pump_balance(waves, bench.vdd)
+    lock = steady_lock(waves, bench.vdd, target, balance["balance"])
+    phases, shifts = phase_drift(waves, bench.vdd, target, point["kvco"], every=4, pairs=3)
+    shift = shift_near(phases, shifts, lock)
+    log(f"placement: ring {framed['frequency'] / 1e6:.3f} MHz at the trim, pump balances at "
+        f"{balance['balance'] * 1e3:.0f} mV held ({balance['rms'] * 1e6:.2f} uV rms left on C1), "
+        f"lock at {lock:.1f} deg ({seed_deg:.1f} from the sampler sweep), drift over "
+        f"{np.ptp(phases):.1f} deg of phase, ring holds its phase there with vctrl {shift * 1e3:+.3f} mV")
 
-    first, skew, dummies = place(lock + offset_deg)
-    log(f"placement: lock at {lock:.1f} deg ({fitted:.1f} from the sweep), ring at "
-        f"{ring_frequency / 1e6:.3f} MHz, first edge {first * 1e9:.3f} ns, "
-        f"PFD skew {skew * 1e12:.0f} ps, ref_in {source_delay * 1e12:.0f} ps after the source")
-    return dict(first_edge=first, skew=skew, lock_deg=lock, fitted_deg=fitted, vctrl=vctrl,
-                shift=shift, frequency=ring_frequency, ref_delay=ref_delay,
-                source_delay=source_delay, crossing_v=crossing_v, dummies=dummies, fit=fit,
-                balance=balance)
+    # CROSSINGS AND DIVIDER EDGES AT THE SHIFTED VCTRL
+    vctrl += shift
+    framed = frame(bench, "placement", point, ratio, state, vctrl, behavioural)
+    first, skew, dummies = place(framed, lock + offset_deg, target)
+    log(f"placement: ring {framed['frequency'] / 1e6:.3f} MHz, first edge {first * 1e9:.3f} ns, "
+        f"PFD skew {skew * 1e12:.0f} ps, ref_in {framed['source_delay'] * 1e12:.0f} ps after the "
+        f"source, ref {framed['ref_delay'] * 1e12:.0f} ps after ref_in")
+    return dict(first_edge=first, skew=skew, lock_deg=lock, seed_deg=seed_deg, vctrl=vctrl,
+                shift=shift, frequency=framed["frequency"], ref_delay=framed["ref_delay"],
+                source_delay=framed["source_delay"], crossing_v=framed["crossing_v"],
+                dummies=dummies, balance=balance)
 
 
 def steady_lock(waves, vdd, target, balance, read=3e-9, skip=1):
     """Lock point from a run whose reference stays near it and steps a few degrees now and then,
     with the pump on and the helper off. A line through the held difference against the phase
-    error gives the phase error at which the held difference equals balance. The stepped sweep's
-    fit misses it by up to 5 degrees, because between its 32 degree steps the held difference does
-    not follow the ring's shape."""
+    error gives the phase error at which the held difference equals balance."""
     time_axis = waves["time"]
     edges = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
     edges = edges[(edges > time_axis[0] + 2 / target) & (edges < time_axis[-1] - read)][skip:]
@@ -647,7 +579,7 @@ def sampler_start(state, crossing_v, dummies):
     return start
 
 
-def closed_loop_run(point, placement, ratio, state, settle=2.0e-6, after=1.3e-6):
+def closed_loop_run(point, placement, ratio, state, settle=SETTLE, after=AFTER):
     """The loop after handover. The samplers have followed the reference for microseconds by then,
     so vs starts with no difference, at the level of the ring's crossing, and each dummy at the
     ring's level at the reference's last falling edge, rather than with what the settling run left
