@@ -104,21 +104,17 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(2)
     block_job = pool.submit(block_parameters, blocks_bench)
 
-    # OPERATING POINT, BAND AND TRIM
+    # OPERATING POINT AND BAND
     state = loop.settle(bench, 16, 0.55, RATIO, behavioural, log=log)
     point = loop.search_band(bench, TARGET, RATIO, state, behavioural, log=log)
     state = loop.settle(bench, point["band"], point["vctrl"], RATIO, behavioural, log=log)
-    sampler_job = pool.submit(blocks.sampler_sweep, blocks_bench, point["band"], point["vctrl"],
-                              state["vreg"], RATIO, lambda text: log(f"model: {text}"))
-    vctrl = loop.trim(bench, point, RATIO, state, TARGET, point["vctrl"], behavioural, log=log)
+    sampler, framed = loop.parallel(
+        lambda: blocks.sampler_sweep(blocks_bench, point["band"], point["vctrl"], state["vreg"], RATIO,
+                                     lambda text: log(f"model: {text}")),
+        lambda: loop.frame(bench, "trim", point, RATIO, state, point["vctrl"], behavioural))
 
-    # The regulator's state is found again for the ring's current at the trimmed vctrl, or vreg
-    # drifts through the placement and the closed loop.
-    state = loop.settle(bench, point["band"], vctrl, RATIO, behavioural, log=log)
-
-    # REFERENCE PLACEMENT, SEEDED BY THE SAMPLER SWEEP'S LOCK POINT
-    sampler = sampler_job.result()
-    placement = loop.place_reference(bench, point, RATIO, state, TARGET, vctrl, sampler["lock_deg"],
+    # TRIM AND REFERENCE PLACEMENT, SEEDED BY THE SAMPLER SWEEP'S LOCK POINT
+    placement = loop.place_reference(bench, point, RATIO, state, TARGET, framed, sampler["lock_deg"],
                                      behavioural, log=log)
 
     # CLOSED LOOP, AND THE HELPER ALONE EACH WAY WITH ITS DEAD ZONE OFF

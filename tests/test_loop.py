@@ -139,84 +139,6 @@ def test_held_difference_rejects_time_outside_record(at):
         loop.held_difference(waves, at)
 
 
-# SAMPLER FIT FROM A PHASE SWEEP
-
-def sweep_waves(delay=150e-12, carry=0.45, gain=1.1, offset=-0.07, sweep=150e-12, every=2,
-                edges=24, ring=600e6, swing=0.9, initial=0.37):
-    """Reference edges that sweep across a sine ring, and a held difference that shares each new
-    sample with what it held before, from 0.2 ns after each edge."""
-    period = 1 / loop.REF_HZ
-    count = np.arange(edges)
-    starts = 30e-9 + period * count + sweep * (count // every)
-    t = np.arange(0.0, starts[-1] + period, 5e-12)
-    ring_diff = swing * np.sin(2 * np.pi * ring * t)
-    corners = np.concatenate([[start, start + 150e-12, start + period / 2, start + period / 2 + 150e-12]
-                              for start in starts])
-    ref = np.interp(t, corners, np.tile([0.0, VDD, VDD, 0.0], edges))
-    held = np.full_like(t, initial)
-    value = initial
-    for start in starts:
-        edge = start + 75e-12
-        sample = gain * swing * np.sin(2 * np.pi * ring * (edge + delay)) + offset
-        value = carry * value + (1 - carry) * sample
-        held[t >= edge + 0.2e-9] = value
-    return {"time": t, "v(ref_in)": ref, "v(xbq.ck0)": ring_diff / 2, "v(xbq.ck180)": -ring_diff / 2,
-            "v(xbq.vs_p)": held / 2, "v(xbq.vs_n)": -held / 2}
-
-
-def expected_lock(delay, gain, offset, swing=0.9, ring=600e6):
-    lag = np.arcsin(-offset / gain / swing) / (2 * np.pi * ring)
-    return (360 * (lag - delay) * ring + 180) % 360 - 180
-
-
-@pytest.mark.parametrize("delay, carry, gain, offset", [
-    (150e-12, 0.45, 1.1, -0.07),
-    (-220e-12, 0.0, 0.8, 0.05),
-    (40e-12, 0.7, 1.0, 0.0),
-])
-def test_sampler_fit_recovers_the_sampler(delay, carry, gain, offset):
-    fit = loop.sampler_fit(sweep_waves(delay, carry, gain, offset), VDD, 600e6)
-    assert fit["delay"] == pytest.approx(delay, abs=2e-12)
-    assert fit["carry"] == pytest.approx(carry, abs=0.011)
-    assert fit["gain"] == pytest.approx(gain, rel=0.02)
-    assert fit["offset"] == pytest.approx(offset, abs=5e-3)
-    assert fit["lock_deg"] == pytest.approx(expected_lock(delay, gain, offset), abs=1.0)
-
-
-@pytest.mark.parametrize("sweep, ring", [(-150e-12, 600e6), (150e-12, 596e6), (60e-12, 600e6)])
-def test_sampler_fit_short_or_backward_sweep(sweep, ring):
-    # A ring 0.7% slow cancels most of the sweep and drifts between the repeated phases
-    fit = loop.sampler_fit(sweep_waves(sweep=sweep, ring=ring), VDD, 600e6)
-    assert fit["delay"] == pytest.approx(150e-12, abs=3e-12)
-    assert fit["carry"] == pytest.approx(0.45, abs=0.02)
-    assert fit["lock_deg"] == pytest.approx(expected_lock(150e-12, 1.1, -0.07), abs=1.5)
-
-
-def test_sampler_fit_inverted_detector_locks_half_a_period_away():
-    waves = sweep_waves()
-    waves["v(xbq.vs_p)"], waves["v(xbq.vs_n)"] = waves["v(xbq.vs_n)"], waves["v(xbq.vs_p)"]
-    fit = loop.sampler_fit(waves, VDD, 600e6)
-    assert fit["lock_deg"] == pytest.approx(expected_lock(150e-12 + 0.5 / 600e6, 1.1, 0.07), abs=1.0)
-    assert abs(fit["lock_deg"] - expected_lock(150e-12, 1.1, -0.07)) > 150.0
-
-
-@pytest.mark.parametrize("case", ["flat", "noise", "few edges"])
-def test_sampler_fit_rejects_a_sweep_without_sampler(case):
-    waves = sweep_waves()
-    if case == "flat":
-        waves["v(xbq.vs_p)"] = np.full_like(waves["time"], 0.3)
-        waves["v(xbq.vs_n)"] = np.full_like(waves["time"], 0.1)
-    elif case == "noise":
-        rng = np.random.default_rng(3)
-        steps = np.repeat(rng.uniform(-0.4, 0.4, 30), waves["time"].size // 30 + 1)
-        waves["v(xbq.vs_p)"] = steps[:waves["time"].size]
-    elif case == "few edges":
-        keep = waves["time"] < 30e-9 + 10.5 / loop.REF_HZ
-        waves = {name: values[keep] for name, values in waves.items()}
-    with pytest.raises(MeasureError):
-        loop.sampler_fit(waves, VDD, 600e6)
-
-
 # CYCLE SLIPS
 
 @pytest.mark.parametrize("error, slips", [
@@ -227,16 +149,6 @@ def test_sampler_fit_rejects_a_sweep_without_sampler(case):
 ])
 def test_cycle_slips(error, slips):
     assert loop.cycle_slips(error) == slips
-
-
-def test_sampler_fit_locks_where_the_sample_meets_the_pump_balance():
-    waves = sweep_waves(150e-12, 0.45, 1.1, -0.07)
-    plain = loop.sampler_fit(waves, VDD, 600e6)
-    moved = loop.sampler_fit(waves, VDD, 600e6, balance=0.1)
-    assert moved["lock_deg"] == pytest.approx(expected_lock(150e-12, 1.1, -0.17), abs=1.0)
-    # A positive balance needs a later sample on the rising ring, so the ring leads more
-    assert moved["lock_deg"] - plain["lock_deg"] == pytest.approx(
-        expected_lock(150e-12, 1.1, -0.17) - expected_lock(150e-12, 1.1, -0.07), abs=0.3)
 
 
 # PUMP BALANCE
@@ -309,14 +221,14 @@ def test_pump_balance_rejects_a_pump_that_does_not_follow(case):
 KVCO = -1.4e9
 
 
-def drift_waves(offset_hz=-0.6e6, kick_deg=0.0, excursion=0.0, sweep=150e-12, edges=24):
+def drift_waves(offset_hz=-0.6e6, kick_deg=0.0, excursion=0.0, sweep=150e-12, edges=24, every=2):
     """A ring whose frequency follows vctrl against vreg through KVCO, with a fixed offset at the
     starting vctrl. The samplers' kick moves its phase by kick_deg times the cosine of the phase
     error at each edge, half a reference period later, away from the crossings that are read. vctrl
     makes an excursion during every second period, as a pump would."""
     period = 1 / loop.REF_HZ
     count = np.arange(edges)
-    starts = 30e-9 + period * count + sweep * (count // 2)
+    starts = 30e-9 + period * count + sweep * (count // every)
     t = np.arange(0.0, starts[-1] + period, 5e-12)
     corners = np.concatenate([[start, start + 150e-12, start + period / 2, start + period / 2 + 150e-12]
                               for start in starts])
@@ -357,6 +269,57 @@ def test_shift_at_wraps_around_the_circle():
     shifts = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
     assert loop.shift_at(phases, shifts, 180.0) == pytest.approx(5.0 - 4.0 * 10.0 / 20.0)
     assert loop.shift_at(phases[::-1], shifts[::-1], 45.0) == pytest.approx(3.5)
+
+
+def test_phase_drift_takes_every_pair_of_a_group():
+    # A steady run repeats each phase over four edges, so three pairs a group after the first
+    waves = drift_waves(0.5e6, sweep=25e-12, edges=12, every=4, excursion=1e-3)
+    phases, shifts = loop.phase_drift(waves, VDD, 600e6, KVCO, every=4, pairs=3)
+    assert phases.size == 6
+    assert shifts == pytest.approx(np.full(6, -0.5e6 / KVCO), abs=0.02e-3)
+
+
+def test_phase_drift_with_one_pair_a_group_is_short_of_pairs_on_a_steady_run():
+    waves = drift_waves(sweep=25e-12, edges=12, every=4)
+    with pytest.raises(MeasureError):
+        loop.phase_drift(waves, VDD, 600e6, KVCO, every=4)
+
+
+@pytest.mark.parametrize("pairs, every", [(0, 4), (4, 4)])
+def test_phase_drift_rejects_pairs_outside_a_group(pairs, every):
+    with pytest.raises(MeasureError):
+        loop.phase_drift(drift_waves(), VDD, 600e6, KVCO, every=every, pairs=pairs)
+
+
+def test_phase_drift_follows_the_kick_on_a_steady_run():
+    phases, shifts = loop.phase_drift(drift_waves(-0.6e6, kick_deg=-4.0, sweep=25e-12, edges=12,
+                                                  every=4), VDD, 600e6, KVCO, every=4, pairs=3)
+    per_degree = loop.REF_HZ / (360.0 * KVCO)
+    expected = 0.6e6 / KVCO + 4.0 * per_degree * np.cos(np.radians(phases))
+    assert shifts == pytest.approx(expected, abs=0.03e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shift_near_reads_the_line_at_the_phase(order):
+    phases = np.array([-40.0, -38.0, -35.0, -33.0, -30.0])[::order]
+    shifts = 1e-3 + 2e-5 * (phases + 36.0)
+    assert loop.shift_near(phases, shifts, -36.0) == pytest.approx(1e-3, abs=1e-9)
+    assert loop.shift_near(phases, shifts, -26.0) == pytest.approx(1.2e-3, abs=1e-9)
+
+
+def test_shift_near_wraps_around_the_circle():
+    phases = np.array([175.0, 178.0, -179.0, -176.0])
+    shifts = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-4
+    # From 180 degrees the phases lie at -5, -2, 1 and 4, on a line of 1e-4 / 3 a degree
+    assert loop.shift_near(phases, shifts, 180.0) == pytest.approx(1e-4 * (1 + 5 / 3), abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["few", "still", "far"])
+def test_shift_near_rejects_what_does_not_reach_the_phase(case):
+    phases = {"few": [-36.0, -34.0, -32.0], "still": [-35.0, -35.2, -34.9, -35.1],
+              "far": [10.0, 12.0, 14.0, 16.0]}[case]
+    with pytest.raises(MeasureError):
+        loop.shift_near(phases, np.zeros(len(phases)), -35.0)
 
 
 @pytest.mark.parametrize("case", ["few edges", "flat ring"])
@@ -455,6 +418,53 @@ def test_search_band_keeps_a_slope_when_a_probe_lands_on_target(monkeypatch, top
     assert frequency(31, point["vctrl"]) == pytest.approx(600e6, rel=5e-4)
 
 
-def test_trim_refuses_a_flat_gain():
+@pytest.mark.parametrize("kvco", [0.0, 1.2e9, float("nan")])
+def test_trim_refuses_a_gain_that_is_not_negative(kvco):
     with pytest.raises(SimulationError):
-        loop.trim(None, dict(band=31, vctrl=0.45, kvco=0.0), 8, {}, 600e6, 0.45)
+        loop.trim(dict(frequency=598e6), dict(band=31, vctrl=0.45, kvco=kvco), 600e6, 0.45,
+                  log=lambda text: None)
+
+
+@pytest.mark.parametrize("frequency, trimmed", [(598e6, 0.45 - 2e6 / 1.6e9), (601e6, 0.45 + 1e6 / 1.6e9)])
+def test_trim_steps_along_the_gain(frequency, trimmed):
+    point = dict(band=31, vctrl=0.45, kvco=-1.6e9)
+    assert loop.trim(dict(frequency=frequency), point, 600e6, 0.45, log=lambda text: None) == \
+        pytest.approx(trimmed, abs=1e-9)
+
+
+# PLACEMENT ON THE FRAME RUN
+
+def frame_case(divider_at=31.0e-9):
+    """A ring crossing every 1/600 MHz from 18 ns, one divider edge, and ck0 a ramp in time."""
+    t = np.arange(0.0, 50e-9, 5e-12)
+    waves = {"time": t, **{f"v({node})": t * 1e7 for node in loop.DUMMIES.values()}}
+    return dict(waves=waves, ring=18e-9 + np.arange(16) / 600e6, divider=np.array([divider_at]),
+                source_delay=75e-12, ref_delay=200e-12)
+
+
+@pytest.mark.parametrize("divider_at", [31.0e-9, 38.4e-9])
+def test_place_takes_the_crossing_nearest_the_divider(divider_at):
+    framed = frame_case(divider_at)
+    edge, skew, dummies = loop.place(framed, -50.0, 600e6)
+    edges = framed["ring"] - 50.0 / 360 / 600e6 - 75e-12
+    samples = edges + 275e-12
+    best = np.argmin(np.where(framed["ring"] > 20e-9, abs(divider_at - samples), np.inf))
+    assert edge == pytest.approx(edges[best], abs=1e-15)
+    assert skew == pytest.approx(divider_at - samples[best], abs=1e-15)
+    assert abs(skew) < 0.5 / 600e6
+    held = edge + 275e-12 - 0.5 / loop.REF_HZ
+    assert dummies["xs90"] == pytest.approx(held * 1e7, rel=1e-6)
+
+
+def test_place_moves_the_edge_with_the_phase():
+    framed = frame_case()
+    early = loop.place(framed, -50.0, 600e6)[0]
+    late = loop.place(framed, -30.0, 600e6)[0]
+    assert late - early == pytest.approx(20.0 / 360 / 600e6, abs=1e-15)
+
+
+def test_place_without_crossings_fails():
+    framed = frame_case()
+    framed["ring"] = framed["ring"][:1]
+    with pytest.raises(SimulationError):
+        loop.place(framed, -50.0, 600e6)

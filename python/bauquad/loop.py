@@ -378,16 +378,16 @@ def pump_balance(waves, vdd, read=3e-9, before=1e-9):
     return dict(balance=float(balance), slope=float(slope), intercept=float(intercept), rms=rms)
 
 
-def phase_drift(waves, vdd, target, kvco, every=2, pairs=1):
+def phase_drift(waves, vdd, target, kvco, every=2, pairs=1, skip=None):
     """vctrl shift, against vctrl at the first edge, at which the ring keeps its phase from one
     reference edge to the next, for each repeated phase of a sweep whose phase moves every few
     edges. The samplers' kicks move the ring's phase at every edge by an amount that depends on
     where the edge meets the ring, so a ring trimmed with the reference at one phase runs off
     frequency at another. Each pair of edges at one phase gives the drift, and the mean vctrl
-    against vreg between them is what the ring ran at. The first group of edges is left out,
-    because its first edge meets samplers in their settling state. pairs is the number of pairs
-    taken from each group of every edges, at most every - 1. Returns the phases (as phase errors,
-    degrees) and the shifts (V), in edge order."""
+    against vreg between them is what the ring ran at. Pairs start at edge skip (by default the
+    first group of edges is left out, for samplers that start in their settling state). pairs is
+    the number of pairs taken from each group of every edges, at most every - 1. Returns the
+    phases (as phase errors, degrees) and the shifts (V), in edge order."""
     if not 1 <= pairs < every:
         raise measure.MeasureError(f"{pairs} pairs in groups of {every} edges")
     time_axis = waves["time"]
@@ -398,7 +398,8 @@ def phase_drift(waves, vdd, target, kvco, every=2, pairs=1):
     tuning = waves["v(vctrl)"] - waves["v(vreg)"]
     start = float(np.interp(edges[0] - 1e-9, time_axis, tuning))
     phases, shifts = [], []
-    firsts = [group + index for group in range(every, edges.size - 1, every) for index in range(pairs)]
+    skip = every if skip is None else skip
+    firsts = [group + index for group in range(skip, edges.size - 1, every) for index in range(pairs)]
     for first in firsts:
         second = first + 1
         if second >= edges.size:
@@ -435,26 +436,15 @@ def shift_near(phases, shifts, phase, reach=15.0):
     return float(np.polyfit(offset, shifts, 1)[1])
 
 
-def trim(bench, point, ratio, state, target, vctrl, behavioural=(), log=print, name="trim"):
-    """vctrl for the target on the whole deck, by two runs and a secant from vctrl. The search ran
-    without the divider, PFD and pumps. The reference stays still here too, because the samplers'
-    kick moves the ring by an amount that depends on where the reference meets it, and the
-    placement takes that out at the lock point."""
-    def whole(vctrl, name):
-        trial = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=1.0, stop=FRAME_EDGE,
-                    state=state)
-        waves = simulate(bench, name, trial, behavioural, signals=["v(xbq.ck0)", "v(xbq.ck180)"])
-        return free_frequency(waves, 10e-9, FRAME_EDGE - 1e-9)
-
+def trim(framed, point, target, vctrl, log=print):
+    """vctrl for the target on the whole deck, one step along the search's Kvco from a frame run at
+    vctrl. The search ran without the divider, PFD and pumps. The samplers' kick moves the ring by
+    an amount that depends on where the reference meets it, and the placement takes that out."""
     if not np.isfinite(point["kvco"]) or point["kvco"] >= 0:
         raise SimulationError(f"no usable oscillator gain for the trim: {point['kvco']}")
-    frequency = whole(vctrl, name)
-    trimmed = vctrl + (target - frequency) / point["kvco"]
-    second = whole(trimmed, f"{name}_next")
-    if second != frequency:
-        trimmed += (target - second) * (trimmed - vctrl) / (second - frequency)
-    log(f"trim: {frequency / 1e6:.3f} MHz at {vctrl:.4f} V and {second / 1e6:.3f} MHz at the next "
-        f"step, vctrl trimmed to {trimmed:.4f} V")
+    trimmed = vctrl + (target - framed["frequency"]) / point["kvco"]
+    log(f"trim: {framed['frequency'] / 1e6:.3f} MHz at {vctrl:.4f} V on the whole deck, vctrl "
+        f"trimmed to {trimmed:.4f} V")
     return trimmed
 
 
@@ -476,11 +466,20 @@ def frame(bench, name, point, ratio, state, vctrl, behavioural=()):
 
     # Phase errors are read at ref_in's crossing, which comes after the source's edge starts by
     # half the edge and the pin's RC.
-    return dict(waves=waves, ring=ring[ring < FRAME_EDGE],
+    return dict(waves=waves, vctrl=vctrl, ring=ring[ring < FRAME_EDGE],
                 divider=measure.crossings(time_axis, waves["v(div)"], bench.vdd / 2),
                 frequency=free_frequency(waves, 10e-9, FRAME_EDGE - 1e-9),
                 ref_delay=float(ref_inner[0] - ref_in[0]), source_delay=float(ref_in[0] - FRAME_EDGE),
                 crossing_v=float(np.median(np.interp(ring, time_axis, waves["v(xbq.ck0)"]))))
+
+
+def rescale(framed, frequency):
+    """A frame run's crossings as a ring started from the same state at frequency would make them.
+    Its phase at the start is the state's, so every time from there scales with the period."""
+    ratio = framed["frequency"] / frequency
+    waves = dict(framed["waves"], time=framed["waves"]["time"] * ratio)
+    return dict(framed, waves=waves, ring=framed["ring"] * ratio, divider=framed["divider"] * ratio,
+                frequency=frequency)
 
 
 def place(framed, phase, target):
@@ -504,35 +503,57 @@ def place(framed, phase, target):
     return best[0], best[1], dummies
 
 
-def place_reference(bench, point, ratio, state, target, vctrl, seed_deg, behavioural=(),
+def place_reference(bench, point, ratio, state, target, framed, seed_deg, behavioural=(),
                     offset_deg=-20.0, log=print):
-    """Reference timing and vctrl for the closed loop. A run with the reference near seed_deg,
-    stepped a few degrees now and then with the sub-sampling pump on and the helper off, gives the
-    held difference at which the pump balances, the lock point where the held difference meets
-    it, and the vctrl shift at which the ring holds its phase there against the samplers' kicks.
-    The first edge of the closed loop comes offset_deg away from the lock point, on the ring
-    crossing next to a divider edge, so the PFD skew starts inside the dead zone."""
-    framed = frame(bench, "placement_trimmed", point, ratio, state, vctrl, behavioural)
+    """Reference timing and vctrl for the closed loop, from a frame run (at vctrl from the search)
+    and then two runs
+    with the reference near seed_deg, the sub-sampling pump on and the helper off. The samplers'
+    kicks move the ring at every edge by an amount that depends on where the edge meets it, several
+    degrees an edge near lock, so a short probe first finds the vctrl at which the ring holds its
+    phase near the seed. A run there, stepped a few degrees now and then, gives the held difference
+    at which the pump balances, the lock point where the held difference meets it, and the vctrl
+    at which the ring holds its phase at the lock point. The first edge of the closed loop comes
+    offset_deg away from the lock point, on the ring crossing next to a divider edge, so the PFD
+    skew starts inside the dead zone."""
+    start = framed["vctrl"]
+    trimmed = vctrl = trim(framed, point, target, start, log=log)
+
+    def frequency_at(level):
+        return framed["frequency"] + point["kvco"] * (level - start)
+
+    def reference_run(level, phase, edges, sweep_every):
+        first, _, dummies = place(rescale(framed, frequency_at(level)), phase, target)
+        return Run(band=point["band"], vctrl=level, ratio=ratio, first_edge=first,
+                   stop=first + (edges + 0.5) / REF_HZ, sweep=25e-12 if sweep_every else 0.0,
+                   sweep_every=sweep_every or 1, ss_on=first - 3e-9,
+                   state=sampler_start(state, framed["crossing_v"], dummies))
+
+    # DRIFT NEAR THE SEED
+    # Five edges at one phase, from 8 degrees before the seed, as the kick drives the ring ahead
+    probe = reference_run(vctrl, seed_deg - 8.0, 4, 0)
+    waves = simulate(bench, "placement_probe", probe, behavioural)
+    phases, shifts = phase_drift(waves, bench.vdd, target, point["kvco"], every=5, pairs=4, skip=0)
+    shift = shift_near(phases, shifts, seed_deg)
+    log(f"placement: probe drifts over {phases[0]:.1f} to {phases[-1]:.1f} deg, ring holds its "
+        f"phase at the seed with vctrl {shift * 1e3:+.3f} mV")
+    vctrl += shift
 
     # LOCK POINT AT A STEADY PHASE
     # The reference starts 5 degrees before the seed and steps 25 ps (5.4 degrees) later every
     # fourth edge. The repeated phases give the ring's drift at each of them.
-    first, _, dummies = place(framed, seed_deg - 5.0, target)
-    steady = Run(band=point["band"], vctrl=vctrl, ratio=ratio, first_edge=first,
-                 stop=first + 12.5 / REF_HZ, sweep=25e-12, sweep_every=4, ss_on=first - 3e-9,
-                 state=sampler_start(state, framed["crossing_v"], dummies))
+    steady = reference_run(vctrl, seed_deg - 5.0, 12, 4)
     waves = simulate(bench, "placement_steady", steady, behavioural)
     balance = pump_balance(waves, bench.vdd)
     lock = steady_lock(waves, bench.vdd, target, balance["balance"])
     phases, shifts = phase_drift(waves, bench.vdd, target, point["kvco"], every=4, pairs=3)
-    shift = shift_near(phases, shifts, lock)
-    log(f"placement: ring {framed['frequency'] / 1e6:.3f} MHz at the trim, pump balances at "
-        f"{balance['balance'] * 1e3:.0f} mV held ({balance['rms'] * 1e6:.2f} uV rms left on C1), "
-        f"lock at {lock:.1f} deg ({seed_deg:.1f} from the sampler sweep), drift over "
-        f"{np.ptp(phases):.1f} deg of phase, ring holds its phase there with vctrl {shift * 1e3:+.3f} mV")
+    vctrl += shift_near(phases, shifts, lock)
+    shift = vctrl - trimmed
+    log(f"placement: pump balances at {balance['balance'] * 1e3:.0f} mV held ({balance['rms'] * 1e6:.2f} "
+        f"uV rms left on C1), lock at {lock:.1f} deg ({seed_deg:.1f} from the sampler sweep), "
+        f"drift over {np.ptp(phases):.1f} deg of phase, ring holds its phase there with vctrl "
+        f"{shift * 1e3:+.3f} mV from the trim")
 
     # CROSSINGS AND DIVIDER EDGES AT THE SHIFTED VCTRL
-    vctrl += shift
     framed = frame(bench, "placement", point, ratio, state, vctrl, behavioural)
     first, skew, dummies = place(framed, lock + offset_deg, target)
     log(f"placement: ring {framed['frequency'] / 1e6:.3f} MHz, first edge {first * 1e9:.3f} ns, "
@@ -591,7 +612,7 @@ def closed_loop_run(point, placement, ratio, state, settle=SETTLE, after=AFTER):
                ss_on=first - 3e-9, helper_on=first + 2e-9, dead_zone=True, state=start)
 
 
-def helper_run(point, placement, ratio, state, shift, cycles=10):
+def helper_run(point, placement, ratio, state, shift, cycles=6):
     """Helper alone with its dead zone off. The reference starts near the divider, so the PFD
     pairs its edges as meant, and then moves by shift (negative: ref leads, the ring must speed up)."""
     period = 1 / REF_HZ
