@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("rundir", help="folder holding the closed loop's deck.sp and waves.txt")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--settle", type=float, default=2.0e-6, help="time from the first edge to the step")
+    parser.add_argument("--settle", type=float, default=loop.SETTLE, help="time from the first edge to the step")
     parser.add_argument("--lock-point", type=float, required=True,
                         help="lock_point_deg that the lock bench printed for this deck")
     options = parser.parse_args()

@@ -468,3 +468,17 @@ def test_place_without_crossings_fails():
     framed["ring"] = framed["ring"][:1]
     with pytest.raises(SimulationError):
         loop.place(framed, -50.0, 600e6)
+
+
+@pytest.mark.parametrize("frequency", [597e6, 603e6])
+def test_rescale_moves_the_crossings_with_the_period(frequency):
+    framed = frame_case()
+    framed["frequency"] = 600e6
+    moved = loop.rescale(framed, frequency)
+    assert np.diff(moved["ring"]) == pytest.approx(np.full(15, 1 / frequency), rel=1e-9)
+    assert moved["divider"][0] == pytest.approx(31.0e-9 * 600e6 / frequency, rel=1e-12)
+    # ck0 at a moved time is what it was at the unmoved one
+    at = moved["waves"]["time"][4000]
+    assert np.interp(at, moved["waves"]["time"], moved["waves"]["v(xbq.ck0)"]) == \
+        pytest.approx(framed["waves"]["time"][4000] * 1e7, rel=1e-9)
+    assert framed["ring"][1] - framed["ring"][0] == pytest.approx(1 / 600e6, rel=1e-9)

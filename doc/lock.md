@@ -17,21 +17,24 @@ The bench starts the loop in the state after handover, at N = 8 and 600 MHz.
   the ring, buffers and samplers run 60 ns on that vreg. Every later run starts from these node voltages.
 - Band search. A successive approximation over the five band bits at vctrl 0.55 V, then a secant on vctrl,
   on a deck without the divider, PFD and pumps.
-- Trim. vctrl is trimmed to 600 MHz by two runs and a secant on the whole deck.
-- Warm start. The whole deck runs 400 ns at the trimmed vctrl with the reference and both pumps off, and the
-  regulator, bias, ring and buffers take their state from its end. vctrl is then trimmed again from there.
-- Reference placement. A run whose reference phase steps by 150 ps every second edge (24 edges), with the
-  sub-sampling pump on and the helper off, is fitted for the samplers' timing and carry-over and for the
-  held difference at which the pump balances, which give the lock point. Its repeated phases give the
-  ring's drift at the lock point, and vctrl is shifted so that the ring holds its phase there. A run at
-  the shifted vctrl, whose reference starts after the crossings that place it, gives the ring crossings
-  and divider edges. A short run with the reference near the fitted lock point then finds the lock point
-  at a steady phase. The first reference edge is placed 20 degrees from it with the ring lagging, on the
-  ring crossing whose divider edge gives the smallest PFD skew.
-- Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs 2.0 us, the reference
-  steps 25 ps later (5.4 degrees), and it runs 1.3 us more.
+- Block runs for the model. blocks.transconductor and blocks.loop_filter run on a thread of their own
+  from the start, and blocks.sampler_sweep runs at the searched band and vctrl beside the trim run. They
+  give Kpd, gm and the filter for loopmodel.step_response, with Kvco from the band search. The ring grid,
+  the other ratios, the ripple and the noise are left to the model bench.
+- Trim. A whole-deck run at the searched vctrl, with the reference from 46 ns, gives the ring's frequency
+  and its crossings and divider edges before the first edge. vctrl takes one step along the search's Kvco.
+- Reference placement. The samplers' kick drives the ring 7 to 9 degrees an edge near lock from the trim,
+  so a probe of five edges at one phase, from 8 degrees before the sampler sweep's lock point, gives the
+  vctrl at which the ring holds its phase there. The steady run at that vctrl (12 edges, 25 ps later every
+  fourth edge, pump on, helper off) gives the pump's balance, the lock point and the vctrl shift at the
+  lock point. Both runs are placed on the trim run's crossings, rescaled to their vctrl. A last frame run
+  at the shifted vctrl places the first edge 20 degrees from the lock point with the ring lagging, on the
+  crossing whose divider edge gives the smallest PFD skew.
+- Closed loop. Both pumps and the dead zone are on from the first edge. The loop runs loop.SETTLE, the
+  reference steps 25 ps later (5.4 degrees), and it runs loop.AFTER more (1.0 and 0.7 us at commit
+  3a85586, which is too short at ss, see Run time).
 - Helper polarity. Two more runs hold the sub-sampling pump off, turn the dead zone off and move the
-  reference 3 ns early and 3 ns late. vctrl must fall when the reference leads and rise when it lags.
+  reference 3 ns early and 3 ns late, for six reference cycles. vctrl must fall when the reference leads and rise when it lags.
 
 Every run starts with the filter's integrating node (between R and C1 in lpf) at the same voltage as vctrl,
 so no current flows in R at the start and the filter's zero leaves no slow tail of its own. The closed loop also starts with no held
@@ -73,50 +76,36 @@ The bench also prints the following figures, which no row judges.
 | lock_offset_deg | mean phase error over the last 16 cycles less lock_point_deg, judged in the verdict above |
 | cycle_slips | whole ring cycles gained or lost over the run |
 | lock_point_deg | lock point from the run at a steady phase, as a phase error |
-| lock_point_fit_deg | lock point from the sweep's sampler fit and the pump's balance |
-| sampler_delay_ps, sampler_carry, sampler_offset_mv | sampling instant after ref_in's crossing, share of the previous held difference kept at each transfer, and the samplers' offset |
+| lock_point_sampler_deg | the sampler sweep's rising zero of the held difference, which seeds the placement |
 | pump_balance_mv | held difference at which the sub-sampling pump leaves no charge in the filter |
 | vctrl_shift_mv | change of vctrl from the trim that holds the ring's phase at the lock point |
 | out_duty_pct | duty of out0, out90, out180 and out270 (in this order) over the last 32 reference cycles, judged by row qbuf_duty_loop |
-| closed_loop_s, bench_s | wall time of the closed-loop step and of the whole bench |
+| closed_loop_s, bench_s, bench_cpu_s | wall time of the closed-loop run and of the whole bench, and the bench's CPU time (itself and every ngspice it waited for) |
 
 The run folder also holds phase_error.csv (every reference edge) and step_response.csv. The latter lists each
 edge from the step on, with the phase error less its mean over the 16 cycles before the step. It is the
 transistor side of model_agreement, which measure.model_error_pct compares with the model's response at the
 same edges.
 
-## Sampler fit and reference placement
-
-Each transfer in sspd shares the new sample with what vs still holds, so the held difference obeys
-
-    vs[n] = carry * vs[n-1] + (1 - carry) * (gain * (ck0 - ck180)(t_edge[n] + delay) + offset)
-
-The fit takes the simulated ring difference at each candidate delay (1 ps grid over one ring period) and
-each carry-over (0 to 0.94), and fits gain and offset by least squares. Samples on the flat tops of the ring
-count a twentieth, because they carry little timing and fit worst. The reference phase repeats on every
-second edge of the sweep, because a steady sweep of a near-sine ring cannot tell carry-over from a delay.
+## Reference placement
 
 The loop does not settle where the held difference is zero. The pump's output nodes sit away from vctrl
 between pulses and share their charge with it at every pul, so the loop settles where the held difference
-cancels that charge. The sweep therefore runs with the pump on, and the filter's charge is read 1 ns before
-each reference edge as C1 times nzero plus C2 times vctrl, both against vreg. A line through the charge per
-period against the held difference, inside 0.3 V, gives the balance (pump_balance_mv) where it crosses
-zero. The lock point is the phase error at which the new sample equals the balance on the rising ring
-difference.
+cancels that charge. The filter's charge is read 1 ns before each reference edge of the steady run as C1
+times nzero plus C2 times vctrl, both against vreg. A line through the charge per period against the held
+difference, inside 0.3 V, gives the balance (pump_balance_mv) where it crosses zero. A line through the
+held difference against the phase error, from the second edge on, gives the phase error at which the held
+difference equals the balance (lock_point_deg). The sampler sweep's rising zero of the held difference,
+which seeds both runs, is printed as lock_point_sampler_deg.
 
 The samplers' kicks move the ring's phase at every edge by an amount that depends on where the edge meets
-the ring, so a ring trimmed with the reference at another phase drifts at the lock point. Each repeated
-phase of the sweep gives the drift from one edge to the next, and with the mean vctrl against vreg between
-the two edges and Kvco from the band search, the vctrl at which the ring would hold that phase. The shift
-interpolated at the lock point (vctrl_shift_mv) is added to the trimmed vctrl for the placement run and
-the closed loop. The pump moves vctrl by well under a millivolt during the sweep.
+the ring. Each pair of edges at one reference phase gives the drift from one edge to the next, and with the
+mean vctrl against vreg between them and Kvco from the band search, the vctrl at which the ring would hold
+that phase. A line through these shifts against the phase is read at the seed (probe) and at the lock
+point (steady run). vctrl_shift_mv is the sum against the trim.
 
-The sweep's fit still misses the lock point by up to 5 degrees, because between its 32 degree steps the held
-difference does not follow the ring's shape. The bench therefore runs 12 more edges with the pump on and the
-helper off, starting 5 degrees before the fitted lock point and stepping 25 ps later every fourth edge. A
-line through the held difference against the phase error, from the second edge on, gives the phase error at
-which the held difference equals the balance (lock_point_deg). The sweep's own estimate is printed as
-lock_point_fit_deg.
+A run placed on rescaled crossings lands within about 3 degrees of the phase asked for (the probe's first
+edge read -49.1 degrees at ss against -46.2 asked).
 
 The first cut placed the reference from the first rising zero of the held difference, read 3 ns after each
 edge of a steady 110 ps sweep. At ff that sweep ended before a rising zero, and at tt and ss the runs started
@@ -239,7 +228,8 @@ mkdir -p build/negative
 sed 's/^Ven_ss .*/Ven_ss en_ss 0 0/' build/signoff/bauquad.sim.lock/spec/lock/tt/closed_loop/deck.sp > build/negative/deck.sp
 cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/negative/
 (cd build/negative && PDK=ihp-sg13g2 ngspice -b deck.sp > ngspice.log)
-python3 benches/lock_verdict.py build/negative --corner tt --lock-point <lock_point_deg of that bench>
+python3 benches/lock_verdict.py build/negative --corner tt --lock-point <lock_point_deg of that bench> \
+    --settle <the closed loop's settling time>
 ```
 
 On the extracted ring, the deck is the one of `signoff sim signoff/bauquad.toml lock --corner tt` on commit
@@ -268,10 +258,57 @@ The first cut's tt deck, on the schematic, read locked = 0 with the pump held of
 time: the phase wandered (step_residual_deg 113.983, move_deg 3.118, two cycle slips) and the dead zone let
 pulses through (fired 1). Its samplers were smaller and had no equalizer.
 
+The closed-loop deck of commit 3a85586 at tt (1.0 us before the step, lock_point_deg -31.34) was run in
+the same way, with the pump held off, at the time of writing. NEGATIVE_RESULT
+
 ## Run time
 
-A tt run alone at commit 6614730 took 1,621 s (closed loop 1,164 s) with the stock ngspice on the shared
-machine. The warm start on the whole deck, added after it, costs about 5 minutes more. The recorded runs
-above shared three ngspice slots between corners and the negative control, so their times (bench_s 2,651 s
-at tt and 3,115 s at ff) measure the queue rather than the bench. The bench keeps 90 minutes until a run on
-its own shows it under the plan's 25.
+The CI run of commit 5e32513 (`bash .ci/run` on a clean clone, extracted ring) took 2,432 s (tt), 2,289 s
+(ss) and 2,681 s (ff) of wall time for the bench, of which the closed loop (3.3 us) took 1,332, 1,283 and
+1,515 s. Its CPU time was not recorded.
+
+The shortened bench of commit 3a85586 ran once at each corner with
+`BAUQUAD_NGSPICE_SLOTS=build/slots:3 signoff sim signoff/bauquad.toml lock --corner tt,ss,ff -j 3`, so the ring
+is the drawn ring's extraction and every other block its schematic. The three corners shared three
+ngspice slots on a machine loaded with 8 to 11 other runs, so the wall times measure the queue. CPU times
+are user plus system, from the bench's own bench_cpu_s and, for single runs, from /usr/bin/time around each
+ngspice.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| closed loop (1.7 us), ngspice CPU (s) | 972 | 986 | 1,190 |
+| closed loop wall, closed_loop_s | 1,606 | 1,286 | 1,471 |
+| transconductor deck (blocks.transconductor), CPU (s) | 269 | 245 | 283 |
+| sampler sweep (blocks.sampler_sweep), CPU (s) | 126 | 128 | 140 |
+| probe, steady run, CPU (s) | 90, 152 | 53, 136 | 64, 188 |
+| helper runs, CPU (s) | 134, 99 | 78, 84 | 114, 108 |
+| bench_cpu_s | 2,071 | 1,865 | 2,266 |
+| bench_s | 3,258 | 2,527 | 2,746 |
+| lock_point_deg (lock_point_sampler_deg) | -31.34 (-33.52) | -38.24 (-38.16) | -29.11 (-30.28) |
+| pump_balance_mv, vctrl_shift_mv | 48.2, 0.875 | 1.7, 1.221 | 27.2, 0.752 |
+| phase_start_deg | -17.74 | -19.05 | -13.81 |
+| cycle_slips | 0 | 0 | -1 |
+| step_residual_deg | 0.429 | -1.067 | 10.364 |
+| move_deg | 0.113 | 0.034 | 1.501 |
+| lock_offset_deg | -1.18 | -0.53 | -4.34 |
+| freq_error_ppm | -8.4 | -7.0 | 15.0 |
+| helper_lead_mv, helper_lag_mv | -12.18, 11.28 | -12.80, 18.31 | -10.63, 11.16 |
+| fired | 0 | 0 | 0 |
+| out_duty_pct | 52.85 to 52.93 | 56.90 to 57.02 | 50.69 to 50.76 |
+| power_mw, ref_spur_dbc | 4.362, -41.34 | 4.317, -40.35 | 4.617, -40.44 |
+| model_kpd_v_per_rad, model_gm_us | 1.2015, 2.467 | 0.8209, 2.512 | 1.4166, 3.301 |
+| model_error_pct | 16.5 | 30.5 | 205.8 |
+| locked | 1 | 0 | 0 |
+
+The bench stays far over its share of 17 core-minutes. The transconductor deck and the sampler sweep
+alone take 370 to 420 s of CPU, the placement and the helper runs about 500 s, and the closed loop
+runs at 570 to 700 s of CPU a microsecond on the loaded machine.
+
+Neither cut of the closed loop holds. At tt the start settles within 0.05 degrees by 0.8 us and the step
+by 0.5 us after it. At ss the filter's tail is still moving 0.3 degrees over the 16 cycles before the step
+at 1.0 us, so the step residual reads -1.067 degrees against 1 (doc/failures/loop-short-settle-ss.md). At
+ff the first edge met the divider 2.7 ns early instead of 0.6 ns late, outside the dead zone, so the
+helper pulled the ring the wrong way and it slipped a cycle (doc/failures/loop-placement-divider-state.md).
+The loop lengths and the placement of this commit are therefore not the bench's verdict. The helper runs
+of six cycles read their sign within the first cycle after the reference moves (ff: -8.2 and +6.7 mV one
+cycle after, -11.9 and +12.1 mV after five).
