@@ -347,3 +347,10 @@ trials' frequencies moved by under 0.05%, but the first placement moved by 8 deg
 -9.1) and the final placement with it, and the worst cycle depends on the placement by about 0.05 degrees
 a degree: tt read 0.862 against 0.642 and sample 12 2.069 against 2.097. Both move by more than 0.025
 degrees, so every run of the bench stays at signoff's 1e-4.
+
+With the 10-degree lead the first main run at 600 MHz held at every corner and in both samples, and
+`signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 2` at 4660284 read 0.949, 1.258
+and 1.311 degrees (bench_cpu_s 253.8, 364.5 and 390.2), samples 12 and 14 by hand 2.017 and 1.190 degrees
+(87.2 and 91.2 s). Side by side on the same machine load, tt took 350.9 s of CPU at 5e32513 and 318.3 s
+before the lead, and sample 14 132.8 s at 5e32513. ss at 450 MHz still needs five main runs, because its
+main runs read 0.8% below the trial that trimmed them.

@@ -80,6 +80,28 @@ crossings of opposite phases) and each buffer's delay from its phase's crossing 
 
 ## Results
 
+Extracted ring on bias and ldo, commit 4660284. The corners come from
+`signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 2` (10 min 46 s of wall time,
+1,013 s of CPU for the three). Samples 12 and 14 were run by hand with signoff's tt header on the kit's
+mismatch sections and `.option seed=N`, as signoff writes a sample.
+
+| Figure | tt | ss | ff | sample 12 | sample 14 |
+|---|---|---|---|---|---|
+| phase_error_deg | 0.949 | 1.258 | 1.311 | 2.017 | 1.190 |
+| phase_error_mean_deg | 0.213 | 0.317 | 0.292 | 1.014 | 0.992 |
+| ref_offset_deg | -0.8 | -2.5 | 10.4 | -3.6 | -3.3 |
+| phase_error_450_deg | 1.542 | 1.409 | 1.004 | | |
+| bench_cpu_s | 253.8 | 364.5 | 390.2 | 87.2 | 91.2 |
+
+quad_error_corners is met at every corner. At 5e32513, with vreg from a source, the same runs read 1.233
+(tt), 1.316 (ss) and 0.729 (ff) degrees, and samples 12 and 14 read 3.101 and 2.967. Every sample now draws
+bias and ldo before the ring, so the ring's devices draw other numbers from the same seed and a sample's
+figure is not the same draw as before. The worst cycle depends on where the reference edge falls within the
+12 degrees that the bench allows, by about 0.05 degrees a degree (tt read 1.569, 0.642 and 0.949 degrees
+at +8.9, -9.3 and -0.8 degrees), so a figure moves by some tenths with any change that moves the placement.
+
+## Results with vreg from a source
+
 Schematic figures, with the ring's estimated wire loads. The corners come from
 `signoff sim signoff/bauquad.toml quad --corner tt,ss,ff --samples 0 -j 3`.
 
