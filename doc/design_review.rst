@@ -304,3 +304,102 @@ yet (pending, review_two_path).
      - Open. The node returns to its preset on loss of reference, and the sequence restarts from the
        search.
      - The logic bench's loss-of-reference case and a model run with a long outage at 125 C.
+
+Review of the flow, the jitter budget, the supply sweep and the datasheet
+-------------------------------------------------------------------------
+
+A reading of the landed flow, jitter budget, supply sweep, faults and datasheet, with their figures
+recomputed from the project's own tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - R20
+     - The supply sweep's deviation over its fitted vreg ripple gives 227 to 341 MHz/V, while the model
+       bench's ring_vreg_hz_per_v reads 646 to 762 MHz/V, so one of the two decks is wrong.
+     - medium
+     - Open. vctrl's and vreg's amplitude and phase are to be fitted in the ripple runs and the ring's
+       supply gain measured on the same deck with the live filter (pending, review_supply_gain).
+     - One supply gain, printed by the model bench, that the sweep's rows reproduce within 10%.
+   * - R21
+     - div_clk was timed at 8 ns from 1000 MHz into N = 8 only, while the ring runs faster at ff with
+       vctrl low and N can be 6.
+     - medium
+     - Fixed. With vctrl at ground, which the helper's pump reaches, the extracted ring on the regulator
+       runs 1480.4 MHz at ff in band 31 (1203.8 MHz at tt). The divider bench counts N = 6, 7 and 8 at
+       1000 MHz at every corner and at 1500 MHz at tt and ff. div_clk is timed at 4 ns with a 1.333 ns
+       high phase (two ring cycles of 1500 MHz into N = 6), ABC_CLOCK_PERIOD_IN_PS is 4000, and the Gray
+       buses are bounded by set_max_delay -ignore_clock_latency 4.0 in place of the clock groups. At ss
+       the ring stops swinging in band 31 with vctrl at ground, so the divider gets no clock there
+       (pending, divider_clock_ss).
+     - Rows divide_6_1000, divide_7_1000, divide_6_top, divide_7_top, divide_8_top, logic_setup_slack and
+       logic_hold_slack (doc/blocks/prescaler.md, doc/blocks/pll_ctrl.md).
+   * - R22
+     - The quasi-static rows of the supply sweep below 500 kHz read 0.06 to 0.08 of the 500 kHz
+       transient, and nothing between 100 and 500 kHz is run.
+     - medium
+     - Open (pending, supply_sweep_low).
+     - The recorded sweep, its plot and the pending row supply_sweep_low.
+   * - R23
+     - The datasheet's phase-noise plot came from a hand run other than the run the datasheet names, and
+       the logic slacks stood in the tt column.
+     - low
+     - Fixed. tools/datasheet.py draws the plot from the named run's own noise budget, names the run and
+       its total, refuses a missing or garbled budget or a total beyond the rounding of jitter_rms, and
+       puts the logic slacks in a column of their own (doc/failures/datasheet-phase-noise-run.md).
+     - tests/test_datasheet.py, with budgets larger and smaller than the row, missing and garbled.
+
+Review of the CI budget and the two-run lock
+--------------------------------------------
+
+A reading of the plan's CI budget and of the lock bench's two-run method against the lock records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - C1
+     - The closed loops took 1,283 to 1,515 s for 3.3 us, so no corner is over 30 minutes and the
+       specification's two runs may not replace the whole loop.
+     - high
+     - Taken. The whole loop on transistors stays the verdict at every corner, shortened to 1.0 us before
+       the step and 0.7 us after, with the bench measuring only its own point for the model. The two runs
+       are not built. The shortened loop locks at tt and misses at ss and ff (doc/lock.md), and the bench
+       is still over its share (pending, lock_corners and lock_bench_time).
+     - Rows lock_typical, lock_corners and model_agreement; the loop's times in doc/lock.md and
+       doc/ci_time.md.
+   * - C2
+     - A behavioural ring without the samplers' kick and with the wrong crossing slope would pass the ff
+       loop that fails on transistors.
+     - high
+     - Not built, because the two runs are not used (C1).
+     - None until the two runs are needed.
+   * - C3
+     - A transistor run started from a behavioural state is not in lock, and ten edges leave no baseline.
+     - high
+     - Not built, because the two runs are not used (C1).
+     - None until the two runs are needed.
+   * - C4
+     - The shares left nothing for the open work.
+     - medium
+     - Taken. doc/ci_time.md keeps 30 core-minutes of reserve by name.
+     - doc/ci_time.md and the measured run in the README.
+   * - C5
+     - The solver rule was judged against printed digits.
+     - medium
+     - Taken. Each bench that runs at reltol 1e-3 says in its comment which figures moved by how much
+       against 1e-4 at one corner, and sspd, the quadrature runs and the model's transconductor deck keep
+       1e-4 because theirs moved by more than 1% of a limit. The vco and quad benches run the ring on the
+       regulator, with the vreg-forced figures on a source.
+     - The benches' comments and doc/ci_time.md.

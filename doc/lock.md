@@ -258,8 +258,8 @@ The first cut's tt deck, on the schematic, read locked = 0 with the pump held of
 time: the phase wandered (step_residual_deg 113.983, move_deg 3.118, two cycle slips) and the dead zone let
 pulses through (fired 1). Its samplers were smaller and had no equalizer.
 
-The closed-loop deck of commit 3a85586 at tt (1.0 us before the step, lock_point_deg -31.34) was run in
-the same way, with the pump held off, at the time of writing. NEGATIVE_RESULT
+The negative control has not been run on the shortened loop of commit 3a85586 (1.0 us before the step).
+The record above is the last one, on the 3.3 us loop of commit 227f1e1.
 
 ## Run time
 
