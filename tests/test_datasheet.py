@@ -269,7 +269,7 @@ def test_project_record(tmp_path):
     assert result.returncode == 0, result.stderr
     rows = table(text)
     assert rows["lock_corners"]["result"] == "missed"
-    assert rows["quad_error_mismatch"]["tt"] == "3.101 (worst of 20 samples, sample 12)"
+    assert rows["quad_error_mismatch"]["tt"] == "2.21 (worst of 20 samples, sample 4)"
     assert rows["supply_jitter_stretch"]["result"] == "met (stretch)"
 
 
@@ -397,6 +397,6 @@ def test_slack_column_in_the_project_record(tmp_path):
                        str(ROOT / "doc/results/report.json"), "--allow-missing-plots", output=output)
     assert result.returncode == 0, result.stderr
     rows = table(text)
-    assert rows["logic_setup_slack"][LIBERTY] == "2.8475" and rows["logic_setup_slack"]["tt"] == ""
-    assert rows["logic_hold_slack"][LIBERTY] == "0.0967" and rows["logic_hold_slack"]["tt"] == ""
+    assert rows["logic_setup_slack"][LIBERTY] == "0.6764" and rows["logic_setup_slack"]["tt"] == ""
+    assert rows["logic_hold_slack"][LIBERTY] == "0.0947" and rows["logic_hold_slack"]["tt"] == ""
     assert rows["logic_route"]["tt"] == "0"

@@ -35,65 +35,47 @@ doc/datasheet.md, is generated from a whole signoff run by `make datasheet`.
 ## Results
 
 Figures at each corner (tt 27 C, vdd 1.2 V, vdda 1.5 V; ss 125 C, 1.14 V, 1.425 V; ff -40 C, 1.26 V,
-1.575 V), from one whole `bash .ci/run` on a clean clone at commit 0596e07 (`signoff run` on
-signoff/bauquad.toml and signoff/vco_ring.toml), which gave SIGNOFF OPEN for the product (48 of 61 rows, every
-failure on the pending list) and SIGNOFF PASS for the drawn ring. That run exited 1 on its last step, the
-datasheet, whose generator did not know a stretch row without a limit; the next commit fixed the generator,
-which then made doc/datasheet.md from that run's tables (kept in doc/results/); `make datasheet` and
-`make test` (652 passed) were run again in the same clone on the fixed commit.
-The source column says what was simulated. "Extracted ring" means the drawn
-ring's capacitance-only extraction (fingers joined) with every other block on its schematic; every bench
-that holds the ring runs it so, including the regulator's benches, whose load is the ring. signoff's report
-marks those rows "schematic", because the other blocks in them are. "Schematic" means hand-written netlists
-with estimated wire loads, and "model" the linear loop and the real-number model on parameters that the
-model bench measures on the same netlists. `make lock CORNER=<corner>` or `make bench BLOCK=<block>
-CORNER=<corner>` gives a figure by hand.
+1.575 V), from one whole `bash .ci/run` on a clean clone at commit 040b36e (`signoff run` on
+signoff/bauquad.toml and signoff/vco_ring.toml), which gave SIGNOFF OPEN for the product (54 of 66 rows,
+every failure on the pending list, 3 of 3 faults caught) and SIGNOFF PASS for the drawn ring, passed its
+770 tests and exited 0. doc/datasheet.md is generated from that run's tables (kept in doc/results/) and
+gives every row, the project's block rows too. The source column says what was simulated. "Extracted ring"
+means the drawn ring's capacitance-only extraction (fingers joined) with every other block on its
+schematic; every bench that holds the ring runs it so, including the regulator's benches, whose load is the
+ring. signoff's report marks those rows "schematic", because the other blocks in them are. "Model" means the
+linear loop and the real-number model on parameters that the model bench measures on the same netlists.
+`make lock CORNER=<corner>` or `make bench BLOCK=<block> CORNER=<corner>` gives a figure by hand.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lock on transistors (lock.locked) | 1 | 1 | 1 | 0 | extracted ring |
-| Step left uncorrected, move over the last 16 cycles (deg) | 1, 0.25 | 0.195, 0.098 | -0.495, 0.029 | 0.024, 0.289 | extracted ring |
-| Settled phase from the detector's lock point (deg) | within 5 | 0.46 | 0.47 | 0.67 | extracted ring |
-| Start from the settled phase (deg) | 20 planned | 19.4 | 20.0 | 19.6 | extracted ring |
-| Reference spur (dBc) | at most -35 | -41.2 | -40.4 | -39.9 | extracted ring |
-| Power, both rails, 600 MHz (mW) | at most 20 | 4.36 | | | extracted ring |
-| Model against transistors on the 25 ps step (%) | at most 20 | 17.3 | 30.8 | 13.1 | model and extracted ring |
-| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 52.85 to 52.93 | 56.90 to 57.02 | 50.68 to 50.75 | extracted ring |
-| Quadrature error, worst cycle (deg) | at most 2.5 | 1.233 | 1.315 | 0.762 | extracted ring |
-| Quadrature error, 20 mismatch samples at tt (deg) | at most 2.5 | 3.10 (2 of 20 over) | | | extracted ring |
-| Drawn ring alone, highest band at vctrl 0.3 V (MHz) | at least 600 | 1198.5 | 878.2 | 1565.1 | extracted ring |
-| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 97.3 | 84.7 | 123.0 | extracted ring |
-| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 957.5 | 757.1 | 1189.5 | extracted ring |
-| Adjacent band overlap (%) | at least 15 | 98.7 | 97.9 | 98.7 | extracted ring |
-| Tuning slope, steepest over flattest | at most 1.5 | 1.20 | 1.25 | 1.19 | extracted ring |
-| Ring's low level in the 600 MHz band (share of vreg) | at most 0.1 | 0.070 | 0.104 | 0.046 | extracted ring |
-| Regulator settling after enable (us) | at most 2 | 1.61 | 1.81 | 1.68 | extracted ring |
-| Regulator rejection at 5 MHz (dB) | at most -33 | -41.8 | -41.3 | -38.2 | extracted ring |
-| vreg over vdda 1.425 to 1.575 V (% from 1.2 V) | at most 3 | 0.28 | 0.60 | 0.57 | extracted ring |
-| vreg peak from enable (V) | at most 1.32 | 1.301 | 1.303 | 1.316 | extracted ring |
-| vreg back within 1 mV after a band step (ns) | at most 200 | 1271 | 1327 | 1200 | extracted ring |
-| qbuf duty on the ring, 600 and 450 MHz bands (%) | 45 to 55 | 50.25 to 52.47 | 53.05 to 54.20 | 48.97 to 50.62 | extracted ring |
-| Sampler gain, 600 MHz band (V/rad) | 0.9 to 1.5 | 1.28 | 0.56 | 1.52 | extracted ring |
-| Transconductor gm (uS) | 2.0 to 3.3 | 2.65 | 2.31 | 3.34 | extracted ring |
-| Helper silent window, ref leads and div leads (ns) | 1.3 to 3 | 2.20, 2.25 | 2.70, 2.80 | 1.85, 1.80 | schematic |
-| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
-| Logic setup and hold slack, worst of the slow and fast corners, 5% derate (ns) | at least 0 | 2.848, 0.097 | | | routed logic with extracted parasitics |
-| Logic route violations, core area (um2) | 0, reported | 0, 50,420 | | | routed logic |
-| Logic bench on the routed netlist, failures and unknown outputs | | 0, 0 | | | routed netlist, zero delay |
-| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.43 to 3.71 | 1.05 to 1.85 | 2.04 to 7.00 | model |
-| Phase margin (deg) | at least 50 | 62.5 to 64.5 | 62.7 to 65.5 | 56.1 to 63.7 | model |
+| Lock on transistors (lock.locked) | 1 | 1 | 0 | 0 | extracted ring |
+| Model against transistors on the 25 ps step (%) | at most 20 | 16.5 | 33.2 | 205.8 | model and extracted ring |
+| Reference spur (dBc) | at most -35 | -41.34 | -40.35 | -40.44 | extracted ring |
+| Power, both rails, 600 MHz (mW) | at most 20 | 4.362 | | | extracted ring |
+| Closed-loop duty at the serializer inputs (%) | 45 to 55 | 52.85 to 52.93 | 56.90 to 57.02 | 50.69 to 50.76 | extracted ring |
+| Quadrature error, worst cycle (deg) | at most 2.5 | 0.949 | 1.258 | 1.311 | extracted ring |
+| Quadrature error, 20 mismatch samples at tt (deg) | at most 2.5 | 2.210 (sample 4) | | | extracted ring |
+| Oscillator low end, lowest band at vctrl 0.8 V (MHz) | at most 450 | 96.89 | 83.63 | 123.33 | extracted ring |
+| Oscillator high end, highest band at vctrl 0.3 V (MHz) | at least 600 | 953.27 | 754.85 | 1184.19 | extracted ring |
+| Adjacent band overlap (%) | at least 15 | 98.5 | 97.6 | 98.7 | extracted ring |
+| Bandwidth over N = 6, 7, 8 and both window ends (MHz) | 1.5 to 5 | 1.437 to 3.718 | 1.049 to 1.839 | 2.045 to 7.036 | model |
+| Phase margin (deg) | at least 50 | 62.5 to 64.5 | 62.7 to 65.5 | 56.0 to 63.7 | model |
 | Lock time from reset (us) | at most 20 | 15.1 | 15.1 | 15.1 | model |
-| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.03 | 6.50 | 5.65 | model |
-| Integrated jitter at 600 MHz, 10 kHz to 37.5 MHz (ps rms, estimate) | at most 10 | | 27.27 | | model, extracted ring and block .noise |
+| Supply-induced jitter, 20 mV 5 MHz on vdda (ps pp) | at most 25 | 5.07 | 6.58 | 6.15 | model |
+| Integrated jitter at 600 MHz, 10 kHz to 37.5 MHz (ps rms, estimate) | at most 10 | | 27.32 | | model, extracted ring and block .noise |
+| Logic bench failures, unknown outputs | 0, 0 | 0, 0 | | | RTL around the model |
+| Logic setup and hold slack, worse of the slow and fast corners, 5% derate (ns) | at least 0 | 0.676, 0.095 | | | routed logic with extracted parasitics |
 
 The lock verdict also holds the settled phase within 5 degrees of the sub-sampling detector's lock point.
-The closed-loop deck of the tt lock bench with the sub-sampling pump held off, run once by hand, read
-locked = 0 with it (the samplers' kick held the ring 17 degrees away) and locked = 1 without it (doc/lock.md).
-At ff the loop corrects the step but keeps a ripple of 0.29 degrees, over the 0.25 allowed.
+The closed-loop deck of the tt lock bench with the sub-sampling pump held off, run once by hand on the
+earlier 3.3 us loop, read locked = 0 with it (the samplers' kick held the ring 17 degrees away) and
+locked = 1 without it (doc/lock.md); it has not been run on the shortened loop. On the shortened loop ss
+leaves 1.07 degrees of the step (at most 1) because the filter's tail still moves before the step, and
+ff meets its divider outside the dead zone at the first edge and slips a cycle (doc/lock.md).
 
 The integrated jitter is an estimate from the ring's impulse sensitivity and the blocks' .noise runs
-(doc/jitter.md). At ss the tuning converter alone gives 25.8 ps of the 27.3, as design review R15 found,
-because it tunes every band finger with a Kvco near 1 GHz/V; the ring gives 5.5 ps thermal and 5.4 ps
+(doc/jitter.md). At ss the tuning converter alone gives 25.9 ps of the 27.3, as design review R15 found,
+because it tunes every band finger with a Kvco near 1 GHz/V; the ring gives 5.4 ps thermal and 5.4 ps
 flicker. The split tuning is the remedy. The supply sweep (doc/supply_sweep.md) meets the 5 MHz row, but the
 same ripple at 0.5 to 2 MHz gives up to 134 ps peak-to-peak at ss, where the regulator rejects only about
 -20 dB; that is on the pending list too.
@@ -103,9 +85,11 @@ The full list of what is not met or not built, with reasons, is signoff/pending,
 ## The closed-loop run
 
 benches/lock.py is the lock bench. It runs the top netlist with every block on transistors, from a settled
-start 20 degrees from the lock point, and steps the reference by 25 ps after 2.0 us. It also runs the model's
-block measurements beside the transistor runs and compares the model's step response with the transistors'.
-Its steps, the lock verdict, the negative control and the runs at each corner are in doc/lock.md.
+start 20 degrees from the lock point, steps the reference by 25 ps after 1.0 us and runs 0.7 us more. For the
+model it measures only its own point (Kpd, gm and the filter with the model bench's functions, and Kvco from
+its own band search) and compares the model's step response with the transistors'. Its steps, the lock
+verdict, the negative control and the runs at each corner are in doc/lock.md. The shortened loop locks at tt
+and not yet at ss and ff (pending, lock_corners).
 
 ## The drawn ring
 
@@ -173,10 +157,10 @@ Wall-clock times with the stock ngspice 45 on the 8-core machine.
 
 | Run | Time | Notes |
 |---|---|---|
-| `bash .ci/run` on a clean clone | 5,401 s (90 min) of wall time and 578 core-minutes of CPU (user 574.6, system 3.5) at commit 0596e07; its last 28 minutes shared the machine with a `signoff run --release` at the lowest priority | over the 60 minutes asked (pending, ci_time); CPU time bounds it at 72 minutes on 8 cores, so a machine with fewer cores takes longer in proportion |
-| `make lock CORNER=<corner>` | 2,981 s (tt), 2,792 s (ss) and 3,235 s (ff) in that run; 2,030 s at tt alone | over the plan's 25 minutes; its minutes are 90 |
-| `make model CORNER=<corner>` | 1,078 s (tt), 1,410 s (ss, with 359 s of noise runs for the jitter budget) and 860 s (ff) in that run | its minutes are 45 |
-| `make flow` | 179 s in that run (flow, two timing runs and the gate-level bench) | two threads |
+| `bash .ci/run` on a clean clone | 3,757 s (62.6 min) of wall time and 328.4 core-minutes of CPU (user 19,583 s, system 118 s), measured with `/usr/bin/time -v` under tools/cpu_monitor.py at commit 040b36e on an otherwise idle machine; it exited 0: SIGNOFF OPEN for the product (54 of 66 rows, every failure on the pending list, 3 of 3 faults caught), SIGNOFF PASS for the drawn ring, 770 tests passed; the spec check took 2,294 s and the faults 1,397 s | over the 45 minutes and 240 core-minutes asked (pending, ci_time); each bench's share is in doc/ci_time.md; the run at 5e32513 took 70 minutes and 451 core-minutes |
+| `make lock CORNER=<corner>` | 1,610 s (tt), 1,437 s (ss) and 1,714 s (ff) in that run, 26 to 33 core-minutes a corner | over its share of 17 core-minutes (pending, lock_bench_time); its minutes are 90 |
+| `make model CORNER=<corner>` | 834 s (tt), 911 s (ss, with the noise runs) and 744 s (ff) in that run, 12 to 14 core-minutes a corner | over its share of 7 (pending, model_bench_time); its minutes are 25 |
+| `make flow` | 220 s in that run (flow, two timing runs and the gate-level bench) | two threads |
 | `make sweep-supply` | 1,888 s with the model bench's files in build/model, three runs side by side | |
-| `make bench BLOCK=vco` | about 8 min a corner | |
+| `make bench BLOCK=vco` | 557 to 637 s a corner in that run | |
 | `make logic` | about 25 s | |

@@ -62,4 +62,38 @@ The model bench's copy of the transconductor deck keeps reltol 1e-4, because at 
 
 ## The clean-clone run
 
-CLEAN_RUN
+`bash .ci/run` on a clean clone of commit 040b36e (CI=true, an empty HOME, the stock ngspice, 8 cores, an
+otherwise idle machine), under the monitor and /usr/bin/time as above, exited 0: SIGNOFF OPEN for the
+product (54 of 66 rows, every failure on the pending list, 3 of 3 faults caught), SIGNOFF PASS for the drawn
+ring, 770 tests passed. It took 3,757 s (62.6 minutes) of wall time and 19,702 s (328.4 core-minutes) of CPU,
+of which the monitor itself took 132 s. The spec check took 2,294 s and the faults 1,397 s. The run at
+5e32513 took 4,204 s and 451 core-minutes, so CI is still over both bounds (pending, ci_time).
+
+| Bench | Wall time a corner (s) | CPU a corner (s) | CPU in all (core-minutes) | Share (core-minutes) |
+|---|---|---|---|---|
+| lock | 1,610 (tt), 1,437 (ss), 1,714 (ff) | 1,786, 1,555, 1,958 | 88.3 | 51 |
+| model | 834, 911, 744 | 714, 840, 786 | 39.0 | 21 |
+| fault_circuit_model (the model bench again) | 1,392 for the three corners | 2,588 in all | 43.1 | 21 |
+| quad | 289 (tt), 407 (ss), 423 (ff); 89 to 206 a sample | 270, 388, 405; 83 to 145 a sample | 54.1 | 30 |
+| vco | 595, 557, 637 | 386, 356, 425 | 19.4 | 21 |
+| sspd | 459, 358, 578 | 457, 355, 577 | 23.1 | 10.5 |
+| sscp | 223, 197, 253 | 222, 197, 252 | 11.2 | 10.5 |
+| ldo_start, ldo_psrr, vreg_peak, ldo_band_step | 80 to 135 each | 76 to 135 each | 20.7 | 24 |
+| qbuf, pulser, pfd_dz, divider, vreg_line, lpf, bias | | | 15.1 | 9 |
+| flow, logic and its fault, fault_circuit, the drawn ring's configuration, extraction, venv, tests, datasheet | | | 11.9 | 12 |
+| reserve | | | | 30 |
+
+The groups add to 326 core-minutes against 328.4 from the resource usage. The lock benches set the
+spec check's wall time (their preparation and model measurements run 10 to 12 minutes before the closed
+loop, which takes 14 to 17 minutes), and signoff runs the fault's model bench two corners at a time, so its
+ff run (about 12 minutes) waits for tt and ss. The quadrature samples on the regulator and sspd, which keeps
+reltol 1e-4, are the other benches most over their shares.
+
+## Where the next cuts are
+
+- lock: the model's transconductor deck and sampler sweep (370 to 420 s a corner) and the placement and
+  helper runs (about 500 s); the closed loop itself is about 1,000 s.
+- fault_circuit_model: it reruns the whole model bench to move supply_jitter, while only the ripple run and
+  the loop's response take part in that row.
+- quad: the ring on the regulator costs 37% a step; the samples' band search and placement.
+- sspd: its gain needs reltol 1e-4, so only fewer or shorter runs are left.
