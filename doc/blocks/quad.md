@@ -93,6 +93,9 @@ mismatch sections and `.option seed=N`, as signoff writes a sample.
 | phase_error_450_deg | 1.542 | 1.409 | 1.004 | | |
 | bench_cpu_s | 253.8 | 364.5 | 390.2 | 87.2 | 91.2 |
 
+In the whole `bash .ci/run` on a clean clone of commit 040b36e the 20 mismatch samples at tt read 0.809 to
+2.210 degrees (sample 4), so quad_error_mismatch is met there; the corners read as in the table.
+
 quad_error_corners is met at every corner. At 5e32513, with vreg from a source, the same runs read 1.233
 (tt), 1.316 (ss) and 0.729 (ff) degrees, and samples 12 and 14 read 3.101 and 2.967. Every sample now draws
 bias and ldo before the ring, so the ring's devices draw other numbers from the same seed and a sample's
